@@ -1,0 +1,32 @@
+# kouread read path
+
+PYTHON ?= python3
+CORNER ?= tt
+WIRE ?= 1
+STAMP := build/.setup
+
+.PHONY: all setup lane test pytest signoff channel strobe-sweep deskew-sweep capture clean
+
+all: test
+
+$(STAMP): requirements.txt
+	@echo "setup: installing Python packages"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+# lane at one corner, printing its figures
+lane: $(STAMP)
+	$(PYTHON) -m kouread.lane --corner $(CORNER) --wire $(WIRE)
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	signoff run signoff/kouread.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,433 @@
+* Strobe divider and word strobe
+.subckt clk_div clk open rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb close vdd vss
+
+* Inverted clock, also the falling-edge clock of the /4 counter
+Nckfp ckf clk vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ 3 fins: two flop clocks and the toggle flop
+Nckfn ckf clk vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+
+* Power-up latch, set by rst and cleared by open
+Npwrqpa pwrq_m open vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqpb power powerb pwrq_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqna power open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqnb power powerb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbpa pwrb_m rst vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbpb powerb power pwrb_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbna powerb rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbnb powerb power vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
+* Counter reset while open, frozen or powering up
+Nfrzpa frz_m1 open vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: drives eleven reset gates
+Nfrzpb frz_m2 stop frz_m1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrzpc runn power frz_m2 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrzna runn open vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrznb runn stop vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrznc runn power vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrzbp clear runn vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrzbn clear runn vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+
+* Toggle flop on rising clk, 4 GHz
+* The toggle flop takes clk and ckf straight, without its own clock inverter, because
+* the 125 ps loop does not close at ss_hot with two more stages in it.
+Ntogtmn tog_m ckf halfb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: 125 ps loop at ss_hot
+Ntogtmp tog_m clk halfb vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggmpa tog_mb tog_m vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggmpb tog_mb runn vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggmna tog_mb tog_m toggm_m vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggmnb toggm_m runn vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfmp1 togfm_pm tog_mb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfmp2 tog_m ckf togfm_pm vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfmn2 tog_m clk togfm_nm vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfmn1 togfm_nm tog_mb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogtsn tog_s clk tog_mb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogtsp tog_s ckf tog_mb vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggspa toggs_m tog_s vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Ntoggspb half clear toggs_m vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Ntoggsna half tog_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntoggsnb half clear vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfsp1 togfs_pm half vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfsp2 tog_s clk togfs_pm vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfsn2 tog_s ckf togfs_nm vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ntogfsn1 togfs_nm half vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc2bp c2_1 half vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: demux flop clock and wire
+Nc2bn c2_1 half vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc2a1p halfb half vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc2a1n halfb half vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc2a2p c2_0 halfb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc2a2n c2_0 halfb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+
+* Johnson counter on falling clk, quadrature 2 GHz phases
+Njcackp jca_ckb ckf vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: the two-flop loop closes in 125 ps at ss_cold
+Njcackn jca_ckb ckf vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcatmn jca_m jca_ckb c4_3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcatmp jca_m ckf c4_3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcagmpa jca_mb jca_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcagmpb jca_mb runn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcagmna jca_mb jca_m jcagm_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcagmnb jcagm_m runn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafmp1 jcafm_pm jca_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafmp2 jca_m jca_ckb jcafm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafmn2 jca_m ckf jcafm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafmn1 jcafm_nm jca_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcatsn jca_s ckf jca_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcatsp jca_s jca_ckb jca_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcagspa jcags_m jca_s vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Njcagspb quarter_a clear jcags_m vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Njcagsna quarter_a jca_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Njcagsnb quarter_a clear vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Njcafsp1 jcafs_pm quarter_a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafsp2 jca_s ckf jcafs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafsn2 jca_s jca_ckb jcafs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcafsn1 jcafs_nm quarter_a vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbckp jcb_ckb ckf vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbckn jcb_ckb ckf vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbtmn jcb_m jcb_ckb c4_0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbtmp jcb_m ckf c4_0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbgmpa jcb_mb jcb_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbgmpb jcb_mb runn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbgmna jcb_mb jcb_m jcbgm_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbgmnb jcbgm_m runn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfmp1 jcbfm_pm jcb_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfmp2 jcb_m jcb_ckb jcbfm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfmn2 jcb_m ckf jcbfm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfmn1 jcbfm_nm jcb_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbtsn jcb_s ckf jcb_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbtsp jcb_s jcb_ckb jcb_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbgspa jcbgs_m jcb_s vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Njcbgspb quarter_b clear jcbgs_m vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Njcbgsna quarter_b jcb_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Njcbgsnb quarter_b clear vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Njcbfsp1 jcbfs_pm quarter_b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfsp2 jcb_s ckf jcbfs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfsn2 jcb_s jcb_ckb jcbfs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Njcbfsn1 jcbfs_nm quarter_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nc4abp quarter_an quarter_a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nc4abn quarter_an quarter_a vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nc4ap c4_0 quarter_an vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: flop clocks, counter input and wire
+Nc4an c4_0 quarter_an vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc4cp c4_2 quarter_a vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc4cn c4_2 quarter_a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc4bbp quarter_bn quarter_b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nc4bbn quarter_bn quarter_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nc4bp c4_1 quarter_bn vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc4bn c4_1 quarter_bn vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nc4dp c4_3 quarter_b vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ 3 fins: also clocks the word counter and wstb chain
+Nc4dn c4_3 quarter_b vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+
+* Word counter on c4_3, stops after the fourth word
+Nwcackp wca_ckb c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: 2 GHz clock
+Nwcackn wca_ckb c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcatmn wca_m wca_ckb word_bn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcatmp wca_m c4_3 word_bn vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagmpa wca_mb wca_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagmpb wca_mb runn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagmna wca_mb wca_m wcagm_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagmnb wcagm_m runn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafmp1 wcafm_pm wca_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafmp2 wca_m wca_ckb wcafm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafmn2 wca_m c4_3 wcafm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafmn1 wcafm_nm wca_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcatsn wca_s c4_3 wca_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcatsp wca_s wca_ckb wca_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagspa wcags_m wca_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nwcagspb word_a clear wcags_m vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nwcagsna word_a wca_s vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcagsnb word_a clear vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafsp1 wcafs_pm word_a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafsp2 wca_s c4_3 wcafs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafsn2 wca_s wca_ckb wcafs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcafsn1 wcafs_nm word_a vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbckp wcb_ckb c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbckn wcb_ckb c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbtmn wcb_m wcb_ckb word_a vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbtmp wcb_m c4_3 word_a vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgmpa wcb_mb wcb_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgmpb wcb_mb runn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgmna wcb_mb wcb_m wcbgm_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgmnb wcbgm_m runn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfmp1 wcbfm_pm wcb_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfmp2 wcb_m wcb_ckb wcbfm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfmn2 wcb_m c4_3 wcbfm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfmn1 wcbfm_nm wcb_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbtsn wcb_s c4_3 wcb_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbtsp wcb_s wcb_ckb wcb_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgspa wcbgs_m wcb_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nwcbgspb word_b clear wcbgs_m vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nwcbgsna word_b wcb_s vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbgsnb word_b clear vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfsp1 wcbfs_pm word_b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfsp2 wcb_s c4_3 wcbfs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfsn2 wcb_s wcb_ckb wcbfs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwcbfsn1 wcbfs_nm word_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwbnp word_bn word_b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwbnn word_bn word_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nlastpa last_m word_a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nlastpb last word_bn last_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nlastna last word_a vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nlastnb last word_bn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
+* Stop flop, cleared only by open
+Nopenbp openb open vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nopenbn openb open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpckp stp_ckb c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: clocked once a burst
+Nstpckn stp_ckb c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstptmn stp_m stp_ckb last vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstptmp stp_m c4_3 last vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgmpa stp_mb stp_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgmpb stp_mb openb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgmna stp_mb stp_m stpgm_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgmnb stpgm_m openb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfmp1 stpfm_pm stp_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfmp2 stp_m stp_ckb stpfm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfmn2 stp_m c4_3 stpfm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfmn1 stpfm_nm stp_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstptsn stp_s c4_3 stp_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstptsp stp_s stp_ckb stp_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgspa stpgs_m stp_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nstpgspb stop open stpgs_m vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nstpgsna stop stp_s vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpgsnb stop open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfsp1 stpfs_pm stop vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfsp2 stp_s c4_3 stpfs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfsn2 stp_s stp_ckb stpfs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstpfsn1 stpfs_nm stop vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
+* Close pulse on the rising stop
+Nstopnp stopn stop vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nstopnn stopn stop vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl1p cdl1 stop vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: close pulse width
+Ncdl1n cdl1 stop vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl1xp cdl1x cdl1 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ dummy gate load, tracks logic delay
+Ncdl1xn cdl1x cdl1 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl2p cdl2 cdl1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl2n cdl2 cdl1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl2xp cdl2x cdl2 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl2xn cdl2x cdl2 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl3p cdl3 cdl2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl3n cdl3 cdl2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl3xp cdl3x cdl3 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl3xn cdl3x cdl3 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl4p cdl4 cdl3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl4n cdl4 cdl3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl4xp cdl4x cdl4 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl4xn cdl4x cdl4 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl5p cdl5 cdl4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl5n cdl5 cdl4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl5xp cdl5x cdl5 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl5xn cdl5x cdl5 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl6p cdl6 cdl5 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl6n cdl6 cdl5 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl6xp cdl6x cdl6 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl6xn cdl6x cdl6 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl7p cdl7 cdl6 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl7n cdl7 cdl6 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl7xp cdl7x cdl7 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl7xn cdl7x cdl7 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ncdl8p stopd cdl7 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ncdl8n stopd cdl7 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclspa cls_m stopn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclspb closepre stopd cls_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclsna closepre stopn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclsnb closepre stopd vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclsbp closen closepre vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclsbn closen closepre vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nclsop close closen vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: gate input and wire
+Nclson close closen vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+
+* Word strobe, c4_3 delayed past the demux output register
+Nwdl1p wdl1 c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: wstb delay
+Nwdl1n wdl1 c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl1xp wdl1x wdl1 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ dummy gate load, tracks logic delay
+Nwdl1xn wdl1x wdl1 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl2p wdl2 wdl1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl2n wdl2 wdl1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl2xp wdl2x wdl2 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl2xn wdl2x wdl2 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl3p wdl3 wdl2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl3n wdl3 wdl2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl3xp wdl3x wdl3 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl3xn wdl3x wdl3 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl4p wdl4 wdl3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl4n wdl4 wdl3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl4xp wdl4x wdl4 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl4xn wdl4x wdl4 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl5p wdl5 wdl4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl5n wdl5 wdl4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl5xp wdl5x wdl5 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl5xn wdl5x wdl5 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl6p wdl6 wdl5 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl6n wdl6 wdl5 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl6xp wdl6x wdl6 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl6xn wdl6x wdl6 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl7p wdl7 wdl6 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl7n wdl7 wdl6 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl7xp wdl7x wdl7 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl7xn wdl7x wdl7 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl8p wdl8 wdl7 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl8n wdl8 wdl7 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl8xp wdl8x wdl8 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl8xn wdl8x wdl8 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl9p wdl9 wdl8 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl9n wdl9 wdl8 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl9xp wdl9x wdl9 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl9xn wdl9x wdl9 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl10p wdl10 wdl9 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl10n wdl10 wdl9 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl10xp wdl10x wdl10 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl10xn wdl10x wdl10 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl11p wdl11 wdl10 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl11n wdl11 wdl10 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl11xp wdl11x wdl11 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl11xn wdl11x wdl11 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl12p wdl12 wdl11 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl12n wdl12 wdl11 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl12xp wdl12x wdl12 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl12xn wdl12x wdl12 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl13p wdl13 wdl12 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl13n wdl13 wdl12 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl13xp wdl13x wdl13 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl13xn wdl13x wdl13 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl14p wstbpre wdl13 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl14n wstbpre wdl13 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwsbp wstbn wstbpre vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwsbn wstbn wstbpre vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwsop wstb wstbn vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: FIFO write clock
+Nwson wstb wstbn vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+
+* Wire load
+Cw_ckf ckf vss {0.15f*wire*cscale}
+Cw_pwrq_m pwrq_m vss {0.15f*wire*cscale}
+Cw_pwrb_m pwrb_m vss {0.15f*wire*cscale}
+Cw_power power vss {0.15f*wire*cscale}
+Cw_powerb powerb vss {0.15f*wire*cscale}
+Cw_frz_m1 frz_m1 vss {0.15f*wire*cscale}
+Cw_frz_m2 frz_m2 vss {0.15f*wire*cscale}
+Cw_runn runn vss {0.15f*wire*cscale}
+Cw_clear clear vss {0.15f*wire*cscale}
+Cw_tog_m tog_m vss {0.15f*wire*cscale}
+Cw_tog_mb tog_mb vss {0.15f*wire*cscale}
+Cw_tog_s tog_s vss {0.15f*wire*cscale}
+Cw_toggm_m toggm_m vss {0.15f*wire*cscale}
+Cw_togfm_pm togfm_pm vss {0.15f*wire*cscale}
+Cw_togfm_nm togfm_nm vss {0.15f*wire*cscale}
+Cw_toggs_m toggs_m vss {0.15f*wire*cscale}
+Cw_togfs_pm togfs_pm vss {0.15f*wire*cscale}
+Cw_togfs_nm togfs_nm vss {0.15f*wire*cscale}
+Cw_half half vss {0.15f*wire*cscale}
+Cw_halfb halfb vss {0.15f*wire*cscale}
+Cw_jca_m jca_m vss {0.15f*wire*cscale}
+Cw_jca_mb jca_mb vss {0.15f*wire*cscale}
+Cw_jca_s jca_s vss {0.15f*wire*cscale}
+Cw_jca_ckb jca_ckb vss {0.15f*wire*cscale}
+Cw_jcagm_m jcagm_m vss {0.15f*wire*cscale}
+Cw_jcafm_pm jcafm_pm vss {0.15f*wire*cscale}
+Cw_jcafm_nm jcafm_nm vss {0.15f*wire*cscale}
+Cw_jcags_m jcags_m vss {0.15f*wire*cscale}
+Cw_jcafs_pm jcafs_pm vss {0.15f*wire*cscale}
+Cw_jcafs_nm jcafs_nm vss {0.15f*wire*cscale}
+Cw_jcb_m jcb_m vss {0.15f*wire*cscale}
+Cw_jcb_mb jcb_mb vss {0.15f*wire*cscale}
+Cw_jcb_s jcb_s vss {0.15f*wire*cscale}
+Cw_jcb_ckb jcb_ckb vss {0.15f*wire*cscale}
+Cw_jcbgm_m jcbgm_m vss {0.15f*wire*cscale}
+Cw_jcbfm_pm jcbfm_pm vss {0.15f*wire*cscale}
+Cw_jcbfm_nm jcbfm_nm vss {0.15f*wire*cscale}
+Cw_jcbgs_m jcbgs_m vss {0.15f*wire*cscale}
+Cw_jcbfs_pm jcbfs_pm vss {0.15f*wire*cscale}
+Cw_jcbfs_nm jcbfs_nm vss {0.15f*wire*cscale}
+Cw_quarter_a quarter_a vss {0.15f*wire*cscale}
+Cw_quarter_b quarter_b vss {0.15f*wire*cscale}
+Cw_quarter_an quarter_an vss {0.15f*wire*cscale}
+Cw_quarter_bn quarter_bn vss {0.15f*wire*cscale}
+Cw_wca_m wca_m vss {0.15f*wire*cscale}
+Cw_wca_mb wca_mb vss {0.15f*wire*cscale}
+Cw_wca_s wca_s vss {0.15f*wire*cscale}
+Cw_wca_ckb wca_ckb vss {0.15f*wire*cscale}
+Cw_wcagm_m wcagm_m vss {0.15f*wire*cscale}
+Cw_wcafm_pm wcafm_pm vss {0.15f*wire*cscale}
+Cw_wcafm_nm wcafm_nm vss {0.15f*wire*cscale}
+Cw_wcags_m wcags_m vss {0.15f*wire*cscale}
+Cw_wcafs_pm wcafs_pm vss {0.15f*wire*cscale}
+Cw_wcafs_nm wcafs_nm vss {0.15f*wire*cscale}
+Cw_wcb_m wcb_m vss {0.15f*wire*cscale}
+Cw_wcb_mb wcb_mb vss {0.15f*wire*cscale}
+Cw_wcb_s wcb_s vss {0.15f*wire*cscale}
+Cw_wcb_ckb wcb_ckb vss {0.15f*wire*cscale}
+Cw_wcbgm_m wcbgm_m vss {0.15f*wire*cscale}
+Cw_wcbfm_pm wcbfm_pm vss {0.15f*wire*cscale}
+Cw_wcbfm_nm wcbfm_nm vss {0.15f*wire*cscale}
+Cw_wcbgs_m wcbgs_m vss {0.15f*wire*cscale}
+Cw_wcbfs_pm wcbfs_pm vss {0.15f*wire*cscale}
+Cw_wcbfs_nm wcbfs_nm vss {0.15f*wire*cscale}
+Cw_last_m last_m vss {0.15f*wire*cscale}
+Cw_word_a word_a vss {0.15f*wire*cscale}
+Cw_word_b word_b vss {0.15f*wire*cscale}
+Cw_word_bn word_bn vss {0.15f*wire*cscale}
+Cw_last last vss {0.15f*wire*cscale}
+Cw_stp_m stp_m vss {0.15f*wire*cscale}
+Cw_stp_mb stp_mb vss {0.15f*wire*cscale}
+Cw_stp_s stp_s vss {0.15f*wire*cscale}
+Cw_stp_ckb stp_ckb vss {0.15f*wire*cscale}
+Cw_stpgm_m stpgm_m vss {0.15f*wire*cscale}
+Cw_stpfm_pm stpfm_pm vss {0.15f*wire*cscale}
+Cw_stpfm_nm stpfm_nm vss {0.15f*wire*cscale}
+Cw_stpgs_m stpgs_m vss {0.15f*wire*cscale}
+Cw_stpfs_pm stpfs_pm vss {0.15f*wire*cscale}
+Cw_stpfs_nm stpfs_nm vss {0.15f*wire*cscale}
+Cw_openb openb vss {0.15f*wire*cscale}
+Cw_stop stop vss {0.15f*wire*cscale}
+Cw_stopn stopn vss {0.15f*wire*cscale}
+Cw_stopd stopd vss {0.15f*wire*cscale}
+Cw_cdl1 cdl1 vss {0.15f*wire*cscale}
+Cw_cdl1x cdl1x vss {0.15f*wire*cscale}
+Cw_cdl2 cdl2 vss {0.15f*wire*cscale}
+Cw_cdl2x cdl2x vss {0.15f*wire*cscale}
+Cw_cdl3 cdl3 vss {0.15f*wire*cscale}
+Cw_cdl3x cdl3x vss {0.15f*wire*cscale}
+Cw_cdl4 cdl4 vss {0.15f*wire*cscale}
+Cw_cdl4x cdl4x vss {0.15f*wire*cscale}
+Cw_cdl5 cdl5 vss {0.15f*wire*cscale}
+Cw_cdl5x cdl5x vss {0.15f*wire*cscale}
+Cw_cdl6 cdl6 vss {0.15f*wire*cscale}
+Cw_cdl6x cdl6x vss {0.15f*wire*cscale}
+Cw_cdl7 cdl7 vss {0.15f*wire*cscale}
+Cw_cdl7x cdl7x vss {0.15f*wire*cscale}
+Cw_cls_m cls_m vss {0.15f*wire*cscale}
+Cw_closepre closepre vss {0.15f*wire*cscale}
+Cw_closen closen vss {0.15f*wire*cscale}
+Cw_close close vss {0.15f*wire*cscale}
+Cw_wdl1 wdl1 vss {0.15f*wire*cscale}
+Cw_wdl1x wdl1x vss {0.15f*wire*cscale}
+Cw_wdl2 wdl2 vss {0.15f*wire*cscale}
+Cw_wdl2x wdl2x vss {0.15f*wire*cscale}
+Cw_wdl3 wdl3 vss {0.15f*wire*cscale}
+Cw_wdl3x wdl3x vss {0.15f*wire*cscale}
+Cw_wdl4 wdl4 vss {0.15f*wire*cscale}
+Cw_wdl4x wdl4x vss {0.15f*wire*cscale}
+Cw_wdl5 wdl5 vss {0.15f*wire*cscale}
+Cw_wdl5x wdl5x vss {0.15f*wire*cscale}
+Cw_wdl6 wdl6 vss {0.15f*wire*cscale}
+Cw_wdl6x wdl6x vss {0.15f*wire*cscale}
+Cw_wdl7 wdl7 vss {0.15f*wire*cscale}
+Cw_wdl7x wdl7x vss {0.15f*wire*cscale}
+Cw_wdl8 wdl8 vss {0.15f*wire*cscale}
+Cw_wdl8x wdl8x vss {0.15f*wire*cscale}
+Cw_wdl9 wdl9 vss {0.15f*wire*cscale}
+Cw_wdl9x wdl9x vss {0.15f*wire*cscale}
+Cw_wdl10 wdl10 vss {0.15f*wire*cscale}
+Cw_wdl10x wdl10x vss {0.15f*wire*cscale}
+Cw_wdl11 wdl11 vss {0.15f*wire*cscale}
+Cw_wdl11x wdl11x vss {0.15f*wire*cscale}
+Cw_wdl12 wdl12 vss {0.15f*wire*cscale}
+Cw_wdl12x wdl12x vss {0.15f*wire*cscale}
+Cw_wdl13 wdl13 vss {0.15f*wire*cscale}
+Cw_wdl13x wdl13x vss {0.15f*wire*cscale}
+Cw_wstbpre wstbpre vss {0.15f*wire*cscale}
+Cw_wstbn wstbn vss {0.15f*wire*cscale}
+Cw_wstb wstb vss {0.15f*wire*cscale}
+Cw_c2_1 c2_1 vss {0.15f*wire*cscale}
+Cw_c2_0 c2_0 vss {0.15f*wire*cscale}
+Cw_c4_3 c4_3 vss {0.15f*wire*cscale}
+Cw_c4_2 c4_2 vss {0.15f*wire*cscale}
+Cw_c4_1 c4_1 vss {0.15f*wire*cscale}
+Cw_c4_0 c4_0 vss {0.15f*wire*cscale}
+.ends clk_div

@@ -1,0 +1,142 @@
+Design failures
+===============
+
+Each failure met while the lane was built, with its cause and the fix that is now in the design. Figures are from schematic runs at the corner named.
+
+Channel and pads
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The skin and dielectric fit of the channel gave NaN element values.
+     - An unconstrained least-squares fit drove branch weights to zero.
+     - Fixed geometric weights (square root of frequency for skin, frequency for dielectric) with a scalar fit.
+   * - FEXT came out at -38.8 dB at 8 GHz.
+     - The first coupling guess (capacitive 0.094, inductive 0.047) was far too weak in the inductive part.
+     - Capacitive coupling 0.04 and mutual inductance 0.135 per section, giving -25.0 dB at tt.
+   * - The IFFT known-answer test of the pulse response failed.
+     - About 1.5 % of ringing on the pulse top from the 100 GHz cut-off of the .ac sweep.
+     - The test compares the 50 % crossing centre and the height within 2 %.
+   * - Rising pad edges of the DRAM driver lagged falling ones by 5 to 6 ps.
+     - Slow turn-off of the pull-down gate and late turn-on of the source-follower pull-up.
+     - Larger pull-down NAND and predriver, and a 32-fin pull-up predriver.
+   * - pad_tb stopped on a singular matrix at a BSIM-CMG internal node at the fast corners.
+     - Held drivers leave internal nodes with no DC path in the operating point.
+     - The bench uses .option noopiter and rshunt of 1 Gohm. Leakage is read only at the hot corners, where the shunt current is negligible.
+
+Receiver and VREF
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias start-up stayed partly on and doubled the reference current.
+     - A 1-fin PMOS pull-up at full gate drive held the kick device on.
+     - A 100 kohm pull-up.
+   * - A resistor-loaded gain stage lost bits at ff_hot.
+     - Its output common mode is I times R and does not follow the inverter trip point.
+     - Mirror-loaded gain pairs returned through 1.8 kohm to a shorted copy of the first inverter.
+   * - The CTLE over-equalised (8.8 ps of output jitter at tt).
+     - The zero sat at 1.9 GHz with 55 to 100 fF of degeneration capacitance.
+     - 35 fF, which puts the zero near 3 GHz.
+   * - ss_hot and ff_hot dropped bits with 2 kohm loads.
+     - The bias current rises with temperature and pushed the CTLE pair into triode.
+     - 1.4 kohm loads and an 8-fin output PMOS, which also brings the duty error back to -0.36 ps at tt.
+   * - The DAC bench aborted with a time step too small a few ns after code edges.
+     - Not found. It disappears when the whole receiver is not in the same deck.
+     - The DAC bench loads vref with an equivalent 48-fin gate. The lane runs the DAC with the real receiver, and the risk is listed in signoff/pending until a lane run passes.
+
+Strobe gate and gate delay
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The open pulse width varied 2.1 times over corners with an inverter delay.
+     - rscale and cscale move with process, so an RC or a plain inverter chain spreads twice.
+     - A MOS gate capacitor, a PMOS-heavy detector and a start delay subtracted from the width: 1.30 times over corners.
+   * - Ideal load capacitors in gate_delay gave a slow-to-fast step ratio of 3.2.
+     - cscale on top of the transistor spread.
+     - MOS gate loads, which give about 1.7.
+   * - A bench ran its transient twice.
+     - In ngspice batch mode a .control block with run is followed by a second run of the netlist.
+     - Every deck ends its control block with quit.
+
+Samplers, divider and demux
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Sampler hold time of 12 to 14 ps.
+     - The StrongARM latch decides about 10 ps after its clock crosses mid-rail.
+     - Two inverters of data buffer inside the sampler move the sampling instant onto the clock edge at the pins.
+   * - close stuck high after the burst.
+     - The pulse chain had an odd number of inverters.
+     - An even chain.
+   * - q3 and q6 never loaded at tt.
+     - The output register fired before the flops on c4_3 had settled.
+     - The last df bit is taken on a late copy of c4_3 and the output register loads after it.
+   * - q0 errors at ss_cold.
+     - Capacitor-loaded delay chains slowed 2.5 times and the load came after the next word overwrote the bit.
+     - Delay chains of gate-loaded inverters, which track logic delay.
+   * - c2 gave 11 of 16 edges at ss_hot.
+     - The 125 ps toggle loop did not close.
+     - The toggle flop takes the clock and its complement directly, with 2-fin devices.
+
+Deskew and replica
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Load transistors with drain and source on one net stopped the operating point.
+     - A zero drain-source voltage gives a singular internal node with this model.
+     - The gate loads are inverters with their own output net.
+   * - A slow-to-fast ratio of about 3 with 1-fin loads.
+     - The wire capacitance, which scales with cscale, dominated the unit.
+     - 9+9 fin loads, so the gate capacitance dominates.
+   * - Steps of +4.6 ps at codes 16 and 24.
+     - A loaded pair slowed the input edge of the next pair.
+     - An edge-restoring inverter after each loaded pair.
+   * - Steps grew with code.
+     - A weak switch hid its load until the edges slowed.
+     - Switch fins equal to load fins.
+   * - A -5 ps then +9 ps step at code 8 at ss_hot in the sweep.
+     - The decode settled too slowly after a code change.
+     - 8-fin select drivers and 100 ps of settling in each 580 ps slot.
+
+Lane
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first whole-lane run stopped in the operating point (gmin and source stepping failed, time step too small at the DRAM predriver input).
+     - About 2,300 BSIM-CMG devices with latches, MOS capacitors and held drivers have no well-posed DC solution from ngspice's start.
+     - The lane starts from zero with uic while rst is high for the first nanosecond, and the first request comes at 2 ns.

@@ -1,0 +1,1 @@
+"""kouread read path: lane runs, measurements and model."""

@@ -1,0 +1,239 @@
+"""Capture path check"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kouread import measure
+
+from kouread import spice
+
+BENCH = spice.ROOT / "benches" / "capture_tb.sp"
+RAW = "capture_tb.raw"
+
+CYCLES_PER_BURST = 16
+WORDS_PER_BURST = 4
+BITS_PER_WORD = 8
+BURSTS = 2
+BURST_GAP = 300e-12
+Q_SETUP = 10e-12
+Q_HOLD = 150e-12
+WSTB_WIDTH = 60e-12
+CLOSE_WIDTH = 40e-12
+
+# A phase's high and low pulses add up to its period, so any rise and fall skew makes one of
+# them shorter than half. A pulse below 90 percent of half its period is counted as a runt.
+RUNT = 0.9
+
+PHASES = {"c2_1": 1, "c2_0": 1, "c4_3": 2, "c4_2": 2, "c4_1": 2, "c4_0": 2}
+
+
+class CheckError(ValueError):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) from an all-ones seed, as the bench sends it."""
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def crossings(time, wave, level, direction):
+    """Interpolated times where wave crosses level, rising for +1 and falling for -1."""
+    try:
+        return measure.crossings(time, wave, level, "rise" if direction > 0 else "fall")
+    except ValueError as error:
+        raise CheckError(str(error)) from None
+
+
+def pulses(time, wave, level):
+    """Widths of every complete high and low pulse."""
+    edges = np.sort(np.concatenate([crossings(time, wave, level, 1), crossings(time, wave, level, -1)]))
+    return np.diff(edges)
+
+
+def group(edges, gap=BURST_GAP):
+    """Split sorted edge times into bursts wherever they are further apart than gap."""
+    if len(edges) == 0:
+        return []
+    breaks = np.nonzero(np.diff(edges) > gap)[0] + 1
+    return np.split(edges, breaks)
+
+
+def level_at(time, wave, when):
+    return np.interp(when, time, wave)
+
+
+def check(vectors):
+    """Figures and failures of one capture run."""
+    needed = ["v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)", "v(open)", "v(wstb)", "v(close)"]
+    needed += [f"v({name})" for name in PHASES] + [f"v(q{bit})" for bit in range(BITS_PER_WORD)]
+    missing = [name for name in needed if name not in vectors]
+    if missing or "time" not in vectors:
+        raise CheckError(f"raw file lacks {', '.join(missing) or 'time'}")
+    time = np.real(vectors["time"])
+    wave = {name[2:-1]: np.real(vectors[name]) for name in needed}
+    supply = float(np.max(wave["clk_r"]))
+    if supply < 0.5:
+        raise CheckError(f"strobe never rises above {supply:.3f} V")
+    half = supply / 2
+    figures, failures = {}, []
+
+    # Skip the power-up transient before the first open pulse
+    opens = crossings(time, wave["open"], half, -1)
+    if len(opens) == 0:
+        raise CheckError("no open pulse")
+    keep = time >= opens[0]
+    time = time[keep]
+    wave = {name: values[keep] for name, values in wave.items()}
+
+    # Find strobe cycles per burst
+    rising = crossings(time, wave["clk_r"], half, 1)
+    falling = crossings(time, wave["clk_r"], half, -1)
+    strobe = group(rising)
+    print(f"capture_check: {len(strobe)} bursts, {[len(b) for b in strobe]} strobe cycles")
+    figures["bursts"] = len(strobe)
+    if len(strobe) != BURSTS or any(len(b) != CYCLES_PER_BURST for b in strobe):
+        failures.append(f"expected {BURSTS} bursts of {CYCLES_PER_BURST} strobe cycles")
+    period = float(np.mean(np.concatenate([np.diff(b) for b in strobe if len(b) > 1])))
+    figures["strobe_period_ps"] = period * 1e12
+
+    # Check the data at the sampler pins against PRBS7
+    sent = prbs7(BURSTS * CYCLES_PER_BURST * 2)
+    sample_r = rising
+    sample_f = crossings(time, wave["clk_f"], half, 1)
+    pins = []
+    for burst in group(np.sort(np.concatenate([sample_r, sample_f]))):
+        pins += [int(level_at(time, wave["inp"], t) > level_at(time, wave["inn"], t)) for t in burst]
+    bench_errors = sum(a != b for a, b in zip(pins, sent)) + abs(len(pins) - len(sent))
+    figures["bench_bit_errors"] = bench_errors
+    if bench_errors:
+        failures.append(f"data at the sampler pins differs from PRBS7 in {bench_errors} bits")
+
+    # Count divider edges against strobe edges
+    for burst, edges in enumerate(strobe):
+        start, stop = edges[0] - 30e-12, edges[-1] + 2 * period
+        c2 = [t for name in ("c2_0",) for d in (1, -1) for t in crossings(time, wave[name], half, d)]
+        c4 = [t for name in ("c4_0", "c4_1") for d in (1, -1) for t in crossings(time, wave[name], half, d)]
+        count2 = sum(start < t < stop for t in c2)
+        count4 = sum(start < t < stop for t in c4)
+        figures[f"divider_c2_edges_burst{burst}"] = count2
+        figures[f"divider_c4_edges_burst{burst}"] = count4
+        if count2 != len(edges) or count4 != len(edges):
+            failures.append(f"burst {burst}: {count2} c2 and {count4} c4 edges for {len(edges)} strobe cycles")
+
+    # Measure phase pulses against half their period
+    worst_width, worst_ratio = np.inf, np.inf
+    for name, cycles in PHASES.items():
+        widths = pulses(time, wave[name], half)
+        if len(widths) == 0:
+            failures.append(f"{name} never toggles")
+            continue
+        worst_width = min(worst_width, float(np.min(widths)))
+        worst_ratio = min(worst_ratio, float(np.min(widths)) / (cycles * period))
+    figures["min_phase_pulse_ps"] = worst_width * 1e12
+    figures["min_phase_pulse_ratio"] = worst_ratio
+    if worst_ratio < RUNT:
+        failures.append(f"runt phase pulse, {worst_ratio:.3f} of half its period")
+
+    # Find word strobes and close pulses
+    wstb = crossings(time, wave["wstb"], half, 1)
+    words = group(wstb, gap=1e-9)
+    figures["wstb_edges"] = len(wstb)
+    if [len(w) for w in words] != [WORDS_PER_BURST] * BURSTS:
+        failures.append(f"wstb edges per burst {[len(w) for w in words]}, expected {WORDS_PER_BURST}")
+    widths = pulses(time, wave["wstb"], half)
+    high = widths[0::2] if wave["wstb"][0] < half else widths[1::2]
+    figures["wstb_min_width_ps"] = float(np.min(high)) * 1e12 if len(high) else 0.0
+    if figures["wstb_min_width_ps"] < WSTB_WIDTH * 1e12:
+        failures.append("wstb pulse narrower than 60 ps")
+    close_up = crossings(time, wave["close"], half, 1)
+    close_down = crossings(time, wave["close"], half, -1)
+    figures["close_pulses"] = len(close_up)
+    close_widths = [min([d for d in close_down if d > u], default=time[-1]) - u for u in close_up]
+    figures["close_min_width_ps"] = min(close_widths, default=0.0) * 1e12
+    if len(close_up) != BURSTS or figures["close_min_width_ps"] < CLOSE_WIDTH * 1e12:
+        failures.append(f"{len(close_up)} close pulses, narrowest {figures['close_min_width_ps']:.1f} ps")
+    for burst, edges in enumerate(strobe):
+        last_fall = max([t for t in falling if edges[0] < t < edges[-1] + period], default=np.inf)
+        if not any(last_fall < u < last_fall + 2 * period for u in close_up):
+            failures.append(f"burst {burst}: no close within two cycles of the last falling edge")
+
+    # Compare each word at its wstb rising edge
+    q_edges = np.sort(np.concatenate([crossings(time, wave[f"q{bit}"], half, d)
+                                      for bit in range(BITS_PER_WORD) for d in (1, -1)]))
+    errors, compared, before, after = 0, 0, np.inf, np.inf
+    for burst, edges in enumerate(words[:BURSTS]):
+        for word, when in enumerate(edges[:WORDS_PER_BURST]):
+            for bit in range(BITS_PER_WORD):
+                index = (burst * WORDS_PER_BURST + word) * BITS_PER_WORD + bit
+                got = int(level_at(time, wave[f"q{bit}"], when) > half)
+                errors += got != sent[index]
+                compared += 1
+            earlier = q_edges[q_edges <= when]
+            later = q_edges[q_edges > when]
+            if len(earlier):
+                before = min(before, when - earlier[-1])
+            if len(later):
+                after = min(after, later[0] - when)
+    missing_bits = len(sent) - compared
+    figures["bit_errors"] = errors + missing_bits
+    figures["bits_compared"] = compared
+    figures["q_setup_to_wstb_ps"] = before * 1e12 if np.isfinite(before) else 1e3
+    figures["q_hold_after_wstb_ps"] = min(after, time[-1] - words[-1][-1]) * 1e12 if words else 0.0
+    print(f"capture_check: compared {compared} bits in {sum(len(w) for w in words)} words")
+    if figures["bit_errors"]:
+        failures.append(f"{errors} bit errors and {missing_bits} bits not delivered")
+    if before < Q_SETUP:
+        failures.append(f"q7..q0 settle only {before * 1e12:.1f} ps before wstb")
+    if figures["q_hold_after_wstb_ps"] < Q_HOLD * 1e12:
+        failures.append(f"q7..q0 hold only {figures['q_hold_after_wstb_ps']:.1f} ps after wstb")
+    return figures, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run benches/capture_tb.sp and check the captured words")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--raw", help="check this raw file instead of running the bench")
+    parser.add_argument("--cells", help="comma-separated cells to include instead of every cell")
+    arguments = parser.parse_args(argv)
+
+    # Run the bench unless a raw file is given
+    if arguments.raw:
+        raw = Path(arguments.raw)
+    else:
+        corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+        if arguments.wire is not None:
+            corner = corner.with_params(wire=arguments.wire)
+        folder = spice.ROOT / "build" / "bench" / f"capture_tb_{corner.name}"
+        if arguments.wire is not None:
+            folder = folder.with_name(folder.name + f"_wire{arguments.wire:g}")
+        print(f"capture_check: running {BENCH.name} at {corner.name} in {folder}")
+        cells = arguments.cells.split(",") if arguments.cells else None
+        spice.run(BENCH.read_text(), folder, corner, name=BENCH.stem, cells=cells)
+        raw = folder / RAW
+
+    # Check the waveforms
+    print(f"capture_check: reading {raw}")
+    try:
+        figures, failures = check(spice.read_raw(raw))
+    except (CheckError, spice.SimulationError, OSError) as error:
+        print(f"capture_check: FAIL {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"capture_check: FAIL {failure}")
+    print("capture_check: PASS" if not failures else f"capture_check: {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,6 +20,19 @@ setup: $(STAMP)
 lane: $(STAMP)
 	$(PYTHON) -m kouread.lane --corner $(CORNER) --wire $(WIRE)
 
+# block sweeps, longer than CI wants
+strobe-sweep: $(STAMP)
+	$(PYTHON) -m kouread.strobe_sweep --corner $(CORNER) --wire $(WIRE)
+
+deskew-sweep: $(STAMP)
+	$(PYTHON) -m kouread.deskew_sweep --corner $(CORNER) --wire $(WIRE)
+
+capture: $(STAMP)
+	$(PYTHON) -m kouread.capture_check --corner $(CORNER) --wire $(WIRE)
+
+channel: $(STAMP)
+	$(PYTHON) -m kouread.channel --plot
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 

@@ -22,8 +22,9 @@ Xesdleak padleak vq 0 pad_esd
 Vodt padodt 0 dc 0.125
 Xodtalone padodt en 0 odt
 
-* Driver with the pad held at mid swing
-Vup padup 0 dc 0.125
+* Driver with the pull-up at the high level and the pull-down at mid swing
+* The pull-up holds the near pad at 260 mV, so that the far pad sees 250 mV after the 1.6 ohm line.
+Vup padup 0 dc 0.26
 Xup vd vd padup vq vd 0 dram_tx
 Vdn paddn 0 dc 0.125
 Xdn 0 vd paddn vq vd 0 dram_tx
@@ -44,7 +45,7 @@ Roff padoff 0 40
 op
 let r_odt = 0.125 / -i(Vodt)
 let switch_share = v(xodtalone.mid) / 0.125
-let r_pullup = (v(vq) - 0.125) / i(Vup)
+let r_pullup = (v(vq) - 0.26) / i(Vup)
 let r_pulldown = 0.125 / -i(Vdn)
 let v_high = v(padhigh)
 let v_low = v(padlow)

@@ -26,15 +26,15 @@ Ndnd dnx oe vss vss nmos_lvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)}
 
 * Output predrivers
 Nupp upg upb vdd vdd pmos_lvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)} $ 32 fins: the follower turns on late, so its gate rises first
-Nupn upg upb vss vss nmos_lvt l=20n nfin=14 asej={aj(14)} adej={aj(14)} psej={pj(14)} pdej={pj(14)}
+Nupn upg upb vss vss nmos_lvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)} $ 20 fins: turns the wider pull-up off in step with the pull-down
 Ndnp dng dnb vdd vdd pmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: falling pad edge within 2 ps of the rising one
 Ndnn dng dnb vss vss nmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
 
-* Pull-up, 340 fins: 40 ohm from vddq with the pad at 125 mV
-Npu1 vddq upg pad vss nmos_lvt l=20n nfin=85 asej={aj(85)} adej={aj(85)} psej={pj(85)} pdej={pj(85)}
-Npu2 vddq upg pad vss nmos_lvt l=20n nfin=85 asej={aj(85)} adej={aj(85)} psej={pj(85)} pdej={pj(85)}
-Npu3 vddq upg pad vss nmos_lvt l=20n nfin=85 asej={aj(85)} adej={aj(85)} psej={pj(85)} pdej={pj(85)}
-Npu4 vddq upg pad vss nmos_lvt l=20n nfin=85 asej={aj(85)} adej={aj(85)} psej={pj(85)} pdej={pj(85)}
+* Pull-up, 476 fins: 38.4 ohm from vddq with the near pad at 260 mV, so the far pad reaches 250 mV
+Npu1 vddq upg pad vss nmos_lvt l=20n nfin=119 asej={aj(119)} adej={aj(119)} psej={pj(119)} pdej={pj(119)}
+Npu2 vddq upg pad vss nmos_lvt l=20n nfin=119 asej={aj(119)} adej={aj(119)} psej={pj(119)} pdej={pj(119)}
+Npu3 vddq upg pad vss nmos_lvt l=20n nfin=119 asej={aj(119)} adej={aj(119)} psej={pj(119)} pdej={pj(119)}
+Npu4 vddq upg pad vss nmos_lvt l=20n nfin=119 asej={aj(119)} adej={aj(119)} psej={pj(119)} pdej={pj(119)}
 
 * Pull-down, 150 fins: 40 ohm with the pad at 125 mV
 Npd1 pad dng vss vss nmos_lvt l=20n nfin=50 asej={aj(50)} adej={aj(50)} psej={pj(50)} pdej={pj(50)}

@@ -1,6 +1,7 @@
 """Capture path check"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -215,6 +216,8 @@ def main(argv=None):
         folder = spice.ROOT / "build" / "bench" / f"capture_tb_{corner.name}"
         if arguments.wire is not None:
             folder = folder.with_name(folder.name + f"_wire{arguments.wire:g}")
+        if "SIGNOFF_DIR" in os.environ:
+            folder = Path(os.environ["SIGNOFF_DIR"])
         print(f"capture_check: running {BENCH.name} at {corner.name} in {folder}")
         cells = arguments.cells.split(",") if arguments.cells else None
         spice.run(BENCH.read_text(), folder, corner, name=BENCH.stem, cells=cells)

@@ -87,10 +87,22 @@ def strobe_table(corner, folder):
         if not len(later):
             raise ValueError(f"no clk_r edge after code {codes[index]}")
         delays.append(later[0] - launch)
-    delays = np.array(delays)
+    delays = unwrap(np.array(delays), STROBE_PERIOD)
     if np.any(np.diff(delays) <= 0):
         raise ValueError(f"tap delays are not monotonic: {np.round(delays * 1e12, 2).tolist()}")
     return interpolate_strobe(delays)
+
+
+def unwrap(delays, period):
+    """Add whole periods where a delay falls back by more than half a period.
+
+    A clk_r edge is paired with the last launch before it, so a path longer than a period
+    reads one period short. Only differences between codes are used, so the first code's
+    whole periods do not matter.
+    """
+    steps = np.diff(delays)
+    steps = steps - period * np.round(steps / period)
+    return delays[0] + np.concatenate(([0.0], np.cumsum(steps)))
 
 
 def interpolate_strobe(tap_delays):

@@ -1,0 +1,126 @@
+kouread read path datasheet
+===========================
+
+kouread receives one byte lane of an LPDDR-style interface on ASAP7: eight single-ended DQ at 16 Gb/s (UI 62.5 ps) and a forwarded 8 GHz differential strobe that samples on both edges. This release holds one DQ slice and the whole strobe path in transistors. The other seven DQ slices appear as sampler clock loads on the strobe. Every figure here is from the schematic with estimated wire loads and junction areas, since nothing is drawn, and names the run that produced it. Where a figure comes from a block bench rather than the lane, that is said.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - VDDQ (V)
+     - Temperature (C)
+     - R and C scale
+   * - tt
+     - tt
+     - 0.700
+     - 0.500
+     - 25
+     - 1.0
+   * - ss_hot
+     - ss
+     - 0.665
+     - 0.475
+     - 125
+     - 1.2
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0.475
+     - -40
+     - 1.2
+   * - ff_hot
+     - ff
+     - 0.735
+     - 0.525
+     - 125
+     - 0.8
+   * - ff_cold
+     - ff
+     - 0.735
+     - 0.525
+     - -40
+     - 0.8
+
+Every local net carries 0.15 fF of wire load times the corner's wire factor (1, or 2 for the doubled-wire rows) and cscale.
+
+Lane
+----
+
+LANE_TABLE
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Block
+     - Ports
+     - Function
+   * - pad_esd
+     - pad vddq vss
+     - 40-fin NMOS and PMOS diode clamps and pad metal, 200 fF at 125 mV at tt.
+   * - odt
+     - pad en vss
+     - 36.8 ohm resistor and an slvt switch, 40 ohm in all at tt, the switch 8 % of it.
+   * - vref_dac
+     - code5..code0 vref vdd vddq vss
+     - 12 kohm ladder from VDDQ, 59.7 to 190.3 mV in 2.07 mV steps at tt, six-level NMOS pass tree, 100 fF on vref.
+   * - rx_bias
+     - ibias vdd vss
+     - Beta-multiplier reference with start-up, shared by the nine receivers of a byte.
+   * - rx
+     - inp inn out outb ibias vdd vss
+     - PMOS slvt input pair of 48 fins with RC degeneration (CTLE), mirror-loaded gain pairs, inverters to rail. The same cell receives DQ against VREF and DQS_t against DQS_c.
+   * - dq_replica
+     - in out vdd vss
+     - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0 and the clock buffer with its loads. cellgen/dq_replica.py writes it from those cells.
+   * - deskew
+     - in code4..code0 out outb vdd vss
+     - slvt inverter chain with 31 switched inverter loads; the two MSBs are thermometer coded.
+   * - sampler
+     - clk inp inn q qb vdd vss
+     - Data buffer, StrongARM latch and NAND SR latch. Clock pin of 8 fins of gate.
+   * - gate_delay
+     - in code3..code0 out vdd vss
+     - Binary-weighted chain of gate-loaded inverters, 16 steps over at least one 2 ns clock period.
+   * - dqs_gate
+     - in gate_en close rst out open vdd vss
+     - Edge-armed gate that opens only while the strobe is low, closes on close or rst, and gives a 50 ps open pulse.
+   * - dqs_delay
+     - in code3..code0 out_even out_odd vdd vss
+     - 17 taps of slvt inverter pairs with tap buffers, two tri-state mux trees.
+   * - pi
+     - even odd code3..code0 out outb vdd vss
+     - Eight-unit tri-state interpolator; code3 carries the tap parity and reflects the weights.
+   * - clk_buf
+     - in clk_r clk_f vdd vss
+     - Complementary drivers aligned by cross-coupled pairs, 20-fin outputs.
+   * - clk_div
+     - clk open rst c2_1 c2_0 c4_3..c4_0 wstb close vdd vss
+     - Toggle flop and Johnson counter reset by open, word strobe per 8 bits, close after the 16th falling edge, frozen until the next open.
+   * - demux
+     - dr df c2_1 c2_0 c4_3..c4_0 q7..q0 vdd vss
+     - 17 static flops: 1:4 per sampler and an output register loaded once per word.
+   * - dram_tx (bench)
+     - in oe pad vddq vdd vss
+     - N-over-N DRAM driver with output enable, predriven by NAND gates and inverters.
+   * - channel (bench)
+     - dq, agg, dqs_t, dqs_c near and far
+     - Lossless 40 ohm line of 150 ps behind 12 RLGC sections with skin and dielectric branches. 5.08 dB at 8 GHz, FEXT -25.0 dB at tt.
+   * - code_drive, clock_load (bench)
+     - in out vdd vss; clk vdd vss
+     - Two inverters behind each code source. Seven samplers' clock-pin devices as one load per strobe phase.
+
+Block figures
+-------------
+
+These figures come from the block benches named, on the schematic.
+
+BLOCK_TABLE

@@ -20,30 +20,30 @@ Rloadn an vss {1.4k*rscale}
 * Gain stage, one mirror-loaded pair per phase
 * A single-ended mirror output sets its own level, so the inverters below see a crossing that does
 * not move with the tail current the way a resistor load would.
-Ntailp2 sgp ibias vdd vdd pmos_lvt l=20n nfin=36 asej={aj(36)} adej={aj(36)} psej={pj(36)} pdej={pj(36)} $ 9x the bias diode
-Ngainpp bp ap sgp vdd pmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ gm/ID near 12 at the gain tail current
-Ngainpn mp an sgp vdd pmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
-Nmirrorpd mp mp vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ VGS near 0.3 V keeps the pair saturated
-Nmirrorpo bp mp vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
-Ntailn2 sgn ibias vdd vdd pmos_lvt l=20n nfin=36 asej={aj(36)} adej={aj(36)} psej={pj(36)} pdej={pj(36)}
-Ngainnn bn an sgn vdd pmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
-Ngainnp mn ap sgn vdd pmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
-Nmirrornd mn mn vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
-Nmirrorno bn mn vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
+Ntailp2 sgp ibias vdd vdd pmos_lvt l=20n nfin=72 asej={aj(72)} adej={aj(72)} psej={pj(72)} pdej={pj(72)} $ 18x the bias diode: +-150 mV swing at ss_hot
+Ngainpp bp ap sgp vdd pmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)} $ gm/ID near 12 at the gain tail current
+Ngainpn mp an sgp vdd pmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
+Nmirrorpd mp mp vss vss nmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ VGS near 0.3 V keeps the pair saturated
+Nmirrorpo bp mp vss vss nmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
+Ntailn2 sgn ibias vdd vdd pmos_lvt l=20n nfin=72 asej={aj(72)} adej={aj(72)} psej={pj(72)} pdej={pj(72)}
+Ngainnn bn an sgn vdd pmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
+Ngainnp mn ap sgn vdd pmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
+Nmirrornd mn mn vss vss nmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
+Nmirrorno bn mn vss vss nmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
 
 * Trip-point reference
 * A shorted copy of the first inverter sits at its own trip point, and both gain outputs return
 * to it through Rtrip, so they cross exactly where the inverters switch at every corner.
-Ntripn trip trip vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ same ratio as the first inverters
-Ntripp trip trip vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Ntripn trip trip vss vss nmos_slvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ same flavour and ratio as the first inverters
+Ntripp trip trip vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Rtripp bp trip {1.8k*rscale} $ sets the gain-stage swing
 Rtripn bn trip {1.8k*rscale}
 
 * First inverters
-Nfirstpn cp bn vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ 3:4 puts the trip near mid-rail
-Nfirstpp cp bn vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nfirstnn cn bp vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nfirstnp cn bp vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nfirstpn cp bn vss vss nmos_slvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ slvt 3:4: fast switching on the small swing at ss_hot
+Nfirstpp cp bn vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nfirstnn cn bp vss vss nmos_slvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nfirstnp cn bp vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 
 * Cross-coupled pair
 * The weak inverters pull the two rails together at the crossing, so a common-mode error at bp and bn

@@ -203,27 +203,35 @@ def received_bits(run):
     return words.reshape(-1)
 
 
+def vref_level(run):
+    """The trained VREF, as the median of the DAC output over the run."""
+    time, vref = measure._record(run.wave["time"], run.wave["v(vref)"], "v(vref)")
+    return float(np.median(vref))
+
+
 def path_delay(run):
     """Median delay from the DQ pad crossing of VREF to the same transition at the sampler input.
 
-    The k-th pad crossing of a burst is paired with the k-th sampler crossing after the first one,
-    so the delay may be several UI long.
+    The pad crossings of a burst, with the drop to idle after it, are paired in order with the
+    sampler crossings from the first one on, so the delay may be several UI long. The counts must
+    agree and every pair must give the same delay within half a UI.
     """
     time = run.wave["time"]
-    vref = float(np.median(run.wave["v(vref)"]))
-    pad = measure.crossings(time, run.wave["v(pad_dq)"], vref, "both")
+    pad = measure.crossings(time, run.wave["v(pad_dq)"], vref_level(run), "both")
     sampler = data_crossings(run)
     delays = []
     for burst in run.schedule:
-        mine = pad[(pad > burst.data_start - UI / 2) & (pad < burst.data_end + UI / 2)]
+        mine = pad[(pad > burst.data_start - UI / 2) & (pad < burst.postamble_end + UI)]
         if not len(mine):
             continue
-        theirs = sampler[(sampler > mine[0]) & (sampler < burst.data_end + MAX_PATH)]
-        if len(theirs) < len(mine):
+        theirs = sampler[(sampler > mine[0]) & (sampler < mine[-1] + MAX_PATH)]
+        if len(theirs) != len(mine):
             raise ValueError(f"burst {burst.index}: {len(mine)} pad crossings but {len(theirs)} at the sampler input")
-        delays += list(theirs[: len(mine)] - mine)
+        delays += list(theirs - mine)
     if not delays:
         raise ValueError("no DQ crossing reached the sampler input")
+    if np.ptp(delays) > UI / 2:
+        raise ValueError(f"pad to sampler delays spread over {np.ptp(delays) * 1e12:.1f} ps, so a transition was lost")
     return float(np.median(delays))
 
 
@@ -239,6 +247,7 @@ def sampling_instants(run, edges):
 
 
 def lane_figures(run, tables):
+    """Bits first, then each figure that can be measured; a figure that can't is reported and left out."""
     time = run.wave["time"]
     figures = {}
     received = received_bits(run)
@@ -248,19 +257,27 @@ def lane_figures(run, tables):
     figures["bit0_edge_index"] = shift
     figures["words_received"] = len(received) // 8
 
-    edges = strobe_edges(run)
-    crossings = data_crossings(run)
-    setup, hold, _, _ = measure.sampling_margins(crossings, edges, tables.setup_ps * 1e-12, tables.hold_ps * 1e-12)
-    figures["margin_setup_ps"] = setup * 1e12
-    figures["margin_hold_ps"] = hold * 1e12
+    # margins at the sampler pins
+    try:
+        setup, hold = edge_sides(run, tables)
+        figures["margin_setup_ps"] = setup * 1e12
+        figures["margin_hold_ps"] = hold * 1e12
+    except ValueError as error:
+        say(f"no sampling margin: {error}")
 
-    instants, bits = sampling_instants(run, edges)
-    delay = path_delay(run)
-    vref = float(np.median(run.wave["v(vref)"]))
-    figures["eye_height_mv"] = measure.eye_height(time, run.wave["v(pad_dq)"], instants - delay, bits, vref) * 1e3
-    figures["dq_path_delay_ps"] = delay * 1e12
-    figures["vref_mv"] = vref * 1e3
+    # eye at the pad, at the sampling instants carried back through the DQ path
+    try:
+        edges = strobe_edges(run)
+        instants, bits = sampling_instants(run, edges)
+        delay = path_delay(run)
+        vref = vref_level(run)
+        figures["eye_height_mv"] = measure.eye_height(time, run.wave["v(pad_dq)"], instants - delay, bits, vref) * 1e3
+        figures["dq_path_delay_ps"] = delay * 1e12
+        figures["vref_mv"] = vref * 1e3
+    except ValueError as error:
+        say(f"no eye height: {error}")
 
+    # supply energy over the bursts
     power = 0.0
     windows = [(burst.data_start, burst.data_start + len(burst.bits) * UI) for burst in run.schedule]
     span = sum(stop - start for start, stop in windows)
@@ -323,22 +340,31 @@ def choose_codes(corner, folder, tables, first):
     say(f"scan: setup {setup * 1e12:.2f} ps, hold {hold * 1e12:.2f} ps at strobe {first.strobe}, move {move * 1e12:+.2f} ps")
     say(f"scan: strobe at the gate input {arrival * 1e9:.4f} ns, gate_en wanted {wanted * 1e12:.1f} ps after the request")
     say(f"scan: pad eye middle {middle * 1e3:.1f} mV")
-    offset = code0_offset(run, tables, first)
+    try:
+        offset = code0_offset(run, tables, first)
+    except ValueError as error:
+        say(f"no code-0 offset: {error}")
+        offset = None
     return Codes(vref=vref, deskew=deskew, strobe=strobe, gate=gate), offset
 
 
 def code0_offset(run, tables, codes):
-    """Strobe edge minus the nearest DQ crossing at the sampler pins, referred to strobe and deskew code 0."""
+    """Strobe edge minus the nearest DQ crossing at the sampler pins, at strobe and deskew code 0.
+
+    Each edge is first moved back by the strobe delay that the code adds (and forward by the
+    deskew's), so the nearest crossing is the one that the edge would meet at code 0.
+    """
     edges = strobe_edges(run)
     crossings = data_crossings(run)
-    offsets = []
-    for edge in edges:
-        nearest = crossings[np.argmin(np.abs(crossings - edge))]
-        offsets.append(edge - nearest)
+    if not len(edges) or not len(crossings):
+        raise ValueError("no strobe edge or DQ crossing at the sampler pins")
     shift = tables.strobe_s[codes.strobe] - tables.strobe_s[0]
     if codes.deskew:
         shift -= tables.deskew_s[codes.deskew] - tables.deskew_s[0]
-    return float(np.median(offsets) - shift)
+    offsets = []
+    for edge in edges - shift:
+        offsets.append(edge - crossings[np.argmin(np.abs(crossings - edge))])
+    return float(np.median(offsets))
 
 
 def first_codes(corner, tables):
@@ -375,7 +401,8 @@ def main(argv=None):
     say(f"codes chosen by the scan: {codes.line()}")
     run = simulate(corner, folder, codes, arguments.bursts, "lane")
     figures = lane_figures(run, tables)
-    figures["code0_offset_ps"] = offset * 1e12
+    if offset is not None:
+        figures["code0_offset_ps"] = offset * 1e12
     figures.update({"vref_code": codes.vref, "deskew_code": codes.deskew, "strobe_code": codes.strobe, "gate_code": codes.gate})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -11,6 +11,7 @@ CODE_HOLD = 3 * STROBE_PERIOD
 SWEEP_START = 1.0e-9
 GATE_CODES = (0, 5, 10, 15)
 GATE_REQUEST = 1.0e-9
+GATE_WINDOW = 5.0e-9
 SETTLE = 0.4e-9
 
 # DAC ladder of cells/vref_dac.sp: bottom 1433, 63 steps of 49.75, top 7433 ohm
@@ -134,7 +135,7 @@ def gate_deck(stop):
 
 def gate_table(corner, folder):
     """Delay from gate_req at the gate_delay input to gate_en at every gate code, interpolated."""
-    stop = GATE_REQUEST + 3.6e-9
+    stop = GATE_REQUEST + GATE_WINDOW
     say(f"gate delay at {corner.name}: codes {list(GATE_CODES)}")
     spice.run(gate_deck(stop), folder / "gate", corner, name="gate")
     wave = spice.read_raw(folder / "gate" / "gate.raw")

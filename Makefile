@@ -5,7 +5,7 @@ CORNER ?= tt
 WIRE ?= 1
 STAMP := build/.setup
 
-.PHONY: all setup lane test pytest signoff channel strobe-sweep deskew-sweep capture clean
+.PHONY: all setup lane test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture clean
 
 all: test
 
@@ -26,6 +26,9 @@ strobe-sweep: $(STAMP)
 
 deskew-sweep: $(STAMP)
 	$(PYTHON) -m kouread.deskew_sweep --corner $(CORNER) --wire $(WIRE)
+
+strobe-path: $(STAMP)
+	$(PYTHON) -m kouread.strobe_path --corner $(CORNER) --wire $(WIRE)
 
 capture: $(STAMP)
 	$(PYTHON) -m kouread.capture_check --corner $(CORNER) --wire $(WIRE)

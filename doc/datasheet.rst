@@ -123,4 +123,109 @@ Block figures
 
 These figures come from the block benches named, on the schematic.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - Channel S21 at 8 GHz (dB)
+     - -5.08
+     - -5.95 (ss_hot)
+     - -4.02 (ff_cold)
+     - ``python3 -m kouread.channel``
+   * - FEXT at 8 GHz (dB)
+     - -24.96
+     - -25.63 (ss_hot)
+     - -24.33 (ff_cold)
+     - ``python3 -m kouread.channel``
+   * - Pad and ESD capacitance at 125 mV (fF)
+     - 200.0
+     - 239.4 (ss_cold)
+     - 160.7 (ff_hot)
+     - benches/pad_tb.sp
+   * - ODT resistance (ohm) and switch share
+     - 40.0, 8.0 %
+     - 48.6, 9.1 % (ss_hot)
+     - 32.5, 9.3 % (ff_hot)
+     - benches/pad_tb.sp
+   * - DRAM driver far-pad high level (mV)
+     - 250.4
+     - 221.8 (ss_cold)
+     - 274.5 (ff_hot)
+     - scratch DC deck of the driver, channel, pads and ODT
+   * - Receiver delay (ps)
+     - 24.7
+     - 40.7 (ss_hot)
+     - 26.7 (ff_hot)
+     - benches/rx_tb.sp
+   * - Receiver added jitter, peak to peak (ps)
+     - 0.8
+     - 3.1 (ss_hot), 4.5 (ss_cold)
+     - -1.1 (ff_hot)
+     - benches/rx_tb.sp
+   * - Receiver duty error on DQS (ps)
+     - -0.41
+     - +0.77 (ss_hot)
+     - -1.32 (ff_cold)
+     - benches/rx_tb.sp
+   * - Receiver power (mW)
+     - 0.83
+     - 0.67 (ss_hot)
+     - 1.38 (ff_hot)
+     - benches/rx_tb.sp
+   * - CTLE peaking (dB, at 8.4 GHz)
+     - 3.28
+     -
+     -
+     - benches/rx_ac.sp
+   * - VREF DAC code 0 and 63 (mV), step (mV)
+     - 59.71, 190.30, 2.07
+     -
+     -
+     - benches/vref_dac_tb.sp
+   * - Strobe delay range, code 0 to 127 (ps)
+     - 126.2
+     - 198.9 (ss_hot, wire 2)
+     - 97.5 (ff_cold)
+     - ``make strobe-sweep``
+   * - Strobe step, largest and smallest (ps)
+     - 1.17, 0.73
+     - 2.07, 0.66 (ss_hot, wire 2)
+     - 0.96, 0.27 (ff_cold)
+     - ``make strobe-sweep``
+   * - Deskew range (ps)
+     - 53.8
+     - 76.9 (ss_hot, wire 2)
+     - 42.9 (ff_cold)
+     - ``make deskew-sweep``
+   * - Deskew step, largest (ps)
+     - 1.99
+     - 2.81 (ss_hot, wire 2)
+     - 1.67 (ff_cold)
+     - ``make deskew-sweep``
+   * - Gate delay step, smallest and largest (ps)
+     - 155.7, 193.2
+     - 181.1, 217.4 (ss_cold)
+     - 122.7, 152.4 (ff_cold)
+     - benches/gate_delay_tb.sp
+   * - Gate open pulse (ps)
+     - 49.5
+     - 55.8 (ss_cold)
+     - 47.7 (ff_hot)
+     - signoff bench gate
+   * - Sampler setup, hold, clock to q (ps)
+     - 2.0, 1.0, 24.2
+     - 3.04, 0.46, 29.5 (ss_cold)
+     -
+     - benches/sampler_tb.sp
+   * - Replica minus strobe fixed path at code 0 (ps)
+     - +0.18
+     - +0.30 (ss_cold)
+     - +0.18 (ff_hot)
+     - benches/replica_tb.sp
+
+The receiver figures are from the present cell, whose gain stage has twice the current of the first cut. The replica bench leaves out the receiver, which both paths share. Setup and hold are the data-to-clock times at the sampler pins where the latch fails; under a 10 % growth of clock to q they are about 8.5 and 5.5 ps at tt.

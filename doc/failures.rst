@@ -139,4 +139,22 @@ Lane
      - Fix
    * - The first whole-lane run stopped in the operating point (gmin and source stepping failed, time step too small at the DRAM predriver input).
      - About 2,300 BSIM-CMG devices with latches, MOS capacitors and held drivers have no well-posed DC solution from ngspice's start.
-     - The lane starts from zero with uic while rst is high for the first nanosecond, and the first request comes at 2 ns.
+     - The lane starts from zero with uic while rst is high for the first nanosecond, and the first request comes at 2 ns. The DAC output starts at its programmed level (.ic), since its 100 fF settles through the pass tree in several ns.
+   * - A one-burst lane took 8 minutes, so four bursts would have taken over half an hour a corner.
+     - Device evaluation dominates: 14 full dummy samplers, a free-running aggressor that kept the step small in the idle time, and a 1 ps step cap.
+     - The other slices' samplers are their clock-pin devices (cells/clock_load.sp), the aggressor is driven from 250 ps before each preamble to 250 ps after each postamble, and the step cap is 2 ps (checked against 1 ps on the gate delay to 0.25 ps).
+   * - The DRAM driver's far-pad high level was 221 mV at tt against the 250 mV swing.
+     - The NMOS pull-up was sized for 40 ohm at mid swing and acts as a source follower near the top.
+     - 476 pull-up fins, 38.4 ohm at the 260 mV near-pad level, giving 250.4 mV at the far pad at tt, with a 20-fin predriver to keep the edges within 1 ps.
+   * - The strobe tap sweep of the scan read a 117 ps fall between taps 3 and 4.
+     - A clk_r edge is paired with the last launch before it, so a path longer than one 125 ps period reads a period short.
+     - The tap delays are unwrapped by whole periods.
+   * - The lane at ss_hot with doubled wire stopped in the scan.
+     - The gate delay at code 15 exceeds the 3.6 ns window of the gate sweep there.
+     - A 5 ns window.
+   * - The lane at ss_hot lost DQ transitions at the sampler input, and the script stopped without printing the bit count.
+     - The receiver's gain stage swung only about 75 mV into slow inverters at ss_hot and added 13.5 ps of jitter. The script measured the eye before it printed the bits.
+     - The gain stage has twice the current and pair width (72-fin tails, 48-fin pairs) and slvt first inverters: 3.1 ps of added jitter at ss_hot on benches/rx_tb.sp. The lane prints the bits first and names any figure that it cannot measure, which then fails its row.
+   * - The code-0 offset read about -9 ps at tt and -17 ps at ff_hot.
+     - It took the DQ crossing nearest the trained strobe edge, which sits near the middle of the eye, so the crossing flipped between the two sides.
+     - Each edge is moved back to its code-0 time first, and the nearest crossing there is taken: -4.8 ps at tt from the same run.

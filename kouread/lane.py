@@ -139,7 +139,8 @@ def lane_deck(codes, schedule, sources, stop, vdd, vddq, probes):
 
 PROBES = ["v(q%d)" % bit for bit in range(8)] + [
     "v(wstb)", "v(clk_r)", "v(clk_f)", "v(dq_s)", "v(dq_sb)", "v(pad_dq)", "v(vref)", "v(dr)", "v(df)", "v(dqs_g)",
-    "v(open)", "v(close)", "v(gate_en)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(dq_rx)", "v(dqs_in)", "v(c2_0)", "v(c4_0)",
+    "v(open)", "v(close)", "v(gate_en)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(dq_rx)", "v(dqs_in)",
+    "v(c2_0)", "v(c2_1)", "v(c4_0)", "v(c4_1)", "v(c4_2)", "v(c4_3)",
     "v(ibias)", "i(vdq)", "i(vdqs)", "i(vqdac)"]
 
 

@@ -51,7 +51,79 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-LANE_TABLE
+The lane figures come from ``signoff run signoff/kouread.toml`` (bench lane), with four BL32 bursts of PRBS7 (128 bits) and the codes that the lane's scan chose at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - ss_hot wire 2
+     - ss_cold wire 2
+   * - Bit errors in 128
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 72
+     - 0
+   * - Setup margin (ps)
+     - 25.2
+     - 25.6
+     - 23.9
+     - 24.8
+     - 26.1
+     - 23.8
+     - 24.5
+   * - Hold margin (ps)
+     - 22.2
+     - 22.4
+     - 22.2
+     - 23.3
+     - 22.6
+     - 22.4
+     - 21.1
+   * - Eye height at the pad (mV)
+     - 138.1
+     - 107.0
+     - 106.5
+     - 153.8
+     - 151.6
+     - 102.6
+     - 106.4
+   * - Energy (pJ/bit)
+     - 0.088
+     - 0.074
+     - 0.060
+     - 0.137
+     - 0.105
+     - 0.076
+     - 0.063
+   * - Code-0 offset (ps)
+     - -4.6
+     - -13.5
+     - -3.3
+     - -7.1
+     - -2.1
+     - -15.8
+     - -4.5
+   * - DQ pad to sampler delay (ps)
+     - 212.9
+     - 299.8
+     - 246.9
+     - 193.8
+     - 161.4
+     - 331.7
+     - 273.9
+
+Margins are taken at the sampler pins against a setup time of 3.1 ps and a hold time of 3.0 ps, the larger of the sampler bench's tt and ss_cold figures. The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over the burst windows.
+
+With doubled wire the setup margin moves by -1.8 ps at ss_hot and +0.6 ps at ss_cold, the hold margin by 0.0 and -1.1 ps, and the eye height by -4.4 and -0.1 mV. These are one run each, so a change under about 1 ps is within the scan's one-code placement. At ss_hot with doubled wire the divider's /4 counter gives three word strobes a burst instead of four, so that point loses 72 bits although its sampler margins hold.
 
 Blocks
 ------

@@ -21,12 +21,12 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - A divider held in reset while the gate is closed loses the last delayed edges at long strobe codes, or makes a runt phase pulse.
      - clk_div is reset by a pulse at gate open, in the static preamble, and freezes after the 16th falling edge.
-     - Capture bench (benches/capture_tb.sp, kouread/capture_check.py) counts divider cycles against strobe cycles and fails on a phase pulse under half its period (covered at tt). Strobe-path bench at codes 0 and 127 with the gate closing at both ends of its window (pending).
+     - Capture bench (signoff bench capture) counts divider cycles against strobe cycles at every corner and flags a phase pulse under 0.9 of half its period, since duty distortion alone leaves the shortest at 0.93 (covered). Strobe-path bench through channel, receiver, gate, delay line and clock buffer at strobe codes 0 and 127 (``make strobe-path``): 16 divider cycles per burst at both codes at tt (covered at tt). The gate closing at both ends of its window, and ss_cold (pending).
    * - R3
      - high
      - The strobe path has about five more stages than the DQ path, so code 0 already samples late and bit 0 of each burst is lost.
      - dq_replica copies the gate, tap mux, interpolator and clock buffer into the DQ path, and a deskew cell at code 0 sits in the strobe path (S4).
-     - Lane bench prints code0_offset_ps and bit0_edge_index (covered at every corner it runs).
+     - Lane bench prints code0_offset_ps and bit0_edge_index at every corner, held by the project rows code0_offset and bit0_edge. Bit 0 lands on sampler_r at every corner. The offset is -4.6 ps at tt but -7.1 ps at ff_hot and -13.5 ps at ss_hot (pending).
    * - R4
      - high
      - A gate enable on the 2 ns clock grid opens in the 500 ps preamble only a quarter of the time.
@@ -36,7 +36,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - With fixed even and odd mux outputs the interpolator weight goes to the later tap only on odd codes, so the delay steps back at tap boundaries.
      - pi takes the tap parity on code3 and reflects its weights; each mux changes only while its input has zero weight.
-     - Strobe sweep of all 128 codes (kouread/strobe_sweep.py), failing on a step that is not positive (covered at tt); decode table test tests/test_strobe_decode.py (covered). Sweeps at ss_hot and ss_cold as model rows (pending, model bench not built).
+     - Strobe sweep of all 128 codes (``make strobe-sweep``), failing on a step that is not positive: monotonic at tt, ss_hot wire 2 and ff_cold (covered at tt). Decode table test tests/test_strobe_decode.py (covered). Sweeps at ss_hot and ss_cold as model rows (pending, model bench not built).
    * - R6
      - high
      - Eight taps of up to 24 ps at ss give a 3 ps mean step with no room for interpolator error or doubled wire.
@@ -46,7 +46,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The margin budget spread position errors over both sides and did not budget model placement or the DQS receiver offset.
      - Position errors count in full on one side, setup and hold each on their own side, 2 ps for model placement, 2 mV offset sigma for the shared receiver.
-     - Lane at ss_hot and ss_cold, wire 1 and 2, printing each term it can measure (runs in sign-off; rows pending where unmet).
+     - Lane at ss_hot and ss_cold, wire 1 and 2, in sign-off: setup and hold margins of 21.1 to 25.6 ps at all four points (covered). The check that setup and hold differ by at most one strobe step plus the placement budget (pending, needs the model).
    * - R8
      - high
      - The PRBS7 eye at the pad is wider than the DAC span, so a VREF search at the eye centre passes every code and cancels no offset.
@@ -81,4 +81,4 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The deskew cell's code-0 delay was only in the DQ path, leaving 35 to 65 ps of offset at strobe code 0.
      - A deskew cell at code 0 sits in the strobe path between the receiver and the gate.
-     - Lane bench prints code0_offset_ps at every corner it runs (covered).
+     - Lane bench prints code0_offset_ps at every corner (covered). The offset still misses 5 ps at ff_hot and ss_hot for another cause, listed under R3.

@@ -21,13 +21,38 @@ You need the tools of this machine image (ngspice 45, the ASAP7 kit under `$PDK_
 | `make lane` | installs the Python packages, then runs the whole transistor lane at the typical corner (scan, then four BL32 bursts) and prints its figures; `CORNER=ss_hot WIRE=2` selects another corner |
 | `make test` | installs the Python packages, runs pytest, then `signoff run signoff/kouread.toml` |
 
-The lane at one corner takes about CPU_MINUTES CPU minutes. CI runs `.ci/run`, which checks the tools and calls `make test`.
+The lane at one corner takes about 25 CPU minutes of ngspice, and a whole sign-off run about 40 minutes on 8 cores. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Results
 
 Every figure below is from the schematic on transistors (no layout exists) and names its run. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+The lane figures come from `signoff run signoff/kouread.toml` (bench lane), on the schematic, with the codes that the lane's own scan chose at each corner. Limits are the specification's; a dash means that no row applies there.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | limit |
+|---|---|---|---|---|---|---|---|---|
+| bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 72 / 128 | 0 / 128 | 0 errors, 127 bits |
+| setup margin (ps) | 25.2 | 25.6 | 23.9 | 24.8 | 26.1 | 23.8 | 24.5 | 12.5 at ss |
+| hold margin (ps) | 22.2 | 22.4 | 22.2 | 23.3 | 22.6 | 22.4 | 21.1 | 12.5 at ss |
+| eye height at the pad (mV) | 138.1 | 107.0 | 106.5 | 153.8 | 151.6 | 102.6 | 106.4 | 60 at ss |
+| energy (pJ/bit) | 0.088 | 0.074 | 0.060 | 0.137 | 0.105 | 0.076 | 0.063 | 0.6 at tt |
+| code-0 offset (ps) | -4.6 | -13.5 | -3.3 | -7.1 | -2.1 | -15.8 | -4.5 | within 5, project row |
+| edge index of bit 0 | 0 | 0 | 0 | 0 | 0 | 8 | 0 | 0, project row |
+| codes: VREF, strobe, gate | 31, 36, 9 | 29, 31, 7 | 28, 30, 8 | 31, 41, 10 | 31, 44, 12 | 29, 27, 7 | 28, 27, 8 | |
+
+The deskew stayed at code 0 at every corner. At ss_hot with doubled wire the margins at the sampler pins are fine, but the divider's /4 counter gives only three word strobes a burst, so 72 bits are lost; the row is pending. The code-0 offset misses 5 ps at ss_hot and ff_hot because the DQ receiver sees half the overdrive of the DQS receiver. Doubling the wire load moves the setup margin by -1.8 ps at ss_hot and +0.6 ps at ss_cold, the hold margin by 0.0 and -1.1 ps, and the eye height by -4.4 and -0.1 mV.
+
+Block benches, all on the schematic:
+
+| figure | value | run |
+|---|---|---|
+| channel loss and FEXT at 8 GHz, tt | -5.08 dB, -24.96 dB | `python3 -m kouread.channel` |
+| strobe delay over 128 codes, tt | 126.2 ps range, steps 0.73 to 1.17 ps, monotonic | `make strobe-sweep` |
+| divider cycles at strobe codes 0 and 127, tt | 16 c2 and 16 c4 edges per burst for 16 strobe cycles, narrowest phase pulse 0.95 of half its period | `make strobe-path` |
+| gate bench, every corner | 16 edges per burst after a mid-rail and a toggling idle, none after close | signoff bench gate |
+| capture bench, every corner | 0 errors in 64 bits, 16 divider cycles per burst | signoff bench capture |
+
+The datasheet (doc/datasheet.rst) holds the block figures at their corners. Plots: doc/plots/channel.png (S21 and FEXT) and doc/plots/eye_tt.png (eyes at the DQ pad and at the sampler input, from the tt lane of that sign-off run, drawn by `python3 -m kouread.eyes`).
 
 ## Codes
 

@@ -228,7 +228,7 @@ These figures come from the block benches named, on the schematic.
      - 250.4
      - 221.8 (ss_cold)
      - 274.5 (ff_hot)
-     - scratch DC deck of the driver, channel, pads and ODT
+     - benches/far_pad_dc.sp
    * - Receiver delay (ps)
      - 24.7
      - 40.7 (ss_hot)

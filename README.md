@@ -27,7 +27,7 @@ The lane at one corner takes about 25 CPU minutes of ngspice, and a whole sign-o
 
 Every figure below is from the schematic on transistors (no layout exists) and names its run. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
-The lane figures come from `signoff run signoff/kouread.toml` (bench lane), on the schematic, with the codes that the lane's own scan chose at each corner. Limits are the specification's; a dash means that no row applies there.
+The lane figures come from `signoff run signoff/kouread.toml` (bench lane), on the schematic, with the codes that the lane's own scan chose at each corner. Limits are the specification's, except the two project rows.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | limit |
 |---|---|---|---|---|---|---|---|---|
@@ -64,6 +64,7 @@ The training logic is not built yet. Until it is, the lane script chooses its co
 |---|---|---|
 | lane | `make lane`, signoff bench `lane` | PRBS7 through DRAM driver, channel, pads and the transistor lane; bit errors, margins, eye height, energy, code-0 offset |
 | channel | `python3 -m kouread.channel --plot` | S21, FEXT and pulse response against an FFT of S21 |
+| driver level | `python3 -m kouread.spice benches/far_pad_dc.sp --corner tt` | DRAM driver high level at the far pad through channel, pads and ODT |
 | rx | `python3 -m kouread.spice benches/rx_tb.sp --corner tt` | receiver delay, added jitter, duty error, power |
 | rx peaking | `python3 -m kouread.spice benches/rx_ac.sp` | CTLE peaking |
 | vref_dac | `python3 -m kouread.spice benches/vref_dac_tb.sp` | DAC span, steps and settling |

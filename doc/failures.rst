@@ -75,6 +75,32 @@ Strobe gate and gate delay
      - In ngspice batch mode a .control block with run is followed by a second run of the netlist.
      - Every deck ends its control block with quit.
 
+Strobe delay, interpolator and clock buffer
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - lvt 2+2 taps ran 14.4 ps a tap at ss_hot with no load.
+     - Too little drive for the 13 ps tap budget.
+     - slvt 4+4 taps.
+   * - The sweep showed false steps of -8.8 ps at tt.
+     - With two cycles a code, edges passed the mux and interpolator while the code was changing.
+     - Three cycles a code, and the last clk_r edge of each code is timed.
+   * - out_odd lost edges at tap boundaries, with a -3 ps step at code 8 and about 18 ps of duty distortion at ss_hot with doubled wire.
+     - 2-fin stacked tri-states could not swing fully at 8 GHz.
+     - A tap buffer on every tap, mux stages of 4, 4 and 6 fins, and 6-fin output drivers.
+   * - Slow code-select edges at ss.
+     - 2+2 buffers drove a fan-out of 64 fins.
+     - 3, 8 and 8-fin select buffers.
+   * - Operating points stopped on a singular matrix.
+     - Load devices with drain and source on one rail, and off tri-state stacks.
+     - Gate loads are dummy inverters on a node of their own, and the benches start from zero with uic.
+
 Samplers, divider and demux
 ---------------------------
 

@@ -5,27 +5,47 @@ vsupply vdd 0 {vdd}
 vreceiver vddrx 0 {vdd}
 vio vddq 0 {vddq}
 
-* PRBS7 at 16 Gb/s, 15 ps edges
-* The DQ pad sees the DRAM driver (vddq behind 40 ohm), 40 ohm termination and a single-pole stand-in for
-* the channel (1.46 pF on 20 ohm, 5 dB at 8 GHz). The DQS pair sees the same network on both lines.
+* PRBS7 at 16 Gb/s from 500 ps, 15 ps edges
+* The first 16 bits settle the channel, and bits 16 to 142 are one whole PRBS7 period, so every
+* transition of the pattern appears exactly once. The DQ pad sees the DRAM driver (vddq behind 40 ohm),
+* 40 ohm termination and a single-pole stand-in for the channel (1.46 pF on 20 ohm, 5 dB at 8 GHz).
+* The DQS pair sees the same network on both lines.
 vdata data 0 pwl(
-+ 0 0 500p 0 875.0p 0 890.0p {vddq} 937.5p {vddq} 952.5p 0 1250.0p 0 1265.0p {vddq} 1375.0p {vddq} 
-+ 1390.0p 0 1625.0p 0 1640.0p {vddq} 1687.5p {vddq} 1702.5p 0 1750.0p 0 1765.0p {vddq} 1812.5p {vddq} 
-+ 1827.5p 0 2000.0p 0 2015.0p {vddq} 2250.0p {vddq} 2265.0p 0 2375.0p 0 2390.0p {vddq} 2437.5p {vddq} 
-+ 2452.5p 0 2625.0p 0 2640.0p {vddq} 2687.5p {vddq} 2702.5p 0 2750.0p 0 2765.0p {vddq} 2875.0p {vddq} 
-+ 2890.0p 0 3000.0p 0 3015.0p {vddq} 3187.5p {vddq} 3202.5p 0 3250.0p 0 3265.0p {vddq} 3312.5p {vddq} 
-+ 3327.5p 0 3375.0p 0 3390.0p {vddq} 3437.5p {vddq} 3452.5p 0 3562.5p 0 3577.5p {vddq} 3875.0p {vddq} 
-+ 3890.0p 0 3937.5p 0 3952.5p {vddq} 4000.0p {vddq} 4015.0p 0 4250.0p 0 4265.0p {vddq} 4437.5p {vddq} 
-+ 4452.5p 0 4625.0p 0 4640.0p {vddq} 4687.5p {vddq} 4702.5p 0 4812.5p 0 4827.5p {vddq} 4875.0p {vddq} 
-+ 4890.0p 0 5000.0p 0 5015.0p {vddq} 5125.0p {vddq} 5140.0p 0 5187.5p 0 5202.5p {vddq} 5312.5p {vddq} 
-+ 5327.5p 0 5375.0p 0 5390.0p {vddq} 5437.5p {vddq} 5452.5p 0 5500.0p 0 5515.0p {vddq} 5625.0p {vddq} 
-+ 5640.0p 0 5687.5p 0 5702.5p {vddq} 5937.5p {vddq} 5952.5p 0 6000.0p 0 6015.0p {vddq} 6125.0p {vddq} 
-+ 6140.0p 0 6312.5p 0 6327.5p {vddq} 6437.5p {vddq} 6452.5p 0 6500.0p 0 6515.0p {vddq} 6562.5p {vddq} 
-+ 6577.5p 0 6687.5p 0 6702.5p {vddq} 6750.0p {vddq} 6765.0p 0 6812.5p 0 6827.5p {vddq} 7000.0p {vddq} 
-+ 7015.0p 0 7062.5p 0 7077.5p {vddq} 7250.0p {vddq} 7265.0p 0 7375.0p 0 7390.0p {vddq} 7500.0p {vddq} 
-+ 7515.0p 0 7625.0p 0 7640.0p {vddq} 7687.5p {vddq} 7702.5p 0 7750.0p 0 7765.0p {vddq} 7812.5p {vddq} 
-+ 7827.5p 0 7875.0p 0 7890.0p {vddq} 7937.5p {vddq} 7952.5p 0 8000.0p 0 8015.0p {vddq} 8437.5p {vddq} 
-+ 8452.5p 0 8812.5p 0 8827.5p {vddq} 8875.0p {vddq} 8890.0p 0 )
++ 0 0 500p 0 875.0p 0 890.0p {vddq}
++ 937.5p {vddq} 952.5p 0 1250.0p 0 1265.0p {vddq}
++ 1375.0p {vddq} 1390.0p 0 1625.0p 0 1640.0p {vddq}
++ 1687.5p {vddq} 1702.5p 0 1750.0p 0 1765.0p {vddq}
++ 1812.5p {vddq} 1827.5p 0 2000.0p 0 2015.0p {vddq}
++ 2250.0p {vddq} 2265.0p 0 2375.0p 0 2390.0p {vddq}
++ 2437.5p {vddq} 2452.5p 0 2625.0p 0 2640.0p {vddq}
++ 2687.5p {vddq} 2702.5p 0 2750.0p 0 2765.0p {vddq}
++ 2875.0p {vddq} 2890.0p 0 3000.0p 0 3015.0p {vddq}
++ 3187.5p {vddq} 3202.5p 0 3250.0p 0 3265.0p {vddq}
++ 3312.5p {vddq} 3327.5p 0 3375.0p 0 3390.0p {vddq}
++ 3437.5p {vddq} 3452.5p 0 3562.5p 0 3577.5p {vddq}
++ 3875.0p {vddq} 3890.0p 0 3937.5p 0 3952.5p {vddq}
++ 4000.0p {vddq} 4015.0p 0 4250.0p 0 4265.0p {vddq}
++ 4437.5p {vddq} 4452.5p 0 4625.0p 0 4640.0p {vddq}
++ 4687.5p {vddq} 4702.5p 0 4812.5p 0 4827.5p {vddq}
++ 4875.0p {vddq} 4890.0p 0 5000.0p 0 5015.0p {vddq}
++ 5125.0p {vddq} 5140.0p 0 5187.5p 0 5202.5p {vddq}
++ 5312.5p {vddq} 5327.5p 0 5375.0p 0 5390.0p {vddq}
++ 5437.5p {vddq} 5452.5p 0 5500.0p 0 5515.0p {vddq}
++ 5625.0p {vddq} 5640.0p 0 5687.5p 0 5702.5p {vddq}
++ 5937.5p {vddq} 5952.5p 0 6000.0p 0 6015.0p {vddq}
++ 6125.0p {vddq} 6140.0p 0 6312.5p 0 6327.5p {vddq}
++ 6437.5p {vddq} 6452.5p 0 6500.0p 0 6515.0p {vddq}
++ 6562.5p {vddq} 6577.5p 0 6687.5p 0 6702.5p {vddq}
++ 6750.0p {vddq} 6765.0p 0 6812.5p 0 6827.5p {vddq}
++ 7000.0p {vddq} 7015.0p 0 7062.5p 0 7077.5p {vddq}
++ 7250.0p {vddq} 7265.0p 0 7375.0p 0 7390.0p {vddq}
++ 7500.0p {vddq} 7515.0p 0 7625.0p 0 7640.0p {vddq}
++ 7687.5p {vddq} 7702.5p 0 7750.0p 0 7765.0p {vddq}
++ 7812.5p {vddq} 7827.5p 0 7875.0p 0 7890.0p {vddq}
++ 7937.5p {vddq} 7952.5p 0 8000.0p 0 8015.0p {vddq}
++ 8437.5p {vddq} 8452.5p 0 8812.5p 0 8827.5p {vddq}
++ 8875.0p {vddq} 8890.0p 0 9187.5p 0 9202.5p {vddq}
++ 9312.5p {vddq} 9327.5p 0 )
 Rdriver data dq 40
 Rterm dq 0 40
 Cchannel dq 0 1.46p
@@ -73,112 +93,11 @@ Cnext2 next2 0 1f
 Cnext3 next3 0 1f
 Cnext4 next4 0 1f
 
-.tran 0.25p 9n
+.tran 0.25p 9.6n
 
 .control
 run
-
-* Set the output threshold and the window
-let half = 0.5 * v(vdd)[0]
-let low = 1e9
-let high = -1e9
-let total = 0
-let inlow = 1e9
-let inhigh = -1e9
-let outlow = 1e9
-let outhigh = -1e9
-let count = 0
-
-* Match every DQ rising crossing to the next rising output crossing
-let k = 1
-while k <= 30
-  meas tran tin when v(dq)=v(vref) rise=$&k td=1.5n
-  meas tran tout when v(out)=$&half rise=1 td=$&tin
-  let delay = tout - tin
-  let grid = 507.5p + 62.5p * floor((tin - 507.5p) / 62.5p)
-  let inlate = tin - grid
-  let outlate = tout - grid
-  let total = total + delay
-  let count = count + 1
-  if delay > high
-    let high = delay
-  end
-  if delay < low
-    let low = delay
-  end
-  if inlate > inhigh
-    let inhigh = inlate
-  end
-  if inlate < inlow
-    let inlow = inlate
-  end
-  if outlate > outhigh
-    let outhigh = outlate
-  end
-  if outlate < outlow
-    let outlow = outlate
-  end
-  let k = k + 1
-end
-
-* Do the same for falling crossings
-let k = 1
-while k <= 30
-  meas tran tin when v(dq)=v(vref) fall=$&k td=1.5n
-  meas tran tout when v(out)=$&half fall=1 td=$&tin
-  let delay = tout - tin
-  let grid = 507.5p + 62.5p * floor((tin - 507.5p) / 62.5p)
-  let inlate = tin - grid
-  let outlate = tout - grid
-  let total = total + delay
-  let count = count + 1
-  if delay > high
-    let high = delay
-  end
-  if delay < low
-    let low = delay
-  end
-  if inlate > inhigh
-    let inhigh = inlate
-  end
-  if inlate < inlow
-    let inlow = inlate
-  end
-  if outlate > outhigh
-    let outhigh = outlate
-  end
-  if outlate < outlow
-    let outlow = outlate
-  end
-  let k = k + 1
-end
-
-* Average high and low times of the strobe output
-let highsum = 0
-let lowsum = 0
-let k = 1
-while k <= 48
-  meas tran rise1 when v(sout)=$&half rise=$&k td=2n
-  meas tran fall1 when v(sout)=$&half fall=1 td=$&rise1
-  meas tran rise2 when v(sout)=$&half rise=1 td=$&fall1
-  let highsum = highsum + fall1 - rise1
-  let lowsum = lowsum + rise2 - fall1
-  let k = k + 1
-end
-
-* Receiver supply power over the PRBS window
-meas tran current avg i(vreceiver) from=1.5n to=8.9n
-
-let rx_delay_ps = 1e12 * total / count
-let rx_ddj_ps = 1e12 * (high - low)
-let rx_delay_min_ps = 1e12 * low
-let rx_delay_max_ps = 1e12 * high
-let rx_in_ddj_ps = 1e12 * (inhigh - inlow)
-let rx_out_ddj_ps = 1e12 * (outhigh - outlow)
-let rx_duty_error_ps = 1e12 * (highsum - lowsum) / 2 / 48
-let rx_power_mw = -1e3 * current * v(vdd)[0]
-print rx_delay_ps rx_ddj_ps rx_delay_min_ps rx_delay_max_ps rx_in_ddj_ps rx_out_ddj_ps rx_duty_error_ps rx_power_mw
-write rx_tb.raw v(dq) v(vref) v(out) v(outb) v(dqst) v(dqsc) v(sout) v(soutb) v(xdq.ap) v(xdq.an) v(xdq.bp) v(xdq.bn) v(ibias)
+write rx_tb.raw v(dq) v(vref) v(out) v(outb) v(dqst) v(dqsc) v(sout) v(soutb) v(vdd) v(vddrx) i(vreceiver) v(xdq.ap) v(xdq.an) v(xdq.bp) v(xdq.bn) v(ibias)
 .endc
 
 .end

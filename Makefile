@@ -4,6 +4,8 @@ PYTHON ?= python3
 CORNER ?= tt
 WIRE ?= 1
 STAMP := build/.setup
+RTL_SOURCES := $(wildcard rtl/*.sv)
+RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
 .PHONY: all setup lane test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture clean
 
@@ -35,6 +37,15 @@ capture: $(STAMP)
 
 channel: $(STAMP)
 	$(PYTHON) -m kouread.channel --plot
+
+# logic: cell count on ASAP7, and unknown outputs after reset in Icarus
+.PHONY: synth reset-test
+
+synth: $(STAMP) $(RTL_SOURCES) $(RTL_SYNTH)
+	$(PYTHON) -m kouread.logic.synth
+
+reset-test: $(STAMP) $(RTL_SOURCES) benches/reset_tb.sv
+	$(PYTHON) -m kouread.logic.reset_test
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,82 @@
+// Read FIFO from the word strobe to clk
+
+module rd_fifo (
+    input  logic        wstb,
+    input  logic        wstb_rst_n,
+    input  logic [64:0] wdata,
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [1:0]  pop,
+    output logic [3:0]  count,
+    output logic        half,
+    output logic [64:0] low,
+    output logic [64:0] high
+);
+
+    wire  [519:0] entries;
+    logic [3:0]  wr_bin;
+    logic [3:0]  wr_gray;
+    logic [3:0]  wr_gray_meta;
+    logic [3:0]  wr_gray_sync;
+    logic [3:0]  wr_seen;
+    logic [3:0]  rd_bin;
+
+    function automatic logic [3:0] gray_to_bin(input logic [3:0] gray);
+        logic [3:0] bin;
+        bin[3] = gray[3];
+        for (int i = 2; i >= 0; i--) bin[i] = bin[i+1] ^ gray[i];
+        return bin;
+    endfunction
+
+    // Write side. The strobe has no edges between bursts, so its pointer
+    // resets asynchronously and is released while the strobe is idle.
+    always_ff @(posedge wstb or negedge wstb_rst_n)
+        if (!wstb_rst_n) begin
+            wr_bin  <= '0;
+            wr_gray <= '0;
+        end else begin
+            wr_bin  <= wr_bin + 4'd1;
+            wr_gray <= (wr_bin + 4'd1) ^ ((wr_bin + 4'd1) >> 1);
+        end
+
+    // Clock only the entry that is written
+    for (genvar slot = 0; slot < 8; slot++) begin : g_entry
+        logic        selected;
+        logic [64:0] held;
+
+        assign selected = wr_bin[2:0] == slot;
+
+        gated_reg #(.WIDTH(65)) u_entry (
+            .clk    (wstb),
+            .rst_n  (1'b1),
+            .enable (selected),
+            .d      (wdata),
+            .q      (held)
+        );
+
+        assign entries[65*slot +: 65] = held;
+    end
+
+    // Bring the Gray pointer into clk. This is the only path between the
+    // two clocks and needs a false path or a max delay in the flow.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            wr_gray_meta <= '0;
+            wr_gray_sync <= '0;
+        end else begin
+            wr_gray_meta <= wr_gray;
+            wr_gray_sync <= wr_gray_meta;
+        end
+
+    // Read the pair of entries that holds the read pointer
+    assign wr_seen = gray_to_bin(wr_gray_sync);
+    assign count   = wr_seen - rd_bin;
+    assign half    = rd_bin[0];
+    assign low     = entries[130*rd_bin[2:1] +: 65];
+    assign high    = entries[130*rd_bin[2:1] + 65 +: 65];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rd_bin <= '0;
+        else        rd_bin <= rd_bin + {2'b00, pop};
+
+endmodule

@@ -1,0 +1,125 @@
+// Burst assembly, four 8-bit words into 32 bits a DQ
+
+module rd_widen (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic [3:0]   count,
+    input  logic         half,
+    input  logic [64:0]  low,
+    input  logic [64:0]  high,
+    output logic [1:0]   pop,
+    output logic [255:0] burst,
+    output logic         valid,
+    output logic         drop
+);
+
+    localparam logic [2:0] WAIT_LIMIT = 3'd4;
+
+    logic        active;
+    logic [1:0]  position;
+    logic        odd;
+    logic [2:0]  stall;
+
+    logic        have_first;
+    logic        have_second;
+    logic        first_flag;
+    logic        second_flag;
+    logic        starts;
+    logic        joins;
+    logic [1:0]  first_at;
+    logic        first_ends;
+    logic        take_second;
+    logic        second_joins;
+    logic        second_ends;
+    logic        odd_now;
+    logic        expire;
+    logic [3:0]  write;
+    logic [63:0] even_word;
+    logic [63:0] odd_word;
+    wire  [255:0] placed;
+
+    function automatic logic [255:0] by_dq(input logic [255:0] by_place);
+        for (int dq = 0; dq < 8; dq++)
+            for (int place = 0; place < 4; place++)
+                by_dq[32*dq + 8*place +: 8] = by_place[64*place + 8*dq +: 8];
+    endfunction
+
+    // The first word of the cycle is the high entry when the low one has
+    // gone already. A flagged second word waits a cycle, so that a burst
+    // never starts in the cycle where the one before it completes.
+    assign have_first  = count != 4'd0;
+    assign have_second = !half && count >= 4'd2;
+    assign first_flag  = half ? high[64] : low[64];
+    assign second_flag = high[64];
+
+    assign starts       = have_first && first_flag;
+    assign joins        = have_first && !first_flag && active;
+    assign first_at     = starts ? 2'd0 : position;
+    assign first_ends   = joins && position == 2'd3;
+    assign take_second  = have_second && !second_flag && !first_ends;
+    assign second_joins = take_second && (starts || joins);
+    assign second_ends  = second_joins && first_at == 2'd2;
+    assign expire       = active && !have_first && stall == WAIT_LIMIT;
+
+    assign pop  = {1'b0, have_first} + {1'b0, take_second};
+    assign drop = (starts && active) || expire;
+
+    // A word goes to an even place of its burst when its entry parity
+    // matches that of the first word, so each place has one source.
+    assign odd_now   = starts ? half : odd;
+    assign even_word = odd_now ? high[63:0] : low[63:0];
+    assign odd_word  = odd_now ? low[63:0] : high[63:0];
+
+    for (genvar place = 0; place < 4; place++) begin : g_write
+        assign write[place] = ((starts || joins) && first_at == place)
+                           || (second_joins && first_at + 2'd1 == place);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            active   <= 1'b0;
+            position <= '0;
+            odd      <= 1'b0;
+            stall    <= '0;
+            valid    <= 1'b0;
+        end else begin
+            valid <= first_ends || second_ends;
+            odd   <= odd_now;
+
+            if (first_ends || second_ends || expire)
+                active <= 1'b0;
+            else if (starts)
+                active <= 1'b1;
+
+            if (starts || joins)
+                position <= first_at + (second_joins ? 2'd2 : 2'd1);
+
+            if (!active || have_first || expire)
+                stall <= '0;
+            else
+                stall <= stall + 3'd1;
+        end
+
+    // Place the words, clocking only the places written
+    for (genvar place = 0; place < 4; place++) begin : g_place
+        logic        selected;
+        logic [63:0] word;
+        logic [63:0] held;
+
+        assign selected = write[place];
+        assign word     = (place % 2 == 1) ? odd_word : even_word;
+
+        gated_reg #(.WIDTH(64)) u_place (
+            .clk    (clk),
+            .rst_n  (1'b1),
+            .enable (selected),
+            .d      (word),
+            .q      (held)
+        );
+
+        assign placed[64*place +: 64] = held;
+    end
+
+    assign burst = by_dq(placed);
+
+endmodule

@@ -1,4 +1,4 @@
-Capture path: samplers, divider and demux over two bursts
+Capture path: samplers, divider and demux over two bursts and a short one
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -17,9 +17,9 @@ Nip out in vdd vdd pmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(1
 Nin out in 0 0 nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
 .ends inv16
 
-* Strobe with preamble, 16 cycles, postamble and idle
-Vclkr clkrsrc 0 pwl(0.00p 0 994.00p 0 1006.00p {vdd} 1056.50p {vdd} 1068.50p 0 1119.00p 0 1131.00p {vdd} 1181.50p {vdd} 1193.50p 0 1244.00p 0 1256.00p {vdd} 1306.50p {vdd} 1318.50p 0 1369.00p 0 1381.00p {vdd} 1431.50p {vdd} 1443.50p 0 1494.00p 0 1506.00p {vdd} 1556.50p {vdd} 1568.50p 0 1619.00p 0 1631.00p {vdd} 1681.50p {vdd} 1693.50p 0 1744.00p 0 1756.00p {vdd} 1806.50p {vdd} 1818.50p 0 1869.00p 0 1881.00p {vdd} 1931.50p {vdd} 1943.50p 0 1994.00p 0 2006.00p {vdd} 2056.50p {vdd} 2068.50p 0 2119.00p 0 2131.00p {vdd} 2181.50p {vdd} 2193.50p 0 2244.00p 0 2256.00p {vdd} 2306.50p {vdd} 2318.50p 0 2369.00p 0 2381.00p {vdd} 2431.50p {vdd} 2443.50p 0 2494.00p 0 2506.00p {vdd} 2556.50p {vdd} 2568.50p 0 2619.00p 0 2631.00p {vdd} 2681.50p {vdd} 2693.50p 0 2744.00p 0 2756.00p {vdd} 2806.50p {vdd} 2818.50p 0 2869.00p 0 2881.00p {vdd} 2931.50p {vdd} 2943.50p 0 4194.00p 0 4206.00p {vdd} 4256.50p {vdd} 4268.50p 0 4319.00p 0 4331.00p {vdd} 4381.50p {vdd} 4393.50p 0 4444.00p 0 4456.00p {vdd} 4506.50p {vdd} 4518.50p 0 4569.00p 0 4581.00p {vdd} 4631.50p {vdd} 4643.50p 0 4694.00p 0 4706.00p {vdd} 4756.50p {vdd} 4768.50p 0 4819.00p 0 4831.00p {vdd} 4881.50p {vdd} 4893.50p 0 4944.00p 0 4956.00p {vdd} 5006.50p {vdd} 5018.50p 0 5069.00p 0 5081.00p {vdd} 5131.50p {vdd} 5143.50p 0 5194.00p 0 5206.00p {vdd} 5256.50p {vdd} 5268.50p 0 5319.00p 0 5331.00p {vdd} 5381.50p {vdd} 5393.50p 0 5444.00p 0 5456.00p {vdd} 5506.50p {vdd} 5518.50p 0 5569.00p 0 5581.00p {vdd} 5631.50p {vdd} 5643.50p 0 5694.00p 0 5706.00p {vdd} 5756.50p {vdd} 5768.50p 0 5819.00p 0 5831.00p {vdd} 5881.50p {vdd} 5893.50p 0 5944.00p 0 5956.00p {vdd} 6006.50p {vdd} 6018.50p 0 6069.00p 0 6081.00p {vdd} 6131.50p {vdd} 6143.50p 0)
-Vclkf clkfsrc 0 pwl(0.00p {vdd} 994.00p {vdd} 1006.00p 0 1056.50p 0 1068.50p {vdd} 1119.00p {vdd} 1131.00p 0 1181.50p 0 1193.50p {vdd} 1244.00p {vdd} 1256.00p 0 1306.50p 0 1318.50p {vdd} 1369.00p {vdd} 1381.00p 0 1431.50p 0 1443.50p {vdd} 1494.00p {vdd} 1506.00p 0 1556.50p 0 1568.50p {vdd} 1619.00p {vdd} 1631.00p 0 1681.50p 0 1693.50p {vdd} 1744.00p {vdd} 1756.00p 0 1806.50p 0 1818.50p {vdd} 1869.00p {vdd} 1881.00p 0 1931.50p 0 1943.50p {vdd} 1994.00p {vdd} 2006.00p 0 2056.50p 0 2068.50p {vdd} 2119.00p {vdd} 2131.00p 0 2181.50p 0 2193.50p {vdd} 2244.00p {vdd} 2256.00p 0 2306.50p 0 2318.50p {vdd} 2369.00p {vdd} 2381.00p 0 2431.50p 0 2443.50p {vdd} 2494.00p {vdd} 2506.00p 0 2556.50p 0 2568.50p {vdd} 2619.00p {vdd} 2631.00p 0 2681.50p 0 2693.50p {vdd} 2744.00p {vdd} 2756.00p 0 2806.50p 0 2818.50p {vdd} 2869.00p {vdd} 2881.00p 0 2931.50p 0 2943.50p {vdd} 4194.00p {vdd} 4206.00p 0 4256.50p 0 4268.50p {vdd} 4319.00p {vdd} 4331.00p 0 4381.50p 0 4393.50p {vdd} 4444.00p {vdd} 4456.00p 0 4506.50p 0 4518.50p {vdd} 4569.00p {vdd} 4581.00p 0 4631.50p 0 4643.50p {vdd} 4694.00p {vdd} 4706.00p 0 4756.50p 0 4768.50p {vdd} 4819.00p {vdd} 4831.00p 0 4881.50p 0 4893.50p {vdd} 4944.00p {vdd} 4956.00p 0 5006.50p 0 5018.50p {vdd} 5069.00p {vdd} 5081.00p 0 5131.50p 0 5143.50p {vdd} 5194.00p {vdd} 5206.00p 0 5256.50p 0 5268.50p {vdd} 5319.00p {vdd} 5331.00p 0 5381.50p 0 5393.50p {vdd} 5444.00p {vdd} 5456.00p 0 5506.50p 0 5518.50p {vdd} 5569.00p {vdd} 5581.00p 0 5631.50p 0 5643.50p {vdd} 5694.00p {vdd} 5706.00p 0 5756.50p 0 5768.50p {vdd} 5819.00p {vdd} 5831.00p 0 5881.50p 0 5893.50p {vdd} 5944.00p {vdd} 5956.00p 0 6006.50p 0 6018.50p {vdd} 6069.00p {vdd} 6081.00p 0 6131.50p 0 6143.50p {vdd})
+* Strobe: two bursts of 16 cycles, a short burst of 10 cycles, then 4 cycles after the freeze
+Vclkr clkrsrc 0 pwl(0.00p 0 994.00p 0 1006.00p {vdd} 1056.50p {vdd} 1068.50p 0 1119.00p 0 1131.00p {vdd} 1181.50p {vdd} 1193.50p 0 1244.00p 0 1256.00p {vdd} 1306.50p {vdd} 1318.50p 0 1369.00p 0 1381.00p {vdd} 1431.50p {vdd} 1443.50p 0 1494.00p 0 1506.00p {vdd} 1556.50p {vdd} 1568.50p 0 1619.00p 0 1631.00p {vdd} 1681.50p {vdd} 1693.50p 0 1744.00p 0 1756.00p {vdd} 1806.50p {vdd} 1818.50p 0 1869.00p 0 1881.00p {vdd} 1931.50p {vdd} 1943.50p 0 1994.00p 0 2006.00p {vdd} 2056.50p {vdd} 2068.50p 0 2119.00p 0 2131.00p {vdd} 2181.50p {vdd} 2193.50p 0 2244.00p 0 2256.00p {vdd} 2306.50p {vdd} 2318.50p 0 2369.00p 0 2381.00p {vdd} 2431.50p {vdd} 2443.50p 0 2494.00p 0 2506.00p {vdd} 2556.50p {vdd} 2568.50p 0 2619.00p 0 2631.00p {vdd} 2681.50p {vdd} 2693.50p 0 2744.00p 0 2756.00p {vdd} 2806.50p {vdd} 2818.50p 0 2869.00p 0 2881.00p {vdd} 2931.50p {vdd} 2943.50p 0 4194.00p 0 4206.00p {vdd} 4256.50p {vdd} 4268.50p 0 4319.00p 0 4331.00p {vdd} 4381.50p {vdd} 4393.50p 0 4444.00p 0 4456.00p {vdd} 4506.50p {vdd} 4518.50p 0 4569.00p 0 4581.00p {vdd} 4631.50p {vdd} 4643.50p 0 4694.00p 0 4706.00p {vdd} 4756.50p {vdd} 4768.50p 0 4819.00p 0 4831.00p {vdd} 4881.50p {vdd} 4893.50p 0 4944.00p 0 4956.00p {vdd} 5006.50p {vdd} 5018.50p 0 5069.00p 0 5081.00p {vdd} 5131.50p {vdd} 5143.50p 0 5194.00p 0 5206.00p {vdd} 5256.50p {vdd} 5268.50p 0 5319.00p 0 5331.00p {vdd} 5381.50p {vdd} 5393.50p 0 5444.00p 0 5456.00p {vdd} 5506.50p {vdd} 5518.50p 0 5569.00p 0 5581.00p {vdd} 5631.50p {vdd} 5643.50p 0 5694.00p 0 5706.00p {vdd} 5756.50p {vdd} 5768.50p 0 5819.00p 0 5831.00p {vdd} 5881.50p {vdd} 5893.50p 0 5944.00p 0 5956.00p {vdd} 6006.50p {vdd} 6018.50p 0 6069.00p 0 6081.00p {vdd} 6131.50p {vdd} 6143.50p 0 7194.00p 0 7206.00p {vdd} 7256.50p {vdd} 7268.50p 0 7319.00p 0 7331.00p {vdd} 7381.50p {vdd} 7393.50p 0 7444.00p 0 7456.00p {vdd} 7506.50p {vdd} 7518.50p 0 7569.00p 0 7581.00p {vdd} 7631.50p {vdd} 7643.50p 0 7694.00p 0 7706.00p {vdd} 7756.50p {vdd} 7768.50p 0 7819.00p 0 7831.00p {vdd} 7881.50p {vdd} 7893.50p 0 7944.00p 0 7956.00p {vdd} 8006.50p {vdd} 8018.50p 0 8069.00p 0 8081.00p {vdd} 8131.50p {vdd} 8143.50p 0 8194.00p 0 8206.00p {vdd} 8256.50p {vdd} 8268.50p 0 8319.00p 0 8331.00p {vdd} 8381.50p {vdd} 8393.50p 0 8794.00p 0 8806.00p {vdd} 8856.50p {vdd} 8868.50p 0 8919.00p 0 8931.00p {vdd} 8981.50p {vdd} 8993.50p 0 9044.00p 0 9056.00p {vdd} 9106.50p {vdd} 9118.50p 0 9169.00p 0 9181.00p {vdd} 9231.50p {vdd} 9243.50p 0)
+Vclkf clkfsrc 0 pwl(0.00p {vdd} 994.00p {vdd} 1006.00p 0 1056.50p 0 1068.50p {vdd} 1119.00p {vdd} 1131.00p 0 1181.50p 0 1193.50p {vdd} 1244.00p {vdd} 1256.00p 0 1306.50p 0 1318.50p {vdd} 1369.00p {vdd} 1381.00p 0 1431.50p 0 1443.50p {vdd} 1494.00p {vdd} 1506.00p 0 1556.50p 0 1568.50p {vdd} 1619.00p {vdd} 1631.00p 0 1681.50p 0 1693.50p {vdd} 1744.00p {vdd} 1756.00p 0 1806.50p 0 1818.50p {vdd} 1869.00p {vdd} 1881.00p 0 1931.50p 0 1943.50p {vdd} 1994.00p {vdd} 2006.00p 0 2056.50p 0 2068.50p {vdd} 2119.00p {vdd} 2131.00p 0 2181.50p 0 2193.50p {vdd} 2244.00p {vdd} 2256.00p 0 2306.50p 0 2318.50p {vdd} 2369.00p {vdd} 2381.00p 0 2431.50p 0 2443.50p {vdd} 2494.00p {vdd} 2506.00p 0 2556.50p 0 2568.50p {vdd} 2619.00p {vdd} 2631.00p 0 2681.50p 0 2693.50p {vdd} 2744.00p {vdd} 2756.00p 0 2806.50p 0 2818.50p {vdd} 2869.00p {vdd} 2881.00p 0 2931.50p 0 2943.50p {vdd} 4194.00p {vdd} 4206.00p 0 4256.50p 0 4268.50p {vdd} 4319.00p {vdd} 4331.00p 0 4381.50p 0 4393.50p {vdd} 4444.00p {vdd} 4456.00p 0 4506.50p 0 4518.50p {vdd} 4569.00p {vdd} 4581.00p 0 4631.50p 0 4643.50p {vdd} 4694.00p {vdd} 4706.00p 0 4756.50p 0 4768.50p {vdd} 4819.00p {vdd} 4831.00p 0 4881.50p 0 4893.50p {vdd} 4944.00p {vdd} 4956.00p 0 5006.50p 0 5018.50p {vdd} 5069.00p {vdd} 5081.00p 0 5131.50p 0 5143.50p {vdd} 5194.00p {vdd} 5206.00p 0 5256.50p 0 5268.50p {vdd} 5319.00p {vdd} 5331.00p 0 5381.50p 0 5393.50p {vdd} 5444.00p {vdd} 5456.00p 0 5506.50p 0 5518.50p {vdd} 5569.00p {vdd} 5581.00p 0 5631.50p 0 5643.50p {vdd} 5694.00p {vdd} 5706.00p 0 5756.50p 0 5768.50p {vdd} 5819.00p {vdd} 5831.00p 0 5881.50p 0 5893.50p {vdd} 5944.00p {vdd} 5956.00p 0 6006.50p 0 6018.50p {vdd} 6069.00p {vdd} 6081.00p 0 6131.50p 0 6143.50p {vdd} 7194.00p {vdd} 7206.00p 0 7256.50p 0 7268.50p {vdd} 7319.00p {vdd} 7331.00p 0 7381.50p 0 7393.50p {vdd} 7444.00p {vdd} 7456.00p 0 7506.50p 0 7518.50p {vdd} 7569.00p {vdd} 7581.00p 0 7631.50p 0 7643.50p {vdd} 7694.00p {vdd} 7706.00p 0 7756.50p 0 7768.50p {vdd} 7819.00p {vdd} 7831.00p 0 7881.50p 0 7893.50p {vdd} 7944.00p {vdd} 7956.00p 0 8006.50p 0 8018.50p {vdd} 8069.00p {vdd} 8081.00p 0 8131.50p 0 8143.50p {vdd} 8194.00p {vdd} 8206.00p 0 8256.50p 0 8268.50p {vdd} 8319.00p {vdd} 8331.00p 0 8381.50p 0 8393.50p {vdd} 8794.00p {vdd} 8806.00p 0 8856.50p 0 8868.50p {vdd} 8919.00p {vdd} 8931.00p 0 8981.50p 0 8993.50p {vdd} 9044.00p {vdd} 9056.00p 0 9106.50p 0 9118.50p {vdd} 9169.00p {vdd} 9181.00p 0 9231.50p 0 9243.50p {vdd})
 Xckr1 clkrsrc clkrmid vdd inv4
 Xckr2 clkrmid clk_r vdd inv16
 Xckf1 clkfsrc clkfmid vdd inv4
@@ -33,18 +33,26 @@ Xdatap datapsrc inp vdd inv4
 Xdatan datansrc inn vdd inv4
 
 * Gate open pulse 400 ps ahead of each burst, 50 ps wide
-Vopen opensrc 0 pwl(0.00p 0 594.00p 0 606.00p {vdd} 644.00p {vdd} 656.00p 0 3794.00p 0 3806.00p {vdd} 3844.00p {vdd} 3856.00p 0)
+Vopen opensrc 0 pwl(0.00p 0 594.00p 0 606.00p {vdd} 644.00p {vdd} 656.00p 0 3794.00p 0 3806.00p {vdd} 3844.00p {vdd} 3856.00p 0 6894.00p 0 6906.00p {vdd} 6944.00p {vdd} 6956.00p 0)
 Xop1 opensrc openmid vdd inv2
 Xop2 openmid open vdd inv2
-* Reset at power-up and once while idle between the bursts
-Vrst rstsrc 0 pwl(0.00p {vdd} 294.00p {vdd} 306.00p 0 3344.00p 0 3356.00p {vdd} 3644.00p {vdd} 3656.00p 0)
+
+* gate_en around each burst
+* It falls after the fourth word strobe of each full burst, and 160 ps after the short
+* burst stops mid-word, so that the divider must freeze with c4_3 low.
+Vgate gatesrc 0 pwl(0.00p 0 444.00p 0 456.00p {vdd} 3444.00p {vdd} 3456.00p 0 3644.00p 0 3656.00p {vdd} 6644.00p {vdd} 6656.00p 0 6794.00p 0 6806.00p {vdd} 8544.00p {vdd} 8556.00p 0)
+Xge1 gatesrc gatemid vdd inv2
+Xge2 gatemid gate_en vdd inv2
+
+* Reset at power-up only
+Vrst rstsrc 0 pwl(0.00p {vdd} 294.00p {vdd} 306.00p 0)
 Xrs1 rstsrc rstmid vdd inv2
 Xrs2 rstmid rst vdd inv2
 
 * Capture path of one DQ
 Xsampr clk_r inp inn dr drb vdd 0 sampler
 Xsampf clk_f inp inn df dfb vdd 0 sampler
-Xdiv clk_r open rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb close vdd 0 clk_div
+Xdiv clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd 0 clk_div
 Xdemux dr df c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 demux
 
 * The other seven DQ samplers on each strobe phase, as their clock gates
@@ -54,24 +62,16 @@ Nloadpr vdd clk_r vdd vdd pmos_lvt l=20n nfin=28 asej={aj(28)} adej={aj(28)} pse
 Nloadnf 0 clk_f 0 0 nmos_lvt l=20n nfin=28 asej={aj(28)} adej={aj(28)} psej={pj(28)} pdej={pj(28)}
 Nloadpf vdd clk_f vdd vdd pmos_lvt l=20n nfin=28 asej={aj(28)} adej={aj(28)} psej={pj(28)} pdej={pj(28)}
 
-* Next stages: FIFO data inputs, FIFO write clock, gate close input
-Xlq0 q0 ql0 vdd inv2
-Xlq1 q1 ql1 vdd inv2
-Xlq2 q2 ql2 vdd inv2
-Xlq3 q3 ql3 vdd inv2
-Xlq4 q4 ql4 vdd inv2
-Xlq5 q5 ql5 vdd inv2
-Xlq6 q6 ql6 vdd inv2
-Xlq7 q7 ql7 vdd inv2
-Xlw wstb wl vdd inv4
+* Next stages: the read FIFO's flop pins on q, fw and wstb, and the gate close input
+Xfifo q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_load
 Xlc close cl vdd inv2
 
 .option rshunt=1e12
 * Start from zero because the operating point of the latches does not converge cleanly.
-.tran 1p 6800p uic
+.tran 1p 9500p uic
 
 .control
 run
-write capture_tb.raw v(clk_r) v(clk_f) v(inp) v(inn) v(dr) v(df) v(open) v(rst) v(c2_1) v(c2_0) v(c4_3) v(c4_2) v(c4_1) v(c4_0) v(wstb) v(close) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(xdemux.late) v(xdemux.load)
+write capture_tb.raw v(clk_r) v(clk_f) v(inp) v(inn) v(dr) v(df) v(open) v(gate_en) v(rst) v(fw) v(c2_1) v(c2_0) v(c4_3) v(c4_2) v(c4_1) v(c4_0) v(wstb) v(close) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(xdemux.late) v(xdemux.load)
 .endc
 .end

@@ -1,5 +1,4 @@
 * Gate delay testbench
-* Written by cellgen/gate_benches.py; edit the generator, not this file
 
 Vdd vdd 0 {vdd}
 
@@ -39,11 +38,15 @@ Nnc3b code3 code3_b 0 0 nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj
 
 Xdelay request code3 code2 code1 code0 gate_en vdd 0 gate_delay
 
-* Load as the gate_en input of dqs_gate
+* Load as the gate_en inputs of dqs_gate (arm NAND, delay inverter, clear NOR) and clk_div
 Nload_p1 vdd gate_en vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nload_n1 0 gate_en 0 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nload_p2 vdd gate_en vdd vdd pmos_rvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nload_n2 0 gate_en 0 0 nmos_rvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nload_p3 vdd gate_en vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nload_n3 0 gate_en 0 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nload_p4 vdd gate_en vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nload_n4 0 gate_en 0 0 nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Cload gate_en 0 {0.15f*wire*cscale}
 
 * Start from zero so the operating point needs no gmin stepping

@@ -15,10 +15,13 @@ Ns2n in strobeb vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj
 Cw_strobeb strobeb vss {0.15f*wire*cscale}
 Cw_in in vss {0.15f*wire*cscale}
 
-* Gate controls: reset, then arm once in the preamble
-Vrst rst 0 pwl(0 {vdd} 100p {vdd} 112p 0)
-Vgate_en gate_en 0 pwl(0 0 200p 0 212p {vdd})
-Vclose close 0 0
+* Gate controls through 100 ohm: reset, then arm once in the preamble
+Vrst rst_source 0 pwl(0 {vdd} 100p {vdd} 112p 0)
+Rrst rst_source rst 100
+Vgate_en gate_en_source 0 pwl(0 0 200p 0 212p {vdd})
+Rgate_en gate_en_source gate_en 100
+Vclose close_source 0 0
+Rclose close_source close 100
 
 * DQ side
 Xreplica in replica vdd vss dq_replica

@@ -1,27 +1,35 @@
 * Strobe divider and word strobe
-.subckt clk_div clk open rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb close vdd vss
+.subckt clk_div clk open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd vss
 
 * Inverted clock, also the falling-edge clock of the /4 counter
 Nckfp ckf clk vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ 3 fins: two flop clocks and the toggle flop
 Nckfn ckf clk vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 
-* Power-up latch, set by rst and cleared by open
+* Hold latch, set by rst or a low gate_en and cleared by open
+* The set input is a level, so the divider stays frozen from the falling gate_en until
+* the next open pulse, and no reset pulse is needed between bursts.
+Nrstbp rstb rst vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: slow control path
+Nrstbn rstb rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nhsetpa hold_set gate_en vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: one gate on gate_en
+Nhsetpb hold_set rstb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nhsetna hold_set gate_en hset_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nhsetnb hset_m rstb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Npwrqpa pwrq_m open vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrqpb power powerb pwrq_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrqna power open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrqnb power powerb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrbpa pwrb_m rst vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrbpb powerb power pwrb_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrbna powerb rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npwrbnb powerb power vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqpb hold holdb pwrq_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqna hold open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrqnb hold holdb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbpa pwrb_m hold_set vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbpb holdb hold pwrb_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbna holdb hold_set vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npwrbnb holdb hold vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* Counter reset while open, frozen or powering up
+* Counter reset while open, stopped or held
 Nfrzpa frz_m1 open vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: drives eleven reset gates
 Nfrzpb frz_m2 stop frz_m1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nfrzpc runn power frz_m2 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrzpc runn hold frz_m2 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nfrzna runn open vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nfrznb runn stop vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nfrznc runn power vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfrznc runn hold vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nfrzbp clear runn vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nfrzbn clear runn vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
@@ -165,6 +173,34 @@ Nlastpb last word_bn last_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} 
 Nlastna last word_a vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nlastnb last word_bn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
+* First-word flag, loaded beside q on the edge that also loads the demux output
+* The word counter has already stepped when wdl10 rises, so the flag is taken from the
+* state after the first word (word_a high, word_b low).
+Nfwdpa fwd_b word_a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: settles long before wdl10
+Nfwdpb fwd_b word_bn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwdna fwd_b word_a fwd_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwdnb fwd_m word_bn vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwdip fwd fwd_b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwdin fwd fwd_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlckp fwl_ckb wdl10 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: the flop clock replaces the dummy load of wdl10
+Nfwlckn fwl_ckb wdl10 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwltmn fwl_m fwl_ckb fwd vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwltmp fwl_m wdl10 fwd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlgmp fwl_mb fwl_m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlgmn fwl_mb fwl_m vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfmp1 fwlfm_pm fwl_mb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfmp2 fwl_m fwl_ckb fwlfm_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfmn2 fwl_m wdl10 fwlfm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfmn1 fwlfm_nm fwl_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwltsn fwl_s wdl10 fwl_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwltsp fwl_s fwl_ckb fwl_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlgsp fw fwl_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: eight FIFO D pins and wire, as q
+Nfwlgsn fw fwl_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfwlfsp1 fwlfs_pm fw vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfsp2 fwl_s wdl10 fwlfs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfsn2 fwl_s fwl_ckb fwlfs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfsn1 fwlfs_nm fw vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
 * Stop flop, cleared only by open
 Nopenbp openb open vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nopenbn openb open vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -233,9 +269,27 @@ Nclsbn closen closepre vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} p
 Nclsop close closen vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: gate input and wire
 Nclson close closen vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
+* Word strobe enable, set once c4_3 has fallen inside a burst and cleared by hold
+* A reset that comes mid-word raises c4_3. The enable drops first, so the falling gate_en
+* after a short burst gives no word strobe, and wstb idles low until the next burst.
+Nwenspa wens_m c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: one gate on c4_3
+Nwenspb wen_set clear wens_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwensna wen_set c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwensnb wen_set clear vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenbpa wenb_m wen_set vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenbpb wen_b wen wenb_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenbna wen_b wen_set vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenbnb wen_b wen vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenpa wen_m hold vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenpb wen wen_b wen_m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwenna wen hold vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwennb wen wen_b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
 * Word strobe, c4_3 delayed past the demux output register
-Nwdl1p wdl1 c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: wstb delay
-Nwdl1n wdl1 c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl1pa wdl1 c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: wstb delay
+Nwdl1pb wdl1 wen vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl1na wdl1 c4_3 wdl1_m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl1nb wdl1_m wen vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl1xp wdl1x wdl1 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ dummy gate load, tracks logic delay
 Nwdl1xn wdl1x wdl1 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nwdl2p wdl2 wdl1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -272,8 +326,6 @@ Nwdl9xp wdl9x wdl9 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej=
 Nwdl9xn wdl9x wdl9 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nwdl10p wdl10 wdl9 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl10n wdl10 wdl9 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nwdl10xp wdl10x wdl10 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nwdl10xn wdl10x wdl10 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nwdl11p wdl11 wdl10 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl11n wdl11 wdl10 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl11xp wdl11x wdl11 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
@@ -288,17 +340,26 @@ Nwdl13xp wdl13x wdl13 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} ps
 Nwdl13xn wdl13x wdl13 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nwdl14p wstbpre wdl13 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl14n wstbpre wdl13 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nwsbp wstbn wstbpre vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nwsbn wstbn wstbpre vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nwsop wstb wstbn vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: FIFO write clock
-Nwson wstb wstbn vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+
+* Taper into the FIFO write clock, four stages of about 4 after the 1-fin chain
+* The 524 CLK pins are about 250 fF. The last stage gives a 10 to 90 percent wstb rise of
+* 20 to 38 ps over the corners (capture bench), so that every FIFO flop sees a sharp edge well
+* inside its Liberty tables, and P is 4/3 of N because the rising edge is the one that clocks.
+Nwsb1p wbuf1 wstbpre vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: first stage of the taper
+Nwsb1n wbuf1 wstbpre vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nwsb2p wbuf2 wbuf1 vdd vdd pmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)} $ 16 fins: fan-out of 4
+Nwsb2n wbuf2 wbuf1 vss vss nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
+Nwsb3p wbuf3 wbuf2 vdd vdd pmos_lvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)} $ 64 fins: fan-out of 4
+Nwsb3n wbuf3 wbuf2 vss vss nmos_lvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)}
+Nwsop wstb wbuf3 vdd vdd pmos_lvt l=20n nfin=256 asej={aj(256)} adej={aj(256)} psej={pj(256)} pdej={pj(256)} $ 256 fins: 250 fF of FIFO clock pins
+Nwson wstb wbuf3 vss vss nmos_lvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: 3/4 of P
 
 * Wire load
 Cw_ckf ckf vss {0.15f*wire*cscale}
 Cw_pwrq_m pwrq_m vss {0.15f*wire*cscale}
 Cw_pwrb_m pwrb_m vss {0.15f*wire*cscale}
-Cw_power power vss {0.15f*wire*cscale}
-Cw_powerb powerb vss {0.15f*wire*cscale}
+Cw_hold hold vss {0.15f*wire*cscale}
+Cw_holdb holdb vss {0.15f*wire*cscale}
 Cw_frz_m1 frz_m1 vss {0.15f*wire*cscale}
 Cw_frz_m2 frz_m2 vss {0.15f*wire*cscale}
 Cw_runn runn vss {0.15f*wire*cscale}
@@ -414,7 +475,6 @@ Cw_wdl8x wdl8x vss {0.15f*wire*cscale}
 Cw_wdl9 wdl9 vss {0.15f*wire*cscale}
 Cw_wdl9x wdl9x vss {0.15f*wire*cscale}
 Cw_wdl10 wdl10 vss {0.15f*wire*cscale}
-Cw_wdl10x wdl10x vss {0.15f*wire*cscale}
 Cw_wdl11 wdl11 vss {0.15f*wire*cscale}
 Cw_wdl11x wdl11x vss {0.15f*wire*cscale}
 Cw_wdl12 wdl12 vss {0.15f*wire*cscale}
@@ -422,8 +482,32 @@ Cw_wdl12x wdl12x vss {0.15f*wire*cscale}
 Cw_wdl13 wdl13 vss {0.15f*wire*cscale}
 Cw_wdl13x wdl13x vss {0.15f*wire*cscale}
 Cw_wstbpre wstbpre vss {0.15f*wire*cscale}
-Cw_wstbn wstbn vss {0.15f*wire*cscale}
+Cw_wbuf1 wbuf1 vss {0.15f*wire*cscale}
+Cw_wbuf2 wbuf2 vss {0.15f*wire*cscale}
+Cw_wbuf3 wbuf3 vss {0.15f*wire*cscale}
 Cw_wstb wstb vss {0.15f*wire*cscale}
+Cw_rstb rstb vss {0.15f*wire*cscale}
+Cw_hold_set hold_set vss {0.15f*wire*cscale}
+Cw_hset_m hset_m vss {0.15f*wire*cscale}
+Cw_fwd_b fwd_b vss {0.15f*wire*cscale}
+Cw_fwd_m fwd_m vss {0.15f*wire*cscale}
+Cw_fwd fwd vss {0.15f*wire*cscale}
+Cw_fwl_ckb fwl_ckb vss {0.15f*wire*cscale}
+Cw_fwl_m fwl_m vss {0.15f*wire*cscale}
+Cw_fwl_mb fwl_mb vss {0.15f*wire*cscale}
+Cw_fwlfm_pm fwlfm_pm vss {0.15f*wire*cscale}
+Cw_fwlfm_nm fwlfm_nm vss {0.15f*wire*cscale}
+Cw_fwl_s fwl_s vss {0.15f*wire*cscale}
+Cw_fwlfs_pm fwlfs_pm vss {0.15f*wire*cscale}
+Cw_fwlfs_nm fwlfs_nm vss {0.15f*wire*cscale}
+Cw_fw fw vss {0.15f*wire*cscale}
+Cw_wens_m wens_m vss {0.15f*wire*cscale}
+Cw_wen_set wen_set vss {0.15f*wire*cscale}
+Cw_wenb_m wenb_m vss {0.15f*wire*cscale}
+Cw_wen_b wen_b vss {0.15f*wire*cscale}
+Cw_wen_m wen_m vss {0.15f*wire*cscale}
+Cw_wen wen vss {0.15f*wire*cscale}
+Cw_wdl1_m wdl1_m vss {0.15f*wire*cscale}
 Cw_c2_1 c2_1 vss {0.15f*wire*cscale}
 Cw_c2_0 c2_0 vss {0.15f*wire*cscale}
 Cw_c4_3 c4_3 vss {0.15f*wire*cscale}

@@ -7,9 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kouread import measure
-
-from kouread import spice
+from kouread import liberty, measure, spice
 
 BENCH = spice.ROOT / "benches" / "capture_tb.sp"
 RAW = "capture_tb.raw"
@@ -18,6 +16,7 @@ CYCLES_PER_BURST = 16
 WORDS_PER_BURST = 4
 BITS_PER_WORD = 8
 BURSTS = 2
+SHORT_WORDS = 2
 BURST_GAP = 300e-12
 Q_SETUP = 10e-12
 Q_HOLD = 150e-12
@@ -71,9 +70,55 @@ def level_at(time, wave, when):
     return np.interp(when, time, wave)
 
 
-def check(vectors):
-    """Figures and failures of one capture run."""
-    needed = ["v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)", "v(open)", "v(wstb)", "v(close)"]
+def transitions(time, wave, supply):
+    """Mid-rail times, directions (+1, -1) and 10 to 90 percent slews of every full edge."""
+    edges = []
+    for direction in (1, -1):
+        low, high = (0.1 * supply, 0.9 * supply) if direction > 0 else (0.9 * supply, 0.1 * supply)
+        starts = crossings(time, wave, low, direction)
+        ends = crossings(time, wave, high, direction)
+        for middle in crossings(time, wave, supply / 2, direction):
+            before, after = starts[starts <= middle], ends[ends >= middle]
+            if not len(before) or not len(after):
+                raise CheckError(f"edge at {middle * 1e9:.4f} ns does not swing from 10 to 90 percent")
+            edges.append((middle, direction, after[0] - before[-1]))
+    edges.sort()
+    return edges
+
+
+def flop_margins(edges, strobes, flop):
+    """Worst setup and hold margins (s) of one flop input against rising clock edges.
+
+    strobes holds (time, slew) pairs of the clock. Setup is taken from the last data edge before
+    each clock edge and hold from the first one after it, each against the Liberty table of its
+    direction at the measured data and clock slews. With no such edge there is nothing to check.
+    """
+    setup, hold = np.inf, np.inf
+    for when, clock_slew in strobes:
+        earlier = [edge for edge in edges if edge[0] <= when]
+        later = [edge for edge in edges if edge[0] > when]
+        try:
+            if earlier:
+                moment, direction, slew = earlier[-1]
+                table = flop.setup["rise" if direction > 0 else "fall"]
+                setup = min(setup, when - moment - 1e-12 * table.at(slew * 1e12, clock_slew * 1e12))
+            if later:
+                moment, direction, slew = later[0]
+                table = flop.hold["rise" if direction > 0 else "fall"]
+                hold = min(hold, moment - when - 1e-12 * table.at(slew * 1e12, clock_slew * 1e12))
+        except liberty.LibertyError as error:
+            raise CheckError(str(error)) from None
+    return setup, hold
+
+
+def clock_edges(time, wave, supply):
+    """Rising edges of a clock with their slews."""
+    return [(when, slew) for when, direction, slew in transitions(time, wave, supply) if direction > 0]
+
+
+def check(vectors, flop):
+    """Figures and failures of one capture run, against the FIFO flop's setup and hold."""
+    needed = ["v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)", "v(open)", "v(gate_en)", "v(wstb)", "v(fw)", "v(close)"]
     needed += [f"v({name})" for name in PHASES] + [f"v(q{bit})" for bit in range(BITS_PER_WORD)]
     missing = [name for name in needed if name not in vectors]
     if missing or "time" not in vectors:
@@ -86,13 +131,16 @@ def check(vectors):
     half = supply / 2
     figures, failures = {}, []
 
-    # Skip the power-up transient before the first open pulse
+    # Split the run at the open pulses: full bursts first, then the short burst
     opens = crossings(time, wave["open"], half, -1)
-    if len(opens) == 0:
-        raise CheckError("no open pulse")
-    keep = time >= opens[0]
-    time = time[keep]
-    wave = {name: values[keep] for name, values in wave.items()}
+    if len(opens) != BURSTS + 1:
+        raise CheckError(f"{len(opens)} open pulses, expected {BURSTS + 1}")
+    full = (time >= opens[0]) & (time < opens[BURSTS])
+    short = time >= opens[BURSTS]
+    short_wave = {name: values[short] for name, values in wave.items()}
+    short_time = time[short]
+    time = time[full]
+    wave = {name: values[full] for name, values in wave.items()}
 
     # Find strobe cycles per burst
     rising = crossings(time, wave["clk_r"], half, 1)
@@ -166,10 +214,10 @@ def check(vectors):
         if not any(last_fall < u < last_fall + 2 * period for u in close_up):
             failures.append(f"burst {burst}: no close within two cycles of the last falling edge")
 
-    # Compare each word at its wstb rising edge
+    # Compare each word and its first-word flag at its wstb rising edge
     q_edges = np.sort(np.concatenate([crossings(time, wave[f"q{bit}"], half, d)
                                       for bit in range(BITS_PER_WORD) for d in (1, -1)]))
-    errors, compared, before, after = 0, 0, np.inf, np.inf
+    errors, compared, flags, before, after = 0, 0, 0, np.inf, np.inf
     for burst, edges in enumerate(words[:BURSTS]):
         for word, when in enumerate(edges[:WORDS_PER_BURST]):
             for bit in range(BITS_PER_WORD):
@@ -177,6 +225,7 @@ def check(vectors):
                 got = int(level_at(time, wave[f"q{bit}"], when) > half)
                 errors += got != sent[index]
                 compared += 1
+            flags += int(level_at(time, wave["fw"], when) > half) != (word == 0)
             earlier = q_edges[q_edges <= when]
             later = q_edges[q_edges > when]
             if len(earlier):
@@ -186,15 +235,64 @@ def check(vectors):
     missing_bits = len(sent) - compared
     figures["bit_errors"] = errors + missing_bits
     figures["bits_compared"] = compared
+    figures["fw_errors"] = flags + WORDS_PER_BURST * BURSTS - sum(len(w[:WORDS_PER_BURST]) for w in words[:BURSTS])
     figures["q_setup_to_wstb_ps"] = before * 1e12 if np.isfinite(before) else 1e3
     figures["q_hold_after_wstb_ps"] = min(after, time[-1] - words[-1][-1]) * 1e12 if words else 0.0
     print(f"capture_check: compared {compared} bits in {sum(len(w) for w in words)} words")
     if figures["bit_errors"]:
         failures.append(f"{errors} bit errors and {missing_bits} bits not delivered")
+    if figures["fw_errors"]:
+        failures.append(f"fw wrong or missing at {figures['fw_errors']} word strobes")
     if before < Q_SETUP:
         failures.append(f"q7..q0 settle only {before * 1e12:.1f} ps before wstb")
     if figures["q_hold_after_wstb_ps"] < Q_HOLD * 1e12:
         failures.append(f"q7..q0 hold only {figures['q_hold_after_wstb_ps']:.1f} ps after wstb")
+
+    # Hold q and fw against the FIFO flop's setup and hold at the measured slews
+    strobes = clock_edges(time, wave["wstb"], supply)
+    figures["wstb_slew_ps"] = max(slew for _, slew in strobes) * 1e12 if strobes else 0.0
+    worst = {"q": [np.inf, np.inf, 0.0], "fw": [np.inf, np.inf, 0.0]}
+    for name in [f"q{bit}" for bit in range(BITS_PER_WORD)] + ["fw"]:
+        edges = transitions(time, wave[name], supply)
+        setup, hold = flop_margins(edges, strobes, flop)
+        entry = worst["fw" if name == "fw" else "q"]
+        entry[0], entry[1] = min(entry[0], setup), min(entry[1], hold)
+        entry[2] = max([entry[2]] + [slew for _, _, slew in edges])
+    for name, (setup, hold, slew) in worst.items():
+        if not np.isfinite(setup) or not np.isfinite(hold):
+            failures.append(f"{name} has no edge on both sides of a word strobe, so its setup and hold are not measured")
+            setup, hold = min(setup, 0.0), min(hold, 0.0)
+        figures[f"{name}_setup_margin_ps"] = setup * 1e12
+        figures[f"{name}_hold_margin_ps"] = hold * 1e12
+        figures[f"{name}_slew_ps"] = slew * 1e12
+        if setup < 0 or hold < 0:
+            failures.append(f"{name} misses the FIFO flop's setup or hold: margins {setup * 1e12:.1f} and {hold * 1e12:.1f} ps")
+    print(f"capture_check: FIFO flop at {flop.process}, D {flop.d_cap_ff:.4g} fF, CLK {flop.clk_cap_ff:.4g} fF")
+
+    # Short burst: words that it completes, no close, and a frozen divider after the falling gate_en
+    time, wave = short_time, short_wave
+    freeze = crossings(time, wave["gate_en"], half, -1)
+    if not len(freeze):
+        raise CheckError("gate_en never falls after the short burst")
+    figures["short_burst_words"] = len(crossings(time, wave["wstb"], half, 1))
+    figures["short_burst_close_pulses"] = len(crossings(time, wave["close"], half, 1))
+    after_freeze = crossings(time, wave["clk_r"], half, 1)
+    after_freeze = after_freeze[after_freeze > freeze[-1]]
+    figures["freeze_strobe_cycles"] = len(after_freeze)
+    moved = 0
+    if len(after_freeze):
+        for name in PHASES:
+            for direction in (1, -1):
+                moved += int(np.sum(crossings(time, wave[name], half, direction) > after_freeze[0]))
+    figures["freeze_divider_edges"] = moved
+    if figures["short_burst_words"] != SHORT_WORDS:
+        failures.append(f"short burst gives {figures['short_burst_words']} word strobes, expected {SHORT_WORDS}")
+    if figures["short_burst_close_pulses"]:
+        failures.append("close fires in a burst that never reaches its 16th falling edge")
+    if not len(after_freeze):
+        failures.append("no strobe cycle after the falling gate_en, so the freeze is not exercised")
+    if moved:
+        failures.append(f"divider phases move {moved} times after the falling gate_en")
     return figures, failures
 
 
@@ -203,16 +301,26 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--raw", help="check this raw file instead of running the bench")
+    parser.add_argument("--process", help="process of the FIFO flop's Liberty with --raw (tt, ss or ff)")
     parser.add_argument("--cells", help="comma-separated cells to include instead of every cell")
     arguments = parser.parse_args(argv)
+    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    if arguments.wire is not None:
+        corner = corner.with_params(wire=arguments.wire)
+
+    # Read the FIFO flop at the corner's process
+    process = arguments.process or corner.process
+    try:
+        flop = liberty.fifo_flop(process)
+    except liberty.LibertyError as error:
+        print(f"capture_check: FAIL {error}")
+        return 1
+    print(f"capture_check: {liberty.FLOP} from {liberty.library_path(process).name}")
 
     # Run the bench unless a raw file is given
     if arguments.raw:
         raw = Path(arguments.raw)
     else:
-        corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
-        if arguments.wire is not None:
-            corner = corner.with_params(wire=arguments.wire)
         folder = spice.ROOT / "build" / "bench" / f"capture_tb_{corner.name}"
         if arguments.wire is not None:
             folder = folder.with_name(folder.name + f"_wire{arguments.wire:g}")
@@ -220,13 +328,19 @@ def main(argv=None):
             folder = Path(os.environ["SIGNOFF_DIR"])
         print(f"capture_check: running {BENCH.name} at {corner.name} in {folder}")
         cells = arguments.cells.split(",") if arguments.cells else None
-        spice.run(BENCH.read_text(), folder, corner, name=BENCH.stem, cells=cells)
+        title, body = BENCH.read_text().split("\n", 1)
+        deck = "\n".join([title] + liberty.fifo_load_params(flop)) + "\n" + body
+        try:
+            spice.run(deck, folder, corner, name=BENCH.stem, cells=cells)
+        except spice.SimulationError as error:
+            print(f"capture_check: FAIL {error}")
+            return 1
         raw = folder / RAW
 
     # Check the waveforms
     print(f"capture_check: reading {raw}")
     try:
-        figures, failures = check(spice.read_raw(raw))
+        figures, failures = check(spice.read_raw(raw), flop)
     except (CheckError, spice.SimulationError, OSError) as error:
         print(f"capture_check: FAIL {error}")
         return 1

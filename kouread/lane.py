@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, scan, spice, stimulus
+from . import liberty, measure, scan, spice, stimulus
 
 UI = 62.5e-12
 BIT_RATE = 16e9
@@ -70,7 +70,7 @@ def source_lines(name, text, node, resistance=50):
     return [f"V{name} {name}_src 0 PWL({text})", f"R{name} {name}_src {node} {resistance}"]
 
 
-def lane_deck(codes, schedule, sources, stop, vdd, vddq, probes):
+def lane_deck(codes, schedule, sources, stop, vdd, vddq, probes, process):
     """The whole transistor lane: DRAM model, channel, pads, one DQ slice and the strobe path."""
     lines = ["* kouread lane"]
 
@@ -123,7 +123,9 @@ def lane_deck(codes, schedule, sources, stop, vdd, vddq, probes):
     lines.append("Xdelay dqs_g s6 s5 s4 s3 even odd vdd_dqs 0 dqs_delay")
     lines.append("Xpi even odd s3 s2 s1 s0 pi_out pi_outb vdd_dqs 0 pi")
     lines.append("Xclk_buf pi_out clk_r clk_f vdd_dqs 0 clk_buf")
-    lines.append("Xdivider clk_r open rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb close vdd_dqs 0 clk_div")
+    lines.append("Xdivider clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd_dqs 0 clk_div")
+    lines.append("Xfifo q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_load")
+    lines += liberty.fifo_load_params(liberty.fifo_flop(process))
 
     # other slices' samplers as clock loads
     lines.append("Xload_r clk_r vdd_load 0 clock_load")
@@ -172,7 +174,7 @@ def simulate(corner, folder, codes, bursts, name):
     schedule = list(plan.bursts)
     sources["agg_oe"] = aggressor_enable(schedule, corner.vdd)
     stop = schedule[-1].postamble_end + 1.0e-9
-    deck = lane_deck(codes, schedule, sources, stop, corner.vdd, corner.params["vddq"], PROBES)
+    deck = lane_deck(codes, schedule, sources, stop, corner.vdd, corner.params["vddq"], PROBES, corner.process)
     say(f"{name}: {bursts} bursts, {stop * 1e9:.1f} ns, codes {codes.line()}")
     spice.run(deck, folder / name, corner, name=name, minutes=35)
     wave = spice.read_raw(folder / name / "lane.raw")

@@ -13,10 +13,8 @@ BURST_LENGTH = 32
 PREAMBLE = 4 * STROBE_PERIOD
 POSTAMBLE = STROBE_PERIOD
 BURST_SPACING = 3 * CLOCK_PERIOD
-REQUEST_WIDTH = CLOCK_PERIOD
+REQUEST_WIDTH = 2 * CLOCK_PERIOD
 POWER_UP_RESET = 1e-9
-RESET_DELAY = 1e-9
-RESET_WIDTH = 500e-12
 
 AGGRESSOR_SEED = 1
 
@@ -59,10 +57,10 @@ def schedule(bursts=4, first_request=2e-9, latency=1e-9):
     if not np.isfinite(latency) or latency < 0:
         raise ValueError(f"latency must be finite and non-negative, got {latency!r}")
 
-    # Check that the gap reset ends before the next request
-    reset_end = latency + PREAMBLE + BURST_LENGTH * UI + POSTAMBLE + RESET_DELAY + RESET_WIDTH
-    if reset_end > BURST_SPACING - TOLERANCE:
-        raise ValueError(f"latency {latency:g} s leaves no room for the reset pulse before the next request")
+    # Check that each burst ends before the next read is requested
+    burst_end = latency + PREAMBLE + BURST_LENGTH * UI + POSTAMBLE
+    if burst_end > BURST_SPACING - TOLERANCE:
+        raise ValueError(f"latency {latency:g} s runs each burst into the next read")
 
     # Lay out every burst
     bits = prbs7(BURST_LENGTH * bursts)
@@ -153,15 +151,12 @@ def lane_sources(schedule, vdd, rise=10e-12, aggressor_order=9):
     aggressor = prbs_bits(times.size + 1, aggressor_order, AGGRESSOR_SEED)
     agg_in = _changes(times, aggressor[1:], aggressor[0])
 
-    # Request each read for one clock period
+    # Request each read for two clock periods
     times = [t for burst in bursts for t in (burst.request, burst.request + REQUEST_WIDTH)]
     gate_req = _changes(times, [1, 0] * len(bursts), 0)
 
-    # Reset at power-up and after each burst
-    times = [POWER_UP_RESET]
-    for burst in bursts:
-        times += [burst.postamble_end + RESET_DELAY, burst.postamble_end + RESET_DELAY + RESET_WIDTH]
-    rst = _changes(times, [0] + [1, 0] * len(bursts), 1)
+    # Reset at power-up only, since the falling gate_en clears the gate after every burst
+    rst = _changes([POWER_UP_RESET], [0], 1)
 
     # Scale to the rail
     waves = {

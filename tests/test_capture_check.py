@@ -3,14 +3,19 @@
 import numpy as np
 import pytest
 
-from kouread.capture_check import CheckError, check, crossings, group, prbs7, pulses
+from kouread.capture_check import CheckError, check, crossings, flop_margins, group, prbs7, pulses, transitions
+from kouread.liberty import Flop, Table
 from kouread.prbs import prbs7 as reference_prbs7
 
 PS = 1e-12
 PERIOD = 125 * PS
 EDGE = 10 * PS
 BURST_STARTS = (300 * PS, 300 * PS + 16 * PERIOD + 1500 * PS)
-STOP = BURST_STARTS[1] + 16 * PERIOD + 1000 * PS
+SHORT_START = BURST_STARTS[1] + 16 * PERIOD + 1500 * PS
+FREEZE = SHORT_START + 10 * PERIOD + 160 * PS
+AFTER_FREEZE = FREEZE + 250 * PS
+STOP = AFTER_FREEZE + 4 * PERIOD + 300 * PS
+SLEWS = np.array([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0])
 
 
 def steps(time, moments, levels):
@@ -28,12 +33,23 @@ def toggles(time, moments, start=0):
     return steps(time, moments, levels)
 
 
-def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=None, pin_flip=None, close_delay=0.0):
-    """Vectors of a clean two-burst capture, with one optional fault."""
+def flat(value):
+    return Table(SLEWS, SLEWS, np.full((len(SLEWS), len(SLEWS)), float(value)))
+
+
+def flop(setup_rise=10.0, setup_fall=6.0, hold_rise=3.0, hold_fall=5.0):
+    """A flop whose setup and hold do not depend on slew, in ps."""
+    return Flop("tt", 0.5, 0.5, {"rise": flat(setup_rise), "fall": flat(setup_fall)},
+                {"rise": flat(hold_rise), "fall": flat(hold_fall)})
+
+
+def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=None, pin_flip=None, close_delay=0.0,
+                fw_lead=100 * PS, fw_word=0, short_words=2, short_close=False, frozen=True):
+    """Vectors of a clean capture (two full bursts and a short one), with one optional fault."""
     time = np.arange(0, STOP, 1 * PS)
     sent = prbs7(64)
     clk_r, data, c2_0, c2_1, c4 = [], [], [], [], {0: [], 1: [], 2: [], 3: []}
-    wstb, q_moments, q_words, close = [], [], [], []
+    wstb, q_moments, q_words, close, fw_moments, fw_levels = [], [], [], [], [], []
     for burst, start in enumerate(BURST_STARTS):
         for cycle in range(16):
             edge = start + cycle * PERIOD
@@ -58,15 +74,39 @@ def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=N
                 bits = bits[:2] + [1 - bits[2]] + bits[3:]
             q_moments.append(moment - q_lead)
             q_words.append(bits)
+            fw_moments.append(moment - fw_lead)
+            fw_levels.append(int(word == fw_word))
         close += [start + 16.5 * PERIOD + close_delay, start + 16.5 * PERIOD + close_delay + 60 * PS]
+
+    # Short burst of 10 cycles, then 4 cycles after the falling gate_en
+    for cycle in range(10):
+        edge = SHORT_START + cycle * PERIOD
+        clk_r += [edge, edge + PERIOD / 2]
+        c2_0.append(edge + 20 * PS)
+        c2_1.append(edge + PERIOD / 2 + 20 * PS)
+    for word in range(short_words):
+        moment = SHORT_START + (4 * word + 4) * PERIOD
+        wstb += [moment, moment + 80 * PS]
+    if short_close:
+        close += [SHORT_START + 11 * PERIOD, SHORT_START + 11 * PERIOD + 60 * PS]
+    for cycle in range(4):
+        edge = AFTER_FREEZE + cycle * PERIOD
+        clk_r += [edge, edge + PERIOD / 2]
+        if not frozen:
+            c2_0.append(edge + 20 * PS)
 
     # Shorten one c4_2 high pulse to 85 percent of its two cycles
     if runt is not None:
         c4[2][runt] -= 0.3 * PERIOD
 
+    opens = [100 * PS, BURST_STARTS[1] - 300 * PS, SHORT_START - 300 * PS]
+    gate = []
+    for open_end, end in zip(opens, [BURST_STARTS[0] + 16 * PERIOD + 500 * PS, BURST_STARTS[1] + 16 * PERIOD + 500 * PS, FREEZE]):
+        gate += [open_end - 60 * PS, end]
     vectors = {
         "time": time,
-        "v(open)": steps(time, [100 * PS], [1, 0]),
+        "v(open)": toggles(time, [t for end in opens for t in (end - 40 * PS, end)]),
+        "v(gate_en)": toggles(time, gate),
         "v(clk_r)": toggles(time, clk_r),
         "v(clk_f)": toggles(time, clk_r, start=1),
         "v(inp)": steps(time, [m for m, _ in data], [0] + [b for _, b in data]),
@@ -75,6 +115,7 @@ def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=N
         "v(close)": toggles(time, close),
         "v(c2_0)": toggles(time, c2_0),
         "v(c2_1)": toggles(time, c2_1),
+        "v(fw)": steps(time, fw_moments, [0] + fw_levels),
     }
     for phase in range(4):
         vectors[f"v(c4_{phase})"] = toggles(time, c4[phase])
@@ -119,17 +160,61 @@ def test_group_splits_at_gaps():
     assert group(np.array([])) == []
 
 
+def test_transitions_give_slew_and_direction():
+    print("capture: a 10 ps ramp has an 8 ps 10-90 slew, a 40 ps ramp 32 ps")
+    time = np.arange(0, 1000) * PS
+    wave = np.clip((time - 200 * PS) / (10 * PS) + 0.5, 0, 1) - np.clip((time - 600 * PS) / (40 * PS) + 0.5, 0, 1)
+    found = transitions(time, wave, 1.0)
+    assert [direction for _, direction, _ in found] == [1, -1]
+    assert found[0][0] / PS == pytest.approx(200, abs=0.01)
+    assert found[0][2] / PS == pytest.approx(8, abs=0.01)
+    assert found[1][2] / PS == pytest.approx(32, abs=0.01)
+
+
+def test_transitions_reject_a_runt():
+    print("capture: an edge that stops at 70 percent must fail")
+    time = np.arange(0, 1000) * PS
+    wave = 0.7 * np.clip((time - 200 * PS) / (10 * PS) + 0.5, 0, 1)
+    with pytest.raises(CheckError):
+        transitions(time, wave, 1.0)
+
+
+@pytest.mark.parametrize("setup_rise, setup_fall, hold_rise, hold_fall", [(10, 6, 3, 5), (6, 10, 5, 3)])
+def test_flop_margins_use_the_table_of_each_edge(setup_rise, setup_fall, hold_rise, hold_fall):
+    print(f"capture: setup {setup_rise}/{setup_fall} ps, hold {hold_rise}/{hold_fall} ps for rise/fall")
+    model = flop(setup_rise, setup_fall, hold_rise, hold_fall)
+    edges = [(100 * PS, 1, 20 * PS), (400 * PS, -1, 20 * PS), (700 * PS, 1, 20 * PS), (1300 * PS, -1, 20 * PS)]
+    strobes = [(300 * PS, 20 * PS), (1000 * PS, 20 * PS)]
+
+    # Rising data 200 ps before the first strobe, falling 100 ps after it
+    setup, hold = flop_margins(edges, strobes[:1], model)
+    assert setup / PS == pytest.approx(200 - setup_rise)
+    assert hold / PS == pytest.approx(100 - hold_fall)
+
+    # The worst of both strobes: rising 300 ps before the second, falling 300 ps after it
+    setup, hold = flop_margins(edges, strobes, model)
+    assert setup / PS == pytest.approx(min(200 - setup_rise, 300 - setup_rise))
+    assert hold / PS == pytest.approx(min(100 - hold_fall, 300 - hold_fall))
+
+
+def test_flop_margins_fail_outside_the_tables():
+    print("capture: a 400 ps data slew lies outside the Liberty table")
+    with pytest.raises(CheckError):
+        flop_margins([(100 * PS, 1, 400 * PS)], [(300 * PS, 20 * PS)], flop())
+
+
 # Whole check
 
 def test_check_clean_run_passes():
     print("capture: clean synthetic run")
-    figures, failures = check(capture_run())
+    figures, failures = check(capture_run(), flop())
     assert failures == []
     assert figures["bursts"] == 2
     assert figures["strobe_period_ps"] == pytest.approx(125, abs=1e-6)
     assert figures["bench_bit_errors"] == 0
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] == 64
+    assert figures["fw_errors"] == 0
     assert figures["wstb_edges"] == 8
     assert figures["wstb_min_width_ps"] == pytest.approx(80, abs=1e-6)
     assert figures["q_setup_to_wstb_ps"] == pytest.approx(100, abs=1e-6)
@@ -142,16 +227,55 @@ def test_check_clean_run_passes():
         assert figures[f"divider_c4_edges_burst{burst}"] == 16
 
 
+def test_check_margins_against_the_flop():
+    print("capture: q and fw lead wstb by 100 ps and change again 400 ps after it")
+    figures, _ = check(capture_run(), flop(setup_rise=10, setup_fall=6, hold_rise=3, hold_fall=5))
+    assert figures["q_setup_margin_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["q_hold_margin_ps"] == pytest.approx(395, abs=0.01)
+    assert figures["fw_setup_margin_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["fw_hold_margin_ps"] == pytest.approx(395, abs=0.01)
+    assert figures["wstb_slew_ps"] == pytest.approx(8, abs=0.01)
+    assert figures["q_slew_ps"] == pytest.approx(8, abs=0.01)
+
+    # Swap the rise and fall figures: fw's hold now follows the falling edge after word 0
+    figures, _ = check(capture_run(), flop(setup_rise=6, setup_fall=10, hold_rise=5, hold_fall=3))
+    assert figures["q_setup_margin_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["fw_setup_margin_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["fw_hold_margin_ps"] == pytest.approx(397, abs=0.01)
+
+
+def test_check_flags_a_setup_miss():
+    print("capture: q settles 8 ps before wstb against a 10 ps setup")
+    figures, failures = check(capture_run(q_lead=8 * PS), flop())
+    assert figures["q_setup_margin_ps"] == pytest.approx(-2, abs=0.01)
+    assert any("q misses the FIFO flop" in failure for failure in failures)
+
+
+def test_check_flags_a_late_first_word_flag():
+    print("capture: fw settles 4 ps before wstb")
+    figures, failures = check(capture_run(fw_lead=4 * PS), flop())
+    assert figures["fw_setup_margin_ps"] < 0
+    assert figures["q_setup_margin_ps"] > 0
+    assert any("fw misses the FIFO flop" in failure for failure in failures)
+
+
+def test_check_flags_a_flag_on_the_wrong_word():
+    print("capture: fw high beside the third word")
+    figures, failures = check(capture_run(fw_word=2), flop())
+    assert figures["fw_errors"] == 4
+    assert any("fw wrong" in failure for failure in failures)
+
+
 def test_check_flags_a_flipped_word_bit():
     print("capture: one flipped q bit")
-    figures, failures = check(capture_run(flip=(1, 2)))
+    figures, failures = check(capture_run(flip=(1, 2)), flop())
     assert figures["bit_errors"] == 1
     assert any("1 bit errors" in failure for failure in failures)
 
 
 def test_check_flags_a_wrong_bit_at_the_sampler_pins():
     print("capture: bit 40 at the pins inverted")
-    figures, failures = check(capture_run(pin_flip=40))
+    figures, failures = check(capture_run(pin_flip=40), flop())
     assert figures["bench_bit_errors"] == 1
     assert figures["bit_errors"] == 0
     assert any("sampler pins" in failure for failure in failures)
@@ -159,20 +283,20 @@ def test_check_flags_a_wrong_bit_at_the_sampler_pins():
 
 def test_check_flags_a_late_close():
     print("capture: close three cycles after the last fall")
-    figures, failures = check(capture_run(close_delay=2.5 * PERIOD))
+    figures, failures = check(capture_run(close_delay=2.5 * PERIOD), flop())
     assert any("no close within two cycles" in failure for failure in failures)
 
 
 def test_check_flags_late_word_data():
     print("capture: q settles 5 ps before wstb")
-    figures, failures = check(capture_run(q_lead=5 * PS))
+    figures, failures = check(capture_run(q_lead=5 * PS), flop())
     assert figures["q_setup_to_wstb_ps"] == pytest.approx(5, abs=1e-6)
     assert any("before wstb" in failure for failure in failures)
 
 
 def test_check_flags_a_missing_divider_edge():
     print("capture: c2_0 misses one toggle")
-    figures, failures = check(capture_run(drop_c2=(0, 7)))
+    figures, failures = check(capture_run(drop_c2=(0, 7)), flop())
     assert figures["divider_c2_edges_burst0"] == 15
     assert figures["divider_c2_edges_burst1"] == 16
     assert any("burst 0" in failure and "c2" in failure for failure in failures)
@@ -180,7 +304,7 @@ def test_check_flags_a_missing_divider_edge():
 
 def test_check_flags_a_runt_phase_pulse():
     print("capture: c4_2 pulse at 85 percent")
-    figures, failures = check(capture_run(runt=3))
+    figures, failures = check(capture_run(runt=3), flop())
     assert figures["min_phase_pulse_ratio"] == pytest.approx(0.85, abs=1e-6)
     assert figures["min_phase_pulse_ps"] == pytest.approx(125, abs=1e-6)
     assert any("runt" in failure for failure in failures)
@@ -188,21 +312,57 @@ def test_check_flags_a_runt_phase_pulse():
 
 def test_check_flags_a_missing_word_strobe():
     print("capture: burst 1 loses its last wstb")
-    figures, failures = check(capture_run(drop_word=(1, 3)))
+    figures, failures = check(capture_run(drop_word=(1, 3)), flop())
     assert figures["wstb_edges"] == 7
     assert figures["bits_compared"] == 56
     assert figures["bit_errors"] == 8
+    assert figures["fw_errors"] == 1
     assert any("8 bits not delivered" in failure for failure in failures)
     assert any("wstb edges per burst" in failure for failure in failures)
 
 
-@pytest.mark.parametrize("name", ["v(q3)", "v(wstb)", "v(c4_1)", "time"])
+# Short burst and freeze
+
+def test_check_short_burst_and_freeze():
+    print("capture: a 10-cycle burst gives two words, no close, and nothing moves after the freeze")
+    figures, failures = check(capture_run(), flop())
+    assert figures["short_burst_words"] == 2
+    assert figures["short_burst_close_pulses"] == 0
+    assert figures["freeze_strobe_cycles"] == 4
+    assert figures["freeze_divider_edges"] == 0
+    assert failures == []
+
+
+def test_check_flags_a_word_strobe_from_the_freeze():
+    print("capture: a third word strobe in the short burst")
+    figures, failures = check(capture_run(short_words=3), flop())
+    assert figures["short_burst_words"] == 3
+    assert any("short burst gives 3" in failure for failure in failures)
+
+
+def test_check_flags_a_close_in_the_short_burst():
+    figures, failures = check(capture_run(short_close=True), flop())
+    assert figures["short_burst_close_pulses"] == 1
+    assert figures["close_pulses"] == 2
+    assert any("close fires" in failure for failure in failures)
+
+
+def test_check_flags_a_divider_that_runs_after_the_freeze():
+    print("capture: c2_0 keeps toggling after the falling gate_en")
+    figures, failures = check(capture_run(frozen=False), flop())
+    assert figures["freeze_divider_edges"] == 4
+    assert any("after the falling gate_en" in failure for failure in failures)
+
+
+# Bad input
+
+@pytest.mark.parametrize("name", ["v(q3)", "v(wstb)", "v(c4_1)", "v(fw)", "v(gate_en)", "time"])
 def test_check_missing_vector_raises(name):
     print(f"capture: {name} missing must fail")
     vectors = capture_run()
     del vectors[name]
     with pytest.raises(CheckError):
-        check(vectors)
+        check(vectors, flop())
 
 
 def test_check_nan_word_bit_fails():
@@ -210,7 +370,7 @@ def test_check_nan_word_bit_fails():
     vectors = capture_run()
     vectors["v(q2)"] = np.full_like(vectors["time"], np.nan)
     try:
-        figures, failures = check(vectors)
+        figures, failures = check(vectors, flop())
     except CheckError:
         return
     assert failures
@@ -220,4 +380,13 @@ def test_check_flat_strobe_raises():
     vectors = capture_run()
     vectors["v(clk_r)"] = np.zeros_like(vectors["time"])
     with pytest.raises(CheckError):
-        check(vectors)
+        check(vectors, flop())
+
+
+def test_check_needs_three_open_pulses():
+    print("capture: a run with only two open pulses must fail")
+    vectors = capture_run()
+    time = vectors["time"]
+    vectors["v(open)"] = np.where(time < SHORT_START - 500 * PS, vectors["v(open)"], 0.0)
+    with pytest.raises(CheckError):
+        check(vectors, flop())

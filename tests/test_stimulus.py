@@ -63,7 +63,7 @@ def test_requests_on_clock_grid(plan, waves):
     requests = np.array([burst.request for burst in plan.bursts])
     assert np.allclose(requests / CLOCK_PERIOD, np.round(requests / CLOCK_PERIOD), rtol=0, atol=1e-6)
     assert np.allclose(edges(waves["gate_req"], "rise"), requests, rtol=0, atol=1e-15)
-    assert np.allclose(edges(waves["gate_req"], "fall"), requests + 2e-9, rtol=0, atol=1e-15)
+    assert np.allclose(edges(waves["gate_req"], "fall"), requests + 4e-9, rtol=0, atol=1e-15)
 
 
 def test_bit_stream_continues_across_bursts(plan):
@@ -151,22 +151,26 @@ def test_strobe_released_between_bursts(plan, waves):
             assert np.allclose(level_at(waves[name], instants), 0.0)
 
 
-def test_reset_never_overlaps_a_burst(plan, waves):
-    rising = edges(waves["rst"], "rise")
-    falling = edges(waves["rst"], "fall")
+def test_reset_only_at_power_up(plan, waves):
+    print("stimulus: rst high from the start, low from 1 ns on, never pulsed between bursts")
     assert level_at(waves["rst"], [0.0])[0] == VDD
-    assert falling[0] == pytest.approx(1e-9, abs=1e-15)
+    assert edges(waves["rst"], "fall") == pytest.approx([1e-9], abs=1e-15)
+    assert len(edges(waves["rst"], "rise")) == 0
+    instants = np.linspace(1e-9 + RISE, plan.stop, 200)
+    assert np.allclose(level_at(waves["rst"], instants), 0.0)
+    assert plan.bursts[0].request > 1e-9
+    assert plan.bursts[1].request - plan.bursts[0].request == pytest.approx(BURST_SPACING, abs=1e-15)
 
-    # Pair the gap pulses and check each against every burst
-    pulses = np.column_stack((rising, falling[1:]))
-    assert len(pulses) == 4
-    for (start, end), burst in zip(pulses, plan.bursts):
-        assert start - burst.postamble_end == pytest.approx(1e-9, abs=1e-15)
-        assert end - start == pytest.approx(500e-12, abs=1e-15)
-        assert end < burst.request + BURST_SPACING
-    for start, end in np.vstack(([[0.0, falling[0]]], pulses)):
-        for burst in plan.bursts:
-            assert end + RISE / 2 < burst.request or start - RISE / 2 > burst.postamble_end
+
+def test_gate_request_covers_each_burst(plan, waves):
+    print("stimulus: gate_req high for two clk cycles around each burst, low 2 ns between reads")
+    for burst in plan.bursts:
+        inside = np.linspace(burst.request + RISE, burst.request + 4e-9 - RISE, 50)
+        assert np.allclose(level_at(waves["gate_req"], inside), VDD)
+        assert burst.postamble_end < burst.request + 4e-9
+    for earlier, later in zip(plan.bursts, plan.bursts[1:]):
+        gap = np.linspace(earlier.request + 4e-9 + RISE, later.request - RISE, 20)
+        assert np.allclose(level_at(waves["gate_req"], gap), 0.0)
 
 
 def test_aggressor_runs_on_dq_grid(plan, waves):
@@ -186,7 +190,7 @@ def test_aggressor_runs_on_dq_grid(plan, waves):
     assert len(offsets) == 1
 
 
-def test_stop_covers_last_reset(plan):
+def test_stop_one_spacing_after_last_request(plan):
     assert plan.stop == pytest.approx(plan.bursts[-1].request + 6e-9, abs=1e-15)
 
 
@@ -235,7 +239,7 @@ def test_pwl_rejects_bad_input(edges_given, levels, rise):
         {"first_request": 0.0},
         {"first_request": np.nan},
         {"latency": -1e-12},
-        {"latency": 2e-9},
+        {"latency": 3.5e-9},
     ],
 )
 def test_schedule_rejects_bad_input(arguments):

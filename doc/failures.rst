@@ -54,6 +54,9 @@ Receiver and VREF
    * - The DAC bench aborted with a time step too small a few ns after code edges.
      - Not found. It disappears when the whole receiver is not in the same deck.
      - The DAC bench loads vref with an equivalent 48-fin gate. The lane runs the DAC with the real receiver, and the risk is listed in signoff/pending until a lane run passes.
+   * - The receiver bench reported an added jitter of -1.1 ps at ff_hot.
+     - The figure was the output crossings' spread on the bit grid less the input's, two figures that need not order.
+     - Added jitter is the spread of the delays from each input crossing to its own output crossing over one whole PRBS7 period, measured in kouread/rx_check.py. It reads 4.3 ps at ff_hot, 8.5 ps at tt and 12.2 ps at ss_cold, above the 5 ps block budget (listed in signoff/pending), because a transition after a single bit reaches the receiver with less overdrive.
 
 Strobe gate and gate delay
 --------------------------
@@ -74,6 +77,15 @@ Strobe gate and gate delay
    * - A bench ran its transient twice.
      - In ngspice batch mode a .control block with run is followed by a second run of the netlist.
      - Every deck ends its control block with quit.
+   * - Freezing the divider mid-word, by rst or the falling gate_en, gave an extra word strobe carrying a partial word (3 word strobes instead of 2 for a 10-cycle burst at tt).
+     - The freeze raised c4_3, which the word strobe chain takes as a completed word.
+     - An enable latch in clk_div lets wstb rise only for completed words, so wstb now idles low between bursts and stays high after the fourth word until the falling gate_en.
+   * - A three-stage wstb buffer ending in 64 fins gave a 90 ps rise at tt and 166 ps at ss_hot.
+     - The FIFO puts 524 flop clock pins, about 250 fF, on wstb.
+     - A four-stage taper of 4, 16, 64 and 256/192 fins, giving a 20 to 38 ps rise over the corners.
+   * - The Liberty reader stopped in the kit's RVT SEQ library.
+     - The library has no semicolon after one area attribute (ICGx2p67DC_ASAP7_75t_R).
+     - The reader takes a simple attribute to the end of its line.
 
 Strobe delay, interpolator and clock buffer
 -------------------------------------------
@@ -184,3 +196,29 @@ Lane
    * - The code-0 offset read about -9 ps at tt and -17 ps at ff_hot.
      - It took the DQ crossing nearest the trained strobe edge, which sits near the middle of the eye, so the crossing flipped between the two sides.
      - Each edge is moved back to its code-0 time first, and the nearest crossing there is taken: -4.8 ps at tt from the same run.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first synthesis gave 11,480 cells against 8,000.
+     - ASAP7 has no 2:1 mux cell, enable flops cost 2 to 4 cells, the only resettable flop has an inverted output, and two 8:1 FIFO read ports and a sweep counter per step added more.
+     - Area mapping in ABC, clock-gated FIFO entries and burst registers, a pair read with a parity swap, one sweep engine and tracker for every step, no reset on data registers, write-only settings and 4-bit error counts: 7,484 cells.
+   * - Yosys reported every output undriven after mapping.
+     - The Liberty cells were unknown to its check.
+     - read_liberty -lib before check.
+   * - Icarus rejected a generate index inside a port expression.
+     - A limitation of Icarus 13.
+     - The expression is computed in a local wire first.
+   * - Every sweep after gate training ended at value 15.
+     - Gate training's stop signal was not limited to its own step.
+     - The stop is qualified by the step.
+   * - Gate training failed with 125 ps steps at a round-trip phase of 625 ps.
+     - Sixteen codes made exactly one clk period, so the late edge fell between code 15 of one coarse cycle and code 0 of the next and no cycle showed a pass-to-fail step.
+     - A cycle that ends passing, followed by one with no pass at all, marks the late edge at code 15.

@@ -82,6 +82,14 @@ def slot_figures(waves, level, slot=SLOT, codes=CODES):
     return rows
 
 
+def sweep_rows(waves, level):
+    """Rows of the committed deck's 32 codes, after its first slot, which only settles the bench."""
+    rows = slot_figures(waves, level, codes=CODES + 1)[1:]
+    for code, row in enumerate(rows):
+        row["code"] = code
+    return rows
+
+
 def summary(rows):
     """Range, steps and distortion; every figure takes the worse of the two edges."""
     rise = np.array([row["rise_ps"] for row in rows])
@@ -136,7 +144,7 @@ def main():
     # Measure every code
     level = 0.5 * corner.vdd
     try:
-        rows = slot_figures(waves, level)
+        rows = sweep_rows(waves, level)
     except SweepError as error:
         print(f"deskew sweep failed: {error}", file=sys.stderr)
         return 1

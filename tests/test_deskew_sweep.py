@@ -187,3 +187,24 @@ def test_summary_negative_step_shows_as_minimum():
 def test_summary_empty_rows_raise():
     with pytest.raises((IndexError, ValueError)):
         summary([])
+
+
+# Committed deck's slots
+
+def test_sweep_rows_skip_the_settling_slot():
+    print("deskew: the committed deck's first slot settles the bench and is left out")
+    from kouread.deskew_sweep import sweep_rows
+
+    waves = sweep_waves(codes=CODES + 1)
+    rows = sweep_rows(waves, 0.5)
+    assert len(rows) == CODES
+    assert [row["code"] for row in rows] == list(range(CODES))
+    assert rows[0]["rise_ps"] == pytest.approx(rise_delay(1) / PS, abs=0.01)
+    assert rows[-1]["fall_ps"] == pytest.approx(fall_delay(CODES) / PS, abs=0.01)
+
+
+def test_sweep_rows_fail_without_the_last_slot():
+    from kouread.deskew_sweep import sweep_rows
+
+    with pytest.raises(SweepError):
+        sweep_rows(sweep_waves(codes=CODES), 0.5)

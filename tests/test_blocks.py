@@ -1,0 +1,452 @@
+"""Block simulation measurement tests."""
+
+import numpy as np
+import pytest
+
+from kouread import blocks
+
+PS = 1e-12
+
+
+def say(text):
+    print(f"blocks: {text}")
+
+
+# Pairing events in order
+
+def test_paired_delays_known_answer():
+    say("source events paired with their arrivals in order")
+    sources = np.array([100.0, 162.5, 287.5]) * PS
+    arrivals = np.array([20.0, 130.0, 192.5, 317.5, 400.0]) * PS
+    assert blocks.paired_delays(sources, arrivals, 10 * PS) == pytest.approx([30 * PS] * 3)
+
+
+def test_paired_delays_lost_event_fails():
+    say("a lost arrival shifts the pairs and must fail")
+    sources = np.array([100.0, 162.5, 287.5, 350.0]) * PS
+    arrivals = np.array([130.0, 317.5, 380.0, 450.0]) * PS
+    with pytest.raises(blocks.BlockError):
+        blocks.paired_delays(sources, arrivals, 20 * PS)
+
+
+def test_paired_delays_too_few_or_no_events_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.paired_delays([100 * PS, 200 * PS], [150 * PS], 20 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.paired_delays([], [150 * PS], 20 * PS)
+
+
+# Duty error and offsets
+
+def test_duty_error_sign_and_size():
+    say("duty error of a clock high 35 ps and low 27.5 ps in each 62.5 ps half pair")
+    rises = np.arange(6) * 62.5 * PS
+    falls = rises + 35 * PS
+    assert blocks.duty_error(rises, falls) == pytest.approx(3.75 * PS)
+    falls = rises + 27.5 * PS
+    assert blocks.duty_error(rises, falls) == pytest.approx(-3.75 * PS)
+
+
+def test_duty_error_needs_pulses():
+    with pytest.raises(blocks.BlockError):
+        blocks.duty_error([0.0], [30 * PS])
+
+
+def test_nearest_offsets_skip_edges_without_crossing():
+    say("each edge against its nearest crossing, edges with none in reach left out")
+    edges = np.array([100.0, 225.0, 350.0]) * PS
+    crossings = np.array([97.0, 356.0]) * PS
+    assert blocks.nearest_offsets(edges, crossings, 31.25 * PS) == pytest.approx([3 * PS, -6 * PS])
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_offsets(edges, [], 31.25 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_offsets([0.0], [200 * PS], 31.25 * PS)
+
+
+# Pulse, step and trip point
+
+def test_response_span_finds_the_pulse():
+    say("the span of a pulse between 200 and 400 samples with a tail")
+    pulse = np.zeros(1000)
+    pulse[200:400] = np.hanning(200)
+    fext = np.zeros(1000)
+    fext[250:300] = -0.1
+    first, last = blocks.response_span([pulse, fext], 1e-3, 1e-4, 10)
+    assert first == 193
+    assert last == 408
+
+
+def test_response_span_rejects_a_cut_tail_and_a_flat_record():
+    pulse = np.zeros(100)
+    pulse[50:] = 1.0
+    with pytest.raises(blocks.BlockError):
+        blocks.response_span([pulse], 1e-3, 1e-4, 10)
+    with pytest.raises(blocks.BlockError):
+        blocks.response_span([np.zeros(100)], 1e-3, 1e-4, 10)
+
+
+def test_normalised_step_of_a_falling_exponential():
+    say("a step from 0.3 to 0.1 V with a 20 ps time constant, normalised")
+    time = np.arange(0, 1000) * PS
+    wave = np.where(time < 200 * PS, 0.3, 0.1 + 0.2 * np.exp(-(time - 200 * PS) / (20 * PS)))
+    step = blocks.normalised_step(time, wave, 200 * PS, PS, 301, (100 * PS, 190 * PS), (800 * PS, 990 * PS))
+    assert step[0] == pytest.approx(0.0, abs=1e-6)
+    assert step[20] == pytest.approx(1 - np.exp(-1), abs=1e-3)
+    assert step[-1] == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.normalised_step(time, np.full_like(time, 0.2), 200 * PS, PS, 10, (0, 100 * PS), (800 * PS, 990 * PS))
+
+
+def test_trip_point_both_ways():
+    say("trip points of an output swept up and down")
+    sweep = np.linspace(0.10, 0.15, 51)
+    rising = np.where(sweep > 0.1312, 0.7, 0.0)
+    assert blocks.trip_point(sweep, rising, 0.35) == pytest.approx(0.1315, abs=0.0006)
+    down = sweep[::-1]
+    falling = np.where(down > 0.1180, 0.7, 0.0)
+    assert blocks.trip_point(down, falling, 0.35) == pytest.approx(0.1185, abs=0.0006)
+
+
+def test_trip_point_rejects_two_crossings_and_bad_sweeps():
+    sweep = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_point(sweep, np.array([0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1.0]), 0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_point(sweep, np.zeros(11), 0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_point(sweep, np.zeros(10), 0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_point(np.array([0.0, 1.0, 0.5]), np.array([0.0, 1.0, 1.0]), 0.5)
+
+
+# Tables
+
+def test_steps_in_both_orders():
+    say("largest and smallest steps, whichever comes first")
+    assert blocks.steps([0.0, 1.0, 4.0, 4.5]) == (3.0, 2, 0.5, 3)
+    assert blocks.steps([0.0, 0.5, 3.5, 4.5]) == (3.0, 2, 0.5, 1)
+    assert blocks.steps([0.0, 1.0, 0.8]) == pytest.approx((1.0, 1, -0.2, 2))
+    with pytest.raises(blocks.BlockError):
+        blocks.steps([1.0])
+    with pytest.raises(blocks.BlockError):
+        blocks.steps([0.0, np.nan])
+
+
+def test_table_error_of_a_bowed_sweep():
+    say("a table at codes 0, 4 and 8 against a sweep bowed by 0.5 at codes 2 and 6")
+    full = np.arange(9) * 1.0
+    full[2] += 0.5
+    full[6] -= 0.7
+    error, code = blocks.table_error(range(9), full, [0, 4, 8], [0.0, 4.0, 8.0])
+    assert (error, code) == (pytest.approx(0.7), 6)
+    with pytest.raises(blocks.BlockError):
+        blocks.table_error(range(9), full, [0, 4], [0.0, 4.0])
+
+
+# Strobe windows
+
+def synthetic_strobe(delays, changes, start=300 * PS, stop=None, lost=None):
+    """Launches every period and one arrival a launch, each at the delay of the code in force at
+    the launch's arrival at the taps' mux (half the delay, an ideal line)."""
+    launches = start + blocks.PERIOD * np.arange(400)
+    stop = stop if stop is not None else changes[-1] + 3 * blocks.PERIOD
+    launches = launches[launches < stop]
+    bounds = [-np.inf] + list(changes)
+    arrivals = []
+    for launch in launches:
+        code = 0
+        for index, bound in enumerate(bounds):
+            if launch + delays[min(index, len(delays) - 1)] / 2 > bound:
+                code = index
+        arrivals.append(launch + delays[code])
+    arrivals = np.array(arrivals)
+    if lost is not None:
+        arrivals = np.delete(arrivals, lost)
+    return launches, arrivals, stop
+
+
+def test_strobe_delays_known_table():
+    say("delays of four code windows, three periods each")
+    delays = np.array([150.0, 160.0, 171.0, 181.5]) * PS
+    changes = [blocks.TABLE_FIRST_CHANGE + index * blocks.TABLE_HOLD for index in range(3)]
+    launches, arrivals, stop = synthetic_strobe(delays, changes)
+    found, timed = blocks.strobe_delays(launches, arrivals, changes, stop)
+    assert found == pytest.approx(delays)
+    assert np.all(np.diff(timed) > 0)
+
+
+def test_strobe_delays_missing_arrivals_fail():
+    delays = np.array([150.0, 160.0]) * PS
+    changes = [blocks.TABLE_FIRST_CHANGE]
+    launches, arrivals, stop = synthetic_strobe(delays, changes)
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(launches, arrivals[arrivals < changes[0] - 100 * PS], changes, stop)
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(launches[:1], arrivals, changes, stop)
+
+
+def test_sweep_schedule_follows_the_delay_and_waits_at_taps():
+    say("sweep schedule: a change after each timed edge, a period more at tap changes")
+    codes = list(range(17))
+    estimate = (150.0 + 1.3 * np.arange(17)) * PS
+    launches = 306 * PS + blocks.PERIOD * np.arange(4)
+    changes, stop = blocks.sweep_schedule(codes, estimate, launches)
+    gaps = np.diff(changes)
+    assert len(changes) == 16
+    assert np.all(gaps > 1.4 * blocks.PERIOD)
+    assert gaps[7] > gaps[6] + 1.9 * blocks.PERIOD and gaps[7] > gaps[8] + 1.9 * blocks.PERIOD
+    assert np.mean(np.delete(gaps, 7)) < 2.6 * blocks.PERIOD
+    launches, arrivals, _ = synthetic_strobe(estimate, changes, start=306 * PS, stop=stop)
+    found, _ = blocks.strobe_delays(launches, arrivals, changes, stop)
+    assert found == pytest.approx(estimate)
+
+
+def test_strobe_table_codes():
+    codes = blocks.strobe_table_codes()
+    assert codes[0] == 0 and codes[-1] == 127
+    assert all(8 * tap in codes for tap in range(16))
+    assert all(code in codes for code in range(24, 41))
+    assert codes == sorted(set(codes))
+
+
+# Capture chain
+
+def test_threshold_setup_and_hold_in_any_order():
+    say("capture thresholds from shuffled outcomes")
+    times = np.array([-8, -6, -4, -3, -2, -1, 0, 1.0]) * PS
+    passed = times < -2.5 * PS
+    order = np.random.default_rng(1).permutation(times.size)
+    setup, first_fail = blocks.threshold(times[order], passed[order], "setup")
+    assert setup == pytest.approx(3 * PS) and first_fail == pytest.approx(-2 * PS)
+    times = np.array([-1, 0, 1, 2, 3, 5, 7.0]) * PS
+    passed = times > 1.5 * PS
+    order = np.random.default_rng(2).permutation(times.size)
+    hold, last_fail = blocks.threshold(times[order], passed[order], "hold")
+    assert hold == pytest.approx(2 * PS) and last_fail == pytest.approx(1 * PS)
+
+
+def test_threshold_takes_the_worst_position():
+    say("a later failure of one position does not hide an earlier one")
+    times = np.array([-6, -5, -4, -3.5, -3, -2, -1.0]) * PS
+    passed = np.array([True, True, True, False, True, False, False])
+    setup, _ = blocks.threshold(times, passed, "setup")
+    assert setup == pytest.approx(4 * PS)
+
+
+def test_threshold_range_misses_point_the_way():
+    say("a range without a boundary tells which way to move")
+    times = np.array([-3, -2, -1.0]) * PS
+    with pytest.raises(blocks.RangeMiss) as missed:
+        blocks.threshold(times, [True, True, True], "setup")
+    assert missed.value.shift == 1
+    with pytest.raises(blocks.RangeMiss) as missed:
+        blocks.threshold(times, [False, False, True], "setup")
+    assert missed.value.shift == -1
+    with pytest.raises(blocks.RangeMiss) as missed:
+        blocks.threshold(times, [True, True, True], "hold")
+    assert missed.value.shift == -1
+    with pytest.raises(blocks.RangeMiss) as missed:
+        blocks.threshold(times, [True, True, False], "hold")
+    assert missed.value.shift == 1
+    with pytest.raises(blocks.BlockError):
+        blocks.threshold(times, [True, True], "hold")
+
+
+def test_capture_plan_covers_every_position_and_keeps_tests_visible():
+    say("capture plan: both sides of every word position, each test seen by its sampler")
+    plans, tests = blocks.capture_plan(1)
+    sides = {(test.bit % blocks.WORD_BITS, test.side) for test in tests}
+    assert sides == {(position, side) for position in range(8) for side in ("setup", "hold")}
+    for plan in plans:
+        bits = plan.bits
+        kinds = {}
+        for k, kind, test in plan.transitions:
+            assert bits[k] != (plan.before if k == 0 else bits[k - 1])
+            if test is not None:
+                assert test.bit >= 2
+                assert bits[test.bit] != bits[test.bit - 2]
+                kinds[test.bit] = kind
+        # Between two tests on one sampler lies a bit with no transition near its edge
+        tested = sorted(kinds)
+        for first, second in zip(tested, tested[1:]):
+            assert not (second - first == 2)
+
+
+def test_capture_plan_spreads_targets_over_the_range():
+    plans, tests = blocks.capture_plan(1, (-8 * PS, 1 * PS), (-1 * PS, 8 * PS))
+    for side, (low, high) in (("setup", (-8, 1)), ("hold", (-1, 8))):
+        targets = np.array([test.target for test in tests if test.side == side and test.bit % 8 == 4]) / PS
+        assert targets.size >= 6
+        assert targets.min() < low + 1 and targets.max() > high - 2
+
+
+# Decks
+
+def test_with_stimulus_needs_its_markers():
+    text = "title\n* stimulus begin\nold\n* stimulus end\nrest\n"
+    result = blocks.with_stimulus(text, ["new"])
+    assert "new" in result and "old" not in result and result.endswith("rest\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.with_stimulus("title\nrest\n", ["new"])
+    with pytest.raises(blocks.BlockError):
+        blocks.with_stimulus("title\n* stimulus end\n* stimulus begin\n", ["new"])
+
+
+def test_pwl_text_levels_and_edges():
+    text = blocks.pwl_text([100 * PS, 200 * PS], [0, 1, 0])
+    assert text == "0 0 95.0000p 0 105.0000p {vdd} 195.0000p {vdd} 205.0000p 0"
+    with pytest.raises(blocks.BlockError):
+        blocks.pwl_text([100 * PS], [0, 1, 0])
+    with pytest.raises(blocks.BlockError):
+        blocks.pwl_text([100 * PS, 104 * PS], [0, 1, 0])
+
+
+def test_committed_decks_carry_the_generated_stimulus():
+    say("every committed deck's stimulus matches its generator")
+    for name, lines in blocks.default_stimuli().items():
+        committed = blocks.stimulus_of(blocks.deck(name))
+        assert committed == [blocks.GENERATED] + lines, name
+
+
+def test_chain_bits_end_low_and_vary():
+    bits = blocks.chain_bits()
+    assert len(bits) == blocks.CHAIN_BITS and bits[-1] == 0
+    runs = np.diff(np.flatnonzero(np.diff([2] + bits + [2]) != 0))
+    assert runs.min() == 1 and runs.max() >= 3
+
+
+# DAC log
+
+class FakeRunner:
+    def __init__(self, log):
+        self.log = log
+
+    def run(self, name, text, minutes=30):
+        return self.log
+
+
+def test_dac_block_reads_every_code():
+    say("DAC levels read from the deck's log")
+    log = "\n".join(f"dac_code {code} vref_mv {60 + 2.07 * code:.4f}" for code in range(64))
+    dac, figures = blocks.dac_block(FakeRunner(log))
+    assert dac["vref_mv"][63] == pytest.approx(60 + 2.07 * 63)
+    assert figures["vref_step_min_mv"] == pytest.approx(2.07, abs=1e-3)
+
+
+def test_dac_block_fails_on_a_missing_code():
+    log = "\n".join(f"dac_code {code} vref_mv {60 + 2.07 * code:.4f}" for code in range(64) if code != 17)
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_block(FakeRunner(log))
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_block(FakeRunner("dac_code 0 vref_mv garbled\n"))
+
+
+# Model bench
+
+def test_bench_corner_from_arguments_and_signoff(monkeypatch):
+    say("the bench takes signoff's corner, else the command line's")
+    from kouread import bench
+
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_WIRE"):
+        monkeypatch.delenv(name, raising=False)
+    arguments = type("Arguments", (), {"corner": "ss_hot", "wire": 2.0})()
+    corner = bench.corner_of(arguments)
+    assert (corner.name, corner.process, corner.params["wire"]) == ("ss_hot", "ss", 2.0)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.735")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    corner = bench.corner_of(arguments)
+    assert (corner.name, corner.temp, corner.params["wire"]) == ("ff_cold", -40.0, 2.0)
+
+
+def test_bench_command_line_regenerates_the_file():
+    from kouread import bench, spice
+
+    corner = spice.corners()["ss_hot"].with_params(wire=2.0)
+    assert bench.command_line(corner, "tests/cases/model_ss_hot_wire2.json") == \
+        "python3 -m kouread.bench model --corner ss_hot --wire 2 --write tests/cases/model_ss_hot_wire2.json"
+
+
+def test_bench_rejects_an_unknown_bench():
+    from kouread import bench
+
+    assert bench.main(["offset"]) == 2
+    assert bench.main([]) == 2
+
+
+# Committed parameter sets
+
+CASES = {"model_tt.json": ("tt", 1.0), "model_ss_hot_wire2.json": ("ss_hot", 2.0)}
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_committed_parameter_set_loads_and_names_its_command(name):
+    say(f"tests/cases/{name} is a valid set that names the command writing it")
+    from pathlib import Path
+
+    from kouread.model import params
+
+    path = Path(__file__).parent / "cases" / name
+    if not path.exists():
+        pytest.fail(f"{path} is missing")
+    loaded = params.load(path)
+    corner, wire = CASES[name]
+    assert loaded.corner.name == corner and loaded.corner.wire == wire
+    assert loaded.command == f"python3 -m kouread.bench model --corner {corner} --wire {wire:g} --write tests/cases/{name}"
+    assert loaded.strobe.full_sweep == (corner in blocks.FULL_SWEEP_CORNERS)
+    assert len(loaded.strobe.codes) == (128 if loaded.strobe.full_sweep else len(blocks.strobe_table_codes()))
+
+
+def test_residual_skew_on_the_model():
+    say("model training delays the early DQ most and removes most of the injected skew")
+    import json
+    from pathlib import Path
+
+    from kouread import bench
+
+    data = json.loads((Path(__file__).parent / "cases" / "model_tt.json").read_text())
+    skew, result = bench.residual_skew(data)
+    assert 0 < skew < 30 / 4
+    assert result.deskew[1] == 0 and result.deskew[0] > result.deskew[2] > result.deskew[4] > result.deskew[6]
+    skew, result = bench.residual_skew(data, injected=[0.0] * 8)
+    assert skew < 3 and max(result.deskew) <= 2
+
+
+# Gate table
+
+def gate_windows():
+    windows = [(code * 3000 * PS, code * 3000 * PS + 300 * PS, code * 3000 * PS + 700 * PS) for code in range(16)]
+    return windows, 16 * 3000 * PS
+
+
+def test_gate_edges_take_each_code_own_pulse():
+    say("gate delays from the last pulse of each window, a stray pulse before it counted")
+    windows, stop = gate_windows()
+    request_rises = np.array([window[1] for window in windows])
+    request_falls = np.array([window[2] for window in windows])
+    delays = (100 + 100 * np.arange(16)) * PS
+    en_rises = list(request_rises + delays)
+    en_falls = list(request_falls + delays + 5 * PS)
+    en_rises.append(windows[8][0] + 350 * PS)
+    en_falls.append(windows[8][0] + 750 * PS)
+    rises, falls, strays = blocks.gate_edges(request_rises, request_falls, np.sort(en_rises), np.sort(en_falls), windows, stop)
+    assert rises == pytest.approx(delays)
+    assert falls == pytest.approx(delays + 5 * PS)
+    assert strays == 1
+
+
+def test_gate_edges_reject_a_merged_or_missing_pulse():
+    windows, stop = gate_windows()
+    request_rises = np.array([window[1] for window in windows])
+    request_falls = np.array([window[2] for window in windows])
+    delays = (100 + 100 * np.arange(16)) * PS
+    falls = request_falls + delays
+    falls[3] += 300 * PS
+    with pytest.raises(blocks.BlockError):
+        blocks.gate_edges(request_rises, request_falls, request_rises + delays, falls, windows, stop)
+    with pytest.raises(blocks.BlockError):
+        blocks.gate_edges(request_rises, request_falls, (request_rises + delays)[:-1], request_falls + delays, windows, stop)
+    with pytest.raises(blocks.BlockError):
+        blocks.gate_edges(request_rises[:-1], request_falls, request_rises + delays, request_falls + delays, windows, stop)

@@ -55,6 +55,9 @@ Xsampf clk_f inp inn df dfb vdd 0 sampler
 Xdiv clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd 0 clk_div
 Xdemux dr df c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 demux
 
+* The other seven DQ demuxes on the divider phases, as their clock pins
+Xdemux_load c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 vdd 0 demux_load
+
 * The other seven DQ samplers on each strobe phase, as their clock gates
 * Each sampler clock pin is a 4-fin NMOS tail and four 1-fin PMOS precharge gates.
 Nloadnr 0 clk_r 0 0 nmos_lvt l=20n nfin=28 asej={aj(28)} adej={aj(28)} psej={pj(28)} pdej={pj(28)}

@@ -29,6 +29,14 @@ RUNT = 0.9
 
 PHASES = {"c2_1": 1, "c2_0": 1, "c4_3": 2, "c4_2": 2, "c4_1": 2, "c4_0": 2}
 
+# Demux clocks and the sampler output that each one takes
+DEMUX_CLOCKS = {"c4_0": "dr", "c4_1": "dr", "c4_2": "dr", "c4_3": "dr", "c2_1": "df", "c2_0": "df", "xdemux.late": "df"}
+
+# The demux flops are not characterised. Their master shuts one 1-fin clock inverter after the
+# clock edge, 10 ps at ss_hot and 13 ps there with doubled wire, so an edge closer than 13 ps to a
+# change of its data is taken as a race.
+DEMUX_GUARD = 13e-12
+
 
 class CheckError(ValueError):
     pass
@@ -111,6 +119,19 @@ def flop_margins(edges, strobes, flop):
     return setup, hold
 
 
+def clock_to_data(clock_rises, data_changes):
+    """Least time from a data change to the next clock edge, and from a clock edge to the next data change."""
+    before, after = np.inf, np.inf
+    for when in clock_rises:
+        earlier = data_changes[data_changes <= when]
+        later = data_changes[data_changes > when]
+        if len(earlier):
+            before = min(before, when - earlier[-1])
+        if len(later):
+            after = min(after, later[0] - when)
+    return before, after
+
+
 def clock_edges(time, wave, supply):
     """Rising edges of a clock with their slews."""
     return [(when, slew) for when, direction, slew in transitions(time, wave, supply) if direction > 0]
@@ -120,6 +141,7 @@ def check(vectors, flop):
     """Figures and failures of one capture run, against the FIFO flop's setup and hold."""
     needed = ["v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)", "v(open)", "v(gate_en)", "v(wstb)", "v(fw)", "v(close)"]
     needed += [f"v({name})" for name in PHASES] + [f"v(q{bit})" for bit in range(BITS_PER_WORD)]
+    needed += ["v(dr)", "v(df)", "v(xdemux.late)"]
     missing = [name for name in needed if name not in vectors]
     if missing or "time" not in vectors:
         raise CheckError(f"raw file lacks {', '.join(missing) or 'time'}")
@@ -176,6 +198,27 @@ def check(vectors, flop):
         figures[f"divider_c4_edges_burst{burst}"] = count4
         if count2 != len(edges) or count4 != len(edges):
             failures.append(f"burst {burst}: {count2} c2 and {count4} c4 edges for {len(edges)} strobe cycles")
+
+    # Place every demux clock edge against the changes of the sampler output it takes
+    worst = {"before": (np.inf, ""), "after": (np.inf, "")}
+    for name, data in DEMUX_CLOCKS.items():
+        changes = np.sort(np.concatenate([crossings(time, wave[data], half, d) for d in (1, -1)]))
+        rises = crossings(time, wave[name], half, 1)
+        rises = [rises[(rises > edges[0]) & (rises < edges[-1] + 2 * period)] for edges in strobe]
+        before, after = clock_to_data(np.concatenate(rises) if rises else np.array([]), changes)
+        for side, value in (("before", before), ("after", after)):
+            if value < worst[side][0]:
+                worst[side] = (value, name)
+    for side, (value, name) in worst.items():
+        if not np.isfinite(value):
+            failures.append(f"no demux clock edge has a data change {side} it, so the demux timing is not measured")
+            figures[f"demux_data_{side}_ps"] = 0.0
+            continue
+        figures[f"demux_data_{side}_ps"] = value * 1e12
+        if value < DEMUX_GUARD:
+            failures.append(f"{name} rises {value * 1e12:.1f} ps {'after' if side == 'before' else 'before'} a change of its data")
+    print(f"capture_check: closest data change {worst['before'][0] * 1e12:.1f} ps before {worst['before'][1] or 'any clock'}, "
+          f"{worst['after'][0] * 1e12:.1f} ps after {worst['after'][1] or 'any clock'}")
 
     # Measure phase pulses against half their period
     worst_width, worst_ratio = np.inf, np.inf

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kouread.capture_check import CheckError, check, crossings, flop_margins, group, prbs7, pulses, transitions
+from kouread.capture_check import CheckError, check, clock_to_data, crossings, flop_margins, group, prbs7, pulses, transitions
 from kouread.liberty import Flop, Table
 from kouread.prbs import prbs7 as reference_prbs7
 
@@ -44,11 +44,18 @@ def flop(setup_rise=10.0, setup_fall=6.0, hold_rise=3.0, hold_fall=5.0):
 
 
 def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=None, pin_flip=None, close_delay=0.0,
-                fw_lead=100 * PS, fw_word=0, short_words=2, short_close=False, frozen=True):
-    """Vectors of a clean capture (two full bursts and a short one), with one optional fault."""
+                fw_lead=100 * PS, fw_word=0, short_words=2, short_close=False, frozen=True, sampler_delay=40 * PS,
+                late_delay=60 * PS):
+    """Vectors of a clean capture (two full bursts and a short one), with one optional fault.
+
+    dr and df toggle sampler_delay after every rising edge of their clock, and the late copy
+    follows c4_3 by late_delay. With the defaults the closest data change comes 40 ps before a
+    late edge and 20 ps after the c4_0, c4_2 and c2_1 edges.
+    """
     time = np.arange(0, STOP, 1 * PS)
     sent = prbs7(64)
     clk_r, data, c2_0, c2_1, c4 = [], [], [], [], {0: [], 1: [], 2: [], 3: []}
+    dr, df = [], []
     wstb, q_moments, q_words, close, fw_moments, fw_levels = [], [], [], [], [], []
     for burst, start in enumerate(BURST_STARTS):
         for cycle in range(16):
@@ -59,6 +66,8 @@ def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=N
             c2_1.append(edge + PERIOD / 2 + 20 * PS)
             c4[2 * (cycle % 2)].append(edge + 20 * PS)
             c4[2 * (cycle % 2) + 1].append(edge + PERIOD / 2 + 20 * PS)
+            dr.append(edge + sampler_delay)
+            df.append(edge + PERIOD / 2 + sampler_delay)
         for index in range(32):
             bit = sent[32 * burst + index]
             if 32 * burst + index == pin_flip:
@@ -119,6 +128,9 @@ def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=N
     }
     for phase in range(4):
         vectors[f"v(c4_{phase})"] = toggles(time, c4[phase])
+    vectors["v(dr)"] = toggles(time, dr)
+    vectors["v(df)"] = toggles(time, df)
+    vectors["v(xdemux.late)"] = toggles(time, [moment + late_delay for moment in c4[3]])
     for bit in range(8):
         vectors[f"v(q{bit})"] = steps(time, q_moments, [0] + [word[bit] for word in q_words])
     return vectors
@@ -321,6 +333,52 @@ def test_check_flags_a_missing_word_strobe():
     assert any("wstb edges per burst" in failure for failure in failures)
 
 
+# Demux clock placement
+
+def test_clock_to_data_takes_the_closest_change_each_side():
+    print("capture: changes at 0, 100 and 300 ps, clock edges at 60 and 290 ps")
+    before, after = clock_to_data(np.array([60, 290]) * PS, np.array([0, 100, 300]) * PS)
+    assert before / PS == pytest.approx(60)
+    assert after / PS == pytest.approx(10)
+    before, after = clock_to_data(np.array([10]) * PS, np.array([]))
+    assert before == np.inf and after == np.inf
+
+
+def test_check_places_the_demux_clocks():
+    print("capture: data 40 ps before the late edge and 20 ps after c4_0, c4_2 and c2_1")
+    figures, failures = check(capture_run(), flop())
+    assert figures["demux_data_before_ps"] == pytest.approx(40, abs=0.01)
+    assert figures["demux_data_after_ps"] == pytest.approx(20, abs=0.01)
+    assert failures == []
+
+
+def test_check_flags_a_late_copy_on_the_next_bit():
+    print("capture: the late copy 140 ps after c4_3 rises 5 ps before df changes")
+    figures, failures = check(capture_run(late_delay=140 * PS), flop())
+    assert figures["demux_data_after_ps"] == pytest.approx(5, abs=0.01)
+    assert figures["demux_data_before_ps"] == pytest.approx(42.5, abs=0.01)
+    assert any("xdemux.late rises 5.0 ps before" in failure for failure in failures)
+
+
+def test_check_flags_a_phase_on_a_slow_sampler():
+    print("capture: dr and df 75 ps after their clocks, so c4_1, c4_3 and c2_0 rise 7.5 ps after they change")
+    figures, failures = check(capture_run(sampler_delay=75 * PS, late_delay=100 * PS), flop())
+    assert figures["demux_data_before_ps"] == pytest.approx(7.5, abs=0.01)
+    assert figures["demux_data_after_ps"] == pytest.approx(55, abs=0.01)
+    assert any("c4_1 rises 7.5 ps after" in failure for failure in failures)
+    assert not any("xdemux.late" in failure for failure in failures)
+
+
+def test_check_fails_when_the_samplers_never_switch():
+    print("capture: dr and df flat, so no demux clock edge can be placed")
+    vectors = capture_run()
+    vectors["v(dr)"] = np.zeros_like(vectors["time"])
+    vectors["v(df)"] = np.zeros_like(vectors["time"])
+    figures, failures = check(vectors, flop())
+    assert figures["demux_data_before_ps"] == 0.0
+    assert any("demux timing is not measured" in failure for failure in failures)
+
+
 # Short burst and freeze
 
 def test_check_short_burst_and_freeze():
@@ -356,7 +414,7 @@ def test_check_flags_a_divider_that_runs_after_the_freeze():
 
 # Bad input
 
-@pytest.mark.parametrize("name", ["v(q3)", "v(wstb)", "v(c4_1)", "v(fw)", "v(gate_en)", "time"])
+@pytest.mark.parametrize("name", ["v(q3)", "v(wstb)", "v(c4_1)", "v(fw)", "v(gate_en)", "v(dr)", "v(xdemux.late)", "time"])
 def test_check_missing_vector_raises(name):
     print(f"capture: {name} missing must fail")
     vectors = capture_run()

@@ -7,140 +7,140 @@ Vdd vdd 0 {vdd}
 * Written by kouread/blocks.py (python3 -m kouread.blocks decks); edit the generator
 * Strobe bursts, each after an open pulse; gate_en falls between bursts to freeze the divider
 Vstrobe strobe_src 0 pwl(
-+ 0 0 494.0000p 0 506.0000p {vdd} 556.5000p {vdd} 568.5000p 0 619.0000p 0 631.0000p {vdd} 681.5000p {vdd}
-+ 693.5000p 0 744.0000p 0 756.0000p {vdd} 806.5000p {vdd} 818.5000p 0 869.0000p 0 881.0000p {vdd} 931.5000p {vdd}
-+ 943.5000p 0 994.0000p 0 1006.0000p {vdd} 1056.5000p {vdd} 1068.5000p 0 1119.0000p 0 1131.0000p {vdd} 1181.5000p {vdd}
-+ 1193.5000p 0 1244.0000p 0 1256.0000p {vdd} 1306.5000p {vdd} 1318.5000p 0 1369.0000p 0 1381.0000p {vdd} 1431.5000p {vdd}
-+ 1443.5000p 0 1494.0000p 0 1506.0000p {vdd} 1556.5000p {vdd} 1568.5000p 0 1619.0000p 0 1631.0000p {vdd} 1681.5000p {vdd}
-+ 1693.5000p 0 1744.0000p 0 1756.0000p {vdd} 1806.5000p {vdd} 1818.5000p 0 1869.0000p 0 1881.0000p {vdd} 1931.5000p {vdd}
-+ 1943.5000p 0 1994.0000p 0 2006.0000p {vdd} 2056.5000p {vdd} 2068.5000p 0 2119.0000p 0 2131.0000p {vdd} 2181.5000p {vdd}
-+ 2193.5000p 0 2244.0000p 0 2256.0000p {vdd} 2306.5000p {vdd} 2318.5000p 0 2369.0000p 0 2381.0000p {vdd} 2431.5000p {vdd}
-+ 2443.5000p 0)
++ 0 0 394.0000p 0 406.0000p {vdd} 456.5000p {vdd} 468.5000p 0 519.0000p 0 531.0000p {vdd} 581.5000p {vdd}
++ 593.5000p 0 644.0000p 0 656.0000p {vdd} 706.5000p {vdd} 718.5000p 0 769.0000p 0 781.0000p {vdd} 831.5000p {vdd}
++ 843.5000p 0 894.0000p 0 906.0000p {vdd} 956.5000p {vdd} 968.5000p 0 1019.0000p 0 1031.0000p {vdd} 1081.5000p {vdd}
++ 1093.5000p 0 1144.0000p 0 1156.0000p {vdd} 1206.5000p {vdd} 1218.5000p 0 1269.0000p 0 1281.0000p {vdd} 1331.5000p {vdd}
++ 1343.5000p 0 1394.0000p 0 1406.0000p {vdd} 1456.5000p {vdd} 1468.5000p 0 1519.0000p 0 1531.0000p {vdd} 1581.5000p {vdd}
++ 1593.5000p 0 1644.0000p 0 1656.0000p {vdd} 1706.5000p {vdd} 1718.5000p 0 1769.0000p 0 1781.0000p {vdd} 1831.5000p {vdd}
++ 1843.5000p 0 1894.0000p 0 1906.0000p {vdd} 1956.5000p {vdd} 1968.5000p 0 2019.0000p 0 2031.0000p {vdd} 2081.5000p {vdd}
++ 2093.5000p 0 2144.0000p 0 2156.0000p {vdd} 2206.5000p {vdd} 2218.5000p 0 2269.0000p 0 2281.0000p {vdd} 2331.5000p {vdd}
++ 2343.5000p 0)
 Rstrobe strobe_src strobe_in 50
 Vrst rst_src 0 pwl(
-+ 0 {vdd} 145.0000p {vdd} 155.0000p 0)
++ 0 {vdd} 95.0000p {vdd} 105.0000p 0)
 Rrst rst_src rst_in 1000
 Vgate_en gate_en_src 0 pwl(
-+ 0 0 195.0000p 0 205.0000p {vdd})
++ 0 0 145.0000p 0 155.0000p {vdd})
 Rgate_en gate_en_src gate_en_in 1000
 Vopen open_src 0 pwl(
-+ 0 0 295.0000p 0 305.0000p {vdd} 345.0000p {vdd} 355.0000p 0)
++ 0 0 195.0000p 0 205.0000p {vdd} 245.0000p {vdd} 255.0000p 0)
 Ropen open_src open_in 1000
 
 * Data of every slice, each pin from its own source, tests placed across the sampling edges
 Vinp_b0 inp_b0_src 0 pwl(
-+ 0 {vdd} 499.1500p {vdd} 511.1500p 0 624.1500p 0 636.1500p {vdd} 772.4000p {vdd} 784.4000p 0 842.0607p 0
-+ 854.0607p {vdd} 1021.5000p {vdd} 1033.5000p 0 1091.2250p 0 1103.2250p {vdd} 1274.9714p {vdd} 1286.9714p 0 1344.6321p 0
-+ 1356.6321p {vdd} 1525.1000p {vdd} 1537.1000p 0 1594.8250p 0 1606.8250p {vdd} 1777.5429p {vdd} 1789.5429p 0 1847.2036p 0
-+ 1859.2036p {vdd} 2028.7000p {vdd} 2040.7000p 0 2098.4250p 0 2110.4250p {vdd} 2280.1143p {vdd} 2292.1143p 0 2349.7750p 0
-+ 2361.7750p {vdd})
++ 0 {vdd} 399.1500p {vdd} 411.1500p 0 524.1500p 0 536.1500p {vdd} 672.4000p {vdd} 684.4000p 0 742.0607p 0
++ 754.0607p {vdd} 921.5000p {vdd} 933.5000p 0 991.2250p 0 1003.2250p {vdd} 1174.9714p {vdd} 1186.9714p 0 1244.6321p 0
++ 1256.6321p {vdd} 1425.1000p {vdd} 1437.1000p 0 1494.8250p 0 1506.8250p {vdd} 1677.5429p {vdd} 1689.5429p 0 1747.2036p 0
++ 1759.2036p {vdd} 1928.7000p {vdd} 1940.7000p 0 1998.4250p 0 2010.4250p {vdd} 2180.1143p {vdd} 2192.1143p 0 2249.7750p 0
++ 2261.7750p {vdd})
 Rinp_b0 inp_b0_src inp_b0 50
 Vinn_b0 inn_b0_src 0 pwl(
-+ 0 0 499.1500p 0 511.1500p {vdd} 624.1500p {vdd} 636.1500p 0 772.4000p 0 784.4000p {vdd} 842.0607p {vdd}
-+ 854.0607p 0 1021.5000p 0 1033.5000p {vdd} 1091.2250p {vdd} 1103.2250p 0 1274.9714p 0 1286.9714p {vdd} 1344.6321p {vdd}
-+ 1356.6321p 0 1525.1000p 0 1537.1000p {vdd} 1594.8250p {vdd} 1606.8250p 0 1777.5429p 0 1789.5429p {vdd} 1847.2036p {vdd}
-+ 1859.2036p 0 2028.7000p 0 2040.7000p {vdd} 2098.4250p {vdd} 2110.4250p 0 2280.1143p 0 2292.1143p {vdd} 2349.7750p {vdd}
-+ 2361.7750p 0)
++ 0 0 399.1500p 0 411.1500p {vdd} 524.1500p {vdd} 536.1500p 0 672.4000p 0 684.4000p {vdd} 742.0607p {vdd}
++ 754.0607p 0 921.5000p 0 933.5000p {vdd} 991.2250p {vdd} 1003.2250p 0 1174.9714p 0 1186.9714p {vdd} 1244.6321p {vdd}
++ 1256.6321p 0 1425.1000p 0 1437.1000p {vdd} 1494.8250p {vdd} 1506.8250p 0 1677.5429p 0 1689.5429p {vdd} 1747.2036p {vdd}
++ 1759.2036p 0 1928.7000p 0 1940.7000p {vdd} 1998.4250p {vdd} 2010.4250p 0 2180.1143p 0 2192.1143p {vdd} 2249.7750p {vdd}
++ 2261.7750p 0)
 Rinn_b0 inn_b0_src inn_b0 50
 Vinp_b1 inp_b1_src 0 pwl(
-+ 0 {vdd} 499.1500p {vdd} 511.1500p 0 647.0786p 0 659.0786p {vdd} 716.7393p {vdd} 728.7393p 0 897.7214p 0
-+ 909.7214p {vdd} 967.5750p {vdd} 979.5750p 0 1149.6500p 0 1161.6500p {vdd} 1219.3107p {vdd} 1231.3107p 0 1400.2929p 0
-+ 1412.2929p {vdd} 1471.1750p {vdd} 1483.1750p 0 1652.2214p 0 1664.2214p {vdd} 1721.8821p {vdd} 1733.8821p 0 1902.8643p 0
-+ 1914.8643p {vdd} 1974.7750p {vdd} 1986.7750p 0 2154.7929p 0 2166.7929p {vdd} 2224.4536p {vdd} 2236.4536p 0 2405.4357p 0
-+ 2417.4357p {vdd})
++ 0 {vdd} 399.1500p {vdd} 411.1500p 0 547.0786p 0 559.0786p {vdd} 616.7393p {vdd} 628.7393p 0 797.7214p 0
++ 809.7214p {vdd} 867.5750p {vdd} 879.5750p 0 1049.6500p 0 1061.6500p {vdd} 1119.3107p {vdd} 1131.3107p 0 1300.2929p 0
++ 1312.2929p {vdd} 1371.1750p {vdd} 1383.1750p 0 1552.2214p 0 1564.2214p {vdd} 1621.8821p {vdd} 1633.8821p 0 1802.8643p 0
++ 1814.8643p {vdd} 1874.7750p {vdd} 1886.7750p 0 2054.7929p 0 2066.7929p {vdd} 2124.4536p {vdd} 2136.4536p 0 2305.4357p 0
++ 2317.4357p {vdd})
 Rinp_b1 inp_b1_src inp_b1 50
 Vinn_b1 inn_b1_src 0 pwl(
-+ 0 0 499.1500p 0 511.1500p {vdd} 647.0786p {vdd} 659.0786p 0 716.7393p 0 728.7393p {vdd} 897.7214p {vdd}
-+ 909.7214p 0 967.5750p 0 979.5750p {vdd} 1149.6500p {vdd} 1161.6500p 0 1219.3107p 0 1231.3107p {vdd} 1400.2929p {vdd}
-+ 1412.2929p 0 1471.1750p 0 1483.1750p {vdd} 1652.2214p {vdd} 1664.2214p 0 1721.8821p 0 1733.8821p {vdd} 1902.8643p {vdd}
-+ 1914.8643p 0 1974.7750p 0 1986.7750p {vdd} 2154.7929p {vdd} 2166.7929p 0 2224.4536p 0 2236.4536p {vdd} 2405.4357p {vdd}
-+ 2417.4357p 0)
++ 0 0 399.1500p 0 411.1500p {vdd} 547.0786p {vdd} 559.0786p 0 616.7393p 0 628.7393p {vdd} 797.7214p {vdd}
++ 809.7214p 0 867.5750p 0 879.5750p {vdd} 1049.6500p {vdd} 1061.6500p 0 1119.3107p 0 1131.3107p {vdd} 1300.2929p {vdd}
++ 1312.2929p 0 1371.1750p 0 1383.1750p {vdd} 1552.2214p {vdd} 1564.2214p 0 1621.8821p 0 1633.8821p {vdd} 1802.8643p {vdd}
++ 1814.8643p 0 1874.7750p 0 1886.7750p {vdd} 2054.7929p {vdd} 2066.7929p 0 2124.4536p 0 2136.4536p {vdd} 2305.4357p {vdd}
++ 2317.4357p 0)
 Rinn_b1 inn_b1_src inn_b1 50
 Vinp_b2 inp_b2_src 0 pwl(
-+ 0 {vdd} 561.6500p {vdd} 573.6500p 0 654.0786p 0 666.0786p {vdd} 835.0607p {vdd} 847.0607p 0 904.7214p 0
-+ 916.7214p {vdd} 1084.2250p {vdd} 1096.2250p 0 1156.6500p 0 1168.6500p {vdd} 1337.6321p {vdd} 1349.6321p 0 1407.2929p 0
-+ 1419.2929p {vdd} 1587.8250p {vdd} 1599.8250p 0 1659.2214p 0 1671.2214p {vdd} 1840.2036p {vdd} 1852.2036p 0 1909.8643p 0
-+ 1921.8643p {vdd} 2091.4250p {vdd} 2103.4250p 0 2161.7929p 0 2173.7929p {vdd} 2342.7750p {vdd} 2354.7750p 0 2412.4357p 0
-+ 2424.4357p {vdd})
++ 0 {vdd} 461.6500p {vdd} 473.6500p 0 554.0786p 0 566.0786p {vdd} 735.0607p {vdd} 747.0607p 0 804.7214p 0
++ 816.7214p {vdd} 984.2250p {vdd} 996.2250p 0 1056.6500p 0 1068.6500p {vdd} 1237.6321p {vdd} 1249.6321p 0 1307.2929p 0
++ 1319.2929p {vdd} 1487.8250p {vdd} 1499.8250p 0 1559.2214p 0 1571.2214p {vdd} 1740.2036p {vdd} 1752.2036p 0 1809.8643p 0
++ 1821.8643p {vdd} 1991.4250p {vdd} 2003.4250p 0 2061.7929p 0 2073.7929p {vdd} 2242.7750p {vdd} 2254.7750p 0 2312.4357p 0
++ 2324.4357p {vdd})
 Rinp_b2 inp_b2_src inp_b2 50
 Vinn_b2 inn_b2_src 0 pwl(
-+ 0 0 561.6500p 0 573.6500p {vdd} 654.0786p {vdd} 666.0786p 0 835.0607p 0 847.0607p {vdd} 904.7214p {vdd}
-+ 916.7214p 0 1084.2250p 0 1096.2250p {vdd} 1156.6500p {vdd} 1168.6500p 0 1337.6321p 0 1349.6321p {vdd} 1407.2929p {vdd}
-+ 1419.2929p 0 1587.8250p 0 1599.8250p {vdd} 1659.2214p {vdd} 1671.2214p 0 1840.2036p 0 1852.2036p {vdd} 1909.8643p {vdd}
-+ 1921.8643p 0 2091.4250p 0 2103.4250p {vdd} 2161.7929p {vdd} 2173.7929p 0 2342.7750p 0 2354.7750p {vdd} 2412.4357p {vdd}
-+ 2424.4357p 0)
++ 0 0 461.6500p 0 473.6500p {vdd} 554.0786p {vdd} 566.0786p 0 735.0607p 0 747.0607p {vdd} 804.7214p {vdd}
++ 816.7214p 0 984.2250p 0 996.2250p {vdd} 1056.6500p {vdd} 1068.6500p 0 1237.6321p 0 1249.6321p {vdd} 1307.2929p {vdd}
++ 1319.2929p 0 1487.8250p 0 1499.8250p {vdd} 1559.2214p {vdd} 1571.2214p 0 1740.2036p 0 1752.2036p {vdd} 1809.8643p {vdd}
++ 1821.8643p 0 1991.4250p 0 2003.4250p {vdd} 2061.7929p {vdd} 2073.7929p 0 2242.7750p 0 2254.7750p {vdd} 2312.4357p {vdd}
++ 2324.4357p 0)
 Rinn_b2 inn_b2_src inn_b2 50
 Vinp_b3 inp_b3_src 0 pwl(
-+ 0 {vdd} 561.6500p {vdd} 573.6500p 0 709.7393p 0 721.7393p {vdd} 779.4000p {vdd} 791.4000p 0 960.3821p 0
-+ 972.3821p {vdd} 1028.5000p {vdd} 1040.5000p 0 1212.3107p 0 1224.3107p {vdd} 1281.9714p {vdd} 1293.9714p 0 1462.9536p 0
-+ 1474.9536p {vdd} 1532.1000p {vdd} 1544.1000p 0 1714.8821p 0 1726.8821p {vdd} 1784.5429p {vdd} 1796.5429p 0 1965.5250p 0
-+ 1977.5250p {vdd} 2035.7000p {vdd} 2047.7000p 0 2217.4536p 0 2229.4536p {vdd} 2287.1143p {vdd} 2299.1143p 0 2468.0964p 0
-+ 2480.0964p {vdd})
++ 0 {vdd} 461.6500p {vdd} 473.6500p 0 609.7393p 0 621.7393p {vdd} 679.4000p {vdd} 691.4000p 0 860.3821p 0
++ 872.3821p {vdd} 928.5000p {vdd} 940.5000p 0 1112.3107p 0 1124.3107p {vdd} 1181.9714p {vdd} 1193.9714p 0 1362.9536p 0
++ 1374.9536p {vdd} 1432.1000p {vdd} 1444.1000p 0 1614.8821p 0 1626.8821p {vdd} 1684.5429p {vdd} 1696.5429p 0 1865.5250p 0
++ 1877.5250p {vdd} 1935.7000p {vdd} 1947.7000p 0 2117.4536p 0 2129.4536p {vdd} 2187.1143p {vdd} 2199.1143p 0 2368.0964p 0
++ 2380.0964p {vdd})
 Rinp_b3 inp_b3_src inp_b3 50
 Vinn_b3 inn_b3_src 0 pwl(
-+ 0 0 561.6500p 0 573.6500p {vdd} 709.7393p {vdd} 721.7393p 0 779.4000p 0 791.4000p {vdd} 960.3821p {vdd}
-+ 972.3821p 0 1028.5000p 0 1040.5000p {vdd} 1212.3107p {vdd} 1224.3107p 0 1281.9714p 0 1293.9714p {vdd} 1462.9536p {vdd}
-+ 1474.9536p 0 1532.1000p 0 1544.1000p {vdd} 1714.8821p {vdd} 1726.8821p 0 1784.5429p 0 1796.5429p {vdd} 1965.5250p {vdd}
-+ 1977.5250p 0 2035.7000p 0 2047.7000p {vdd} 2217.4536p {vdd} 2229.4536p 0 2287.1143p 0 2299.1143p {vdd} 2468.0964p {vdd}
-+ 2480.0964p 0)
++ 0 0 461.6500p 0 473.6500p {vdd} 609.7393p {vdd} 621.7393p 0 679.4000p 0 691.4000p {vdd} 860.3821p {vdd}
++ 872.3821p 0 928.5000p 0 940.5000p {vdd} 1112.3107p {vdd} 1124.3107p 0 1181.9714p 0 1193.9714p {vdd} 1362.9536p {vdd}
++ 1374.9536p 0 1432.1000p 0 1444.1000p {vdd} 1614.8821p {vdd} 1626.8821p 0 1684.5429p 0 1696.5429p {vdd} 1865.5250p {vdd}
++ 1877.5250p 0 1935.7000p 0 1947.7000p {vdd} 2117.4536p {vdd} 2129.4536p 0 2187.1143p 0 2199.1143p {vdd} 2368.0964p {vdd}
++ 2380.0964p 0)
 Rinn_b3 inn_b3_src inn_b3 50
 Vinp_b4 inp_b4_src 0 pwl(
-+ 0 {vdd} 499.1500p {vdd} 511.1500p 0 624.1500p 0 636.1500p {vdd} 773.6857p {vdd} 785.6857p 0 843.3464p 0
-+ 855.3464p {vdd} 1023.3000p {vdd} 1035.3000p 0 1093.0250p 0 1105.0250p {vdd} 1276.2571p {vdd} 1288.2571p 0 1345.9179p 0
-+ 1357.9179p {vdd} 1526.9000p {vdd} 1538.9000p 0 1596.6250p 0 1608.6250p {vdd} 1778.8286p {vdd} 1790.8286p 0 1848.4893p 0
-+ 1860.4893p {vdd} 2030.5000p {vdd} 2042.5000p 0 2100.2250p 0 2112.2250p {vdd} 2281.4000p {vdd} 2293.4000p 0 2351.0607p 0
-+ 2363.0607p {vdd})
++ 0 {vdd} 399.1500p {vdd} 411.1500p 0 524.1500p 0 536.1500p {vdd} 673.6857p {vdd} 685.6857p 0 743.3464p 0
++ 755.3464p {vdd} 923.3000p {vdd} 935.3000p 0 993.0250p 0 1005.0250p {vdd} 1176.2571p {vdd} 1188.2571p 0 1245.9179p 0
++ 1257.9179p {vdd} 1426.9000p {vdd} 1438.9000p 0 1496.6250p 0 1508.6250p {vdd} 1678.8286p {vdd} 1690.8286p 0 1748.4893p 0
++ 1760.4893p {vdd} 1930.5000p {vdd} 1942.5000p 0 2000.2250p 0 2012.2250p {vdd} 2181.4000p {vdd} 2193.4000p 0 2251.0607p 0
++ 2263.0607p {vdd})
 Rinp_b4 inp_b4_src inp_b4 50
 Vinn_b4 inn_b4_src 0 pwl(
-+ 0 0 499.1500p 0 511.1500p {vdd} 624.1500p {vdd} 636.1500p 0 773.6857p 0 785.6857p {vdd} 843.3464p {vdd}
-+ 855.3464p 0 1023.3000p 0 1035.3000p {vdd} 1093.0250p {vdd} 1105.0250p 0 1276.2571p 0 1288.2571p {vdd} 1345.9179p {vdd}
-+ 1357.9179p 0 1526.9000p 0 1538.9000p {vdd} 1596.6250p {vdd} 1608.6250p 0 1778.8286p 0 1790.8286p {vdd} 1848.4893p {vdd}
-+ 1860.4893p 0 2030.5000p 0 2042.5000p {vdd} 2100.2250p {vdd} 2112.2250p 0 2281.4000p 0 2293.4000p {vdd} 2351.0607p {vdd}
-+ 2363.0607p 0)
++ 0 0 399.1500p 0 411.1500p {vdd} 524.1500p {vdd} 536.1500p 0 673.6857p 0 685.6857p {vdd} 743.3464p {vdd}
++ 755.3464p 0 923.3000p 0 935.3000p {vdd} 993.0250p {vdd} 1005.0250p 0 1176.2571p 0 1188.2571p {vdd} 1245.9179p {vdd}
++ 1257.9179p 0 1426.9000p 0 1438.9000p {vdd} 1496.6250p {vdd} 1508.6250p 0 1678.8286p 0 1690.8286p {vdd} 1748.4893p {vdd}
++ 1760.4893p 0 1930.5000p 0 1942.5000p {vdd} 2000.2250p {vdd} 2012.2250p 0 2181.4000p 0 2193.4000p {vdd} 2251.0607p {vdd}
++ 2263.0607p 0)
 Rinn_b4 inn_b4_src inn_b4 50
 Vinp_b5 inp_b5_src 0 pwl(
-+ 0 {vdd} 499.1500p {vdd} 511.1500p 0 648.3643p 0 660.3643p {vdd} 718.0250p {vdd} 730.0250p 0 899.0071p 0
-+ 911.0071p {vdd} 969.3750p {vdd} 981.3750p 0 1150.9357p 0 1162.9357p {vdd} 1220.5964p {vdd} 1232.5964p 0 1401.5786p 0
-+ 1413.5786p {vdd} 1472.9750p {vdd} 1484.9750p 0 1653.5071p 0 1665.5071p {vdd} 1723.1679p {vdd} 1735.1679p 0 1904.1500p 0
-+ 1916.1500p {vdd} 1976.5750p {vdd} 1988.5750p 0 2156.0786p 0 2168.0786p {vdd} 2225.7393p {vdd} 2237.7393p 0 2406.7214p 0
-+ 2418.7214p {vdd})
++ 0 {vdd} 399.1500p {vdd} 411.1500p 0 548.3643p 0 560.3643p {vdd} 618.0250p {vdd} 630.0250p 0 799.0071p 0
++ 811.0071p {vdd} 869.3750p {vdd} 881.3750p 0 1050.9357p 0 1062.9357p {vdd} 1120.5964p {vdd} 1132.5964p 0 1301.5786p 0
++ 1313.5786p {vdd} 1372.9750p {vdd} 1384.9750p 0 1553.5071p 0 1565.5071p {vdd} 1623.1679p {vdd} 1635.1679p 0 1804.1500p 0
++ 1816.1500p {vdd} 1876.5750p {vdd} 1888.5750p 0 2056.0786p 0 2068.0786p {vdd} 2125.7393p {vdd} 2137.7393p 0 2306.7214p 0
++ 2318.7214p {vdd})
 Rinp_b5 inp_b5_src inp_b5 50
 Vinn_b5 inn_b5_src 0 pwl(
-+ 0 0 499.1500p 0 511.1500p {vdd} 648.3643p {vdd} 660.3643p 0 718.0250p 0 730.0250p {vdd} 899.0071p {vdd}
-+ 911.0071p 0 969.3750p 0 981.3750p {vdd} 1150.9357p {vdd} 1162.9357p 0 1220.5964p 0 1232.5964p {vdd} 1401.5786p {vdd}
-+ 1413.5786p 0 1472.9750p 0 1484.9750p {vdd} 1653.5071p {vdd} 1665.5071p 0 1723.1679p 0 1735.1679p {vdd} 1904.1500p {vdd}
-+ 1916.1500p 0 1976.5750p 0 1988.5750p {vdd} 2156.0786p {vdd} 2168.0786p 0 2225.7393p 0 2237.7393p {vdd} 2406.7214p {vdd}
-+ 2418.7214p 0)
++ 0 0 399.1500p 0 411.1500p {vdd} 548.3643p {vdd} 560.3643p 0 618.0250p 0 630.0250p {vdd} 799.0071p {vdd}
++ 811.0071p 0 869.3750p 0 881.3750p {vdd} 1050.9357p {vdd} 1062.9357p 0 1120.5964p 0 1132.5964p {vdd} 1301.5786p {vdd}
++ 1313.5786p 0 1372.9750p 0 1384.9750p {vdd} 1553.5071p {vdd} 1565.5071p 0 1623.1679p 0 1635.1679p {vdd} 1804.1500p {vdd}
++ 1816.1500p 0 1876.5750p 0 1888.5750p {vdd} 2056.0786p {vdd} 2068.0786p 0 2125.7393p 0 2137.7393p {vdd} 2306.7214p {vdd}
++ 2318.7214p 0)
 Rinn_b5 inn_b5_src inn_b5 50
 Vinp_b6 inp_b6_src 0 pwl(
-+ 0 {vdd} 561.6500p {vdd} 573.6500p 0 655.3643p 0 667.3643p {vdd} 836.3464p {vdd} 848.3464p 0 906.0071p 0
-+ 918.0071p {vdd} 1086.0250p {vdd} 1098.0250p 0 1157.9357p 0 1169.9357p {vdd} 1338.9179p {vdd} 1350.9179p 0 1408.5786p 0
-+ 1420.5786p {vdd} 1589.6250p {vdd} 1601.6250p 0 1660.5071p 0 1672.5071p {vdd} 1841.4893p {vdd} 1853.4893p 0 1911.1500p 0
-+ 1923.1500p {vdd} 2093.2250p {vdd} 2105.2250p 0 2163.0786p 0 2175.0786p {vdd} 2344.0607p {vdd} 2356.0607p 0 2413.7214p 0
-+ 2425.7214p {vdd})
++ 0 {vdd} 461.6500p {vdd} 473.6500p 0 555.3643p 0 567.3643p {vdd} 736.3464p {vdd} 748.3464p 0 806.0071p 0
++ 818.0071p {vdd} 986.0250p {vdd} 998.0250p 0 1057.9357p 0 1069.9357p {vdd} 1238.9179p {vdd} 1250.9179p 0 1308.5786p 0
++ 1320.5786p {vdd} 1489.6250p {vdd} 1501.6250p 0 1560.5071p 0 1572.5071p {vdd} 1741.4893p {vdd} 1753.4893p 0 1811.1500p 0
++ 1823.1500p {vdd} 1993.2250p {vdd} 2005.2250p 0 2063.0786p 0 2075.0786p {vdd} 2244.0607p {vdd} 2256.0607p 0 2313.7214p 0
++ 2325.7214p {vdd})
 Rinp_b6 inp_b6_src inp_b6 50
 Vinn_b6 inn_b6_src 0 pwl(
-+ 0 0 561.6500p 0 573.6500p {vdd} 655.3643p {vdd} 667.3643p 0 836.3464p 0 848.3464p {vdd} 906.0071p {vdd}
-+ 918.0071p 0 1086.0250p 0 1098.0250p {vdd} 1157.9357p {vdd} 1169.9357p 0 1338.9179p 0 1350.9179p {vdd} 1408.5786p {vdd}
-+ 1420.5786p 0 1589.6250p 0 1601.6250p {vdd} 1660.5071p {vdd} 1672.5071p 0 1841.4893p 0 1853.4893p {vdd} 1911.1500p {vdd}
-+ 1923.1500p 0 2093.2250p 0 2105.2250p {vdd} 2163.0786p {vdd} 2175.0786p 0 2344.0607p 0 2356.0607p {vdd} 2413.7214p {vdd}
-+ 2425.7214p 0)
++ 0 0 461.6500p 0 473.6500p {vdd} 555.3643p {vdd} 567.3643p 0 736.3464p 0 748.3464p {vdd} 806.0071p {vdd}
++ 818.0071p 0 986.0250p 0 998.0250p {vdd} 1057.9357p {vdd} 1069.9357p 0 1238.9179p 0 1250.9179p {vdd} 1308.5786p {vdd}
++ 1320.5786p 0 1489.6250p 0 1501.6250p {vdd} 1560.5071p {vdd} 1572.5071p 0 1741.4893p 0 1753.4893p {vdd} 1811.1500p {vdd}
++ 1823.1500p 0 1993.2250p 0 2005.2250p {vdd} 2063.0786p {vdd} 2075.0786p 0 2244.0607p 0 2256.0607p {vdd} 2313.7214p {vdd}
++ 2325.7214p 0)
 Rinn_b6 inn_b6_src inn_b6 50
 Vinp_b7 inp_b7_src 0 pwl(
-+ 0 {vdd} 561.6500p {vdd} 573.6500p 0 711.0250p 0 723.0250p {vdd} 780.6857p {vdd} 792.6857p 0 961.6679p 0
-+ 973.6679p {vdd} 1030.3000p {vdd} 1042.3000p 0 1213.5964p 0 1225.5964p {vdd} 1283.2571p {vdd} 1295.2571p 0 1464.2393p 0
-+ 1476.2393p {vdd} 1533.9000p {vdd} 1545.9000p 0 1716.1679p 0 1728.1679p {vdd} 1785.8286p {vdd} 1797.8286p 0 1966.8107p 0
-+ 1978.8107p {vdd} 2037.5000p {vdd} 2049.5000p 0 2218.7393p 0 2230.7393p {vdd} 2288.4000p {vdd} 2300.4000p 0 2469.3821p 0
-+ 2481.3821p {vdd})
++ 0 {vdd} 461.6500p {vdd} 473.6500p 0 611.0250p 0 623.0250p {vdd} 680.6857p {vdd} 692.6857p 0 861.6679p 0
++ 873.6679p {vdd} 930.3000p {vdd} 942.3000p 0 1113.5964p 0 1125.5964p {vdd} 1183.2571p {vdd} 1195.2571p 0 1364.2393p 0
++ 1376.2393p {vdd} 1433.9000p {vdd} 1445.9000p 0 1616.1679p 0 1628.1679p {vdd} 1685.8286p {vdd} 1697.8286p 0 1866.8107p 0
++ 1878.8107p {vdd} 1937.5000p {vdd} 1949.5000p 0 2118.7393p 0 2130.7393p {vdd} 2188.4000p {vdd} 2200.4000p 0 2369.3821p 0
++ 2381.3821p {vdd})
 Rinp_b7 inp_b7_src inp_b7 50
 Vinn_b7 inn_b7_src 0 pwl(
-+ 0 0 561.6500p 0 573.6500p {vdd} 711.0250p {vdd} 723.0250p 0 780.6857p 0 792.6857p {vdd} 961.6679p {vdd}
-+ 973.6679p 0 1030.3000p 0 1042.3000p {vdd} 1213.5964p {vdd} 1225.5964p 0 1283.2571p 0 1295.2571p {vdd} 1464.2393p {vdd}
-+ 1476.2393p 0 1533.9000p 0 1545.9000p {vdd} 1716.1679p {vdd} 1728.1679p 0 1785.8286p 0 1797.8286p {vdd} 1966.8107p {vdd}
-+ 1978.8107p 0 2037.5000p 0 2049.5000p {vdd} 2218.7393p {vdd} 2230.7393p 0 2288.4000p 0 2300.4000p {vdd} 2469.3821p {vdd}
-+ 2481.3821p 0)
++ 0 0 461.6500p 0 473.6500p {vdd} 611.0250p {vdd} 623.0250p 0 680.6857p 0 692.6857p {vdd} 861.6679p {vdd}
++ 873.6679p 0 930.3000p 0 942.3000p {vdd} 1113.5964p {vdd} 1125.5964p 0 1183.2571p 0 1195.2571p {vdd} 1364.2393p {vdd}
++ 1376.2393p 0 1433.9000p 0 1445.9000p {vdd} 1616.1679p {vdd} 1628.1679p 0 1685.8286p 0 1697.8286p {vdd} 1866.8107p {vdd}
++ 1878.8107p 0 1937.5000p 0 1949.5000p {vdd} 2118.7393p {vdd} 2130.7393p 0 2188.4000p 0 2200.4000p {vdd} 2369.3821p {vdd}
++ 2381.3821p 0)
 Rinn_b7 inn_b7_src inn_b7 50
-.tran 1p 3300p 0 2p uic
+.tran 1p 2950p 0 2p uic
 * stimulus end
 
 * Logic controls through a code driver each, and the strobe as the interpolator drives it
@@ -261,6 +261,9 @@ Cq7_4 q7_4 0 {8*fifo_d_cap}
 Cq7_5 q7_5 0 {8*fifo_d_cap}
 Cq7_6 q7_6 0 {8*fifo_d_cap}
 Cq7_7 q7_7 0 {8*fifo_d_cap}
+
+* KLU takes about 7% off this deck and leaves every figure as it was
+.options klu
 
 .control
 save v(clk_r) v(clk_f) v(wstb) v(fw) v(strobe_src) v(inp0) v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inn0) v(inn1) v(inn2) v(inn3) v(inn4) v(inn5) v(inn6) v(inn7) v(q0_0) v(q0_1) v(q0_2) v(q0_3) v(q0_4) v(q0_5) v(q0_6) v(q0_7) v(q1_0) v(q1_1) v(q1_2) v(q1_3) v(q1_4) v(q1_5) v(q1_6) v(q1_7) v(q2_0) v(q2_1) v(q2_2)

@@ -10,48 +10,49 @@ Vq vddq 0 {vddq}
 * stimulus begin
 * Written by kouread/blocks.py (python3 -m kouread.blocks decks); edit the generator
 * DRAM predriver inputs and enables through 50 ohm, the aggressor held low
-* The preamble is 1 ns long, so that gate code 0 opens the gate inside it at every corner.
+* The preamble is 775 ps long, so that gate code 0 opens the gate inside it at every corner.
 Vdq_in dq_in_src 0 pwl(
-+ 0 0 1295.0000p 0 1305.0000p {vdd} 1420.0000p {vdd} 1430.0000p 0 1545.0000p 0 1555.0000p {vdd} 1607.5000p {vdd}
-+ 1617.5000p 0 1795.0000p 0 1805.0000p {vdd} 1857.5000p {vdd} 1867.5000p 0 1920.0000p 0 1930.0000p {vdd} 2045.0000p {vdd}
-+ 2055.0000p 0 2170.0000p 0 2180.0000p {vdd} 2357.5000p {vdd} 2367.5000p 0 2420.0000p 0 2430.0000p {vdd} 2482.5000p {vdd}
-+ 2492.5000p 0)
++ 0 0 845.0000p 0 855.0000p {vdd} 970.0000p {vdd} 980.0000p 0 1095.0000p 0 1105.0000p {vdd} 1157.5000p {vdd}
++ 1167.5000p 0 1345.0000p 0 1355.0000p {vdd} 1407.5000p {vdd} 1417.5000p 0 1470.0000p 0 1480.0000p {vdd} 1595.0000p {vdd}
++ 1605.0000p 0 1720.0000p 0 1730.0000p {vdd} 1907.5000p {vdd} 1917.5000p 0 1970.0000p 0 1980.0000p {vdd} 2032.5000p {vdd}
++ 2042.5000p 0)
 Rdq_in dq_in_src dq_pre 50
 Vdqs_t_in dqs_t_in_src 0 pwl(
-+ 0 0 1295.0000p 0 1305.0000p {vdd} 1357.5000p {vdd} 1367.5000p 0 1420.0000p 0 1430.0000p {vdd} 1482.5000p {vdd}
-+ 1492.5000p 0 1545.0000p 0 1555.0000p {vdd} 1607.5000p {vdd} 1617.5000p 0 1670.0000p 0 1680.0000p {vdd} 1732.5000p {vdd}
-+ 1742.5000p 0 1795.0000p 0 1805.0000p {vdd} 1857.5000p {vdd} 1867.5000p 0 1920.0000p 0 1930.0000p {vdd} 1982.5000p {vdd}
-+ 1992.5000p 0 2045.0000p 0 2055.0000p {vdd} 2107.5000p {vdd} 2117.5000p 0 2170.0000p 0 2180.0000p {vdd} 2232.5000p {vdd}
-+ 2242.5000p 0 2295.0000p 0 2305.0000p {vdd} 2357.5000p {vdd} 2367.5000p 0 2420.0000p 0 2430.0000p {vdd} 2482.5000p {vdd}
-+ 2492.5000p 0)
++ 0 0 845.0000p 0 855.0000p {vdd} 907.5000p {vdd} 917.5000p 0 970.0000p 0 980.0000p {vdd} 1032.5000p {vdd}
++ 1042.5000p 0 1095.0000p 0 1105.0000p {vdd} 1157.5000p {vdd} 1167.5000p 0 1220.0000p 0 1230.0000p {vdd} 1282.5000p {vdd}
++ 1292.5000p 0 1345.0000p 0 1355.0000p {vdd} 1407.5000p {vdd} 1417.5000p 0 1470.0000p 0 1480.0000p {vdd} 1532.5000p {vdd}
++ 1542.5000p 0 1595.0000p 0 1605.0000p {vdd} 1657.5000p {vdd} 1667.5000p 0 1720.0000p 0 1730.0000p {vdd} 1782.5000p {vdd}
++ 1792.5000p 0 1845.0000p 0 1855.0000p {vdd} 1907.5000p {vdd} 1917.5000p 0 1970.0000p 0 1980.0000p {vdd} 2032.5000p {vdd}
++ 2042.5000p 0)
 Rdqs_t_in dqs_t_in_src dqs_t_pre 50
 Vdqs_c_in dqs_c_in_src 0 pwl(
-+ 0 0 295.0000p 0 305.0000p {vdd} 1295.0000p {vdd} 1305.0000p 0 1357.5000p 0 1367.5000p {vdd} 1420.0000p {vdd}
-+ 1430.0000p 0 1482.5000p 0 1492.5000p {vdd} 1545.0000p {vdd} 1555.0000p 0 1607.5000p 0 1617.5000p {vdd} 1670.0000p {vdd}
-+ 1680.0000p 0 1732.5000p 0 1742.5000p {vdd} 1795.0000p {vdd} 1805.0000p 0 1857.5000p 0 1867.5000p {vdd} 1920.0000p {vdd}
-+ 1930.0000p 0 1982.5000p 0 1992.5000p {vdd} 2045.0000p {vdd} 2055.0000p 0 2107.5000p 0 2117.5000p {vdd} 2170.0000p {vdd}
-+ 2180.0000p 0 2232.5000p 0 2242.5000p {vdd} 2295.0000p {vdd} 2305.0000p 0 2357.5000p 0 2367.5000p {vdd} 2420.0000p {vdd}
-+ 2430.0000p 0 2482.5000p 0 2492.5000p {vdd} 2670.0000p {vdd} 2680.0000p 0)
++ 0 0 70.0000p 0 80.0000p {vdd} 845.0000p {vdd} 855.0000p 0 907.5000p 0 917.5000p {vdd} 970.0000p {vdd}
++ 980.0000p 0 1032.5000p 0 1042.5000p {vdd} 1095.0000p {vdd} 1105.0000p 0 1157.5000p 0 1167.5000p {vdd} 1220.0000p {vdd}
++ 1230.0000p 0 1282.5000p 0 1292.5000p {vdd} 1345.0000p {vdd} 1355.0000p 0 1407.5000p 0 1417.5000p {vdd} 1470.0000p {vdd}
++ 1480.0000p 0 1532.5000p 0 1542.5000p {vdd} 1595.0000p {vdd} 1605.0000p 0 1657.5000p 0 1667.5000p {vdd} 1720.0000p {vdd}
++ 1730.0000p 0 1782.5000p 0 1792.5000p {vdd} 1845.0000p {vdd} 1855.0000p 0 1907.5000p 0 1917.5000p {vdd} 1970.0000p {vdd}
++ 1980.0000p 0 2032.5000p 0 2042.5000p {vdd} 2220.0000p {vdd} 2230.0000p 0)
 Rdqs_c_in dqs_c_in_src dqs_c_pre 50
 Vagg_in agg_in_src 0 0
 Ragg_in agg_in_src agg_pre 50
 Vdq_oe dq_oe_src 0 pwl(
-+ 0 0 295.0000p 0 305.0000p {vdd} 2670.0000p {vdd} 2680.0000p 0)
++ 0 0 70.0000p 0 80.0000p {vdd} 2220.0000p {vdd} 2230.0000p 0)
 Rdq_oe dq_oe_src dq_oe 50
 Vdqs_oe dqs_oe_src 0 pwl(
-+ 0 0 295.0000p 0 305.0000p {vdd} 2670.0000p {vdd} 2680.0000p 0)
++ 0 0 70.0000p 0 80.0000p {vdd} 2220.0000p {vdd} 2230.0000p 0)
 Rdqs_oe dqs_oe_src dqs_oe 50
 Vagg_oe agg_oe_src 0 pwl(
-+ 0 0 295.0000p 0 305.0000p {vdd})
++ 0 0 70.0000p 0 80.0000p {vdd})
 Ragg_oe agg_oe_src agg_oe 50
 
 * Logic: reset at power-up, then one read request held past the end of the run
 Vrst_in rst_in_src 0 pwl(
-+ 0 {vdd} 295.0000p {vdd} 305.0000p 0)
++ 0 {vdd} 70.0000p {vdd} 80.0000p 0)
 Rrst_in rst_in_src rst_in_node 1000
 Vgate_req_in gate_req_in_src 0 pwl(
-+ 0 0 795.0000p 0 805.0000p {vdd})
++ 0 0 345.0000p 0 355.0000p {vdd})
 Rgate_req_in gate_req_in_src gate_req_in_node 1000
+.tran 1p 2725p 0 2p uic
 * stimulus end
 
 * DRAM drivers and their pads
@@ -159,8 +160,6 @@ Xload_f clk_f vdd_load 0 clock_load
 
 * The DAC output starts at its code 31 level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*31)/(7433+63*49.75+1433)}
-
-.tran 1p 3.3n 0 2p uic
 
 .control
 save v(dq_in_src) v(dqs_t_in_src) v(pad_dq) v(vref) v(dq_rx) v(dq_s) v(dq_sb) v(pad_dqs_t) v(pad_dqs_c) v(dqs_rx) v(dqs_in) v(gate_en) v(open) v(dqs_g) v(clk_r) v(clk_f)

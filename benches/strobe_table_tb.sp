@@ -8,31 +8,31 @@ Vdd vdd 0 {vdd}
 * Strobe from 300 ps on, codes stepped while it runs
 Vclk clk_src 0 pulse(0 {vdd} 300p 12p 12p 50.5p 125p)
 Vp0 p0_src 0 pwl(
-+ 0 0 1865.0000p 0 1885.0000p {vdd} 2240.0000p {vdd} 2260.0000p 0 2615.0000p 0 2635.0000p {vdd} 2990.0000p {vdd}
-+ 3010.0000p 0 3365.0000p 0 3385.0000p {vdd} 3740.0000p {vdd} 3760.0000p 0 4115.0000p 0 4135.0000p {vdd} 4490.0000p {vdd}
-+ 4510.0000p 0 4865.0000p 0 4885.0000p {vdd} 5240.0000p {vdd} 5260.0000p 0 5615.0000p 0 5635.0000p {vdd} 5990.0000p {vdd}
-+ 6010.0000p 0 6365.0000p 0 6385.0000p {vdd} 6740.0000p {vdd} 6760.0000p 0 7115.0000p 0 7135.0000p {vdd} 7490.0000p {vdd}
-+ 7510.0000p 0 11615.0000p 0 11635.0000p {vdd})
++ 0 0 1561.6488p 0 1581.6488p {vdd} 1687.6425p {vdd} 1707.6425p 0 1813.6362p 0 1833.6362p {vdd} 1939.6299p {vdd}
++ 1959.6299p 0 2190.6236p 0 2210.6236p {vdd} 2316.6173p {vdd} 2336.6173p 0 2442.6110p 0 2462.6110p {vdd} 2568.6047p {vdd}
++ 2588.6047p 0 2944.5984p 0 2964.5984p {vdd} 3070.5921p {vdd} 3090.5921p 0 3196.5858p 0 3216.5858p {vdd} 3322.5795p {vdd}
++ 3342.5795p 0 3573.5732p 0 3593.5732p {vdd} 3699.5669p {vdd} 3719.5669p 0 3825.5606p 0 3845.5606p {vdd} 3951.5543p {vdd}
++ 3971.5543p 0 7032.0441p 0 7052.0441p {vdd})
 Vp1 p1_src 0 pwl(
-+ 0 0 2240.0000p 0 2260.0000p {vdd} 2990.0000p {vdd} 3010.0000p 0 3740.0000p 0 3760.0000p {vdd} 4490.0000p {vdd}
-+ 4510.0000p 0 5240.0000p 0 5260.0000p {vdd} 5990.0000p {vdd} 6010.0000p 0 6740.0000p 0 6760.0000p {vdd} 7490.0000p {vdd}
-+ 7510.0000p 0 11615.0000p 0 11635.0000p {vdd})
++ 0 0 1687.6425p 0 1707.6425p {vdd} 1939.6299p {vdd} 1959.6299p 0 2316.6173p 0 2336.6173p {vdd} 2568.6047p {vdd}
++ 2588.6047p 0 3070.5921p 0 3090.5921p {vdd} 3322.5795p {vdd} 3342.5795p 0 3699.5669p 0 3719.5669p {vdd} 3951.5543p {vdd}
++ 3971.5543p 0 7032.0441p 0 7052.0441p {vdd})
 Vp2 p2_src 0 pwl(
-+ 0 0 2990.0000p 0 3010.0000p {vdd} 4490.0000p {vdd} 4510.0000p 0 5990.0000p 0 6010.0000p {vdd} 7490.0000p {vdd}
-+ 7510.0000p 0 11615.0000p 0 11635.0000p {vdd})
++ 0 0 1939.6299p 0 1959.6299p {vdd} 2568.6047p {vdd} 2588.6047p 0 3322.5795p 0 3342.5795p {vdd} 3951.5543p {vdd}
++ 3971.5543p 0 7032.0441p 0 7052.0441p {vdd})
 Vt0 t0_src 0 pwl(
-+ 0 0 740.0000p 0 760.0000p {vdd} 1115.0000p {vdd} 1135.0000p 0 1490.0000p 0 1510.0000p {vdd} 4490.0000p {vdd}
-+ 4510.0000p 0 7490.0000p 0 7510.0000p {vdd} 7865.0000p {vdd} 7885.0000p 0 8240.0000p 0 8260.0000p {vdd} 8615.0000p {vdd}
-+ 8635.0000p 0 8990.0000p 0 9010.0000p {vdd} 9365.0000p {vdd} 9385.0000p 0 9740.0000p 0 9760.0000p {vdd} 10115.0000p {vdd}
-+ 10135.0000p 0 10490.0000p 0 10510.0000p {vdd} 10865.0000p {vdd} 10885.0000p 0 11240.0000p 0 11260.0000p {vdd})
++ 0 0 787.8000p 0 807.8000p {vdd} 1045.7496p {vdd} 1065.7496p 0 1303.6992p 0 1323.6992p {vdd} 2568.6047p {vdd}
++ 2588.6047p 0 3951.5543p 0 3971.5543p {vdd} 4202.5480p {vdd} 4222.5480p 0 4460.4976p 0 4480.4976p {vdd} 4718.4472p {vdd}
++ 4738.4472p 0 5101.3969p 0 5121.3969p {vdd} 5359.3465p {vdd} 5379.3465p 0 5617.2961p 0 5637.2961p {vdd} 5875.2457p {vdd}
++ 5895.2457p 0 6258.1953p 0 6278.1953p {vdd} 6516.1449p {vdd} 6536.1449p 0 6774.0945p 0 6794.0945p {vdd})
 Vt1 t1_src 0 pwl(
-+ 0 0 1115.0000p 0 1135.0000p {vdd} 4490.0000p {vdd} 4510.0000p 0 7865.0000p 0 7885.0000p {vdd} 8615.0000p {vdd}
-+ 8635.0000p 0 9365.0000p 0 9385.0000p {vdd} 10115.0000p {vdd} 10135.0000p 0 10865.0000p 0 10885.0000p {vdd})
++ 0 0 1045.7496p 0 1065.7496p {vdd} 2568.6047p {vdd} 2588.6047p 0 4202.5480p 0 4222.5480p {vdd} 4718.4472p {vdd}
++ 4738.4472p 0 5359.3465p 0 5379.3465p {vdd} 5875.2457p {vdd} 5895.2457p 0 6516.1449p 0 6536.1449p {vdd})
 Vt2 t2_src 0 pwl(
-+ 0 0 4490.0000p 0 4510.0000p {vdd} 8615.0000p {vdd} 8635.0000p 0 10115.0000p 0 10135.0000p {vdd})
++ 0 0 2568.6047p 0 2588.6047p {vdd} 4718.4472p {vdd} 4738.4472p 0 5875.2457p 0 5895.2457p {vdd})
 Vt3 t3_src 0 pwl(
-+ 0 0 8615.0000p 0 8635.0000p {vdd})
-.tran 1p 12100p 0 1p uic
++ 0 0 4718.4472p 0 4738.4472p {vdd})
+.tran 1p 7394p 0 1p uic
 * stimulus end
 
 * Strobe through an inverter pair, as from the gate output
@@ -86,6 +86,9 @@ Rdiv_a div_a vdd 1meg
 Rdiv_b div_b 0 1meg
 Rdiv_c div_c vdd 1meg
 Rdiv_d div_d 0 1meg
+
+* KLU takes about 9% off this deck and moves no delay by more than 1e-7 ps
+.options klu
 
 .control
 save v(in) v(clk_r) v(t0) v(p0)

@@ -3,6 +3,7 @@
 import argparse
 import re
 import resource
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -274,9 +275,12 @@ class Runner:
     cpu: dict = field(default_factory=dict)
 
     def run(self, name, text, minutes=30):
+        run_folder = self.folder / name
+        shutil.rmtree(run_folder, ignore_errors=True)
+        run_folder.mkdir(parents=True)
         before = cpu_seconds()
         try:
-            output = spice.run(text, self.folder / name, self.corner, name=name, minutes=minutes)
+            output = spice.run(text, run_folder, self.corner, name=name, minutes=minutes)
         finally:
             self.cpu[name] = cpu_seconds() - before
             say(f"{name}: {self.cpu[name] / 60:.2f} CPU minutes")
@@ -402,13 +406,15 @@ def channel_block(runner):
 
 # Chained run
 
-CHAIN_RESET_END = 0.3e-9
-CHAIN_PREAMBLE = 0.3e-9
-CHAIN_REQUEST = 0.8e-9
-CHAIN_DATA = 1.3e-9
+CHAIN_RESET_END = 75e-12
+CHAIN_PREAMBLE = 75e-12
+CHAIN_REQUEST = 0.35e-9
+CHAIN_DATA = 0.85e-9
 CHAIN_FIRST_BIT = 26
 CHAIN_BITS = 20
 CHAIN_RELEASE = CHAIN_DATA + CHAIN_BITS * UI + PERIOD
+CHAIN_STOP = CHAIN_RELEASE + 0.5e-9
+CHAIN_MAX_STEP = "2p"
 
 
 def chain_bits():
@@ -421,7 +427,8 @@ def chain_stimulus():
     data = list(CHAIN_DATA + UI * np.arange(CHAIN_BITS))
     toggles = [1 - index % 2 for index in range(CHAIN_BITS)]
     lines = ["* DRAM predriver inputs and enables through 50 ohm, the aggressor held low",
-             "* The preamble is 1 ns long, so that gate code 0 opens the gate inside it at every corner."]
+             f"* The preamble is {(CHAIN_DATA - CHAIN_PREAMBLE) * 1e12:.0f} ps long, so that gate code 0 opens the gate "
+             "inside it at every corner."]
     lines += source("dq_in", "dq_pre", data + [CHAIN_RELEASE], [0] + bits + [0])
     lines += source("dqs_t_in", "dqs_t_pre", data, [0] + toggles)
     lines += source("dqs_c_in", "dqs_c_pre", [CHAIN_PREAMBLE] + data + [CHAIN_RELEASE],
@@ -433,6 +440,7 @@ def chain_stimulus():
     lines += ["", "* Logic: reset at power-up, then one read request held past the end of the run"]
     lines += source("rst_in", "rst_in_node", [CHAIN_RESET_END], [1, 0], resistance=1000)
     lines += source("gate_req_in", "gate_req_in_node", [CHAIN_REQUEST], [0, 1], resistance=1000)
+    lines.append(f".tran 1p {CHAIN_STOP * 1e12:.0f}p 0 {CHAIN_MAX_STEP} uic")
     return lines
 
 
@@ -443,9 +451,9 @@ def chain_block(runner):
     wave = runner.raw("chain_tb")
     time_ = wave["time"]
     half = runner.corner.vdd / 2
-    (pad_dq, vref, dq_rx, dq_s, dq_sb, pad_t, pad_c, dqs_rx, dqs_in, open_, clk_r, clk_f, strobe_source) = need(
+    (pad_dq, vref, dq_rx, dq_s, dq_sb, pad_t, pad_c, dqs_rx, dqs_in, open_, gated, clk_r, clk_f, strobe_source) = need(
         wave, "v(pad_dq)", "v(vref)", "v(dq_rx)", "v(dq_s)", "v(dq_sb)", "v(pad_dqs_t)", "v(pad_dqs_c)",
-        "v(dqs_rx)", "v(dqs_in)", "v(open)", "v(clk_r)", "v(clk_f)", "v(dqs_t_in_src)")
+        "v(dqs_rx)", "v(dqs_in)", "v(open)", "v(dqs_g)", "v(clk_r)", "v(clk_f)", "v(dqs_t_in_src)")
     burst_end = CHAIN_DATA + CHAIN_BITS * UI + 250e-12
 
     # DQ: pad crossings of VREF to the receiver output and the sampler pins
@@ -472,6 +480,8 @@ def chain_block(runner):
     rises_f = measure.crossings(time_, clk_f, half, "rise")
     edges = np.sort(np.concatenate([rises_r, rises_f]))
     to_clock = paired_delays(pad_edges, edges, UI / 2)
+    line_inputs = inside(measure.crossings(time_, gated, half, "rise"), CHAIN_DATA, burst_end)
+    through_line = paired_delays(line_inputs, rises_r, UI / 2)
     sampling = inside(edges, pad_edges[0], np.inf)[:CHAIN_BITS]
     if not np.isin(sampling[0], rises_r):
         raise BlockError("the first sampling edge of the burst is not on clk_r")
@@ -498,18 +508,20 @@ def chain_block(runner):
     say(f"chained: DQ pad to sampler {chained['dq_pad_to_sampler_ps']:.1f} ps, strobe pad to clock "
         f"{chained['dqs_pad_to_clk_ps']:.1f} ps, code-0 offset {chained['code0_offset_ps']:+.2f} ps over {offsets.size} edges")
     return chained, {"delay_ps": float(np.median(to_receiver)) * 1e12, "duty_error_ps": clock_duty * 1e12,
-                     "dqs_delay_ps": float(np.median(to_pads)) * 1e12}, figures
+                     "dqs_delay_ps": float(np.median(to_pads)) * 1e12,
+                     "line_delay_ps": float(np.median(through_line)) * 1e12}, figures
 
 
 # Strobe delay tables
 
 STROBE_START = 300e-12
-TABLE_HOLD = 3 * PERIOD
-TABLE_FIRST_CHANGE = STROBE_START + 3 * PERIOD + 0.6 * PERIOD
-CODE_SETTLE = 60e-12
+FIRST_EDGES = 3
 OUTPUT_STAGES = 60e-12
-CHANGE_GUARD = 10e-12
+SETTLE = {"short": 0.5, "long": 1.7, "deep": 2.7}
+SETTLE_MARGIN = 8e-12
+CHANGE_GUARD = 5e-12
 LATE = 20e-12
+TOP_STOP = STROBE_START + 2 * PERIOD + 400e-12
 STROBE_MAX_STEP = "1p"
 
 
@@ -520,6 +532,26 @@ def strobe_table_codes():
 
 
 STROBE_BITS = ("p0", "p1", "p2", "t0", "t1", "t2", "t3")
+
+
+def code_settle(previous, code, line_delay):
+    """Time a code change needs before the timed edge passes the taps' mux.
+
+    The settling scales with the corner's gate delay, so it is a fraction of code 0's delay.
+    One or two interpolator bits take the short settle, three bits or a tap change in t0 and
+    t1 the long one, and a change of t2 or t3, which switches a whole subtree of the mux, the
+    deep one. With 50 ps for every interpolator step, codes 28 and 36 came out 0.1 ps early at
+    tt and up to 0.86 ps early at ss_hot, and 175 ps left taps 32, 64 and 96 up to 0.62 ps late
+    there.
+    """
+    changed = previous ^ code
+    if changed >> 5:
+        kind = "deep"
+    elif changed >> 3 or bin(changed).count("1") >= 3:
+        kind = "long"
+    else:
+        kind = "short"
+    return SETTLE[kind] * line_delay
 
 
 def strobe_stimulus(codes, changes, stop):
@@ -533,18 +565,19 @@ def strobe_stimulus(codes, changes, stop):
     return lines
 
 
-def strobe_delays(launches, arrivals, changes, stop):
+def strobe_delays(launches, arrivals, changes, stop, settles):
     """Delay of the timed edge of every code window, and that edge's launch.
 
     Code i holds from changes[i - 1] (the start for i = 0) to changes[i] (stop for the last). Its
-    timed edge is the last launch whose preceding falling edge reached the taps' mux after the
-    code settled and whose clk_r edge arrived before the next code could reach the interpolator.
-    A launch just before the change can qualify, since its edge takes most of the delay to reach
-    the mux. Each arrival is looked for within half a period of the previous code's delay,
+    timed edge is the last launch whose clk_r edge came no later than LATE after the window's
+    end and passed the taps' mux, OUTPUT_STAGES before clk_r, at least settles[i] after the
+    window began. Each arrival is looked for within half a period of the previous code's delay,
     starting from the first edge after the quiet start, whose path holds no other edge.
     """
     launches = np.sort(np.asarray(launches, dtype=float))
     arrivals = np.sort(np.asarray(arrivals, dtype=float))
+    if len(settles) != len(changes) + 1:
+        raise BlockError(f"{len(changes) + 1} code windows need as many settling times, got {len(settles)}")
     if launches.size < 2 or arrivals.size < 2:
         raise BlockError("the strobe never ran through the delay line")
     first = arrivals[arrivals > launches[0]]
@@ -561,7 +594,7 @@ def strobe_delays(launches, arrivals, changes, stop):
             near = arrivals[(arrivals > launch + guess - PERIOD / 2) & (arrivals <= launch + guess + PERIOD / 2)]
             if near.size != 1 or near[0] > end + LATE:
                 continue
-            if launch - PERIOD / 2 + (near[0] - launch) - OUTPUT_STAGES >= start + CODE_SETTLE:
+            if near[0] - OUTPUT_STAGES >= start + settles[index]:
                 chosen = (launch, near[0])
         if chosen is None:
             raise BlockError(f"code window {index} holds no edge that saw its code settle and arrived before the next")
@@ -573,7 +606,28 @@ def strobe_delays(launches, arrivals, changes, stop):
     return np.array(delays), np.array(timed)
 
 
-def strobe_run(runner, name, codes, changes, stop):
+def strobe_schedule(codes, estimate, launch):
+    """Code changes, stop and settling times that time one edge a code, as early as it can be.
+
+    launch is the first rising edge at the delay line input and estimate the expected delay of
+    every code, codes[0] being code 0. The first code holds for FIRST_EDGES periods while the
+    line starts. Each later change follows the expected clk_r edge of the code before by
+    CHANGE_GUARD, and the next timed edge is the first that passes the mux SETTLE_MARGIN after
+    its code has settled.
+    """
+    launches = launch + PERIOD * np.arange(FIRST_EDGES + 3 * len(codes) + 8)
+    ready = launches[FIRST_EDGES]
+    changes, settles = [], [0.0]
+    for index in range(1, len(codes)):
+        start = ready + estimate[index - 1] + CHANGE_GUARD
+        settle = code_settle(codes[index - 1], codes[index], estimate[0])
+        ready = launches[launches + estimate[index] - OUTPUT_STAGES >= start + settle + SETTLE_MARGIN][0]
+        changes.append(start)
+        settles.append(settle)
+    return changes, ready + estimate[-1] + 100e-12, settles
+
+
+def strobe_run(runner, name, codes, changes, stop, settles):
     text = with_stimulus(deck("strobe_table_tb"), strobe_stimulus(codes, changes, stop))
     runner.run(name, text.replace("write strobe_table_tb.raw", f"write {name}.raw"))
     wave = runner.raw(name)
@@ -581,51 +635,34 @@ def strobe_run(runner, name, codes, changes, stop):
     half = runner.corner.vdd / 2
     launches = inside(measure.crossings(time_, clock_in, half, "rise"), STROBE_START, stop)
     arrivals = measure.crossings(time_, clock_r, half, "rise")
-    return strobe_delays(launches, arrivals, changes, stop) + (launches,)
+    delays, _ = strobe_delays(launches, arrivals, changes, stop, settles)
+    return delays, launches
 
 
-def strobe_table(runner):
-    """Delay at the table codes, three periods a code on a fixed schedule."""
-    codes = strobe_table_codes()
-    changes = [TABLE_FIRST_CHANGE + index * TABLE_HOLD for index in range(len(codes) - 1)]
-    stop = changes[-1] + TABLE_HOLD + 100e-12
-    delays, _, launches = strobe_run(runner, "strobe_table_tb", codes, changes, stop)
-    return codes, delays, launches
+def strobe_top(runner):
+    """Delay at code 127 from a short run held there, and the launches at the line input.
 
-
-def sweep_schedule(codes, estimate, launches):
-    """Code changes that let each code's timed edge leave just after the code settled.
-
-    estimate gives the expected delay of each code, and launches the strobe's rising edges at the
-    delay line input, which repeat every period. The change to the next code follows the expected
-    arrival of the timed edge, so a code takes about two periods instead of three. The first code
-    and every change of tap get two periods more, because the taps' mux and the interpolator's
-    reflected weights take longer to settle than the interpolator steps. Without them the tap
-    codes came out 0.3 to 0.8 ps late at ss_hot; one period more was already enough for all but
-    codes 48 and 56, which stay about 0.1 ps early with two.
+    The first edge after the quiet start can only pair with its own launch, so this delay
+    needs no estimate, however far it lies from code 0's.
     """
-    launches = np.asarray(launches, dtype=float)
-    launches = launches[0] + PERIOD * np.arange(int(TABLE_HOLD / PERIOD * len(codes)) + 8)
-    changes = []
-    start = launches[0] + 4 * PERIOD
-    for index, code in enumerate(codes):
-        delay = estimate[index]
-        settle = CODE_SETTLE + CHANGE_GUARD
-        if index and (code >> 3) != (codes[index - 1] >> 3):
-            settle += 2 * PERIOD
-        ready = launches[launches - PERIOD / 2 + delay - OUTPUT_STAGES >= start + settle]
-        if index < len(codes) - 1:
-            start = ready[0] + delay + CHANGE_GUARD
-            changes.append(start)
-    return changes, ready[0] + estimate[-1] + 100e-12
+    delays, launches = strobe_run(runner, "strobe_top_tb", [STROBE_CODES - 1], [], TOP_STOP, [0.0])
+    return delays[0], launches
 
 
-def strobe_sweep(runner, table_codes, table_delays, launches):
-    """Delay at all 128 codes, scheduled from the table's delays."""
-    codes = list(range(STROBE_CODES))
-    estimate = np.interp(codes, table_codes, table_delays)
-    changes, stop = sweep_schedule(codes, estimate, launches)
-    delays, _, _ = strobe_run(runner, "strobe_sweep_tb", codes, changes, stop)
+def strobe_block(runner, full, line_delay):
+    """Delay at the table codes, or at every code where the steps are judged.
+
+    line_delay is code 0's delay from the line input to clk_r in the chained run. With the
+    short run at code 127 it gives the straight line from which the changes are scheduled.
+    """
+    top, launches = strobe_top(runner)
+    codes = list(range(STROBE_CODES)) if full else strobe_table_codes()
+    estimate = line_delay + (top - line_delay) * np.array(codes) / (STROBE_CODES - 1)
+    changes, stop, settles = strobe_schedule(codes, estimate, launches[0])
+    name = "strobe_sweep_tb" if full else "strobe_table_tb"
+    delays, _ = strobe_run(runner, name, codes, changes, stop, settles)
+    say(f"strobe delay {delays[0] * 1e12:.2f} ps at code 0 and {delays[-1] * 1e12:.2f} ps at code 127, "
+        f"{stop * 1e9:.2f} ns for {len(codes)} codes")
     return codes, delays
 
 
@@ -804,10 +841,11 @@ def clear_block(runner):
 
 # Capture chain
 
-CAPTURE_RESET_END = 150e-12
-CAPTURE_GATE_EN = 200e-12
-CAPTURE_OPEN = (300e-12, 350e-12)
-CAPTURE_FIRST = 500e-12
+CAPTURE_RESET_END = 100e-12
+CAPTURE_GATE_EN = 150e-12
+CAPTURE_OPEN = (200e-12, 150e-12)
+CAPTURE_FIRST = 400e-12
+CAPTURE_TAIL = 550e-12
 CAPTURE_CYCLES = 16
 CAPTURE_SLICES = 8
 WORD_BITS = 8
@@ -941,7 +979,7 @@ def capture_stimulus(plans, clock, data, bursts):
         first = burst_start(burst)
         strobe_edges += list(first + UI * np.arange(count))
         strobe_levels += [1 - k % 2 for k in range(count)]
-        open_edges += [first - 200e-12, first - 150e-12]
+        open_edges += [first - CAPTURE_OPEN[0], first - CAPTURE_OPEN[1]]
         open_levels += [1, 0]
         if burst + 1 < bursts:
             enable_edges += [first + count * UI + 900e-12, first + count * UI + 1100e-12]
@@ -970,7 +1008,7 @@ def capture_stimulus(plans, clock, data, bursts):
                 levels.append(plan.bits[k])
         lines += source(f"inp_b{number}", f"inp_b{number}", edges, [1 - level for level in levels], rise=CAPTURE_EDGE)
         lines += source(f"inn_b{number}", f"inn_b{number}", edges, levels, rise=CAPTURE_EDGE)
-    stop = burst_start(bursts - 1) + count * UI + 800e-12
+    stop = burst_start(bursts - 1) + count * UI + CAPTURE_TAIL
     lines.append(f".tran 1p {stop * 1e12:.0f}p 0 {CAPTURE_MAX_STEP} uic")
     return lines
 
@@ -983,12 +1021,21 @@ class RangeMiss(BlockError):
         self.shift = shift
 
 
-def threshold(times, passed, side):
+class RangesMissed(BlockError):
+    """The sides whose range missed its boundary, each with its RangeMiss."""
+
+    def __init__(self, missed):
+        super().__init__("; ".join(str(miss) for miss in missed.values()))
+        self.missed = missed
+
+
+def threshold(times, passed, side, groups=None):
     """The data-to-clock time beyond which every test of a side passes, and the first failure.
 
     Setup tests pass at the early (negative) end, so the setup time is minus the last passing
     time before the first failure. Hold tests pass at the late end, so the hold time is the first
-    passing time after the last failure. Both ends of the range must hold a pass and a failure.
+    passing time after the last failure. Both ends of the range must hold a pass and a failure,
+    and so must the passing end of every group (a word position) given.
     """
     times = np.asarray(times, dtype=float)
     passed = np.asarray(passed, dtype=bool)
@@ -1002,6 +1049,17 @@ def threshold(times, passed, side):
         raise RangeMiss(f"{side}: every test passed, so the range never reached a failure", late)
     if failures[0] == 0:
         raise RangeMiss(f"{side}: the first test of the range already failed", -late)
+
+    # A group whose last test still fails has its boundary beyond the range, where a pass of
+    # another group must not hide it
+    if groups is not None:
+        groups = np.asarray(groups)
+        if groups.size != order.size:
+            raise BlockError(f"{side}: tests and groups differ in number")
+        groups = groups[order]
+        for group in sorted(set(groups.tolist())):
+            if not passed[np.flatnonzero(groups == group)[0]]:
+                raise RangeMiss(f"{side}: every test of group {group} up to the passing end of the range failed", -late)
     last = times[failures[0] - 1]
     return (-last if side == "setup" else last), times[failures[0]]
 
@@ -1017,11 +1075,11 @@ def capture_block(runner, bursts=CAPTURE_BURSTS):
         name = "capture_sweep_tb" if attempt == 0 else f"capture_sweep_tb_{attempt + 1}"
         try:
             return capture_run(runner, name, ranges, clock, data, bursts)
-        except RangeMiss as miss:
-            side = "setup" if str(miss).startswith("setup") else "hold"
-            low, high = ranges[side]
-            ranges[side] = (low + miss.shift * RANGE_SHIFT, high + miss.shift * RANGE_SHIFT)
-            say(f"{miss}; moving the {side} range to {ranges[side][0] * 1e12:.1f} to {ranges[side][1] * 1e12:.1f} ps")
+        except RangesMissed as missed:
+            for side, miss in missed.missed.items():
+                low, high = ranges[side]
+                ranges[side] = (low + miss.shift * RANGE_SHIFT, high + miss.shift * RANGE_SHIFT)
+                say(f"{miss}; moving the {side} range to {ranges[side][0] * 1e12:.1f} to {ranges[side][1] * 1e12:.1f} ps")
     raise BlockError(f"the capture sweep found no boundary in {RANGE_TRIES} ranges")
 
 
@@ -1068,7 +1126,7 @@ def capture_run(runner, name, ranges, clock, data, bursts):
                          f"burst {wrong[0][1]} bit {wrong[0][2]}")
 
     # Data-to-clock time of every test at the pins
-    results = {"setup": ([], []), "hold": ([], [])}
+    results = {"setup": ([], [], []), "hold": ([], [], [])}
     for test in tests:
         pins = measure.crossings(time_, wave[f"v(inp{test.slice})"] - wave[f"v(inn{test.slice})"], 0.0)
         edge = edges[test.burst][test.bit]
@@ -1078,8 +1136,17 @@ def capture_run(runner, name, ranges, clock, data, bursts):
                              f"from its edge, {test.target * 1e12:.1f} ps was placed")
         results[test.side][0].append(crossing - edge)
         results[test.side][1].append(outcome[(test.slice, test.burst, test.bit)])
-    setup, setup_fail = threshold(*results["setup"], "setup")
-    hold, hold_fail = threshold(*results["hold"], "hold")
+        results[test.side][2].append(test.bit % WORD_BITS)
+    # Judge both sides before moving either range, so that one rerun serves both
+    found, missed = {}, {}
+    for side, (times, passed, groups) in results.items():
+        try:
+            found[side] = threshold(times, passed, side, groups)
+        except RangeMiss as miss:
+            missed[side] = miss
+    if missed:
+        raise RangesMissed(missed)
+    (setup, setup_fail), (hold, hold_fail) = found["setup"], found["hold"]
     spacing = []
     for side, (low, high) in ranges.items():
         members = {}
@@ -1148,87 +1215,119 @@ def deskew_summary(rows):
     return deskew_sweep.summary(rows)
 
 
+# The strobe table is scheduled from the chained run, so chain comes before strobe
+ORDER = ("channel", "step", "offset", "chain", "strobe", "deskew", "dac", "gate", "clear", "capture")
+
+
 def run_blocks(corner, folder, full, command):
     """Every block simulation of one corner, as a model parameter set with figures and CPU times.
 
-    full runs the 128-code strobe sweep and the 32-code deskew sweep; otherwise the strobe
-    table and the deskew table codes serve. sources names the table behind each figure.
+    full runs the 128-code strobe sweep and the 32-code deskew sweep, and checks the table codes
+    of each against its own sweep; otherwise the strobe table and the deskew table codes serve.
+    sources names the table behind each figure.
     """
     runner = Runner(corner, Path(folder))
-    figures, sources = {}, {}
+    figures, sources, parts = {}, {}, {}
 
-    channel, found = channel_block(runner)
-    figures.update(found)
-    step, found = step_block(runner)
-    figures.update(found)
-    offset, dqs_offset, found = offset_block(runner)
-    figures.update(found)
-    chained, timing, found = chain_block(runner)
-    figures.update(found)
-    channel["dqs_delay_ps"] = timing["dqs_delay_ps"]
+    def channel():
+        parts["channel"], found = channel_block(runner)
+        figures.update(found)
 
-    # Strobe table, and the full sweep where its steps are judged
-    codes, delays, launches = strobe_table(runner)
-    table_codes, table_delays = list(codes), np.array(delays)
-    strobe = {"codes": table_codes, "delay_ps": list(table_delays * 1e12), "full_sweep": False}
-    sources["strobe"] = f"the {len(table_codes)}-code table"
-    if full:
-        full_codes, full_delays = strobe_sweep(runner, table_codes, table_delays, launches)
-        error, at = table_error(full_codes, full_delays, table_codes, table_delays)
-        strobe = {"codes": full_codes, "delay_ps": list(full_delays * 1e12), "full_sweep": True}
-        step_max, step_max_at, step_min, step_min_at = steps(full_delays)
-        figures.update({"dqs_step_max_ps": step_max * 1e12, "dqs_step_min_ps": step_min * 1e12,
-                        "strobe_table_error_ps": error * 1e12})
-        sources["strobe"] = "the 128-code sweep"
-        say(f"strobe steps {step_min * 1e12:.3f} ps into code {step_min_at} to {step_max * 1e12:.3f} ps into code "
-            f"{step_max_at}; the {len(table_codes)}-code table is off by {error * 1e12:+.3f} ps at code {at}")
-    figures["dqs_range_ps"] = strobe["delay_ps"][-1] - strobe["delay_ps"][0]
+    def step():
+        parts["step"], found = step_block(runner)
+        figures.update(found)
+
+    def offset():
+        parts["offset"], parts["dqs_offset"], found = offset_block(runner)
+        figures.update(found)
+
+    def chain():
+        parts["chained"], parts["timing"], found = chain_block(runner)
+        figures.update(found)
+
+    # Strobe table, or the full sweep with the table codes taken from it
+    def strobe():
+        codes, delays = strobe_block(runner, full, parts["timing"]["line_delay_ps"] * 1e-12)
+        parts["strobe"] = {"codes": list(codes), "delay_ps": list(delays * 1e12), "full_sweep": bool(full)}
+        sources["strobe"] = f"the {len(codes)}-code sweep" if full else f"the {len(codes)}-code table"
+        if full:
+            table_codes = strobe_table_codes()
+            error, at = table_error(codes, delays, table_codes, delays[table_codes])
+            step_max, step_max_at, step_min, step_min_at = steps(delays)
+            figures.update({"dqs_step_max_ps": step_max * 1e12, "dqs_step_min_ps": step_min * 1e12,
+                            "strobe_table_error_ps": error * 1e12})
+            say(f"strobe steps {step_min * 1e12:.3f} ps into code {step_min_at} to {step_max * 1e12:.3f} ps into code "
+                f"{step_max_at}; the {len(table_codes)}-code table is off by {error * 1e12:+.3f} ps at code {at}")
+        figures["dqs_range_ps"] = parts["strobe"]["delay_ps"][-1] - parts["strobe"]["delay_ps"][0]
 
     # Deskew at every code where its steps are judged, else at the table codes
-    deskew_codes = list(range(DESKEW_CODES)) if full else list(DESKEW_TABLE_CODES)
-    rows = deskew_block(runner, deskew_codes)
-    summary = deskew_summary(rows)
-    deskew = {"codes": deskew_codes, "delay_ps": [row["delay_ps"] for row in rows]}
-    figures["deskew_range_ps"] = summary["deskew_range_ps"]
-    sources["deskew"] = "the 32-code sweep" if full else f"the {len(deskew_codes)}-code table"
-    if full:
-        figures["deskew_step_max_ps"] = summary["deskew_step_max_ps"]
-        figures["deskew_step_min_ps"] = summary["deskew_step_min_ps"]
-        error, at = table_error(deskew_codes, deskew["delay_ps"], list(DESKEW_TABLE_CODES),
-                                [deskew["delay_ps"][code] for code in DESKEW_TABLE_CODES])
-        figures["deskew_table_error_ps"] = error
-        say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
+    def deskew():
+        codes = list(range(DESKEW_CODES)) if full else list(DESKEW_TABLE_CODES)
+        rows = deskew_block(runner, codes)
+        summary = deskew_summary(rows)
+        parts["deskew"] = {"codes": codes, "delay_ps": [row["delay_ps"] for row in rows]}
+        figures["deskew_range_ps"] = summary["deskew_range_ps"]
+        sources["deskew"] = "the 32-code sweep" if full else f"the {len(codes)}-code table"
+        if full:
+            figures["deskew_step_max_ps"] = summary["deskew_step_max_ps"]
+            figures["deskew_step_min_ps"] = summary["deskew_step_min_ps"]
+            error, at = table_error(codes, parts["deskew"]["delay_ps"], list(DESKEW_TABLE_CODES),
+                                    [parts["deskew"]["delay_ps"][code] for code in DESKEW_TABLE_CODES])
+            figures["deskew_table_error_ps"] = error
+            say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
 
-    dac, found = dac_block(runner)
-    figures.update(found)
-    gate, found = gate_block(runner)
-    figures.update(found)
-    gate["arm_ps"], gate["clear_ps"], found = clear_block(runner)
-    figures.update(found)
-    capture, found = capture_block(runner)
-    figures.update(found)
+    def dac():
+        parts["dac"], found = dac_block(runner)
+        figures.update(found)
 
-    params = {"format": 1, "corner": corner_section(corner), "command": command, "channel": channel,
-              "rx": {"dt_ps": STEP_DT * 1e12, "step": list(step), "delay_ps": timing["delay_ps"], "offset_mv": offset,
-                     "dqs_offset_mv": dqs_offset, "duty_error_ps": timing["duty_error_ps"]},
-              "chained": chained, "strobe": strobe, "deskew": deskew, "dac": dac, "gate": gate, "capture": capture}
+    def gate():
+        parts["gate"], found = gate_block(runner)
+        figures.update(found)
+
+    def clear():
+        parts["arm_ps"], parts["clear_ps"], found = clear_block(runner)
+        figures.update(found)
+
+    def capture():
+        parts["capture"], found = capture_block(runner)
+        figures.update(found)
+
+    # Run the blocks
+    actions = {"channel": channel, "step": step, "offset": offset, "chain": chain, "strobe": strobe,
+               "deskew": deskew, "dac": dac, "gate": gate, "clear": clear, "capture": capture}
+    for name in ORDER:
+        actions[name]()
+
+    timing = parts["timing"]
+    channel_section = {**parts["channel"], "dqs_delay_ps": timing["dqs_delay_ps"]}
+    gate_section = {**parts["gate"], "arm_ps": parts["arm_ps"], "clear_ps": parts["clear_ps"]}
+    params = {"format": 1, "corner": corner_section(corner), "command": command, "channel": channel_section,
+              "rx": {"dt_ps": STEP_DT * 1e12, "step": list(parts["step"]), "delay_ps": timing["delay_ps"],
+                     "offset_mv": parts["offset"], "dqs_offset_mv": parts["dqs_offset"],
+                     "duty_error_ps": timing["duty_error_ps"]},
+              "chained": parts["chained"], "strobe": parts["strobe"], "deskew": parts["deskew"], "dac": parts["dac"],
+              "gate": gate_section, "capture": parts["capture"]}
     return Result(params, figures, sources, dict(runner.cpu))
 
 
 # Committed decks
 
-# Source-to-pin delays of the capture drivers at tt, for the committed capture deck only
+# Source-to-pin delays of the capture drivers, strobe delays at codes 0 and 127 and the first
+# launch at the line input, all at tt, for the committed decks only
 NOMINAL_CLOCK = {"rise": 41e-12, "fall": 41e-12}
 NOMINAL_DATA = {"rise": 4.6e-12, "fall": 4.6e-12}
+NOMINAL_STROBE = (104.3e-12, 230.5e-12)
+NOMINAL_LAUNCH = 313.5e-12
 
 
 def default_stimuli():
     """The stimulus each committed deck carries, so that it runs as it stands."""
     codes = strobe_table_codes()
-    changes = [TABLE_FIRST_CHANGE + index * TABLE_HOLD for index in range(len(codes) - 1)]
+    estimate = NOMINAL_STROBE[0] + (NOMINAL_STROBE[1] - NOMINAL_STROBE[0]) * np.array(codes) / (STROBE_CODES - 1)
+    changes, stop, _ = strobe_schedule(codes, estimate, NOMINAL_LAUNCH)
     plans, _ = capture_plan(CAPTURE_BURSTS)
     return {"chain_tb": chain_stimulus(),
-            "strobe_table_tb": strobe_stimulus(codes, changes, changes[-1] + TABLE_HOLD + 100e-12),
+            "strobe_table_tb": strobe_stimulus(codes, changes, stop),
             "deskew_tb": deskew_stimulus(list(range(DESKEW_CODES))),
             "gate_table_tb": gate_stimulus(),
             "gate_clear_tb": clear_stimulus(),

@@ -1,5 +1,7 @@
 """Block simulation measurement tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -145,10 +147,11 @@ def test_table_error_of_a_bowed_sweep():
 
 # Strobe windows
 
-def synthetic_strobe(delays, changes, start=300 * PS, stop=None, lost=None):
-    """Launches every period and one arrival a launch, each at the delay of the code in force at
-    the launch's arrival at the taps' mux (half the delay, an ideal line)."""
-    launches = start + blocks.PERIOD * np.arange(400)
+def synthetic_strobe(delays, changes, settles, start=306 * PS, stop=None, lost=None, unsettled=7 * PS):
+    """Launches every period and one arrival a launch. An edge takes the delay of the code in
+    force when it passes the taps' mux, OUTPUT_STAGES before clk_r, and comes out unsettled ps
+    late if that code changed less than its settling time before."""
+    launches = start + blocks.PERIOD * np.arange(600)
     stop = stop if stop is not None else changes[-1] + 3 * blocks.PERIOD
     launches = launches[launches < stop]
     bounds = [-np.inf] + list(changes)
@@ -156,49 +159,108 @@ def synthetic_strobe(delays, changes, start=300 * PS, stop=None, lost=None):
     for launch in launches:
         code = 0
         for index, bound in enumerate(bounds):
-            if launch + delays[min(index, len(delays) - 1)] / 2 > bound:
+            if launch + delays[index] - blocks.OUTPUT_STAGES > bound:
                 code = index
-        arrivals.append(launch + delays[code])
+        arrival = launch + delays[code]
+        if arrival - blocks.OUTPUT_STAGES < bounds[code] + settles[code]:
+            arrival += unsettled
+        arrivals.append(arrival)
     arrivals = np.array(arrivals)
     if lost is not None:
         arrivals = np.delete(arrivals, lost)
     return launches, arrivals, stop
 
 
+def test_code_settle_by_the_bits_that_change():
+    say("settle: short for one or two interpolator bits, long for three or t0 and t1, deep for t2 and t3")
+    line = 100 * PS
+    short, long, deep = (blocks.SETTLE[kind] * line for kind in ("short", "long", "deep"))
+    assert short < long < deep
+    assert blocks.code_settle(24, 25, line) == pytest.approx(short)
+    assert blocks.code_settle(25, 26, line) == pytest.approx(short)
+    assert blocks.code_settle(26, 25, line) == pytest.approx(short)
+    assert blocks.code_settle(27, 28, line) == pytest.approx(long)
+    assert blocks.code_settle(120, 127, line) == pytest.approx(long)
+    assert blocks.code_settle(7, 8, line) == pytest.approx(long)
+    assert blocks.code_settle(8, 16, line) == pytest.approx(long)
+    assert blocks.code_settle(31, 32, line) == pytest.approx(deep)
+    assert blocks.code_settle(32, 31, line) == pytest.approx(deep)
+    assert blocks.code_settle(56, 64, line) == pytest.approx(deep)
+    assert blocks.code_settle(24, 25, 2 * line) == pytest.approx(2 * short)
+
+
 def test_strobe_delays_known_table():
-    say("delays of four code windows, three periods each")
+    say("delays of four code windows of three periods, an unsettled edge left out")
     delays = np.array([150.0, 160.0, 171.0, 181.5]) * PS
-    changes = [blocks.TABLE_FIRST_CHANGE + index * blocks.TABLE_HOLD for index in range(3)]
-    launches, arrivals, stop = synthetic_strobe(delays, changes)
-    found, timed = blocks.strobe_delays(launches, arrivals, changes, stop)
+    settles = [0.0, 50 * PS, 175 * PS, 50 * PS]
+    changes = [800 * PS + index * 3 * blocks.PERIOD for index in range(3)]
+    launches, arrivals, stop = synthetic_strobe(delays, changes, settles)
+    found, timed = blocks.strobe_delays(launches, arrivals, changes, stop, settles)
     assert found == pytest.approx(delays)
     assert np.all(np.diff(timed) > 0)
 
 
+def test_strobe_delays_reject_an_unsettled_window():
+    say("a window too short for its settling time holds no timed edge")
+    delays = np.array([150.0, 160.0, 171.0]) * PS
+    changes = [800 * PS, 800 * PS + blocks.PERIOD]
+    settles = [0.0, 50 * PS, 175 * PS]
+    launches, arrivals, stop = synthetic_strobe(delays, changes, settles)
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(launches, arrivals, changes, stop, settles)
+
+
 def test_strobe_delays_missing_arrivals_fail():
     delays = np.array([150.0, 160.0]) * PS
-    changes = [blocks.TABLE_FIRST_CHANGE]
-    launches, arrivals, stop = synthetic_strobe(delays, changes)
+    changes = [800 * PS]
+    settles = [0.0, 50 * PS]
+    launches, arrivals, stop = synthetic_strobe(delays, changes, settles)
     with pytest.raises(blocks.BlockError):
-        blocks.strobe_delays(launches, arrivals[arrivals < changes[0] - 100 * PS], changes, stop)
+        blocks.strobe_delays(launches, arrivals[arrivals < changes[0] - 100 * PS], changes, stop, settles)
     with pytest.raises(blocks.BlockError):
-        blocks.strobe_delays(launches[:1], arrivals, changes, stop)
+        blocks.strobe_delays(launches[:1], arrivals, changes, stop, settles)
+    with pytest.raises(blocks.BlockError):
+        blocks.strobe_delays(launches, arrivals, changes, stop, settles[:1])
 
 
-def test_sweep_schedule_follows_the_delay_and_waits_at_taps():
-    say("sweep schedule: a change after each timed edge, a period more at tap changes")
+def test_strobe_schedule_one_period_a_step_at_a_fast_corner():
+    say("schedule at a fast corner: one period a short step, two for a long settle, delays recovered")
     codes = list(range(17))
-    estimate = (150.0 + 1.3 * np.arange(17)) * PS
-    launches = 306 * PS + blocks.PERIOD * np.arange(4)
-    changes, stop = blocks.sweep_schedule(codes, estimate, launches)
-    gaps = np.diff(changes)
-    assert len(changes) == 16
-    assert np.all(gaps > 1.4 * blocks.PERIOD)
-    assert gaps[7] > gaps[6] + 1.9 * blocks.PERIOD and gaps[7] > gaps[8] + 1.9 * blocks.PERIOD
-    assert np.mean(np.delete(gaps, 7)) < 2.6 * blocks.PERIOD
-    launches, arrivals, _ = synthetic_strobe(estimate, changes, start=306 * PS, stop=stop)
-    found, _ = blocks.strobe_delays(launches, arrivals, changes, stop)
-    assert found == pytest.approx(estimate)
+    delays = (80.0 + 1.0 * np.arange(17)) * PS
+    delays[8:] += 7 * PS
+    changes, stop, settles = blocks.strobe_schedule(codes, delays, 306 * PS)
+    gaps = np.diff(changes) / blocks.PERIOD
+    assert len(changes) == 16 and len(settles) == 17
+    assert gaps == pytest.approx([1, 1, 1, 2, 1, 1, 1, 2, 1, 1, 1, 2, 1, 1, 1], abs=0.1)
+    launches, arrivals, _ = synthetic_strobe(delays, changes, settles, stop=stop)
+    found, _ = blocks.strobe_delays(launches, arrivals, changes, stop, settles)
+    assert found == pytest.approx(delays)
+
+
+def test_strobe_schedule_waits_longer_at_a_slow_corner():
+    say("schedule at a slow corner: every window longer than at the fast one, the deep change longest")
+    codes = list(range(24, 41))
+    fast = (80.0 + 1.0 * np.arange(17)) * PS
+    slow = 1.8 * fast
+    fast_changes, _, _ = blocks.strobe_schedule(codes, fast, 306 * PS)
+    slow_changes, stop, settles = blocks.strobe_schedule(codes, slow, 306 * PS)
+    assert np.all(np.diff(slow_changes) > np.diff(fast_changes))
+    assert np.argmax(settles) == codes.index(32)
+    launches, arrivals, _ = synthetic_strobe(slow, slow_changes, settles, stop=stop)
+    found, _ = blocks.strobe_delays(launches, arrivals, slow_changes, stop, settles)
+    assert found == pytest.approx(slow)
+
+
+def test_strobe_schedule_tolerates_estimate_errors():
+    say("a straight-line estimate a few ps off still times every code")
+    codes = blocks.strobe_table_codes()
+    true = (104.0 + 126.0 * np.array(codes) / 127 + 1.3 * np.sin(np.array(codes) / 9)) * PS
+    for offset in (-6 * PS, 0.0, 15 * PS):
+        estimate = (104.0 + 126.0 * np.array(codes) / 127) * PS + offset
+        changes, stop, settles = blocks.strobe_schedule(codes, estimate, 306 * PS)
+        launches, arrivals, _ = synthetic_strobe(true, changes, settles, stop=stop)
+        found, _ = blocks.strobe_delays(launches, arrivals, changes, stop, settles)
+        assert found == pytest.approx(true)
 
 
 def test_strobe_table_codes():
@@ -250,6 +312,55 @@ def test_threshold_range_misses_point_the_way():
     assert missed.value.shift == 1
     with pytest.raises(blocks.BlockError):
         blocks.threshold(times, [True, True], "hold")
+
+
+def test_threshold_finds_a_group_whose_boundary_lies_beyond_the_range():
+    say("a position that fails at every hold time tried moves the range, whatever the others do")
+    times = np.array([-1, 0, 1, 2, 3, 5, 7, 8.0, 0.5, 2.5, 4.5, 6.5]) * PS
+    groups = np.array([0] * 8 + [2] * 4)
+    passed = np.concatenate([times[:8] > 1.5 * PS, [False] * 4])
+    hold, _ = blocks.threshold(times, passed, "hold")
+    assert hold == pytest.approx(7 * PS)
+    for order in (np.arange(12), np.arange(12)[::-1]):
+        with pytest.raises(blocks.RangeMiss) as missed:
+            blocks.threshold(times[order], passed[order], "hold", groups[order])
+        assert missed.value.shift == 1
+    passed[8:] = times[8:] > 5 * PS
+    hold, _ = blocks.threshold(times, passed, "hold", groups)
+    assert hold == pytest.approx(5 * PS)
+    setup_times = -times
+    with pytest.raises(blocks.RangeMiss) as missed:
+        blocks.threshold(setup_times, np.concatenate([setup_times[:8] < -1.5 * PS, [False] * 4]), "setup", groups)
+    assert missed.value.shift == -1
+    with pytest.raises(blocks.BlockError):
+        blocks.threshold(times, passed, "hold", groups[:-1])
+
+
+def test_capture_block_moves_both_missed_ranges_in_one_rerun(monkeypatch):
+    say("a setup range all failing and a hold group all failing move both ranges before the next run")
+    seen = []
+
+    def run(runner, name, ranges, clock, data, bursts):
+        seen.append((name, dict(ranges)))
+        if len(seen) == 1:
+            raise blocks.RangesMissed({"setup": blocks.RangeMiss("setup: all failed", -1),
+                                       "hold": blocks.RangeMiss("hold: group 2 failed", 1)})
+        return "capture", "figures"
+
+    monkeypatch.setattr(blocks, "calibrate_block", lambda runner: ({}, {}))
+    monkeypatch.setattr(blocks, "capture_run", run)
+    assert blocks.capture_block(None) == ("capture", "figures")
+    (_, first), (name, second) = seen
+    assert name == "capture_sweep_tb_2"
+    assert second["setup"] == pytest.approx(tuple(value - blocks.RANGE_SHIFT for value in first["setup"]))
+    assert second["hold"] == pytest.approx(tuple(value + blocks.RANGE_SHIFT for value in first["hold"]))
+
+    def never(runner, name, ranges, clock, data, bursts):
+        raise blocks.RangesMissed({"hold": blocks.RangeMiss("hold: group 2 failed", 1)})
+
+    monkeypatch.setattr(blocks, "capture_run", never)
+    with pytest.raises(blocks.BlockError, match="no boundary"):
+        blocks.capture_block(None)
 
 
 def test_capture_plan_covers_every_position_and_keeps_tests_visible():
@@ -399,14 +510,14 @@ def test_committed_parameter_set_loads_and_names_its_command(name):
     assert len(loaded.strobe.codes) == (128 if loaded.strobe.full_sweep else len(blocks.strobe_table_codes()))
 
 
-def test_residual_skew_on_the_model():
-    say("model training delays the early DQ most and removes most of the injected skew")
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_residual_skew_on_the_model(name):
+    say(f"model training on {name} delays the early DQ most and removes most of the injected skew")
     import json
-    from pathlib import Path
 
     from kouread import bench
 
-    data = json.loads((Path(__file__).parent / "cases" / "model_tt.json").read_text())
+    data = json.loads((Path(__file__).parent / "cases" / name).read_text())
     skew, result = bench.residual_skew(data)
     assert 0 < skew < 30 / 4
     assert result.deskew[1] == 0 and result.deskew[0] > result.deskew[2] > result.deskew[4] > result.deskew[6]

@@ -55,7 +55,7 @@ Every case trains from reset at the reset register values. The read delay puts t
    * - nominal_training_tt
      -
      - tt
-     - train_done with every rotation 0 and no PRBS errors. Every DQ's VREF lies within 2 codes of the model's eye centre, which is midway between the lowest one and the highest zero that the sampler sees at the two quarter points (strobe code ± STROBE.quarter), less the DQ's offsets, through the DAC table. The residual skew after deskew (injected skew plus deskew delay, spread over the eight DQ) is at most the largest deskew step plus the largest strobe step. The trained gate setting passes in the recorded gate window. 48 PRBS7 reads after training equal the bits sent.
+     - train_done with every rotation 0 and no PRBS errors. Every DQ's VREF lies within 2 codes of the model's eye centre, which is midway between the lowest one and the highest zero that the sampler sees at the two points of the last VREF try (strobe code ± STROBE.offset), over the four PRBS7 bursts of a trial at the DRAM's own phases with DQ i+1 as aggressor, less the DQ's offsets, through the DAC table. The residual skew after deskew (injected skew plus deskew delay, spread over the eight DQ) is at most the largest deskew step plus the largest strobe step. The trained gate setting passes in the recorded gate window. 48 PRBS7 reads after training equal the bits sent. The case also prints the setup and hold margins from the model (Link.margins, jitter and noise off) over those four bursts at the trained codes, and the strobe code at which the two would be equal.
    * - no_eye_fails_with_cause
      -
      - tt
@@ -87,18 +87,18 @@ Every case trains from reset at the reset register values. The read delay puts t
    * - r8_clipped_eye_cause
      - R8
      - tt
-     - DQ 4 gets the offset, found on the model, that moves its eye centre furthest towards VREF code 0 while both quarter-point pass ranges reach code 0 and VREF 31 still reads the character at the strobe centre. Training must fail with cause 7 (VREF clipped) at step 8, with DQ 4 named and its clipped flag alone set.
+     - DQ 4 gets an offset, found on the model, that moves both its VREF pass ranges at the outermost search points (15/32 of the strobe window from the centre, found by the model's own strobe training) down to code 0. The move is the larger of the two ranges' lowest codes plus one code, or up to four codes more, until the model's own search ends clipped on DQ 4 alone while VREF 31 still reads the character at the strobe centre. Training must fail with cause 7 (VREF clipped) at step 8 after searching out to the outermost points (STROBE.offset equal to 15/32 of STROBE.window), with DQ 4 named and its clipped flag alone set.
    * - t2_three_word_burst_framing
      - T2
      - tt
      - Gate training with a quiet idle must meet at least one three-word burst (counted from the model's words). After training, 48 reads carry their burst number in every word, and every rd_data word of every DQ must hold four bytes of one burst, that burst being its own read, with no drops.
 
-r1_last_word_without_strobe, s2_short_count_dropped and t2_three_word_burst_framing test the read path after training. When training stops only at the second VREF search with the clipped cause (cause 7 at step 8), the gate, the strobe, the deskew and a VREF from the first search are already set, so the testbench writes CTRL.odt_on and CTRL.read_on, which a passing training sets, and reads with the codes training left. Any other failure of training fails these cases.
+r1_last_word_without_strobe, s2_short_count_dropped and t2_three_word_burst_framing test the read path after training, and each also checks that training passed.
 
 Results
 -------
 
-The figures below are from ``python3 -m kouread.logic.bench`` on tests/cases/model_tt.json. Each tt case trains in about 5,000 reads (30 us of simulated time). The two cases at ss_hot with doubled wire (s1_t3_toggling_idle_gate_in_preamble and r4_t1_phase_sweep_ss_hot_wire2) have not run on a committed parameter file, because tests/cases/model_ss_hot_wire2.json does not exist yet. They count as failures until it does. The run therefore ends with ``cases = 10``, ``failures = 2`` and ``reset_unknown_bits = 0``, and exits with code 2.
+The figures below are from ``python3 -m kouread.logic.bench`` on tests/cases/model_tt.json and tests/cases/model_ss_hot_wire2.json. A tt case trains in about 7,300 reads (44 us of simulated time). Every case passes and none is listed. The run ends with ``cases = 10``, ``failures = 0`` and ``reset_unknown_bits = 0``.
 
 .. list-table::
    :header-rows: 1
@@ -108,47 +108,42 @@ The figures below are from ``python3 -m kouread.logic.bench`` on tests/cases/mod
      - Verdict
      - Figures
    * - nominal_training_tt
-     - listed miss
-     - Gate coarse 1 code 10 (passing codes 0 to 11 at coarse 1, none at coarse 2), strobe 52, deskew 8, 0, 14, 1, 12, 9, 3, 10, residual skew 1.90 ps against 3.00 ps. The second VREF search finds codes 0 to 63 passing on every DQ at strobe codes 39 and 65, so training fails with cause 7 on all eight DQ and the 48 reads after it get no gate.
+     - pass
+     - Gate coarse 1 code 10 (passing codes 0 to 11 at coarse 1, none at coarse 2), strobe 49, deskew 8, 0, 14, 1, 12, 10, 3, 10, residual skew 1.63 ps against 3.00 ps. VREF 30, 37, 28, 31, 33, 27, 33, 31, each within 0.9 codes of the model's eye centre. The second VREF search ends at offset 21 (window 48, third try). Model margins at the trained codes 24.28 ps setup and 26.08 ps hold, the two equal at strobe code 49.9. 48 PRBS7 reads, 0 bit errors in 12,288. Steps in cycles: gate 978, coarse strobe 771, alignment 771, VREF 4,464, strobe and deskew 8,199, VREF again 5,850, PRBS 705.
    * - no_eye_fails_with_cause
      - pass
      - Cause 4 at step 5, DQ 2 named, step 5 ran 771 cycles against its 4096-cycle time-out.
+   * - s1_t3_toggling_idle_gate_in_preamble
+     - pass
+     - Gate training met openings in the toggling idle (28 of 64 gates). The coarse step set strobe 30, the middle of codes 28 and 32, the only coarse codes at which all eight DQ read the character. Trained gate coarse 1 code 6, strobe 35 (window 19, second VREF search at offset 7), deskew 6, 1, 10, 0, 8, 7, 2, 7, VREF 29, 35, 26, 29, 31, 25, 32, 30. Every gate opened 344.9 ps before the first strobe edge, 0 bit errors in 12,288.
    * - s2_short_count_dropped
      - pass
-     - Words per gate 4, 4, 4, 4, 3, 4 and so on, DROPS 1, 15 whole bursts intact. Reads turned on by the testbench after the VREF clip.
+     - Words per gate 4, 4, 4, 4, 3, 4 and so on, DROPS 1, 15 whole bursts intact.
    * - s3_stuck_after_alignment_named
      - pass
      - DQ 5 stuck from cycle 2216 (step 6), cause 8 at step 7, DQ 5 named.
    * - s3_stuck_in_prbs_check_counted
-     - listed miss
-     - Training stops at step 8 before the PRBS step.
+     - pass
+     - DQ 5 stuck from cycle 20,729 (step 9), 15 error words on DQ 5 and none on the others, cause 11 at step 9, DQ 5 named.
    * - r1_last_word_without_strobe
      - pass
-     - 48 reads, four word strobes at every gate, 0 bit errors in 12,288. Reads turned on by the testbench after the VREF clip.
+     - 48 reads, four word strobes at every gate, 0 bit errors in 12,288.
+   * - r4_t1_phase_sweep_ss_hot_wire2
+     - pass
+     - Trained at all 16 phases: gate coarse 1 codes 9 to 13 for phases 0 to 875 ps and coarse 2 codes 5 to 9 from 1000 ps, strobe 34 or 35. Every gate opened in the preamble, 251 to 441 ps before the first strobe edge, and 8 PRBS7 reads at each phase had no bit error. A training took 19,700 to 24,300 cycles.
    * - r8_clipped_eye_cause
-     - listed miss
-     - Offset of DQ 4 23.8 mV (eye centre moved to VREF code 20). Cause 7 at step 8 with DQ 4 named and flagged, but every other DQ is named and flagged too.
+     - pass
+     - Offset of DQ 4 41.5 mV (its ranges at the model's outermost points, offset 22, moved down 22 codes to 0 to 24 and 0 to 25). The logic found a window of 45 codes, searched out to offset 21 and ended with cause 7 at step 8, DQ 4 alone named and flagged.
    * - t2_three_word_burst_framing
      - pass
-     - 12 three-word bursts in 64 gate training gates, 48 tagged reads each from its own burst, no drops. Reads turned on by the testbench after the VREF clip.
+     - 12 three-word bursts in 64 gate training gates, 48 tagged reads each from its own burst, no drops.
+
+At tt the VREF search is near its limit. The equalised eye fits inside the DAC's span only within about five strobe codes of the eye's horizontal edges, and the DQ with offsets near 12 mV come off the DAC ends only between 18 and 21 codes from the centre of a 48-code window, whose last offset is 22. In r8_clipped_eye_cause the clipped DQ's VREF from the first search narrows the common window to 45 codes, and the other DQ still come off the DAC ends at its last offset of 21.
 
 Listed misses
 -------------
 
-A case that fails for a reason that the bench cannot fix is listed in MISSES in kouread/logic/cases.py with its reason, printed, and not counted in failures. A listed case that passes counts as a failure, so that the list is kept honest.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Case
-     - Reason
-   * - nominal_training_tt
-     - At tt the model's equalised eye at the VREF search points (strobe centre ± STROBE.quarter, 13 codes) runs from about 40 to 210 mV, wider than the DAC's 60 to 190 mV, on every DQ. Both pass ranges of the second search then span codes 0 to 63, and training stops with cause 7 on all eight DQ. kouread.model.training.vref_train does the same at that quarter and passes at 24 codes, so where the search points lie needs a decision in the logic.
-   * - r8_clipped_eye_cause
-     - Every DQ already clips at tt, so the DQ with the offset cannot be told apart from the others.
-   * - s3_stuck_in_prbs_check_counted
-     - Training stops at step 8 at tt and never reaches the PRBS step.
+A case that fails for a reason that the bench cannot fix is listed in MISSES in kouread/logic/cases.py with its reason, printed, and not counted in failures. A listed case that passes counts as a failure, so that the list is kept honest. The list is empty.
 
 Running the bench
 -----------------
@@ -176,7 +171,7 @@ The bench needs iverilog and vvp, cocotb 2.1 and the committed parameter files t
 
 The printout gives each case's verdict with cocotb's own verdict, its finding, its checks and figures (codes, cause, reads, simulated time), the rows of the phase sweep, the listed misses, then the figures that sign-off reads: ``cases``, ``failures`` and ``reset_unknown_bits``.
 
-The run above took 1.0 CPU minutes for the eight tt cases and the reset test (0.9 minutes wall, one process). The two ss_hot wire 2 cases have not been timed on a committed parameter file. The phase sweep holds 16 trainings, twice as many as the tt cases together.
+The run above took 5.9 CPU minutes (5.8 minutes wall, one process), of which the phase sweep took 3.9. A tt training costs about 20 CPU seconds.
 
 Training plot
 -------------
@@ -185,7 +180,7 @@ doc/plots/training_tt.png was drawn by::
 
     python3 -m kouread.logic.bench --case nominal_training_tt --plot doc/plots/training_tt.png
 
-It shows the trials of nominal_training_tt as the testbench saw them: the codes on the outputs at each gate_req and whether each DQ's burst matched the bits sent. A trial passes on a DQ when every read of the trial matched. The gate window is the byte vote (5 of 8 DQ) over coarse cycle and gate code. The VREF panels give each DQ's pass range at the two strobe points of each search. The strobe panels give each DQ's pass over strobe code in the first sweep of step 7 (before deskew) and in its last sweep (after deskew). Stars and lines mark the trained codes.
+It shows the trials of nominal_training_tt as the testbench saw them: the codes on the outputs at each gate_req and whether each DQ's burst matched the bits sent. A trial passes on a DQ when every read of the trial matched. The gate window is the byte vote (5 of 8 DQ) over coarse cycle and gate code. The VREF panels give each DQ's pass range at the two strobe points of the last try of each search in colour, and at the points of its earlier tries in grey. A try that stopped at its first trial, where a DQ passed at VREF code 0, shows as a dot at code 0. The strobe panels give each DQ's pass over strobe code in the first sweep of step 7 (before deskew) and in its last sweep (after deskew). Stars and lines mark the trained codes.
 
 Training for the transistor lane
 --------------------------------
@@ -203,7 +198,7 @@ The lane bench takes its codes, gate_req and phy_rst from the RTL trained on the
    * - train_done, train_fail, fail_cause, cause_name, status
      - The end of training.
    * - codes
-     - strobe, gate_code, coarse, vref[8], deskew[8], rotation[8], quarter, period, back-off.
+     - strobe, gate_code, coarse, vref[8], deskew[8], rotation[8], window, offset, period, back-off.
    * - phy_rst_bringup_cycles, phy_rst_spans
      - phy_rst width after rst_n release in clk cycles, and every phy_rst span as clk edges.
    * - reads
@@ -221,4 +216,4 @@ Both calls raise RuntimeError, after writing the result file, when training fail
 Tests
 -----
 
-tests/test_logic_harness.py and tests/test_logic_cases.py test the pieces with known answers: bit order and bus packing, the DRAM patterns (PRBS7 continuity across bursts on every DQ, one-to-one burst tags), the model's words of a synthetic burst on the q bus (0x2323232323232323 first), word events and their refusals, pairing a gate with a burst in both list orders, the per-DQ match, the verdicts and listed misses, the eye-centre reference on the synthetic eye (codes 32, 27 and 35 for offsets of 0, +10 and -6 mV), the largest table step, the plot tables, and the refusal of a missing or garbled parameter file and of garbled lane words. Running the whole bench is not a pytest; it is the sign-off bench logic.
+tests/test_logic_harness.py and tests/test_logic_cases.py test the pieces with known answers: bit order and bus packing, the DRAM patterns (PRBS7 continuity across bursts on every DQ, one-to-one burst tags), the model's words of a synthetic burst on the q bus (0x2323232323232323 first), word events and their refusals, pairing a gate with a burst in both list orders, the per-DQ match, the verdicts and listed misses, the eye-centre reference on the synthetic eye (codes 32, 27 and 35 for offsets of 0, +10 and -6 mV, from one burst or a stack whose bursts hold only ones or only zeros), the PRBS7 bursts of a trial at the DRAM's phases, the margins and balanced strobe code on the synthetic eye (setup the code less 8 ps, hold 62.5 ps less the code, equal at code 35.25 from either side), the largest table step, the plot tables, and the refusal of a missing or garbled parameter file and of garbled lane words. Running the whole bench is not a pytest; it is the sign-off bench logic.

@@ -24,7 +24,7 @@ Clocks and reset
    * - clk, wstb
      - Unrelated clocks. The only path between them is rd_fifo's wr_gray into wr_gray_meta, which takes a false path or a max delay of one wstb period.
    * - gated_reg
-     - Latch (DLLx1) and AND clock gate in front of a register. Eight are clocked by wstb (the FIFO entries) and four by clk (the four words of a burst). Time the AND as a clock gate.
+     - Latch (DLLx1) and AND clock gate in front of a register. Eight are clocked by wstb (the FIFO entries) and 22 by clk (the four words of a burst, and the first and last passing code of each of the nine lanes of sweep_track). Time the AND as a clock gate.
    * - rst_n
      - Asserts asynchronously. The clk side is released through two flops. The write pointer on the wstb side is reset by rst_n directly, so you must release rst_n while no burst is arriving.
    * - phy_rst
@@ -58,7 +58,7 @@ Addresses are byte addresses from 0x00 to 0x3C. Bits 1:0 of reg_addr are ignored
    * - 0x0C
      - STROBE
      - RW
-     - strobe_code, with the quarter-point offset
+     - strobe_code, with the eye window and the VREF search offset
    * - 0x10, 0x14
      - VREF_A, VREF_B
      - RW
@@ -175,7 +175,7 @@ Write-only registers read as zero.
      - 31:24
      - clipped
      - 0
-     - DQ whose VREF pass range in the latest VREF search touched code 0 or 63.
+     - DQ whose VREF pass range touched code 0 or 63 at the points of the latest VREF search.
    * - GATE
      - 3:0
      - code
@@ -202,10 +202,15 @@ Write-only registers read as zero.
      - 36
      - strobe_code.
    * - STROBE
-     - 14:8
-     - quarter
+     - 15:8
+     - window
      - 0
-     - Offset of the VREF search points from the strobe centre, in strobe codes.
+     - Width of the eye in strobe codes, from the coarse strobe step and then from the strobe step.
+   * - STROBE
+     - 22:16
+     - offset
+     - 0
+     - Offset of the points of the latest VREF search from the strobe centre, in strobe codes.
    * - VREF_A, VREF_B
      - 8i+5:8i
      - DQ i, i+4
@@ -254,7 +259,7 @@ Write-only registers read as zero.
    * - TIMEOUT
      - 15:12
      - VREF
-     - 6
+     - 8
      - Applies to each of the two VREF searches.
    * - TIMEOUT
      - 19:16
@@ -280,7 +285,12 @@ Write-only registers read as zero.
      - 18:16
      - reads
      - 2
-     - Reads a trial takes (0 counts as 1).
+     - Reads a trial takes while the DRAM sends the character (0 counts as 1).
+   * - TRIAL
+     - 22:20
+     - PRBS reads
+     - 4
+     - Reads a trial takes while the DRAM sends PRBS7 (0 counts as 1).
    * - SWEEP
      - 6:0
      - strobe start
@@ -305,7 +315,7 @@ Write-only registers read as zero.
      - 7:0
      - wait
      - 32
-     - Units of 16 cycles between the start of the PRBS step and its check.
+     - Units of 16 cycles between the start of step 6 and its first trial, and between the start of the PRBS step and its check.
    * - PRBS
      - 15:8
      - bursts
@@ -325,9 +335,9 @@ At the start the logic sets strobe_code to the SWEEP strobe start, every vref_co
 Trials
 ~~~~~~
 
-Every setting that a step tries is one trial. The logic changes the codes, waits TRIAL.settle cycles, then takes the next TRIAL.reads reads, giving each a gate_req. It gives no gate_req to the other reads, which the DRAM still answers. The trial ends when each of its reads has returned a whole burst or a dropped one, or TRIAL.drain cycles after its last read. A read that returns nothing (no word with fw) therefore makes its trial fail after the drain.
+Every setting that a step tries is one trial. The logic changes the codes, waits TRIAL.settle cycles, then takes the next TRIAL.reads reads (TRIAL.PRBS reads while STATUS.pattern is 1), giving each a gate_req. It gives no gate_req to the other reads, which the DRAM still answers. The trial ends when each of its reads has returned a whole burst or a dropped one, or TRIAL.drain cycles after its last read. A read that returns nothing (no word with fw) therefore makes its trial fail after the drain.
 
-A DQ passes a trial when every read of the trial returned a whole burst, no burst was dropped, and each burst on that DQ equals the reference in all 32 bits. During the alignment step only bits 8 to 23 are compared. The byte passes when at least 5 of the 8 DQ pass, so that one DQ with no eye does not stop the steps that use this vote (gate and coarse strobe).
+A DQ passes a trial when every read of the trial returned a whole burst, no burst was dropped, and each burst on that DQ is correct. The gate, coarse strobe and alignment steps judge the training character: each burst must equal the reference in all 32 bits, and during alignment only bits 8 to 23 are compared. The VREF, strobe and deskew steps judge PRBS7: the checker of each DQ forgets its history between trials, takes it from the first seven bits of the trial's first burst, and then predicts every later bit of the trial's bursts, so the trial fails on any bit error and on a run of seven zeros, whatever the phase of the DRAM's sequence. At reset a PRBS7 trial takes four reads, 128 bits, so that every bit of the sequence's 127-bit period is sampled in each trial. The byte passes when at least 5 of the 8 DQ pass, so that one DQ with no eye does not stop the steps that use this vote (gate and coarse strobe).
 
 Steps
 ~~~~~
@@ -356,45 +366,45 @@ Steps
      -
    * - 3
      - gate
-     - coarse from coarse min, gate_code 0 to 15 in each, byte vote
+     - coarse from coarse min, gate_code 0 to 15 in each, byte vote, character
      - 32 to 64
-     - 323 to 504
+     - 326
      - 16384
    * - 4
      - coarse strobe
-     - strobe_code 0 to 120 in steps of 8, byte vote
-     - 16
-     - 129
+     - strobe_code 0 to 124 in steps of 4, count of passing DQ, character
+     - 32
+     - 257
      - 4096
    * - 5
      - alignment
-     - 32 rotations of the reference, each DQ
+     - 32 rotations of the reference, each DQ, character
      - 32
      - 257
      - 4096
    * - 6
      - VREF
-     - vref_code 0 to 63 at each of two strobe codes, each DQ
-     - 128
-     - 1031
-     - 16384
+     - PRBS wait, then vref_code 0 to 63 at two strobe codes, at up to four pairs of strobe codes, each DQ, PRBS7
+     - 2 to 512
+     - 1,488
+     - 65536
    * - 7
      - strobe and deskew
-     - strobe_code 0 to 127, deskew steps, strobe_code 0 to 127 again, each DQ
+     - strobe_code 0 to 127, deskew steps, strobe_code 0 to 127 again, each DQ, PRBS7
      - 256 to 288
-     - 2209
+     - 2,733
      - 32768
    * - 8
      - VREF
-     - as step 6, about the final strobe code
-     - 128
-     - 1031
-     - 16384
+     - as step 6 without the wait, about the final strobe code
+     - 2 to 512
+     - 1,950
+     - 65536
    * - 9
      - PRBS
-     - every read, 512 cycles of wait, 64 bursts
+     - every read, PRBS wait, 64 bursts, PRBS7
      -
-     - 234
+     - 235
      - 8192
    * - 10
      - done
@@ -409,7 +419,7 @@ Steps
      -
      -
 
-The reads are those the controller issues while the step runs, counted on the behavioural lane of tests/rtl_cases.py at the reset settings, with the first strobe edge 3.8 ns after the edge that samples rd_cmd (6 ns for the larger gate figure). A trial takes about 8 reads when its reads return bursts and about 16 when they return nothing. Together the steps take about 5,200 to 5,400 reads (31 to 33 us). If you change TRIAL, the coarse range or PRBS, keep each time-out above its step's worst length: a trial lasts at most settle + 3 x reads + drain + 4 cycles, the gate step has at most 16 trials for each coarse cycle of the range, the strobe step 288 trials, each VREF search 128 trials and 16 cycles, and the PRBS step 16 x wait + 3 x bursts + 40 cycles.
+The reads are those the controller issues while the step runs in the case nominal_training_tt of the logic bench (doc/logic_bench.rst), at the reset settings on the link model at tt. At reset a trial of the character takes about 8 reads and a trial of PRBS7 about 10 when their reads return bursts, and about 16 when they return nothing. Together the steps of that case take about 7,300 reads (44 us). The VREF searches vary most, since each stops at the first pair of strobe codes where no range is clipped. If you change TRIAL, the coarse range or PRBS, keep each time-out above its step's worst length: a trial lasts at most settle + 3 x reads + drain + 4 cycles, the gate step has at most 16 trials for each coarse cycle of the range, the coarse strobe step 32, the strobe step 288, each VREF search 16 x wait cycles and four tries of 128 trials and 18 cycles, and the PRBS step 16 x wait + 3 x bursts + 40 cycles.
 
 Gate
 ~~~~
@@ -425,20 +435,26 @@ The burst of each read must reach the gate within a window that the coarse range
 Other steps
 ~~~~~~~~~~~
 
-The coarse strobe step takes the first and last passing codes f and l of the byte vote, sets strobe_code to (f + l)/2, and sets the quarter offset Q to (l - f + 8)/4.
+The coarse strobe step reads the character at strobe codes 0, 4, 8 and so on up to 124 and counts the DQ that pass at each code. It takes the longest run of consecutive codes at the highest count, the earlier run if two are equally long, and sets strobe_code to the middle (f + l)/2 of that run's first and last codes f and l. With per-DQ skew the middle of the byte vote can lie outside the eye of a late or early DQ, while this run is where every DQ with an eye passes. A DQ that passes nowhere (a stuck one) only lowers the highest count, and alignment then names it. The step fails when no code passes on at least 5 DQ. The eye window W (STROBE.window) is the span of the codes that pass on at least 5 DQ, plus 4.
 
 The alignment step compares each DQ with the character rotated left by k bits (reference bit i is character bit (i - k) mod 32) for k from 0 to 31. A DQ's rotation is the first k whose bits 8 to 23 match. A rotation of 8 or more is a framing cause, not a setting.
 
-Each VREF search sets strobe_code to the strobe centre minus Q, and then plus Q (held inside 0 to 127), which are the quarter points of the measured eye, since Q is a quarter of its width in strobe codes. At each point it sweeps one vref_code over all DQ and keeps each DQ's first and last passing codes, lo and hi. The DQ's vref_code becomes (lo1 + hi1 + lo2 + hi2 + 2)/4, rounded down. In the first search a DQ with a pass range at one point only takes that point's middle, and a DQ with none keeps its code, so the first search never fails. The second search fails on a DQ that has no pass range at one of the two points, and on a range that includes code 0 or 63.
+Each VREF search sets strobe_code to the strobe centre minus an offset d, and then plus d (held inside 0 to 127). At each point it sweeps one vref_code over all DQ from 0 to 63 and keeps each DQ's first and last passing codes, lo and hi. The middle of the lower range is written to vref_code at once. The DQ's vref_code then becomes (lo1 + hi1 + lo2 + hi2 + 2)/4, rounded down. The first try takes d as W/4, the quarter points of the eye. The equalised PRBS7 eye is taller than the DAC's span over most of its width, so near the centre both ranges often run from code 0 to 63 and their middles say nothing about the offset. While any DQ's range touches code 0 or 63, the search therefore tries again further out, at d of 12, 14 and then 15 32nds of W, rounded down. In the second search the last points lie W/32 inside the edges of the window common to all DQ, where every DQ passed in the strobe sweep at its own VREF. The first search takes W from the coarse step, before deskew, so its points can lie outside the eye of a skewed DQ. A try before the last stops at its first trial when a DQ passes at code 0, since that range is clipped. STROBE.offset gives the d of the latest try.
 
-The strobe step first checks that every rotation is 0. It sweeps strobe_code over 0 to 127 and keeps each DQ's left edge L (first passing code) and right edge R (last passing code). It parks the strobe one code before the latest left edge and adds one to the deskew code of every DQ that still passes there, trying again after each step, until each of them fails. It then sweeps again and sets strobe_code to (max L + min R + 1)/2, rounded down, which is the centre of the window common to all DQ found with one more bit and rounded. Q becomes (min R - max L)/4 for the second VREF search.
+Near the edges of the eye a PRBS7 trial can pass a whole bit off, so a DQ's passes at one point can have gaps and stray passes near code 0 or 63 that change from trial to trial. The second search therefore takes lo and hi from the run of passes that holds the DQ's own vref_code (at the upper point, the middle of the lower range) and ignores passes outside it. The first fail past the code ends the run. A run that ends short of the code is kept only until a later run starts, so a DQ whose eye lies wholly below its code keeps the last run there, and one whose eye lies wholly above it keeps the first run past it. The first search keeps the first and last passes, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a run would place vref_code far from mid-swing. A stray pass at code 0 still stops a try before the last, which only moves the points out. At tt the second search typically ends at 14 32nds (21 codes for a window of 48).
+
+In the first search a DQ with a pass range at one point only takes that point's middle, and a DQ with none keeps its code, so the first search never fails. The second search fails on a DQ that has no pass range at one of the two points of its last try (cause 6), and on a run that still includes code 0 or 63 at the last points (cause 7). STATUS.clipped and STATUS bits 23:16 then name only the DQ whose ranges are clipped.
+
+The strobe step first checks that every rotation is 0. It sweeps strobe_code over 0 to 127 and keeps each DQ's left edge L (first passing code) and right edge R (last passing code) of its run of passing codes from the reference on, the reference being f - 4 (0 when f is 0). The reference lies before f because a DQ's PRBS7 eye is narrower than its character eye, so the eye of an early DQ can end before the coarse code. A PRBS7 trial away from the eye can pass by chance, when the idle bits next to each burst happen to continue the sequence, so passes outside that run are ignored: a run that ends at or short of the reference is forgotten, and the first fail past it ends the DQ's run. A DQ whose passes all lie short of the reference therefore counts as having none (cause 8). The step then parks the strobe one code before the latest left edge and adds one to the deskew code of every DQ that still passes there, trying again after each step, until each of them fails. It sweeps again in the same way and sets strobe_code to (max L + min R + 1)/2, rounded down, which is the centre of the window common to all DQ found with one more bit and rounded. W becomes min R - max L for the second VREF search.
 
 What the DRAM returns
 ~~~~~~~~~~~~~~~~~~~~~
 
 While STATUS.pattern is 0, every burst carries the training character on every DQ, bit 0 first in time. Its reset value 0x526EB523 has four different bytes (0x23, 0xB5, 0x6E, 0x52 in time order) and 21 transitions. No part of its start equals a part of its end, so a burst shifted by any number of bits does not match, and its 32 rotations all differ in bits 8 to 23. A character that you write must keep these properties.
 
-Step 9 sets STATUS.pattern to 1 and gives every read a gate_req. From then on each DQ must carry PRBS7 (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) running on from burst to burst, 32 bits a burst, bit 0 first, for every read that the controller issues. Any seed and any phase on each DQ is accepted, since the checker takes its history from the data. The logic waits PRBS.wait x 16 cycles (512 at reset), clears ERRORS, then takes PRBS.bursts bursts. The first only fills the checker's history and the others are checked, so at reset 63 bursts (2,016 bits a DQ) are checked. A burst word counts as an error when any bit differs from the two 6 and 7 bits before it, or when it ends in seven zeros, which PRBS7 never holds. Switch the DRAM to PRBS7 within 470 cycles of reading pattern 1 at the reset settings.
+Step 6 sets STATUS.pattern to 1, and it stays 1 through steps 7, 8 and 9. From then on each DQ must carry PRBS7 (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) running on from burst to burst, 32 bits a burst, bit 0 first, for every read that the controller issues. Any seed and any phase on each DQ is accepted, since the checker takes its history from the data. Step 6 waits PRBS.wait x 16 cycles (512 at reset) before its first trial, so you must switch the DRAM to PRBS7 within 450 cycles of reading pattern 1 at the reset settings. Pattern reads 0 again once training ends, fails or restarts.
+
+Step 9 gives every read a gate_req. It waits PRBS.wait x 16 cycles, so that the last VREF codes settle, clears ERRORS, then takes PRBS.bursts bursts. The first seven bits of the first burst seed the checker and every later bit is checked, so at reset 2,041 bits a DQ are checked. A burst word counts as an error when any bit differs from the two 6 and 7 bits before it, or when it ends in seven zeros, which PRBS7 never holds.
 
 After training
 ~~~~~~~~~~~~~~
@@ -483,11 +499,11 @@ Failure causes
    * - 6
      - VREF none
      - 8
-     - A DQ has no VREF pass range at one of the quarter points.
+     - A DQ has no VREF pass range at one of the points of the last try.
    * - 7
      - VREF clipped
      - 8
-     - A DQ's VREF pass range includes code 0 or 63.
+     - A DQ's VREF pass range still includes code 0 or 63 at the last points, 15/32 of the eye window from its centre.
    * - 8
      - strobe none
      - 7

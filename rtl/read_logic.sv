@@ -39,6 +39,7 @@ module read_logic (
     logic         drop;
     logic [7:0]   match;
     logic [7:0]   mid_match;
+    logic [7:0]   prbs_clean;
     logic [31:0]  errors;
 
     // registers
@@ -54,6 +55,7 @@ module read_logic (
     logic [7:0]   settle;
     logic [7:0]   drain;
     logic [2:0]   reads;
+    logic [2:0]   pattern_reads;
     logic [3:0]   coarse_min;
     logic [3:0]   coarse_max;
     logic [7:0]   prbs_wait;
@@ -75,13 +77,13 @@ module read_logic (
     logic [7:0]   sweep_first;
     logic [7:0]   sweep_last;
     logic         sweep_coarse;
-    logic         sweep_stop;
     logic         track;
     logic [7:0]   sweep_value;
     logic         point_done;
     logic         sweep_end;
     logic [7:0]   trial_pass;
     logic         trial_vote;
+    logic [3:0]   trial_count;
     logic         run_gate;
     logic         run_coarse;
     logic         run_align;
@@ -90,6 +92,8 @@ module read_logic (
     logic         run_strobe;
     logic         pattern;
     logic         prbs_enable;
+    logic         prbs_follow;
+    logic         prbs_restart;
     logic         prbs_clear;
     logic [3:0]   step;
     logic         busy;
@@ -128,7 +132,8 @@ module read_logic (
     logic [7:0]   deskew_inc;
     logic         strobe_wr;
     logic [6:0]   strobe_new;
-    logic [6:0]   quarter;
+    logic [7:0]   window;
+    logic [6:0]   run_start;
     logic         strobe_done;
     logic         strobe_fail;
     logic [3:0]   strobe_cause;
@@ -136,9 +141,12 @@ module read_logic (
 
     logic         vref_start;
     logic [7:0]   vref_last;
+    logic         vref_stop;
+    logic         gate_stop;
     logic         vref_track;
     logic         vref_sweeping;
     logic [6:0]   vref_strobe;
+    logic [6:0]   vref_offset;
     logic [2:0]   vref_select;
     logic         vref_wr;
     logic [2:0]   vref_dq;
@@ -220,13 +228,16 @@ module read_logic (
 
     for (genvar dq = 0; dq < 8; dq++) begin : g_prbs
         prbs_check u_prbs (
-            .clk    (clk),
-            .rst_n  (rst_sync_n),
-            .enable (prbs_enable),
-            .clear  (prbs_clear || errors_clear),
-            .valid  (rd_valid),
-            .data   (rd_data[32*dq +: 32]),
-            .errors (errors[4*dq +: 4])
+            .clk     (clk),
+            .rst_n   (rst_sync_n),
+            .enable  (prbs_enable),
+            .follow  (prbs_follow),
+            .restart (prbs_restart),
+            .clear   (prbs_clear || errors_clear),
+            .valid   (rd_valid),
+            .data    (rd_data[32*dq +: 32]),
+            .clean   (prbs_clean[dq]),
+            .errors  (errors[4*dq +: 4])
         );
     end
 
@@ -243,6 +254,7 @@ module read_logic (
         .settle        (settle),
         .drain         (drain),
         .reads         (reads),
+        .pattern_reads (pattern_reads),
         .timeouts      (timeouts),
         .prbs_wait     (prbs_wait),
         .prbs_reads    (prbs_reads),
@@ -250,6 +262,7 @@ module read_logic (
         .drop          (drop),
         .match         (match),
         .mid_match     (mid_match),
+        .prbs_clean    (prbs_clean),
         .errors        (errors),
         .taken         (taken),
         .arm           (arm),
@@ -258,12 +271,13 @@ module read_logic (
         .sweep_first   (sweep_first),
         .sweep_last    (sweep_last),
         .sweep_coarse  (sweep_coarse),
-        .sweep_stop    (sweep_stop),
+        .sweep_stop    (gate_stop || vref_stop),
         .sweep_value   (sweep_value),
         .point_done    (point_done),
         .sweep_end     (sweep_end),
         .trial_pass    (trial_pass),
         .trial_vote    (trial_vote),
+        .trial_count   (trial_count),
         .run_gate      (run_gate),
         .run_coarse    (run_coarse),
         .run_align     (run_align),
@@ -281,6 +295,8 @@ module read_logic (
         .read_on_clear (read_on_clear),
         .pattern       (pattern),
         .prbs_enable   (prbs_enable),
+        .prbs_follow   (prbs_follow),
+        .prbs_restart  (prbs_restart),
         .prbs_clear    (prbs_clear),
         .step          (step),
         .busy          (busy),
@@ -291,19 +307,26 @@ module read_logic (
         .dq_fail       (dq_fail)
     );
 
+    // Keep runs in the strobe sweeps and the second VREF search. The first
+    // search keeps first and last passes, since its points can lie outside
+    // a skewed DQ's eye, where every pass is a stray.
     sweep_track u_track (
-        .clk       (clk),
-        .rst_n     (rst_sync_n),
-        .clear     (sweep_start && track),
-        .update    (point_done && track),
-        .value     (sweep_value[6:0]),
-        .pass      ({trial_vote, trial_pass}),
-        .select    (run_vref ? vref_select : strobe_select),
-        .seen      (seen),
-        .first     (first),
-        .vote_last (vote_last),
-        .first_sel (first_sel),
-        .last_sel  (last_sel)
+        .clk            (clk),
+        .rst_n          (rst_sync_n),
+        .clear          (sweep_start && track),
+        .update         (point_done && track),
+        .value          (sweep_value[6:0]),
+        .pass           ({trial_vote, trial_pass}),
+        .keep_run       (run_strobe || vref_final),
+        .reference      (run_start),
+        .lane_mode      (run_vref),
+        .lane_reference (vref_set),
+        .select         (run_vref ? vref_select : strobe_select),
+        .seen           (seen),
+        .first          (first),
+        .vote_last      (vote_last),
+        .first_sel      (first_sel),
+        .last_sel       (last_sel)
     );
 
     gate_train u_gate (
@@ -323,7 +346,7 @@ module read_logic (
         .sweep_start  (gate_start),
         .sweep_first  (gate_first),
         .sweep_last   (gate_last),
-        .sweep_stop   (sweep_stop),
+        .sweep_stop   (gate_stop),
         .sweep_value  (sweep_value),
         .point_done   (point_done),
         .sweep_end    (sweep_end),
@@ -351,6 +374,8 @@ module read_logic (
         .point_done   (point_done),
         .sweep_end    (sweep_end),
         .trial_pass   (trial_pass),
+        .trial_count  (trial_count),
+        .coarse_index (sweep_value[6:2]),
         .sweeping     (strobe_sweeping),
         .seen         (seen),
         .first_sel    (first_sel),
@@ -363,7 +388,8 @@ module read_logic (
         .deskew_inc   (deskew_inc),
         .strobe_wr    (strobe_wr),
         .strobe_new   (strobe_new),
-        .quarter      (quarter),
+        .window       (window),
+        .run_start    (run_start),
         .done         (strobe_done),
         .fail         (strobe_fail),
         .cause        (strobe_cause),
@@ -376,13 +402,18 @@ module read_logic (
         .run          (run_vref),
         .final_pass   (vref_final),
         .centre       (strobe_set),
-        .quarter      (quarter),
+        .window       (window),
         .sweep_start  (vref_start),
         .sweep_last   (vref_last),
+        .sweep_stop   (vref_stop),
         .track        (vref_track),
+        .sweep_value  (sweep_value[5:0]),
+        .point_done   (point_done),
+        .trial_pass   (trial_pass),
         .sweep_end    (sweep_end),
         .sweeping     (vref_sweeping),
         .strobe_point (vref_strobe),
+        .offset       (vref_offset),
         .seen         (seen[7:0]),
         .first_sel    (first_sel),
         .last_sel     (last_sel),
@@ -418,6 +449,7 @@ module read_logic (
         .settle          (settle),
         .drain           (drain),
         .reads           (reads),
+        .pattern_reads   (pattern_reads),
         .coarse_min      (coarse_min),
         .coarse_max      (coarse_max),
         .prbs_wait       (prbs_wait),
@@ -451,7 +483,8 @@ module read_logic (
         .fail_step       (fail_step),
         .dq_fail         (dq_fail),
         .clip_mask       (clip_mask),
-        .quarter         (quarter),
+        .window          (window),
+        .vref_offset     (vref_offset),
         .errors          (errors),
         .errors_clear    (errors_clear),
         .drop            (drop)

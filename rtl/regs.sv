@@ -24,6 +24,7 @@ module regs (
     output logic [7:0]  settle,
     output logic [7:0]  drain,
     output logic [2:0]  reads,
+    output logic [2:0]  pattern_reads,
     output logic [3:0]  coarse_min,
     output logic [3:0]  coarse_max,
     output logic [7:0]  prbs_wait,
@@ -59,7 +60,8 @@ module regs (
     input  logic [3:0]  fail_step,
     input  logic [7:0]  dq_fail,
     input  logic [7:0]  clip_mask,
-    input  logic [6:0]  quarter,
+    input  logic [7:0]  window,
+    input  logic [6:0]  vref_offset,
     input  logic [31:0] errors,
     output logic        errors_clear,
     input  logic        drop
@@ -111,10 +113,11 @@ module regs (
             odt_on        <= 1'b0;
             read_on       <= 1'b0;
             character     <= CHARACTER_RESET;
-            timeouts      <= {4'd5, 4'd7, 4'd6, 4'd4, 4'd4, 4'd6};
+            timeouts      <= {4'd5, 4'd7, 4'd8, 4'd4, 4'd4, 4'd6};
             settle        <= 8'd10;
             drain         <= 8'd32;
             reads         <= 3'd2;
+            pattern_reads <= 3'd4;
             strobe_init   <= 7'd36;
             vref_init     <= 6'd31;
             coarse_min    <= 4'd1;
@@ -132,9 +135,10 @@ module regs (
                     A_CHARACTER: character <= reg_wdata;
                     A_TIMEOUT: timeouts <= reg_wdata[23:0];
                     A_TRIAL: begin
-                        settle <= reg_wdata[7:0];
-                        drain  <= reg_wdata[15:8];
-                        reads  <= reg_wdata[18:16];
+                        settle        <= reg_wdata[7:0];
+                        drain         <= reg_wdata[15:8];
+                        reads         <= reg_wdata[18:16];
+                        pattern_reads <= reg_wdata[22:20];
                     end
                     A_SWEEP: begin
                         strobe_init <= reg_wdata[6:0];
@@ -232,7 +236,7 @@ module regs (
                 A_CTRL:      value = {28'd0, read_on, odt_on, phy_rst_force, 1'b0};
                 A_STATUS:    value = {clip_mask, dq_fail, fail_step, cause, step, pattern, fail, done, busy};
                 A_GATE:      value = {16'd0, backoff, period_codes, gate_coarse, gate_code};
-                A_STROBE:    value = {17'd0, quarter, 1'b0, strobe};
+                A_STROBE:    value = {9'd0, vref_offset, window, 1'b0, strobe};
                 A_VREF_A:    value = vref_word_a;
                 A_VREF_B:    value = vref_word_b;
                 A_DESKEW_A:  value = deskew_word_a;

@@ -7,6 +7,7 @@ module seq (
     input  logic [7:0]  settle,
     input  logic [7:0]  drain,
     input  logic [2:0]  reads,
+    input  logic [2:0]  pattern_reads,
     input  logic [23:0] timeouts,
     input  logic [7:0]  prbs_wait,
     input  logic [7:0]  prbs_reads,
@@ -15,6 +16,7 @@ module seq (
     input  logic        drop,
     input  logic [7:0]  match,
     input  logic [7:0]  mid_match,
+    input  logic [7:0]  prbs_clean,
     input  logic [31:0] errors,
     input  logic        taken,
     output logic        arm,
@@ -30,6 +32,7 @@ module seq (
     output logic        sweep_end,
     output logic [7:0]  trial_pass,
     output logic        trial_vote,
+    output logic [3:0]  trial_count,
     // steps
     output logic        run_gate,
     output logic        run_coarse,
@@ -48,6 +51,8 @@ module seq (
     output logic        read_on_clear,
     output logic        pattern,
     output logic        prbs_enable,
+    output logic        prbs_follow,
+    output logic        prbs_restart,
     output logic        prbs_clear,
     output logic [3:0]  step,
     output logic        busy,
@@ -86,6 +91,8 @@ module seq (
     logic        expired;
     logic        bringup;
     logic        checking;
+    logic        waited;
+    logic        in_trial;
     logic [7:0]  checked;
     logic [7:0]  error_mask;
     logic        run_any;
@@ -105,15 +112,18 @@ module seq (
     logic        finish;
     logic [3:0]  votes;
 
-    // Steps
+    // Steps. The DRAM sends PRBS7 from the first VREF search on, and that
+    // search starts only after the PRBS wait, so that the controller can
+    // switch it. The PRBS step waits as long for the last codes to settle.
+    assign waited      = elapsed[19:12] != 8'd0 || elapsed[11:4] >= prbs_wait;
     assign run_gate    = step == S_GATE;
     assign run_coarse  = step == S_COARSE;
     assign run_align   = step == S_ALIGN;
-    assign run_vref    = step == S_VREF1 || step == S_VREF2;
+    assign run_vref    = (step == S_VREF1 && waited) || step == S_VREF2;
     assign vref_final  = step == S_VREF2;
     assign run_strobe  = step == S_STROBE;
     assign run_any     = run_gate || run_coarse || run_align || run_vref || run_strobe;
-    assign pattern     = step == S_PRBS;
+    assign pattern     = step == S_VREF1 || step == S_STROBE || step == S_VREF2 || step == S_PRBS;
     assign arm_all     = step == S_PRBS;
     assign prbs_enable = checking;
     assign busy        = step != S_IDLE && step != S_DONE && step != S_FAIL;
@@ -206,9 +216,9 @@ module seq (
                             end
                         end
 
-                    // wait for the PRBS7 pattern, then check whole bursts
+                    // wait, then check whole bursts
                     S_PRBS: if (!checking) begin
-                        if (elapsed[19:4] >= {8'd0, prbs_wait}) begin
+                        if (waited) begin
                             checking   <= 1'b1;
                             checked    <= '0;
                             prbs_clear <= 1'b1;
@@ -235,47 +245,40 @@ module seq (
             end
         end
 
-    // One trial: settle, take the next reads, collect their bursts
-    assign needed      = reads == 3'd0 ? 3'd1 : reads;
-    assign compared    = run_align ? mid_match : match;
-    assign good_next   = good + {2'd0, valid};
-    assign events_next = events + {3'd0, valid} + {3'd0, drop};
-    assign ok_next     = valid ? ok & compared : ok;
-    assign finish      = engine == E_DRAIN
-                         && (events_next >= {1'b0, needed} || cycles >= drain);
-    assign arm         = engine == E_ARM;
+    // One trial: settle, take the next reads, collect their bursts. PRBS7
+    // bursts are checked against the bits before them in the same trial,
+    // so the checker forgets its history between trials.
+    assign needed       = pattern ? (pattern_reads == 3'd0 ? 3'd1 : pattern_reads)
+                                  : (reads == 3'd0 ? 3'd1 : reads);
+    assign compared     = pattern ? prbs_clean : run_align ? mid_match : match;
+    assign in_trial     = engine == E_ARM || engine == E_DRAIN;
+    assign prbs_follow  = checking || (pattern && in_trial);
+    assign prbs_restart = !checking && !in_trial;
+    assign good_next    = good + {2'd0, valid};
+    assign events_next  = events + {3'd0, valid} + {3'd0, drop};
+    assign ok_next      = valid ? ok & compared : ok;
+    assign finish       = engine == E_DRAIN
+                          && (events_next >= {1'b0, needed} || cycles >= drain);
+    assign arm          = engine == E_ARM;
 
     always_comb begin
         votes = '0;
         for (int dq = 0; dq < 8; dq++) votes = votes + {3'd0, trial_pass[dq]};
     end
-    assign trial_vote = votes >= 4'd5;
+    assign trial_vote  = votes >= 4'd5;
+    assign trial_count = votes;
 
     // Sweep the value from first to last, one trial a value
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             engine      <= E_IDLE;
             sweep_value <= '0;
-            cycles      <= '0;
-            takes       <= '0;
-            events      <= '0;
-            good        <= '0;
-            ok          <= '0;
-            spoiled     <= 1'b0;
             point_done  <= 1'b0;
             sweep_end   <= 1'b0;
             trial_pass  <= '0;
         end else begin
             point_done <= 1'b0;
             sweep_end  <= 1'b0;
-            cycles     <= cycles + 8'd1;
-
-            if (engine == E_ARM || engine == E_DRAIN) begin
-                events  <= events_next;
-                good    <= good_next;
-                ok      <= ok_next;
-                spoiled <= spoiled || drop;
-            end
 
             if (!run_any) begin
                 engine <= E_IDLE;
@@ -283,26 +286,12 @@ module seq (
                 case (engine)
                     E_IDLE: if (sweep_start) begin
                         sweep_value <= sweep_first;
-                        cycles      <= '0;
                         engine      <= E_SETTLE;
                     end
 
-                    E_SETTLE: begin
-                        takes   <= '0;
-                        events  <= '0;
-                        good    <= '0;
-                        ok      <= '1;
-                        spoiled <= 1'b0;
-                        if (cycles >= settle) engine <= E_ARM;
-                    end
+                    E_SETTLE: if (cycles >= settle) engine <= E_ARM;
 
-                    E_ARM: if (taken) begin
-                        takes <= takes + 3'd1;
-                        if (takes + 3'd1 >= needed) begin
-                            cycles <= '0;
-                            engine <= E_DRAIN;
-                        end
-                    end
+                    E_ARM: if (taken && takes + 3'd1 >= needed) engine <= E_DRAIN;
 
                     E_DRAIN: if (finish) begin
                         trial_pass <= ok_next & {8{good_next == needed && !spoiled && !drop}};
@@ -311,12 +300,11 @@ module seq (
                     end
 
                     E_POINT: begin
-                        cycles <= '0;
                         if (sweep_stop || sweep_value == sweep_last) begin
                             sweep_end <= 1'b1;
                             engine    <= E_IDLE;
                         end else begin
-                            sweep_value <= sweep_value + (sweep_coarse ? 8'd8 : 8'd1);
+                            sweep_value <= sweep_value + (sweep_coarse ? 8'd4 : 8'd1);
                             engine      <= E_SETTLE;
                         end
                     end
@@ -325,5 +313,39 @@ module seq (
                 endcase
             end
         end
+
+    // Cycle count and tallies of the trial. Each is cleared before the
+    // trial reads it, so they take no reset.
+    always_ff @(posedge clk) begin
+        cycles <= cycles + 8'd1;
+
+        if (engine == E_ARM || engine == E_DRAIN) begin
+            events  <= events_next;
+            good    <= good_next;
+            ok      <= ok_next;
+            spoiled <= spoiled || drop;
+        end
+
+        case (engine)
+            E_IDLE: if (sweep_start) cycles <= '0;
+
+            E_SETTLE: begin
+                takes   <= '0;
+                events  <= '0;
+                good    <= '0;
+                ok      <= '1;
+                spoiled <= 1'b0;
+            end
+
+            E_ARM: if (taken) begin
+                takes <= takes + 3'd1;
+                if (takes + 3'd1 >= needed) cycles <= '0;
+            end
+
+            E_POINT: cycles <= '0;
+
+            default: ;
+        endcase
+    end
 
 endmodule

@@ -13,6 +13,8 @@ module strobe_train (
     input  logic        point_done,
     input  logic        sweep_end,
     input  logic [7:0]  trial_pass,
+    input  logic [3:0]  trial_count,
+    input  logic [4:0]  coarse_index,
     output logic        sweeping,
     input  logic [8:0]  seen,
     input  logic [6:0]  first_sel,
@@ -25,7 +27,8 @@ module strobe_train (
     output logic [7:0]  deskew_inc,
     output logic        strobe_wr,
     output logic [6:0]  strobe_new,
-    output logic [6:0]  quarter,
+    output logic [7:0]  window,
+    output logic [6:0]  run_start,
     output logic        done,
     output logic        fail,
     output logic [3:0]  cause,
@@ -69,10 +72,15 @@ module strobe_train (
     logic       final_ok;
     logic [7:0] unseen;
     logic       probe_mode;
+    logic [3:0] best_count;
+    logic       in_run;
+    logic [4:0] run_first;
+    logic [4:0] best_first;
+    logic [4:0] best_last;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [6:0] span;
     logic [7:0] centre_sum;
-    logic [7:0] vote_sum;
+    logic [5:0] best_sum;
     logic [7:0] vote_span;
     /* verilator lint_on UNUSEDSIGNAL */
 
@@ -86,7 +94,7 @@ module strobe_train (
     assign probe_mode   = state == P_START || state == P_SWEEP;
     assign sweep_start  = state == C_START || state == F_START || state == P_START;
     assign sweep_first  = probe_mode ? {1'b0, max_left - 7'd1} : 8'd0;
-    assign sweep_last   = coarse_mode ? 8'd120
+    assign sweep_last   = coarse_mode ? 8'd124
                         : probe_mode  ? {1'b0, max_left - 7'd1}
                         : (run_fine ? 8'd127 : 8'd0);
     assign sweep_coarse = coarse_mode;
@@ -95,8 +103,8 @@ module strobe_train (
 
     assign span       = min_right - max_left;
     assign centre_sum = {1'b0, max_left} + {1'b0, min_right} + 8'd1;
-    assign vote_sum   = {1'b0, vote_first} + {1'b0, vote_last};
-    assign vote_span  = {1'b0, vote_last} - {1'b0, vote_first} + 8'd8;
+    assign best_sum   = {1'b0, best_first} + {1'b0, best_last};
+    assign vote_span  = {1'b0, vote_last} - {1'b0, vote_first} + 8'd4;
 
     // Results and failures, each in the state that finds it
     assign unseen    = ~seen[7:0];
@@ -109,7 +117,7 @@ module strobe_train (
     assign done      = bad_edge || no_eye || no_range || state == C_END || state == F_FINAL;
     assign fail      = done && !coarse_ok && !final_ok;
     assign strobe_wr = coarse_ok || final_ok;
-    assign strobe_new = coarse_ok ? vote_sum[7:1] : centre_sum[7:1];
+    assign strobe_new = coarse_ok ? {best_sum, 1'b0} : centre_sum[7:1];
 
     always_comb begin
         cause     = '0;
@@ -130,6 +138,40 @@ module strobe_train (
         end
     end
 
+    // Longest run of coarse codes at the highest count of passing DQ, the
+    // earlier one on a tie. With skew taking up most of the eye, the centre
+    // of the byte vote can lie outside a late or early DQ's eye, while this
+    // run is the window common to every DQ that has one.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            best_count <= '0;
+            in_run     <= 1'b0;
+        end else if (state == C_START) begin
+            best_count <= '0;
+            in_run     <= 1'b0;
+        end else if (state == C_SWEEP && point_done) begin
+            in_run <= trial_count != 4'd0 && trial_count >= best_count;
+            if (trial_count > best_count) best_count <= trial_count;
+        end
+
+    // Run ends as coarse steps, meaningless until a DQ passes, so without reset
+    always_ff @(posedge clk)
+        if (state == C_SWEEP && point_done && trial_count != 4'd0 && trial_count >= best_count) begin
+            if (trial_count > best_count || !in_run) run_first <= coarse_index;
+            if (trial_count > best_count) begin
+                best_first <= coarse_index;
+                best_last  <= coarse_index;
+            end else if (in_run && coarse_index - run_first > best_last - best_first) begin
+                best_first <= run_first;
+                best_last  <= coarse_index;
+            end
+        end
+
+    // The strobe sweeps keep each DQ's run from one coarse step before the
+    // common run on. A DQ's PRBS7 eye is narrower than its character eye,
+    // so the early DQ's eye can end before the coarse centre.
+    assign run_start = best_first == 5'd0 ? 7'd0 : {best_first - 5'd1, 2'b00};
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state       <= IDLE;
@@ -140,7 +182,7 @@ module strobe_train (
             select      <= '0;
             early       <= '0;
             deskew_inc  <= '0;
-            quarter     <= '0;
+            window      <= '0;
         end else begin
             deskew_inc <= '0;
 
@@ -148,8 +190,8 @@ module strobe_train (
                 state <= IDLE;
             end else if (done) begin
                 state <= HOLD;
-                if (coarse_ok) quarter <= {1'b0, vote_span[7:2]};
-                if (final_ok)  quarter <= {2'b00, span[6:2]};
+                if (coarse_ok) window <= vote_span;
+                if (final_ok)  window <= {1'b0, span};
             end else begin
                 case (state)
                     IDLE: begin
@@ -157,7 +199,7 @@ module strobe_train (
                         state  <= run_coarse ? C_START : F_START;
                     end
 
-                    // coarse sweep in steps of 8 codes on the byte vote
+                    // coarse sweep in steps of 4 codes
                     C_START: state <= C_SWEEP;
                     C_SWEEP: if (sweep_end) state <= C_END;
 

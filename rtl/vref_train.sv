@@ -1,4 +1,4 @@
-// VREF search at the quarter points of the eye
+// VREF search at points on either side of the eye centre
 
 module vref_train (
     input  logic        clk,
@@ -6,13 +6,18 @@ module vref_train (
     input  logic        run,
     input  logic        final_pass,
     input  logic [6:0]  centre,
-    input  logic [6:0]  quarter,
+    input  logic [7:0]  window,
     output logic        sweep_start,
     output logic [7:0]  sweep_last,
+    output logic        sweep_stop,
     output logic        track,
+    input  logic [5:0]  sweep_value,
+    input  logic        point_done,
+    input  logic [7:0]  trial_pass,
     input  logic        sweep_end,
     output logic        sweeping,
     output logic [6:0]  strobe_point,
+    output logic [6:0]  offset,
     input  logic [7:0]  seen,
     input  logic [6:0]  first_sel,
     input  logic [6:0]  last_sel,
@@ -34,32 +39,52 @@ module vref_train (
     localparam logic [2:0] IDLE   = 3'd0;
     localparam logic [2:0] SWEEP  = 3'd1;
     localparam logic [2:0] GATHER = 3'd2;
-    localparam logic [2:0] FINISH = 3'd3;
-    localparam logic [2:0] HOLD   = 3'd4;
+    localparam logic [2:0] NEXT   = 3'd3;
+    localparam logic [2:0] FINISH = 3'd4;
+    localparam logic [2:0] HOLD   = 3'd5;
 
-    logic [2:0] state;
-    logic       upper;
-    logic [7:0] low_seen;
-    logic [7:0] low_half;
-    logic [7:0] missing;
-    logic [6:0] range_sum;
-    logic [5:0] low_middle;
-    logic       clipped;
-    logic       both;
+    logic [2:0]  state;
+    logic        upper;
+    logic [1:0]  tries;
+    logic [11:0] reach;
+    logic [11:0] reach_next;
+    logic        retry;
+    logic        early_clip;
+    logic [7:0]  low_seen;
+    logic [7:0]  low_half;
+    logic [7:0]  missing;
+    logic [6:0]  range_sum;
+    logic [5:0]  low_middle;
+    logic        clipped;
+    logic        both;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [7:0] both_total;
-    logic [7:0] one_total;
-    logic [7:0] strobe_up;
-    logic [7:0] strobe_down;
+    logic [7:0]  both_total;
+    logic [7:0]  one_total;
+    logic [7:0]  strobe_up;
+    logic [7:0]  strobe_down;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    // Quarter points, held inside the strobe code range
-    assign strobe_up    = {1'b0, centre} + {1'b0, quarter};
-    assign strobe_down  = {1'b0, centre} - {1'b0, quarter};
+    // Search points, held inside the strobe code range
+    assign strobe_up    = {1'b0, centre} + {1'b0, offset};
+    assign strobe_down  = {1'b0, centre} - {1'b0, offset};
     assign strobe_point = upper ? (strobe_up[7] ? 7'd127 : strobe_up[6:0])
                                 : (strobe_down[7] ? 7'd0 : strobe_down[6:0]);
 
-    assign sweep_start = run && (state == IDLE || (state == GATHER && select == 3'd7 && !upper));
+    // The points lie 8/32 of the eye window W from the centre, then, while a
+    // pass range touches a DAC end, 12/32, 14/32 and 15/32, each move half
+    // the one before. reach holds the offset in W/32.
+    assign reach_next = reach + ({4'd0, window} << (2'd2 - tries));
+    assign offset     = reach[11:5];
+    assign retry      = |clip_mask && tries != 2'd3 && window != 8'd0;
+
+    // A DQ that passes at VREF code 0 clips this try, so a try before the
+    // last stops there and moves out at once
+    assign early_clip = run && state == SWEEP && point_done && sweep_value == 6'd0 && |trial_pass
+                        && tries != 2'd3;
+    assign sweep_stop = early_clip;
+
+    assign sweep_start = run && (state == IDLE || (state == GATHER && select == 3'd7 && !upper)
+                                 || (state == NEXT && retry));
     assign sweep_last  = run ? 8'd63 : 8'd0;
     assign track       = run;
     assign sweeping    = run && state == SWEEP;
@@ -82,16 +107,10 @@ module vref_train (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state      <= IDLE;
-            upper      <= 1'b0;
-            select     <= '0;
-            low_seen   <= '0;
-            low_half   <= '0;
-            missing    <= '0;
-            clip_mask  <= '0;
-            vref_wr    <= 1'b0;
-            vref_dq    <= '0;
-            vref_value <= '0;
+            state     <= IDLE;
+            reach     <= '0;
+            clip_mask <= '0;
+            vref_wr   <= 1'b0;
         end else begin
             vref_wr <= 1'b0;
 
@@ -100,41 +119,31 @@ module vref_train (
             end else begin
                 case (state)
                     IDLE: begin
-                        upper     <= 1'b0;
-                        missing   <= '0;
+                        reach     <= {1'd0, window, 3'd0};
                         clip_mask <= '0;
                         state     <= SWEEP;
                     end
 
-                    SWEEP: if (sweep_end) begin
-                        select <= '0;
-                        state  <= GATHER;
+                    SWEEP: if (early_clip) begin
+                        clip_mask <= clip_mask | trial_pass;
+                        state     <= NEXT;
+                    end else if (sweep_end) begin
+                        state <= GATHER;
                     end
 
-                    // one DQ a cycle through the shared adders
                     GATHER: begin
                         if (clipped) clip_mask[select] <= 1'b1;
-                        vref_dq <= select;
-                        if (!upper) begin
-                            low_seen[select] <= seen[select];
-                            low_half[select] <= range_sum[0];
-                            vref_wr          <= seen[select];
-                            vref_value       <= range_sum[6:1];
-                        end else begin
-                            missing[select] <= !both;
-                            if (both) begin
-                                vref_wr    <= 1'b1;
-                                vref_value <= both_total[7:2];
-                            end else if (!final_pass && (low_seen[select] || seen[select])) begin
-                                vref_wr    <= 1'b1;
-                                vref_value <= one_total[6:1];
-                            end
-                        end
-                        select <= select + 3'd1;
-                        if (select == 3'd7) begin
-                            upper <= 1'b1;
-                            state <= upper ? FINISH : SWEEP;
-                        end
+                        if (!upper) vref_wr <= seen[select];
+                        else        vref_wr <= both || (!final_pass && (low_seen[select] || seen[select]));
+                        if (select == 3'd7) state <= upper ? NEXT : SWEEP;
+                    end
+
+                    NEXT: if (retry) begin
+                        reach     <= reach_next;
+                        clip_mask <= '0;
+                        state     <= SWEEP;
+                    end else begin
+                        state <= FINISH;
                     end
 
                     FINISH: state <= HOLD;
@@ -143,5 +152,45 @@ module vref_train (
                 endcase
             end
         end
+
+    // Search position and the gathered ranges. Each is set before it is
+    // read in every search, so they take no reset.
+    always_ff @(posedge clk)
+        if (run)
+            case (state)
+                IDLE: begin
+                    upper   <= 1'b0;
+                    tries   <= '0;
+                    missing <= '0;
+                end
+
+                SWEEP: if (early_clip) begin
+                    upper <= 1'b0;
+                end else if (sweep_end) begin
+                    select <= '0;
+                end
+
+                // one DQ a cycle through the shared adders
+                GATHER: begin
+                    vref_dq <= select;
+                    if (!upper) begin
+                        low_seen[select] <= seen[select];
+                        low_half[select] <= range_sum[0];
+                        vref_value       <= range_sum[6:1];
+                    end else begin
+                        missing[select] <= !both;
+                        vref_value      <= both ? both_total[7:2] : one_total[6:1];
+                    end
+                    select <= select + 3'd1;
+                    if (select == 3'd7) upper <= !upper;
+                end
+
+                NEXT: if (retry) begin
+                    tries   <= tries + 2'd1;
+                    missing <= '0;
+                end
+
+                default: ;
+            endcase
 
 endmodule

@@ -67,7 +67,7 @@ class Lane:
         if self.pattern == "prbs":
             start = 32 * self.prbs_at
             self.prbs_at += 1
-            return [[int(bit) for bit in self.prbs[dq][start:start + 32]] for dq in range(8)]
+            return [[int(self.prbs[dq][(start + bit) % 127]) for bit in range(32)] for dq in range(8)]
         return [bits_of(CHARACTER) for _ in range(8)]
 
     def read(self, now):
@@ -259,7 +259,7 @@ async def codes(controller):
     strobe = await controller.read(STROBE)
     gate = await controller.read(GATE)
     return {"vref": vref, "deskew": deskew, "rotation": rotation,
-            "strobe": strobe & 0x7F, "quarter": (strobe >> 8) & 0x7F,
+            "strobe": strobe & 0x7F, "window": (strobe >> 8) & 0xFF, "offset": (strobe >> 16) & 0x7F,
             "gate_code": gate & 15, "coarse": (gate >> 4) & 15,
             "period": (gate >> 8) & 15, "backoff": (gate >> 12) & 15}
 
@@ -399,6 +399,40 @@ async def trains(dut):
 
 
 @cocotb.test()
+async def skewed_byte_centres(dut):
+    """Five DQ 14 ps early and three 14 ps late. The byte vote passes at strobe codes 0 to 40
+    and centres on 20, outside the late DQ's eye (22 to 68); every DQ passes from 22 to 40, so
+    the coarse step must set 32, the middle of the coarse codes 24 to 40."""
+    delays = [-14.0] * 5 + [14.0] * 3
+    lane, controller = await start(dut, dq_delay=delays)
+    await fast_settings(controller)
+
+    # record the strobe code that alignment runs at
+    aligned_at = set()
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk)
+            if int(dut.u_seq.step.value) == 5:
+                aligned_at.add(int(dut.strobe_code.value))
+
+    watcher = cocotb.start_soon(watch())
+    status = await controller.train()
+    watcher.cancel()
+    found = await codes(controller)
+    report(dut, status, found, controller)
+    assert aligned_at == {32}, f"alignment ran at strobe codes {sorted(aligned_at)}"
+    assert status & 0x2, f"training did not finish, cause {(status >> 8) & 15} at step {(status >> 12) & 15}"
+    assert found["rotation"] == [0] * 8
+
+    # deskew delays the early DQ by about 28 ps to the late ones
+    arrival = [delays[dq] + 1.5 * found["deskew"][dq] for dq in range(8)]
+    dut._log.info("arrival after deskew %s ps", [round(a, 1) for a in arrival])
+    assert max(arrival) - min(arrival) <= 1.5 + 1.0
+    assert await controller.read(ERRORS) == 0
+
+
+@cocotb.test()
 async def stuck_dq_fails_alignment(dut):
     """One DQ stuck at zero: gate training still passes, alignment names it."""
     lane, controller = await start(dut, stuck={5})
@@ -445,11 +479,14 @@ async def early_dq_fails_framing(dut):
 
 @cocotb.test()
 async def clipped_vref_fails(dut):
-    """A receiver offset that puts the eye against VREF code 0 gives the clipped cause."""
+    """A receiver offset that puts the eye centre at VREF code 1 gives the clipped cause, since the
+    range there touches code 0 even at the outermost search points. Gate training and alignment
+    run at VREF 20, where that DQ still reads the character."""
     centres = [31] * 8
-    centres[4] = 6
+    centres[4] = 1
     lane, controller = await start(dut, vref_centre=centres)
     await fast_settings(controller)
+    await controller.write(SWEEP, (4 << 20) | (1 << 16) | (20 << 8) | 36)
     status = await controller.train()
     found = await codes(controller)
     report(dut, status, found, controller)
@@ -503,12 +540,13 @@ async def prbs_stuck_counts(dut):
     await fast_settings(controller)
     await controller.write(CTRL, 1)
     controller.reading = True
-    # let the lane go bad on DQ 3 once the PRBS step begins
+    # let the lane go bad on DQ 3 once the PRBS step (9) begins
     status = 0
     for _ in range(20000):
         status = await controller.read(STATUS)
         if status & 0x8:
             lane.pattern = "prbs"
+        if (status >> 4) & 15 == 9:
             lane.stuck.add(3)
         if status & 0x6:
             break
@@ -541,15 +579,17 @@ async def check_words(dut, words):
 
 @cocotb.test()
 async def prbs_known_answers(dut):
-    """Clean PRBS7, single bit errors inside and across words, a zero word, all zeros."""
+    """Clean PRBS7, single bit errors inside and across words and in the seed bits, a zero word,
+    all zeros, and the history forgotten between trials."""
     Clock(dut.clk, CLK_PS, unit="ps").start()
     dut.rst_n.value = 0
-    for name in ("enable", "clear", "valid"):
+    for name in ("enable", "follow", "restart", "clear", "valid"):
         getattr(dut, name).value = 0
     dut.data.value = 0
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
     dut.enable.value = 1
+    dut.follow.value = 1
 
     stream = [int(bit) for bit in prbs_bits(32 * 12, 7, 0x5A)]
     words = [word_of(stream[32 * k:32 * k + 32]) for k in range(12)]
@@ -558,7 +598,8 @@ async def prbs_known_answers(dut):
         ("bit 13 of word 5", words[:5] + [words[5] ^ (1 << 13)] + words[6:], 1),
         ("bit 30 of word 5", words[:5] + [words[5] ^ (1 << 30)] + words[6:], 2),
         ("word 5 zero", words[:5] + [0] + words[6:], 2),
-        ("all zero", [0] * 12, 11),
+        ("bit 2 of word 0, a seed bit", [words[0] ^ (1 << 2)] + words[1:], 1),
+        ("all zero", [0] * 12, 12),
     ]
     for name, sent, wanted in cases:
         count = await check_words(dut, sent)
@@ -568,3 +609,126 @@ async def prbs_known_answers(dut):
     # nothing counts while the check is off
     dut.enable.value = 0
     assert await check_words(dut, [0] * 4) == 0
+
+    # a restart forgets the history, so a word from another phase seeds it afresh; without one
+    # such a word is an error
+    dut.enable.value = 1
+    dut.clear.value = 1
+    await RisingEdge(dut.clk)
+    dut.clear.value = 0
+    clean = []
+    for index, word in enumerate([words[0], words[1], words[7], words[8], words[2]]):
+        dut.restart.value = int(index == 2)
+        await RisingEdge(dut.clk)
+        dut.restart.value = 0
+        dut.data.value = word
+        dut.valid.value = 1
+        await ReadOnly()
+        clean.append(int(dut.clean.value))
+        await RisingEdge(dut.clk)
+        dut.valid.value = 0
+    await ReadOnly()
+    dut._log.info("clean flags across a restart %s, %d error words", clean, int(dut.errors.value))
+    assert clean == [1, 1, 1, 1, 0] and int(dut.errors.value) == 1
+
+
+# Sweep tracker
+
+TRACK_CASES = [
+    # DQ 0 to 7 at VREF codes 0 to 63, with the VREF code of each
+    ("P" * 3 + "." * 20 + "P" * 16 + "." * 20 + "P.P..", 30),    # strays at both ends
+    ("P" * 18 + "." * 46, 31),                                   # wholly below its code
+    ("." * 36 + "P" * 28, 20),                                   # wholly above it
+    ("PP" + "." * 8 + "PPPP" + "." * 50, 25),                    # two runs short of it: the last
+    ("PPP" + "." * 30 + "PPPPP" + "." * 26, 10),                 # short of it, then past it: the later
+    ("P" * 40 + "." * 22 + "PP", 12),                            # from code 0 through its code
+    ("." * 64, 40),
+    ("." * 28 + "P" * 6 + "." * 30, 30),
+]
+
+
+def track_rows(texts):
+    return [[flag == "P" for flag in text] for text in texts]
+
+
+async def track_sweep(dut, rows, lane_mode, reference, references):
+    """Sweep the value over the rows' codes with these pass flags, each update a clk cycle apart;
+    seen and (first, last) of each DQ."""
+    dut.keep_run.value = 1
+    dut.lane_mode.value = int(lane_mode)
+    dut.reference.value = reference
+    dut.lane_reference.value = sum(code << 6 * lane for lane, code in enumerate(references))
+    dut.clear.value = 1
+    await RisingEdge(dut.clk)
+    dut.clear.value = 0
+    for code in range(len(rows[0])):
+        flags = [row[code] for row in rows]
+        dut.value.value = code
+        getattr(dut, "pass").value = sum(int(flag) << lane for lane, flag in enumerate(flags)) \
+            | (int(sum(flags) >= 5) << 8)
+        dut.update.value = 1
+        await RisingEdge(dut.clk)
+        dut.update.value = 0
+        await RisingEdge(dut.clk)
+    found = []
+    for lane in range(8):
+        dut.select.value = lane
+        await ReadOnly()
+        seen = (int(dut.seen.value) >> lane) & 1
+        found.append((int(dut.first_sel.value), int(dut.last_sel.value)) if seen else None)
+        await RisingEdge(dut.clk)
+    return found
+
+
+@cocotb.test()
+async def sweep_track_runs(dut):
+    """Runs kept by sweep_track in both modes against the model's run_edges, on runs with stray
+    passes and on seeded random flags."""
+    from kouread.model.training import run_edges
+
+    Clock(dut.clk, CLK_PS, unit="ps").start()
+    dut.rst_n.value = 0
+    for name in ("clear", "update", "value", "pass", "keep_run", "reference", "lane_mode", "lane_reference",
+                 "select"):
+        getattr(dut, name).value = 0
+    await ClockCycles(dut.clk, 3)
+    dut.rst_n.value = 1
+    await RisingEdge(dut.clk)
+
+    # VREF sweeps, each DQ against its own code
+    texts = [text for text, _ in TRACK_CASES]
+    references = [code for _, code in TRACK_CASES]
+    rows = track_rows(texts)
+    found = await track_sweep(dut, rows, True, 0, references)
+    wanted = [run_edges(row, code, keep_short=True) for row, code in zip(rows, references)]
+    dut._log.info("VREF mode: %s, model %s", found, wanted)
+    assert found == wanted
+    assert found[:6] == [(23, 38), (0, 17), (36, 63), (10, 13), (33, 37), (0, 39)]
+
+    # Strobe sweeps, every DQ against one reference, forgetting a run short of it
+    found = await track_sweep(dut, rows, False, 30, references)
+    wanted = [run_edges(row, 30) for row in rows]
+    dut._log.info("strobe mode: %s, model %s", found, wanted)
+    assert found == wanted
+    assert found[1] is None and found[0] == (23, 38)
+
+    # Seeded random runs and strays
+    chance = random.Random(7)
+    for sweep in range(12):
+        lane_mode = sweep % 2 == 0
+        codes = 64 if lane_mode else 128
+        rows = []
+        for _ in range(8):
+            start = chance.randrange(codes)
+            width = chance.randrange(codes // 2)
+            row = [start <= code < start + width for code in range(codes)]
+            for _ in range(chance.randrange(4)):
+                row[chance.randrange(codes)] = True
+            rows.append(row)
+        references = [chance.randrange(64) for _ in range(8)]
+        reference = chance.randrange(128)
+        found = await track_sweep(dut, rows, lane_mode, reference, references)
+        wanted = [run_edges(row, references[lane] if lane_mode else reference, keep_short=lane_mode)
+                  for lane, row in enumerate(rows)]
+        assert found == wanted, f"sweep {sweep}: {found} against {wanted}"
+    dut._log.info("12 random sweeps agree with the model")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kouread.logic import bench, cases, plot, train
-from kouread.logic.harness import HarnessError, Trial
+from kouread.logic.harness import Dram, HarnessError, Trial
 from kouread.model import params, synthetic
 from kouread.model.link import Codes, Link
 
@@ -85,7 +85,7 @@ def test_vref_centre_of_the_synthetic_eye():
     offsets = [0.0, 10.0, -6.0, 0.0, 0.0, 0.0, 0.0, 0.0]
     link = synthetic_link(offsets)
     codes = Codes(strobe=synthetic.NOMINAL_STROBE, gate=synthetic.NOMINAL_GATE, vref=[32] * 8, deskew=[0] * 8)
-    centre = cases.vref_centre_codes(link, codes, quarter=8)
+    centre = cases.vref_centre_codes(link, codes, offset=8)
     print(f"centre codes {np.round(centre, 2)}")
     # 0 and 252 mV levels centre at 126 mV, code 32 of a 62 mV + 2 mV a code DAC; an offset moves it
     assert centre[0] == pytest.approx(32.0, abs=0.01)
@@ -98,6 +98,50 @@ def test_vref_centre_needs_ones_and_zeros():
     codes = Codes(strobe=35, gate=10, vref=[32] * 8, deskew=[0] * 8)
     with pytest.raises(HarnessError):
         cases.vref_centre_codes(link, codes, 8, np.zeros((8, 32), dtype=np.uint8))
+
+
+def test_vref_centre_takes_every_burst_of_a_stack():
+    link = synthetic_link([0.0, 10.0] + [0.0] * 6)
+    codes = Codes(strobe=35, gate=10, vref=[32] * 8, deskew=[0] * 8)
+    ones = np.ones((8, 32), dtype=np.uint8)
+    zeros = np.zeros((8, 32), dtype=np.uint8)
+
+    # Neither burst alone has both levels; the two together centre as a PRBS burst does
+    centre = cases.vref_centre_codes(link, codes, 8, np.stack([ones, zeros]))
+    assert centre[0] == pytest.approx(32.0, abs=0.01) and centre[1] == pytest.approx(27.0, abs=0.01)
+    for alone in (ones, zeros):
+        with pytest.raises(HarnessError):
+            cases.vref_centre_codes(link, codes, 8, alone)
+    with pytest.raises(HarnessError):
+        cases.vref_centre_codes(link, codes, 8, np.zeros((2, 7, 32), dtype=np.uint8))
+
+
+def test_prbs_reads_are_the_bench_dram_phases():
+    bursts = cases.prbs_reads()
+    dram = Dram()
+    dram.mode = "prbs"
+    assert bursts.shape == (4, 8, 32)
+    for index in range(4):
+        assert np.array_equal(bursts[index], dram.burst(index))
+
+
+@pytest.mark.parametrize("strobe", [20, 31, 45])
+def test_strobe_placement_of_the_synthetic_eye(strobe):
+    # Setup margin is the code less 8 ps (4 ps ramp to mid-swing, 4 ps setup) and hold 62.5 ps less
+    # the code, so the two meet at code 35.25 from either side
+    codes = Codes(strobe=strobe, gate=10, vref=[32] * 8, deskew=[0] * 8)
+    found = cases.strobe_placement(synthetic_link(), codes)
+    assert found["setup_ps"] == pytest.approx(strobe - 8.0, abs=0.05)
+    assert found["hold_ps"] == pytest.approx(62.5 - strobe, abs=0.05)
+    assert found["balanced_strobe"] == pytest.approx(35.25, abs=0.05)
+
+
+def test_strobe_placement_needs_a_strobe_that_moves():
+    data = synthetic.params()
+    data["strobe"]["delay_ps"] = [40.0] * len(data["strobe"]["delay_ps"])
+    codes = Codes(strobe=20, gate=10, vref=[32] * 8, deskew=[0] * 8)
+    with pytest.raises(HarnessError):
+        cases.strobe_placement(Link(params.parse(data)), codes)
 
 
 def test_largest_steps_of_the_synthetic_tables():
@@ -165,6 +209,16 @@ def test_vref_ranges_per_point():
     records += [record(8, 60, vref, [vref <= 30] * 8) for vref in range(64)]
     ranges = plot.vref_ranges(plot.trials_of(records), 8)
     assert ranges[20][0] == (10, 40) and ranges[60][7] == (0, 30)
+
+
+def test_search_points_in_the_order_swept():
+    # An inner try stopped at code 0 of its lower point, then a whole try further out
+    records = [record(8, 15, 0, [True] * 8)]
+    records += [record(8, 12, vref, [True] * 8) for vref in range(64)]
+    records += [record(8, 58, vref, [True] * 8) for vref in range(64)]
+    records += [record(8, 9, 0, [False] * 8), record(6, 30, 0, [True] * 8)]
+    assert plot.search_points(plot.trials_of(records), 8) == [15, 12, 58, 9]
+    assert plot.search_points(plot.trials_of(records), 6) == [30]
 
 
 def test_strobe_sweeps_before_and_after_deskew():

@@ -68,16 +68,18 @@ def test_status_fields():
 
 def test_time_outs_at_reset():
     found = {step: harness.timeout_cycles(step) for step in (3, 4, 5, 6, 7, 8, 9)}
-    assert found == {3: 16384, 4: 4096, 5: 4096, 6: 16384, 7: 32768, 8: 16384, 9: 8192}
+    assert found == {3: 16384, 4: 4096, 5: 4096, 6: 65536, 7: 32768, 8: 65536, 9: 8192}
     assert harness.timeout_cycles(5, 0xF00) == 1 << 19
     with pytest.raises(HarnessError):
         harness.timeout_cycles(2)
 
 
 def test_trial_word():
-    assert harness.trial_word(10, 32, 2) == 0x2200A
-    with pytest.raises(HarnessError):
-        harness.trial_word(10, 32, 8)
+    assert harness.trial_word(10, 32, 2) == 0x42200A
+    assert harness.trial_word(10, 32, 2, 1) == 0x12200A
+    for fields in ((10, 32, 8), (10, 32, 2, 8), (256, 32, 2)):
+        with pytest.raises(HarnessError):
+            harness.trial_word(*fields)
 
 
 # DRAM patterns

@@ -13,6 +13,7 @@ CASES = [
     "reads_back_to_back",
     "register_override",
     "trains",
+    "skewed_byte_centres",
     "stuck_dq_fails_alignment",
     "late_dq_fails_edge_index",
     "early_dq_fails_framing",
@@ -57,3 +58,11 @@ def test_prbs_checker(tmp_path):
     runner.build(sources=[ROOT / "rtl" / "prbs_check.sv"], hdl_toplevel="prbs_check",
                  build_dir=tmp_path, timescale=("1ps", "1ps"), always=True)
     run_case(runner, tmp_path, "prbs_check", "prbs_known_answers")
+
+
+def test_sweep_track(tmp_path):
+    runner = get_runner("icarus")
+    print(f"building sweep_track in {tmp_path}")
+    runner.build(sources=[ROOT / "rtl" / "gated_reg.sv", ROOT / "rtl" / "sweep_track.sv"],
+                 hdl_toplevel="sweep_track", build_dir=tmp_path, timescale=("1ps", "1ps"), always=True)
+    run_case(runner, tmp_path, "sweep_track", "sweep_track_runs")

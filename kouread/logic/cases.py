@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ..model.link import DQ_COUNT, TOP_CODE, Codes
-from .harness import CHARACTER, HarnessError, bits_of
+from ..model.training import TRIAL_READS, training_reads
+from .harness import CHARACTER, Dram, HarnessError, bits_of
 
 
 @dataclass(frozen=True)
@@ -43,18 +44,7 @@ CASES = [
 
 # Cases that fail for a reason outside the bench, by name. A listed case that passes counts as a
 # failure, so that the list is kept honest.
-MISSES = {
-    "nominal_training_tt":
-        "at tt the model's equalised eye at the VREF search points (strobe centre +- STROBE.quarter, 13 codes) "
-        "runs below 60 mV and above 190 mV on every DQ, so both pass ranges of the second VREF search span "
-        "codes 0 to 63 and training stops with cause 7 on all eight DQ; kouread.model.training.vref_train does "
-        "the same at that quarter and passes at 24 codes, so where the search points lie needs a decision",
-    "r8_clipped_eye_cause":
-        "every DQ already clips at tt (see nominal_training_tt), so the offset DQ cannot be told apart; "
-        "cause 7 at step 8 and its clipped flag are set",
-    "s3_stuck_in_prbs_check_counted":
-        "training stops at step 8 at tt (see nominal_training_tt) and never reaches the PRBS step",
-}
+MISSES = {}
 
 CASE_NAMES = [case.name for case in CASES]
 
@@ -123,29 +113,88 @@ def character_bits(character=CHARACTER):
     return np.tile(bits_of(character), (DQ_COUNT, 1))
 
 
-def vref_centre_codes(link, codes, quarter, bits=None):
-    """VREF code at the vertical centre of each DQ's eye at the two quarter points, from the model.
+def prbs_reads(reads=TRIAL_READS, seed=1):
+    """The bursts of one PRBS7 trial, shape (reads, 8, 32), each DQ at the bench DRAM's own phase."""
+    return training_reads(reads, Dram(seed=seed).prbs_phase)
 
-    At each point the centre is midway between the lowest one and the highest zero that the sampler
-    sees; the two centres are averaged, less the receiver's corner and own offset, and turned into
-    a code through the DAC table.
+
+def vref_centre_codes(link, codes, offset, bits=None):
+    """VREF code at the vertical centre of each DQ's eye at the two search points, from the model.
+
+    The search points lie offset strobe codes either side of the strobe code. At each the centre
+    is midway between the lowest one and the highest zero that the sampler sees over every burst
+    of bits (one burst, or a stack of them; the four PRBS7 bursts of a trial by default), with
+    DQ i+1 as the aggressor of DQ i. The two centres are averaged, less the receiver's corner and
+    own offset, and turned into a code through the DAC table.
     """
-    bits = character_bits() if bits is None else np.asarray(bits)
+    bursts = prbs_reads() if bits is None else np.asarray(bits)
+    if bursts.ndim == 2:
+        bursts = bursts[None]
+    if bursts.ndim != 3 or bursts.shape[1] != DQ_COUNT:
+        raise HarnessError(f"bits must be one burst of {DQ_COUNT} rows or a stack of them, got {bursts.shape}")
     centres = np.zeros(DQ_COUNT)
     for side in (-1, 1):
-        strobe = int(np.clip(codes.strobe + side * quarter, 0, TOP_CODE["strobe"]))
-        levels = link.sampled_levels_mv(codes.replace(strobe=strobe), bits, np.roll(bits, -1, axis=0))
-        for dq in range(DQ_COUNT):
-            ones = levels[dq][bits[dq] == 1]
-            zeros = levels[dq][bits[dq] == 0]
-            if not ones.size or not zeros.size:
-                raise HarnessError(f"DQ {dq}: the pattern needs both ones and zeros")
-            centres[dq] += (ones.min() + zeros.max()) / 4
+        strobe = int(np.clip(codes.strobe + side * offset, 0, TOP_CODE["strobe"]))
+        lowest_one = np.full(DQ_COUNT, np.inf)
+        highest_zero = np.full(DQ_COUNT, -np.inf)
+        for burst in bursts:
+            levels = link.sampled_levels_mv(codes.replace(strobe=strobe), burst, np.roll(burst, -1, axis=0))
+            for dq in range(DQ_COUNT):
+                ones = levels[dq][burst[dq] == 1]
+                zeros = levels[dq][burst[dq] == 0]
+                if ones.size:
+                    lowest_one[dq] = min(lowest_one[dq], ones.min())
+                if zeros.size:
+                    highest_zero[dq] = max(highest_zero[dq], zeros.max())
+        if not np.all(np.isfinite(lowest_one) & np.isfinite(highest_zero)):
+            raise HarnessError("the pattern needs both ones and zeros on every DQ")
+        centres += (lowest_one + highest_zero) / 4
     vref_mv = centres - link.params.rx.offset_mv - link.offset_mv
     table = np.array([link.vref_mv(code) for code in range(TOP_CODE["vref"] + 1)])
     if np.any(np.diff(table) <= 0):
         raise HarnessError("the DAC table does not rise")
     return np.interp(vref_mv, table, np.arange(table.size))
+
+
+def strobe_placement(link, codes, bits=None):
+    """Setup and hold margins from the model at the codes, jitter and noise off, over the bursts of
+    a PRBS7 trial taken as one run (DQ i+1 the aggressor of DQ i); and the strobe code, found by
+    bisection and interpolated, at which the two margins would be equal."""
+    bursts = prbs_reads() if bits is None else np.asarray(bits)
+    pattern = np.concatenate(list(bursts), axis=1) if bursts.ndim == 3 else bursts
+    aggressor = np.roll(pattern, -1, axis=0)
+
+    def imbalance(strobe):
+        margins = link.margins(codes.replace(strobe=strobe), pattern, aggressor)
+        return margins.setup_ps - margins.hold_ps, margins
+
+    # Walk from the trained code to the other sign, then bisect
+    here, margins = imbalance(codes.strobe)
+    direction = 1 if here < 0 else -1
+    near, near_value = codes.strobe, here
+    far = None
+    for step in range(1, 9):
+        code = codes.strobe + 4 * step * direction
+        if not 0 <= code <= TOP_CODE["strobe"]:
+            break
+        value = imbalance(code)[0]
+        if (value < 0) != (here < 0):
+            far, far_value = code, value
+            break
+        near, near_value = code, value
+    if far is None:
+        raise HarnessError(f"setup and hold margins do not meet within 32 strobe codes of code {codes.strobe}")
+    (low, low_value), (high, high_value) = sorted([(near, near_value), (far, far_value)])
+    while high - low > 1:
+        middle = (low + high) // 2
+        value = imbalance(middle)[0]
+        if (value < 0) == (low_value < 0):
+            low, low_value = middle, value
+        else:
+            high, high_value = middle, value
+    balanced = low + low_value / (low_value - high_value)
+    return {"strobe": codes.strobe, "setup_ps": round(margins.setup_ps, 2), "hold_ps": round(margins.hold_ps, 2),
+            "balanced_strobe": round(float(balanced), 2)}
 
 
 def largest_step_ps(link, kind):

@@ -34,7 +34,7 @@ STEPS = {
 
 # Time-out field of each step in the TIMEOUT register, and the reset fields
 TIMEOUT_FIELD = {3: 0, 4: 1, 5: 2, 6: 3, 7: 4, 8: 3, 9: 5}
-TIMEOUT_RESET = 0x576446
+TIMEOUT_RESET = 0x578446
 
 
 class HarnessError(RuntimeError):
@@ -121,11 +121,12 @@ def timeout_cycles(step, fields=TIMEOUT_RESET):
     return 1 << (min(value, 11) + 8)
 
 
-def trial_word(settle, drain, reads):
+def trial_word(settle, drain, reads, prbs_reads=4):
     """TRIAL register value."""
-    if not (0 <= settle <= 255 and 0 <= drain <= 255 and 0 <= reads <= 7):
-        raise HarnessError(f"TRIAL fields out of range: settle {settle}, drain {drain}, reads {reads}")
-    return settle | (drain << 8) | (reads << 16)
+    if not (0 <= settle <= 255 and 0 <= drain <= 255 and 0 <= reads <= 7 and 0 <= prbs_reads <= 7):
+        raise HarnessError(f"TRIAL fields out of range: settle {settle}, drain {drain}, reads {reads}, "
+                           f"PRBS reads {prbs_reads}")
+    return settle | (drain << 8) | (reads << 16) | (prbs_reads << 20)
 
 
 # DRAM patterns

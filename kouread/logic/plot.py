@@ -60,6 +60,18 @@ def vref_ranges(trials, step):
     return ranges
 
 
+def search_points(trials, step):
+    """Strobe points of one VREF search in the order swept, a point for each run of trials at one
+    strobe code. A try that met a clipped range at VREF code 0 holds one trial at that point."""
+    points = []
+    for trial in trials:
+        if trial["step"] != step:
+            continue
+        if not points or points[-1] != trial["codes"]["strobe"]:
+            points.append(trial["codes"]["strobe"])
+    return points
+
+
 def strobe_sweeps(trials):
     """Pass over strobe code per DQ in the strobe step's first and last sweeps (before and after deskew)."""
     step = [trial for trial in trials if trial["step"] == 7]
@@ -117,12 +129,22 @@ def training_plot(result, path):
     for column, (step, title) in enumerate(((6, "first VREF search"), (8, "second VREF search")), start=1):
         axis = figure.add_subplot(grid[0, 2 * column:2 * column + 2])
         ranges = vref_ranges(trials, step)
-        for index, (strobe, rows) in enumerate(ranges.items()):
-            offset = -0.15 if index == 0 else 0.15
-            label = f"strobe {strobe}"
-            for dq, found in enumerate(rows):
+        points = search_points(trials, step)
+        last = sorted(points[-2:])
+        earlier = sorted(set(points[:-2]) - set(last))
+        for strobe in earlier:
+            label = f"earlier points {', '.join(str(point) for point in earlier)}" if strobe == earlier[0] else None
+            shift = -0.1 if strobe < last[0] else 0.1
+            for dq, found in enumerate(ranges[strobe]):
                 if found is not None:
-                    axis.plot([found[0], found[1]], [dq + offset] * 2, lw=3, color=f"C{index}", label=label)
+                    axis.plot([found[0], found[1]], [dq + shift] * 2, lw=1, color="0.6", label=label)
+                    label = None
+        for side, strobe in enumerate(last):
+            label = f"strobe {strobe}"
+            for dq, found in enumerate(ranges[strobe]):
+                if found is not None:
+                    axis.plot([found[0], found[1]], [dq + (0.25 if side else -0.25)] * 2, lw=3, color=f"C{side}",
+                              label=label)
                     label = None
         if step == 8:
             axis.plot(trained["vref"], range(DQ_COUNT), "k*", markersize=9, label="trained")
@@ -133,7 +155,7 @@ def training_plot(result, path):
         axis.set_ylabel("DQ")
         axis.set_title(f"{title}, pass range", fontsize=10)
         handles, labels = axis.get_legend_handles_labels()
-        axis.legend(handles, labels, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=3,
+        axis.legend(handles, labels, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=2,
                     frameon=False)
 
     # Strobe sweeps before and after deskew

@@ -365,7 +365,8 @@ class Harness:
         rotation = per_dq(await self.read("ROTATION"), 3, 8, 4)
         strobe = await self.read("STROBE")
         gate = await self.read("GATE")
-        return {"strobe": strobe & 0x7F, "quarter": (strobe >> 8) & 0x7F, "gate_code": gate & 15,
+        return {"strobe": strobe & 0x7F, "window": (strobe >> 8) & 0xFF, "offset": (strobe >> 16) & 0x7F,
+                "gate_code": gate & 15,
                 "coarse": (gate >> 4) & 15, "period": (gate >> 8) & 15, "backoff": (gate >> 12) & 15,
                 "vref": vref, "deskew": deskew, "rotation": rotation,
                 "errors": await self.read("ERRORS"), "drops": await self.read("DROPS")}

@@ -14,7 +14,7 @@ from ..model import training as model_training
 from ..model.link import DQ_COUNT, Codes, Link
 from . import cases, plot
 from .harness import (
-    CAUSES, CLK_PS, HarnessError, compare_reads, dq_list, number_tag, rd_data_rows, timeout_cycles, word_of,
+    CAUSES, CLK_PS, STEPS, HarnessError, compare_reads, dq_list, number_tag, rd_data_rows, timeout_cycles, word_of,
 )
 from .sim import Harness
 
@@ -149,21 +149,10 @@ async def trained_lane(dut, corner="tt", idle="quiet"):
 
 
 async def reading_lane(dut, outcome):
-    """A trained lane for the cases that test the read path after training.
-
-    Training that stops at the second VREF search with the clipped cause has already set the gate,
-    the strobe, the deskew and a VREF from the first search, so the testbench then turns on the
-    reads itself (CTRL.odt_on and CTRL.read_on, which a passing training sets). Any other failure
-    fails the case.
-    """
+    """A lane trained at tt for the cases that test the read path after training; training must pass."""
     harness, status, found = await trained_lane(dut)
-    clipped = status["fail"] and status["cause"] == 7 and status["failed_step"] == 8
     outcome.figure("training", status_line(status))
-    outcome.check("training passed, or stopped only at the VREF clip", status["done"] or clipped,
-                  status_line(status))
-    if clipped:
-        await harness.write("CTRL", 0b1100)
-        outcome.figure("reads_turned_on_by_testbench", True)
+    outcome.check("training passed", status["done"] and not status["fail"], status_line(status))
     return harness, status, found
 
 
@@ -198,7 +187,7 @@ async def nominal_training_tt(dut):
 
     # Compare the codes with the model's own references
     codes = cases.model_codes(found)
-    centre = cases.vref_centre_codes(link, codes, max(found["quarter"], 1))
+    centre = cases.vref_centre_codes(link, codes, found["offset"])
     distance = [round(float(value - centre[dq]), 2) for dq, value in enumerate(found["vref"])]
     outcome.figure("vref_centre_model", [round(float(value), 2) for value in centre])
     outcome.check("VREF within 2 codes of the model's eye centre", max(abs(value) for value in distance) <= 2.0,
@@ -208,6 +197,9 @@ async def nominal_training_tt(dut):
     outcome.figure("residual_skew_ps", round(residual, 2))
     outcome.check("residual skew within a deskew and a strobe step", residual <= allowed,
                   f"{residual:.2f} ps against {allowed:.2f} ps")
+    outcome.figure("margins_ps", cases.strobe_placement(link, codes))
+    outcome.figure("step_cycles", {STEPS.get(span["step"], span["step"]): span["end"] - span["start"]
+                                   for span in harness.step_spans() if span["end"] is not None})
 
     # Read PRBS7 on the trained lane
     reads, words = await harness.issue(POST_READS, "prbs")
@@ -400,29 +392,45 @@ async def s3_stuck_in_prbs_check_counted(dut):
 # Clipped eye
 
 def clipping_offset(link):
-    """Offset of the clipped DQ, found on the model: the largest move of its eye centre towards
-    VREF code 0 at which both quarter-point pass ranges reach code 0 while VREF 31 still reads the
-    character at the strobe centre, as alignment needs."""
+    """Offset of the clipped DQ, found on the model.
+
+    Its pass ranges at the outermost search points of the second VREF search (15 32nds of the
+    strobe window from its centre) start at the lowest codes L. The offset moves them down by
+    max(L) + 1 codes, or by up to four codes more until the model's own search ends clipped on
+    that DQ alone at those points while VREF 31 still reads the character at the strobe centre,
+    as alignment needs. A larger move would also leave that DQ a VREF from the first search
+    far from its eye centre, which narrows the strobe window that the second search is bounded
+    by.
+    """
     timing = model_training.ReadTiming(0.0, 4000.0, 1100.0)
-    pattern = cases.character_bits()
+    bursts = cases.prbs_reads()
     start = Codes(strobe=36, gate=model_gate_code(link, timing), vref=[31] * DQ_COUNT, deskew=[0] * DQ_COUNT)
-    strobe = model_training.strobe_train(link, start, timing, pattern=pattern)
-    if strobe.quarter is None:
+    strobe = model_training.strobe_train(link, start, timing, pattern=bursts, aggressor_bits="neighbour")
+    if strobe.window is None:
         raise HarnessError(f"the model finds no strobe window at nominal codes: {strobe.causes}")
     codes = start.replace(strobe=strobe.strobe, deskew=strobe.deskew)
-    quarter = max(strobe.quarter, 1)
-    centre = cases.vref_centre_codes(link, codes, quarter, pattern)[CLIPPED_DQ]
+    outermost = model_training.search_offsets(strobe.window)[-1]
+    sweeps = model_training.vref_sweeps(link, codes, timing, outermost, bursts, "neighbour")
+    ranges = [model_training.pass_edges(sweeps[side][:, CLIPPED_DQ]) for side in (-1, 1)]
+    if None in ranges:
+        raise HarnessError(f"DQ {CLIPPED_DQ} has no VREF pass range at the outermost points: {ranges}")
     step_mv = (link.vref_mv(63) - link.vref_mv(0)) / 63
-    for target in range(20, 0, -1):
+    character = cases.character_bits()
+    for extra in range(1, 6):
+        shift = max(low for low, _ in ranges) + extra
         offsets = link.offset_mv.copy()
-        offsets[CLIPPED_DQ] += (centre - target) * step_mv
+        offsets[CLIPPED_DQ] += shift * step_mv
         moved = Link(link.params, skew_ps=link.skew_ps, offset_mv=offsets)
-        edges = model_training.vref_train(moved, codes, timing, pattern=pattern, quarter_codes=quarter).edges
-        clipped = None not in edges[CLIPPED_DQ] and all(low == 0 for low, _ in edges[CLIPPED_DQ])
-        aligned = model_training.read_result(moved, codes, timing, pattern)[0][CLIPPED_DQ]
-        if clipped and aligned:
-            return float(offsets[CLIPPED_DQ]), target, edges[CLIPPED_DQ]
-    raise HarnessError(f"no offset of DQ {CLIPPED_DQ} clips both quarter points and keeps VREF 31 readable")
+        result = model_training.vref_train(moved, codes, timing, pattern=bursts, window_codes=strobe.window,
+                                           aggressor_bits="neighbour")
+        alone = [cause for dq, cause in enumerate(result.causes) if dq != CLIPPED_DQ] == ["ok"] * (DQ_COUNT - 1)
+        clipped = result.offset == outermost and result.causes[CLIPPED_DQ] == "clipped" \
+            and all(found is not None and found[0] == 0 for found in result.edges[CLIPPED_DQ])
+        aligned = model_training.read_result(moved, codes, timing, character)[0][CLIPPED_DQ]
+        if clipped and alone and aligned:
+            return float(offsets[CLIPPED_DQ]), shift, outermost, result.edges[CLIPPED_DQ]
+    raise HarnessError(f"no offset of DQ {CLIPPED_DQ} clips it alone at the outermost points and keeps VREF 31 "
+                       f"readable")
 
 
 def model_gate_code(link, timing):
@@ -436,17 +444,24 @@ def model_gate_code(link, timing):
 async def r8_clipped_eye_cause(dut):
     log = dut._log.info
     probe = make_link("tt", nominal=False)
-    offset, target, edges = clipping_offset(probe)
-    log(f"DQ {CLIPPED_DQ}: offset set to {offset:.1f} mV, eye centre at VREF code {target}, model pass ranges {edges}")
+    offset, shift, outermost, edges = clipping_offset(probe)
+    log(f"DQ {CLIPPED_DQ}: offset set to {offset:.1f} mV, ranges moved down {shift} codes, model pass ranges {edges} "
+        f"at search offset {outermost}")
     link = make_link("tt", offsets={CLIPPED_DQ: offset})
     harness = Harness(dut, link, read_delay_for(link, ARRIVAL_PS), log=log)
     await harness.start()
     status = await harness.train()
+    found = await harness.codes()
     outcome = Outcome("r8_clipped_eye_cause", log)
     outcome.figure("offset_mv", round(offset, 1))
-    outcome.figure("model_centre_code", target)
+    outcome.figure("model_shift_codes", shift)
     outcome.figure("model_pass_ranges", edges)
+    outcome.figure("model_outermost_offset", outermost)
     outcome.figure("status", status)
+    outcome.figure("window_and_offset", [found["window"], found["offset"]])
+    last_offset = model_training.search_offsets(found["window"])[-1]
+    outcome.check("searched out to the outermost points", found["offset"] == last_offset,
+                  f"offset {found['offset']} codes, window {found['window']} codes, outermost {last_offset}")
     outcome.check("train_fail", status["fail"] and not status["done"], status_line(status))
     outcome.check("cause 7, VREF clipped, at step 8", status["cause"] == 7 and status["failed_step"] == 8,
                   status_line(status))

@@ -62,13 +62,21 @@ margins = link.margins(codes, bits)
 | `bathtub.bathtub(link, codes, bits, offsets_ps, jitter_ps, noise_mv)` | error rate against strobe offset, Gaussian tails on each bit's margins; `opening_ps(rate)` |
 | `bathtub.error_rate(...)` | `Estimate` at the codes, with `line()` naming the sigmas |
 | `bathtub.plot(tub, "doc/plots/bathtub_tt.png", marks={"setup": 25.2, "hold": 22.2})` | the bathtub with the noise-free model margins and the transistor margins marked |
-| `training.vref_train(link, codes, timing, quarter_codes=16)` | VREF per DQ from the two quarter points, with a clipped cause |
-| `training.strobe_train(link, codes, timing)` | strobe code, deskew codes, window and quarter move, causes |
+| `training.coarse_train(link, codes, timing, pattern)` | coarse strobe code, the first code that the strobe sweeps keep runs from, the window, and the passes and count of passing DQ at every fourth code; None without a byte vote |
+| `training.coarse_choice(counts)` | the same choice from the counts alone |
+| `training.vref_train(link, codes, timing, pattern=None, aggressor_bits=None, window_codes=W, final=True)` | VREF per DQ from the search points, the offset of the last try, and a clipped or no-window cause |
+| `training.strobe_train(link, codes, timing, pattern=None, aggressor_bits=None, reference=None)` | strobe code, deskew codes, window, causes |
 | `training.residual_skew_ps(link, deskew)` | spread of injected skew plus deskew over the eight DQ |
 
 `bits` is an array of eight rows of 2 × strobe_cycles bits. `aggressor_bits` has as many bits as a row, launched with them, either one row for all DQ or one row each. A read takes about 1 ms when its bits and thresholds were seen before and about 3 ms otherwise.
 
-The training forms follow the logic's steps. The VREF search sweeps all 64 codes at the strobe centre moved `quarter_codes` each way, takes the first and last passing code of each sweep, and sets (sum of the four + 2) / 4; a range touching code 0 or 63 is clipped. The strobe search sweeps all 128 codes, parks one code before the latest early edge, steps the deskew of every DQ that still passes there until it fails, sweeps again and centres on the common window as (left + right + 1) / 2. A read passes when it gives four words, the first flagged, carrying the pattern with bit 0 on the first edge.
+The training forms follow the logic's steps, and a trial passes on a DQ when every read of it gives four words, the first flagged, carrying its pattern with bit 0 on the first edge. Strobe, deskew and VREF trials take the four PRBS7 reads of `training_reads()`, 128 bits, each DQ at its own phase.
+
+The coarse step reads the training character at strobe codes 0 to 124 in steps of 4 and counts the DQ that pass at each. Its code is the middle of the longest run of codes at the highest count (the earlier run on a tie), since with skew the byte vote's middle can lie outside a late or early DQ's eye. It fails when no code passes on 5 DQ. The window is the span of the codes that pass on 5 DQ plus one step.
+
+The strobe search sweeps all 128 codes and keeps each DQ's run of passes from the reference on (`run_edges`), which the logic sets one coarse step before the coarse step's run. It parks one code before the latest early edge, steps the deskew of every DQ that still passes there until it fails, sweeps again and centres on the common window as (left + right + 1) / 2.
+
+The VREF search sweeps all 64 codes at the strobe centre moved d codes each way, lower point first, and takes the first and last code of each DQ's run of passes that holds its current VREF code (`run_edges` with `keep_short`, which keeps a run wholly short of the code until a later run starts). Stray passes near code 0 or 63 outside that run are ignored. With `final=False` (the logic's first search, whose points can lie outside a skewed DQ's eye) it takes the first and last pass instead. The lower run's middle becomes the DQ's code at once, as in the logic, and after the upper point the code is (sum of the four + 2) / 4. d is 8/32 of the strobe window W first. While a run touches code 0 or 63, the search moves out to 12, 14 and then 15 32nds of W (`search_offsets`), and a run still touching an end there is clipped. A try before the last stops at its first trial when any DQ passes at code 0. `quarter_codes`, when W is not given, sets W to four times it. A DQ with no run at one of the two points gets the no-window cause; with `final=False` it takes the middle of the range it has.
 
 ## Tests
 
@@ -80,6 +88,6 @@ The tests in `tests/test_model_*.py` use the synthetic set of `synthetic.py`, wh
 | test_model_link.py | crossings of an ideal pulse, CTLE ramp, offset, deskew, skew, FEXT, strobe and duty moves of the margins, worst picking in both orders, eye height, sampler rule, noise against its Gaussian tail |
 | test_model_gate.py | nominal words and wstb times, bit 0 on sampler_r, late gates, toggling idle, short bursts with and without the clear, phy_rst |
 | test_model_jitter.py | 1 ps of jitter on 128 bits costs 3.3 ps of worst margin, as the largest of about 64 Gaussian draws says |
-| test_model_training.py | VREF follows ±12 mV of offset within one DAC step on a 170 mV eye, a centre-only search does not, deskew removes ±15 ps of skew |
+| test_model_training.py | run edges, PRBS7 trial reads, the coarse choice with runs in both orders and its code inside every DQ's eye where the vote's middle is not, VREF follows ±12 mV of offset within one DAC step on a 170 mV eye and moves out while clipped, a centre-only search does not, stray passes at code 0 or 63 outside the run are ignored while a clipped run below, above or through the start code sets the cause, deskew removes ±15 ps of skew |
 | test_model_bathtub.py | Gaussian tails, deterministic window, noise tail, plot |
 | test_model_lossy.py | training and an error-free read on a lossy channel with a peaking CTLE |

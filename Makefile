@@ -7,7 +7,7 @@ STAMP := build/.setup
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
-.PHONY: all setup lane test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture clean
+.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture clean
 
 all: test
 
@@ -18,9 +18,18 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# lane at one corner, printing its figures
+# lane at one corner: block simulations, training on the model, then the transistor deck
 lane: $(STAMP)
-	$(PYTHON) -m kouread.lane --corner $(CORNER) --wire $(WIRE)
+	@echo "lane: deck benches/lane.sp, run in build/lane/$(CORNER)_wire$(WIRE) beside its stimulus and codes"
+	$(PYTHON) -m kouread.bench lane --corner $(CORNER) --wire $(WIRE)
+
+# block simulations of one corner and the model's parameter set
+model: $(STAMP)
+	$(PYTHON) -m kouread.bench model --corner $(CORNER) --wire $(WIRE)
+
+# logic: cocotb cases on the model and the reset test
+logic: $(STAMP)
+	$(PYTHON) -m kouread.logic.bench
 
 # block sweeps, longer than CI wants
 strobe-sweep: $(STAMP)

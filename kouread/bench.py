@@ -44,7 +44,13 @@ def residual_skew(data, injected=INJECTED_SKEW_PS):
     preamble = link.gate_delay_ps(0) + data["gate"]["arm_ps"] - link.gate_lag_ps + PREAMBLE_PS / 2
     middle = data["channel"]["low_mv"] + float(np.sum(data["channel"]["pulse_mv"])) * data["channel"]["dt_ps"] / 62.5 / 2
     vref = int(np.argmin(np.abs(np.array(data["dac"]["vref_mv"]) - middle)))
-    codes = Codes(strobe=0, gate=0, vref=[vref] * DQ_COUNT, deskew=[0] * DQ_COUNT)
+
+    # Start the sweep half a UI past code 0, as the logic does for gate training. Code 0 can
+    # lie inside the capture chain's aperture (ss_hot with doubled wire), and the window that
+    # holds it is then a sliver of a few codes with no common window after deskew.
+    delays = np.interp(np.arange(blocks.STROBE_CODES), data["strobe"]["codes"], data["strobe"]["delay_ps"])
+    start = int(np.argmin(np.abs(delays - delays[0] - blocks.UI * 1e12 / 2)))
+    codes = Codes(strobe=start, gate=0, vref=[vref] * DQ_COUNT, deskew=[0] * DQ_COUNT)
     timing = training.ReadTiming(gate_req_rise_ps=0.0, gate_req_fall_ps=4000.0, preamble_ps=preamble)
     result = training.strobe_train(link, codes, timing)
     if any(cause != "ok" for cause in result.causes):
@@ -81,6 +87,7 @@ def model(argv):
         skew, training = residual_skew(result.params)
     except (blocks.BlockError, spice.SimulationError, params.ParamError, ValueError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
+        say(f"{(blocks.cpu_seconds() - started) / 60:.3f} CPU minutes of ngspice before the failure")
         return 1
     say(f"trained strobe code {training.strobe}, deskew codes {training.deskew}")
 
@@ -89,8 +96,8 @@ def model(argv):
     figures["residual_skew_ps"] = skew
     say(f"dqs_range_ps from {result.sources['strobe']}, codes 0 and 127")
     if full:
-        say(f"dqs_step_max_ps, dqs_step_min_ps from the 128-code sweep; strobe_table_error_ps is the "
-            f"largest difference of the {len(blocks.strobe_table_codes())}-code table from it")
+        say(f"dqs_step_max_ps, dqs_step_min_ps from the 128-code sweep; strobe_table_error_ps is the largest "
+            f"difference from it of its own {len(blocks.strobe_table_codes())} table codes, interpolated")
     say(f"deskew_range_ps from {result.sources['deskew']}, codes 0 and 31, the worse of rising and falling edges")
     if full:
         say("deskew_step_max_ps, deskew_step_min_ps from the 32-code sweep, both edges")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, spice, stimulus
+from . import lane, spice
 
 UI = lane.UI
 
@@ -19,26 +19,24 @@ def folded(time, value, instants, span=2 * UI, points=200):
     return grid, np.array(traces)
 
 
-def plot(raw, corner_name, bursts, output):
+def plot(folder, output):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    corner = spice.corners()[corner_name]
-    plan = stimulus.schedule(bursts=bursts, latency=lane.LATENCY)
-    wave = {name: np.real(values) for name, values in spice.read_raw(raw).items()}
-    run = lane.Run(list(plan.bursts), plan.bits, wave, corner.vdd, corner.params["vddq"])
+    run = lane.load_run(folder)
+    wave = run.wave
     time = wave["time"]
     edges = lane.strobe_edges(run)
     instants, _ = lane.sampling_instants(run, edges)
     delay = lane.path_delay(run)
 
-    # fold the pad and the sampler input on the sampling instants
+    # Fold the pad and the sampler input on the sampling instants
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=80)
     grid, traces = folded(time, wave["v(pad_dq)"], instants - delay)
     axes[0].plot(grid * 1e12, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
-    axes[0].axhline(np.median(wave["v(vref)"]) * 1e3, color="tab:red", linewidth=1)
+    axes[0].axhline(lane.vref_level(run) * 1e3, color="tab:red", linewidth=1)
     axes[0].set(title="DQ pad", xlabel="time from sampling instant (ps)", ylabel="mV")
     grid, traces = folded(time, wave["v(dq_s)"] - wave["v(dq_sb)"], instants)
     axes[1].plot(grid * 1e12, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
@@ -51,12 +49,10 @@ def plot(raw, corner_name, bursts, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the pad and sampler eyes of a lane run")
-    parser.add_argument("raw")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--bursts", type=int, default=4)
+    parser.add_argument("folder", help="run folder of the lane bench, holding lane.raw and lane_timing.json")
     parser.add_argument("--output", default=str(spice.ROOT / "doc" / "plots" / "eye_tt.png"))
     arguments = parser.parse_args(argv)
-    plot(Path(arguments.raw), arguments.corner, arguments.bursts, arguments.output)
+    plot(Path(arguments.folder), arguments.output)
 
 
 if __name__ == "__main__":

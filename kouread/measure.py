@@ -182,3 +182,37 @@ def energy_per_bit(power_watts, bit_rate):
     if bit_rate <= 0:
         raise ValueError(f"bit rate must be positive, got {bit_rate!r}")
     return power_watts / bit_rate
+
+
+def window_power(time, supplies, windows):
+    """Power drawn from several supplies, averaged over a set of windows.
+
+    supplies holds (voltage, current, share) per supply, each current a source's branch current as
+    average_power takes it and share the fraction charged to this slice. Each window counts by its
+    length, so the result is the total energy inside the windows over their total length.
+    """
+    if len(supplies) == 0:
+        raise ValueError("no supplies given")
+    if len(windows) == 0:
+        raise ValueError("no windows given")
+    energy, span = 0.0, 0.0
+    for start, stop in windows:
+        start, stop = _number("start", start), _number("stop", stop)
+        for voltage, current, share in supplies:
+            share = _number("share", share)
+            if share < 0:
+                raise ValueError(f"a supply's share must not be negative, got {share!r}")
+            energy += share * average_power(time, voltage, current, start, stop) * (stop - start)
+        span += stop - start
+    return energy / span
+
+
+def margin_error_pct(model, transistor):
+    """|model - transistor| / transistor in percent, each margin the worse of its (setup, hold) pair."""
+    if len(model) != 2 or len(transistor) != 2:
+        raise ValueError("margins come as (setup, hold) pairs")
+    model_worst = min(_number("model margin", value) for value in model)
+    transistor_worst = min(_number("transistor margin", value) for value in transistor)
+    if transistor_worst <= 0:
+        raise ValueError(f"the transistor margin {transistor_worst:g} is not positive, so no relative error exists")
+    return abs(model_worst - transistor_worst) / transistor_worst * 100.0

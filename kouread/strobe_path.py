@@ -1,15 +1,15 @@
 """Divider edges against strobe edges at the ends of the strobe code."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, scan, spice
+from . import lane, measure, spice
 
-BURSTS = 2
 CODES = (0, 127)
 PHASES = {"c2_0": 1, "c2_1": 1, "c4_0": 2, "c4_1": 2, "c4_2": 2, "c4_3": 2}
 RUNT = 0.9
@@ -51,23 +51,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="count divider edges against strobe edges at strobe codes 0 and 127")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", type=float)
+    parser.add_argument("--lane", help="finished lane run whose codes and read timing are kept (default: the corner's)")
     arguments = parser.parse_args(argv)
-    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
-    if arguments.wire is not None and "SIGNOFF_CORNER" not in os.environ:
-        corner = corner.with_params(wire=arguments.wire)
+    corner, lane_folder = lane.corner_and_folder(arguments.corner, arguments.wire)
+    lane_folder = Path(arguments.lane or lane_folder)
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "strobe_path" / corner.name)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # gate timing as the lane's first run sets it
-    tables = lane.Tables()
-    tables.gate_s = scan.gate_table(corner, folder)
-    tables.strobe_s = np.zeros(128)
-    first = lane.first_codes(corner, tables)
+    # Keep the trained gate timing, VREF and deskew of the lane run; move only the strobe code
+    from .model import params as model_params
+    from .model.link import Link
+
+    try:
+        timing, trained = lane.load_timing(lane_folder), lane.load_codes(lane_folder)
+        params = model_params.load(lane_folder / "model_params.json")
+    except (lane.LaneError, model_params.ParamError, OSError) as error:
+        say(f"FAIL no finished lane run in {lane_folder}: {error}")
+        return 1
+    say(f"lane run {lane_folder}: codes {trained.line()}")
 
     figures, failures = {}, []
     for code in CODES:
-        codes = lane.Codes(vref=first.vref, deskew=0, strobe=code, gate=first.gate)
-        run = lane.simulate(corner, folder, codes, BURSTS, f"code{code}")
+        codes = dataclasses.replace(trained, strobe=code)
+        link = Link(params)
+        run = lane.simulate(corner, folder / f"code{code}", codes, timing, lane.word_reach(link, codes),
+                            link.gate_delay_ps(codes.gate) * 1e-12)
         found = divider_figures(run, code)
         figures.update(found)
         for burst in run.schedule:

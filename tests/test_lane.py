@@ -1,21 +1,33 @@
 """Lane measurement tests."""
 
+import json
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
-from kouread import eyes, lane, scan, stimulus
+from kouread import eyes, lane, measure, spice, stimulus
+from kouread.liberty import Flop, Table
+from kouread.model import params as model_params
+from kouread.model import synthetic
+from kouread.model.link import Link
 
 PS = 1e-12
 UI = lane.UI
 STEP = 0.5 * PS
 RISE = 8 * PS
 DELAY = 215 * PS
+LATENCY = 1.1e-9
 VDD = 0.7
 VDDQ = 0.5
 VREF = 0.3
 PAD_LOW, PAD_HIGH = 0.1, 0.5
 WORD_LAG = 100 * PS
 ALTERNATING = np.array([1, 0] * 16)
+SETUP = 4.5 * PS
+HOLD = 2.5 * PS
+AGGRESSOR_SEED = 0x5A
 
 
 def square(time, toggles, start=0, low=0.0, high=VDD):
@@ -66,11 +78,20 @@ def word_times(burst):
     return burst.data_start + DELAY + WORD_LAG + UI * 8 * (np.arange(stimulus.BURST_LENGTH // 8) + 1)
 
 
-def synthetic_run(bursts=2, pattern=None, lag=0.0, moves=None, drop=None, strobe=True, glitch=True):
+def aggressor_pattern(count):
+    return np.array([(AGGRESSOR_SEED >> (index % 8)) & 1 for index in range(count)], dtype=np.uint8)
+
+
+def synthetic_timing(bursts):
+    return lane.Timing(read_delay=LATENCY, gate_rise=[0.5e-9] * bursts, gate_fall=[4.5e-9] * bursts, reset_width=1e-9,
+                       cycles=tuple(3 * index for index in range(bursts)))
+
+
+def synthetic_run(bursts=2, pattern=None, lag=0.0, moves=None, drop=None, strobe=True, glitch=True, latency=LATENCY):
     """A lane run with known answers: the sampler sees the pad pattern DELAY later, strobes sit mid-bit."""
-    plan = stimulus.schedule(bursts=bursts, latency=lane.LATENCY)
+    plan = stimulus.schedule(bursts=bursts, latency=latency)
     schedule = list(plan.bursts)
-    stop = schedule[-1].postamble_end + 1e-9
+    stop = schedule[-1].postamble_end + 2e-9
     time = STEP * np.arange(int(round(stop / STEP)) + 1)
     wave = {"time": time}
 
@@ -93,7 +114,7 @@ def synthetic_run(bursts=2, pattern=None, lag=0.0, moves=None, drop=None, strobe
             rises_r += list(edges[0::2])
             rises_f += list(edges[1::2])
         rises_r.append(schedule[0].preamble_start + 100 * PS)
-        rises_f.append(schedule[-1].postamble_end + 0.6e-9)
+        rises_f.append(schedule[-1].postamble_end + 1.5e-9)
     wave["v(clk_r)"] = square(time, pulses(rises_r))
     wave["v(clk_f)"] = square(time, pulses(rises_f))
     wave["v(dqs_in)"] = wave["v(clk_r)"].copy()
@@ -112,15 +133,21 @@ def synthetic_run(bursts=2, pattern=None, lag=0.0, moves=None, drop=None, strobe
                 values.append(bits[8 * word + bit])
         wave[f"v(q{bit})"] = square(time, bit_toggles(times, values, start=1), start=1)
 
+    # Flag the first word of each burst
+    flags = [moment for burst in schedule for moment in (word_times(burst)[0] - 40 * PS, word_times(burst)[1] - 40 * PS)]
+    wave["v(fw)"] = square(time, flags)
+
+    # Run the aggressor on the bit grid of the first burst
+    slots = schedule[0].data_start + UI * np.arange(int((stop - schedule[0].data_start) / UI))
+    wave["v(agg_in_src)"] = square(time, bit_toggles(slots, aggressor_pattern(len(slots))))
+
     # Draw constant supply currents, negative while the sources deliver
     wave["i(vdq)"] = np.full_like(time, -1e-3)
     wave["i(vdqs)"] = np.full_like(time, -8e-3)
     wave["i(vqdac)"] = np.full_like(time, -0.1e-3)
-    return lane.Run(schedule, plan.bits.copy(), wave, VDD, VDDQ)
-
-
-def tables(strobe_s=None, deskew_s=None):
-    return lane.Tables(strobe_s=strobe_s, deskew_s=deskew_s, setup_ps=lane.SETUP_PS, hold_ps=lane.HOLD_PS)
+    timing = synthetic_timing(bursts)
+    timing.read_delay = latency
+    return lane.Run(schedule, plan.bits.copy(), wave, VDD, VDDQ, timing)
 
 
 def broken(run, name, how):
@@ -133,7 +160,7 @@ def broken(run, name, how):
     else:
         wave[name] = wave[name].copy()
         wave[name][len(wave[name]) // 2] = np.nan
-    return lane.Run(run.schedule, run.sent, wave, run.vdd, run.vddq)
+    return lane.Run(run.schedule, run.sent, wave, run.vdd, run.vddq, run.timing)
 
 
 # Received words
@@ -312,15 +339,15 @@ def test_path_delay_rejects_garbled_waves(name, how):
 def test_edge_sides_subtract_the_sampler_window():
     print("lane: mid-bit strobe gives half a UI less setup and hold")
     run = synthetic_run()
-    setup, hold = lane.edge_sides(run, tables())
-    assert setup == pytest.approx(UI / 2 - lane.SETUP_PS * PS, abs=1e-3 * PS)
-    assert hold == pytest.approx(UI / 2 - lane.HOLD_PS * PS, abs=1e-3 * PS)
+    setup, hold = lane.edge_sides(run, SETUP, HOLD)
+    assert setup == pytest.approx(UI / 2 - SETUP, abs=1e-3 * PS)
+    assert hold == pytest.approx(UI / 2 - HOLD, abs=1e-3 * PS)
 
 
 def test_edge_sides_follow_a_later_strobe():
     print("lane: strobe 5 ps later")
-    setup, hold = lane.edge_sides(synthetic_run(), tables())
-    later_setup, later_hold = lane.edge_sides(synthetic_run(lag=5 * PS), tables())
+    setup, hold = lane.edge_sides(synthetic_run(), SETUP, HOLD)
+    later_setup, later_hold = lane.edge_sides(synthetic_run(lag=5 * PS), SETUP, HOLD)
     assert later_setup - setup == pytest.approx(5 * PS, abs=1e-3 * PS)
     assert later_hold - hold == pytest.approx(-5 * PS, abs=1e-3 * PS)
 
@@ -329,23 +356,23 @@ def test_edge_sides_follow_a_later_strobe():
 def test_edge_sides_pick_the_worst_edge_in_either_order(first, last):
     print(f"lane: edge 1 moved {first} ps, edge 30 moved {last} ps")
     run = synthetic_run(pattern=ALTERNATING, moves={1: first * PS, 30: last * PS})
-    setup, hold = lane.edge_sides(run, tables())
-    assert setup == pytest.approx(UI / 2 - 7 * PS - lane.SETUP_PS * PS, abs=1e-3 * PS)
-    assert hold == pytest.approx(UI / 2 - 7 * PS - lane.HOLD_PS * PS, abs=1e-3 * PS)
+    setup, hold = lane.edge_sides(run, SETUP, HOLD)
+    assert setup == pytest.approx(UI / 2 - 7 * PS - SETUP, abs=1e-3 * PS)
+    assert hold == pytest.approx(UI / 2 - 7 * PS - HOLD, abs=1e-3 * PS)
 
 
 def test_edge_sides_reject_no_strobe_edge():
     print("lane: gate never opened must fail")
     run = synthetic_run(strobe=False)
     with pytest.raises(ValueError):
-        lane.edge_sides(run, tables())
+        lane.edge_sides(run, SETUP, HOLD)
 
 
 # Lane figures
 
 def test_lane_figures_energy_per_bit():
     print("lane: constant supply currents")
-    figures = lane.lane_figures(synthetic_run(), tables())
+    figures = lane.lane_figures(synthetic_run(), SETUP, HOLD)
     expected = (0.7 * 1e-3 + 0.5 * 0.1e-3 + 0.7 * 8e-3 / 8) / 16e9 / PS
     assert figures["energy_pj_per_bit"] == pytest.approx(expected, rel=1e-6)
     assert figures["energy_pj_per_bit"] > 0
@@ -353,21 +380,21 @@ def test_lane_figures_energy_per_bit():
 
 def test_lane_figures_energy_follows_each_supply():
     print("lane: strobe current shared, DAC on vddq")
-    base = lane.lane_figures(synthetic_run(), tables())["energy_pj_per_bit"]
+    base = lane.lane_figures(synthetic_run(), SETUP, HOLD)["energy_pj_per_bit"]
     run = synthetic_run()
     run.wave["i(vdqs)"] = run.wave["i(vdqs)"] * 2
-    more_strobe = lane.lane_figures(run, tables())["energy_pj_per_bit"]
+    more_strobe = lane.lane_figures(run, SETUP, HOLD)["energy_pj_per_bit"]
     assert more_strobe - base == pytest.approx(0.7 * 8e-3 / 8 / 16e9 / PS, rel=1e-6)
     run = synthetic_run()
     run.wave["i(vqdac)"] = run.wave["i(vqdac)"] * 2
-    more_dac = lane.lane_figures(run, tables())["energy_pj_per_bit"]
+    more_dac = lane.lane_figures(run, SETUP, HOLD)["energy_pj_per_bit"]
     assert more_dac - base == pytest.approx(0.5 * 0.1e-3 / 16e9 / PS, rel=1e-6)
 
 
 def test_lane_figures_other_figures():
     print("lane: clean run figures")
     run = synthetic_run()
-    figures = lane.lane_figures(run, tables())
+    figures = lane.lane_figures(run, SETUP, HOLD)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] == 64
     assert figures["bit0_edge_index"] == 0
@@ -375,8 +402,19 @@ def test_lane_figures_other_figures():
     assert figures["dq_path_delay_ps"] == pytest.approx(215, abs=1e-3)
     assert figures["vref_mv"] == pytest.approx(300, abs=1e-6)
     assert figures["eye_height_mv"] == pytest.approx(400, abs=1e-3)
-    assert figures["margin_setup_ps"] == pytest.approx(UI / 2 / PS - lane.SETUP_PS, abs=1e-3)
-    assert figures["margin_hold_ps"] == pytest.approx(UI / 2 / PS - lane.HOLD_PS, abs=1e-3)
+    assert figures["margin_setup_ps"] == pytest.approx((UI / 2 - SETUP) / PS, abs=1e-3)
+    assert figures["margin_hold_ps"] == pytest.approx((UI / 2 - HOLD) / PS, abs=1e-3)
+
+
+def test_lane_figures_count_a_flipped_word_bit():
+    print("lane: q3 of the second word inverted gives one bit error")
+    run = synthetic_run()
+    moment = word_times(run.schedule[0])[1]
+    wrong = run.sent[8 + 3]
+    run.wave["v(q3)"] = np.where(np.abs(run.wave["time"] - moment) < 10 * PS, (1 - wrong) * VDD, run.wave["v(q3)"])
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["bit_errors"] == 1
+    assert figures["bits_compared"] == 64
 
 
 @pytest.mark.parametrize("name", ["i(vdq)", "i(vdqs)", "i(vqdac)"])
@@ -384,8 +422,517 @@ def test_lane_figures_other_figures():
 def test_lane_figures_reject_garbled_currents(name, how):
     print(f"lane: {name} {how} must fail")
     run = broken(synthetic_run(), name, how)
+    if how == "missing":
+        with pytest.raises(KeyError):
+            lane.lane_figures(run, SETUP, HOLD)
+        return
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert "energy_pj_per_bit" not in figures
+    assert "energy_pj_per_bit" in lane.missing_figures(figures, flop=False)
+
+
+# Energy windows
+
+def followed(burst):
+    """Bit 0 at the pad to the burst's fourth word strobe, from the synthetic run's own construction."""
+    return burst.data_start, word_times(burst)[-1]
+
+
+def test_burst_windows_run_from_bit0_at_the_pad_to_the_last_word_strobe():
+    print("lane: windows from bit 0 at the pad to the fourth wstb")
+    run = synthetic_run()
+    windows = lane.burst_windows(run)
+    assert len(windows) == 2
+    for window, burst in zip(windows, run.schedule):
+        assert window == pytest.approx(followed(burst), abs=1e-3 * PS)
+        assert window[1] - window[0] == pytest.approx(DELAY + WORD_LAG + 32 * UI, abs=1e-3 * PS)
+
+
+def test_energy_window_shifted_by_the_path_delay_changes_the_figure():
+    print("lane: 10 mA inside the followed windows, 1 mA outside")
+    run = synthetic_run()
+    time = run.wave["time"]
+    inside = np.zeros_like(time, dtype=bool)
+    for burst in run.schedule:
+        start, stop = followed(burst)
+        inside |= (time >= start) & (time <= stop)
+    run.wave["i(vdq)"] = np.where(inside, -10e-3, -1e-3)
+    shared = 0.5 * 0.1e-3 + 0.7 * 8e-3 / 8
+
+    # The followed windows see the burst current all through
+    windows = lane.burst_windows(run)
+    assert lane.supply_power(run, windows) == pytest.approx(0.7 * 10e-3 + shared, rel=1e-3)
+
+    # Windows timed a path delay earlier lose 215 of 2315 ps of it
+    early = [(start - DELAY, stop - DELAY) for start, stop in windows]
+    length = DELAY + WORD_LAG + 32 * UI
+    expected = 0.7 * (10e-3 * (length - DELAY) + 1e-3 * DELAY) / length + shared
+    assert lane.supply_power(run, early) == pytest.approx(expected, rel=1e-3)
+    assert lane.supply_power(run, windows) - lane.supply_power(run, early) > 0.05 * lane.supply_power(run, early)
+
+
+def test_burst_windows_reject_a_missing_word_strobe():
+    print("lane: three word strobes in the last burst must fail")
+    run = synthetic_run()
+    last = word_times(run.schedule[-1])[-1]
+    run.wave["v(wstb)"] = np.where(np.abs(run.wave["time"] - last - 25 * PS) < 40 * PS, 0.0, run.wave["v(wstb)"])
+    with pytest.raises(ValueError, match="word strobes"):
+        lane.burst_windows(run)
+
+
+def test_window_power_weights_windows_by_length():
+    print("measure: 1 W over 1 ns and 3 W over 3 ns average 2.5 W")
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, -1.0, -3.0)
+    supplies = [(np.ones_like(time), current, 1.0)]
+    power = measure.window_power(time, supplies, [(1e-9, 2e-9), (6e-9, 9e-9)])
+    assert power == pytest.approx(2.5, rel=1e-3)
+    assert measure.window_power(time, [(np.ones_like(time), current, 0.5)], [(6e-9, 9e-9)]) == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("windows", [[], [(2e-9, 1e-9)], [(1e-9, 20e-9)], [(np.nan, 1e-9)]])
+def test_window_power_rejects_bad_windows(windows):
+    print(f"measure: windows {windows} must fail")
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.window_power(time, [(np.ones_like(time), -np.ones_like(time), 1.0)], windows)
+
+
+# Word handover into the FIFO flops
+
+def flat(value):
+    axis = np.array([1.0, 100.0])
+    return Table(axis, axis, np.full((2, 2), float(value)))
+
+
+def fifo_flop():
+    """Setup 10 ps rising, 6 ps falling; hold 3 ps rising, 5 ps falling; no slew dependence."""
+    return Flop("tt", 0.5, 0.5, {"rise": flat(10.0), "fall": flat(6.0)}, {"rise": flat(3.0), "fall": flat(5.0)})
+
+
+def handover_run(moves=None, fw_move=0.0):
+    """Four words 500 ps apart, every q bit toggling 40 ps before each wstb (rising on words 0 and 2).
+
+    moves maps (bit, word) to a shift of that bit's edge at that word; fw_move shifts fw's rise.
+    """
+    plan = stimulus.schedule(bursts=1, latency=LATENCY)
+    burst = plan.bursts[0]
+    strobes = burst.data_start + 0.5e-9 * (np.arange(4) + 1)
+    time = STEP * np.arange(int(round((strobes[-1] + 1e-9) / STEP)) + 1)
+    wave = {"time": time, "v(wstb)": square(time, pulses(strobes, 50 * PS))}
+    for bit in range(8):
+        edges = [moment - 40 * PS + (moves or {}).get((bit, word), 0.0) for word, moment in enumerate(strobes)]
+        wave[f"v(q{bit})"] = square(time, edges)
+    wave["v(fw)"] = square(time, [strobes[0] - 40 * PS + fw_move, strobes[1] - 40 * PS])
+    return lane.Run([burst], burst.bits, wave, VDD, VDDQ)
+
+
+def test_word_handover_reads_the_known_margins():
+    print("lane: q and fw 40 ps ahead of wstb, next change 460 ps after")
+    worst = lane.word_handover(handover_run(), fifo_flop())
+    assert worst["q"][0] == pytest.approx(40 * PS - 10 * PS, abs=0.05 * PS)
+    assert worst["q"][1] == pytest.approx(460 * PS - 5 * PS, abs=0.05 * PS)
+    assert worst["fw"][0] == pytest.approx(30 * PS, abs=0.05 * PS)
+    assert worst["fw"][1] == pytest.approx(455 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("first, second", [(25, 10), (10, 25)])
+def test_word_handover_picks_the_worst_setup_in_either_order(first, second):
+    print(f"lane: q2 falling {first} ps late at word 1, q6 falling {second} ps late at word 3")
+    run = handover_run({(2, 1): first * PS, (6, 3): second * PS})
+    setup, _ = lane.word_handover(run, fifo_flop())["q"]
+    assert setup == pytest.approx((40 - 25 - 6) * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("first, second", [(400, 380), (380, 400)])
+def test_word_handover_picks_the_worst_hold_in_either_order(first, second):
+    print(f"lane: q5 rising {first} ps early at word 2, q1 rising {second} ps early")
+    run = handover_run({(5, 2): -first * PS, (1, 2): -second * PS})
+    _, hold = lane.word_handover(run, fifo_flop())["q"]
+    assert hold == pytest.approx((460 - 400 - 3) * PS, abs=0.05 * PS)
+
+
+def test_word_handover_keeps_fw_apart_from_q():
+    print("lane: fw rising 30 ps late touches only the fw margin")
+    worst = lane.word_handover(handover_run(fw_move=30 * PS), fifo_flop())
+    assert worst["fw"][0] == pytest.approx((10 - 10) * PS, abs=0.05 * PS)
+    assert worst["q"][0] == pytest.approx(30 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("name, how", [("v(wstb)", "missing"), ("v(wstb)", "nan"), ("v(q3)", "short"),
+                                       ("v(fw)", "missing"), ("v(q0)", "nan")])
+def test_word_handover_rejects_garbled_waves(name, how):
+    print(f"lane: {name} {how} must fail")
     with pytest.raises((KeyError, ValueError)):
-        lane.lane_figures(run, tables())
+        lane.word_handover(broken(handover_run(), name, how), fifo_flop())
+
+
+@pytest.mark.parametrize("name", ["v(wstb)", "v(fw)"])
+def test_word_handover_rejects_a_flat_line(name):
+    print(f"lane: {name} flat must fail")
+    run = handover_run()
+    run.wave[name] = np.zeros_like(run.wave["time"])
+    with pytest.raises(ValueError):
+        lane.word_handover(run, fifo_flop())
+
+
+def test_word_handover_rejects_a_slew_outside_the_liberty_table():
+    print("lane: a 200 ps q edge lies outside the table")
+    run = handover_run()
+    time = run.wave["time"]
+    edge = run.schedule[0].data_start + 0.5e-9 - 40 * PS
+    run.wave["v(q4)"] = VDD * np.clip((time - edge) / (250 * PS) + 0.5, 0, 1)
+    with pytest.raises(ValueError):
+        lane.word_handover(run, fifo_flop())
+
+
+# Stimulus and code files
+
+def ngspice_levels(folder, codes):
+    """DC level of every code source of benches/lane.sp with the code file written for codes."""
+    (folder / lane.CODES_FILE).write_text(lane.codes_text(codes, fifo_flop()))
+    sources = [line for line in lane.DECK.read_text().splitlines() if re.match(r"^V[vdsg]\d ", line)]
+    nodes = [line.split()[1] for line in sources]
+    deck = ["code levels", ".param vdd=0.7", f".include {lane.CODES_FILE}"] + sources
+    deck += [f"R{node} {node} 0 1k" for node in nodes]
+    deck += [".control", "op", "print " + " ".join(f"v({node})" for node in nodes), "quit", ".endc", ".end"]
+    (folder / "levels.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^v\((\w+)\)\s*=\s*([-+0-9.eE]+)", done.stdout)}
+    missing = [node for node in nodes if node not in found]
+    assert not missing, done.stdout + done.stderr
+    return found
+
+
+def test_code_file_sets_the_dc_level_of_every_code_bit(tmp_path):
+    print("lane: vref 37, deskew 18, strobe 83, gate 6 through the deck's sources in ngspice")
+    levels = ngspice_levels(tmp_path, lane.Codes(vref=37, deskew=18, strobe=83, gate=6))
+    expected = {"v": 0b100101, "d": 0b10010, "s": 0b1010011, "g": 0b0110}
+    widths = {"v": 6, "d": 5, "s": 7, "g": 4}
+    assert len(levels) == sum(widths.values())
+    for prefix, value in expected.items():
+        for bit in range(widths[prefix]):
+            assert levels[f"{prefix}{bit}_src"] == pytest.approx(0.7 * ((value >> bit) & 1), abs=1e-9), (prefix, bit)
+
+
+def test_code_file_carries_the_vref_code_and_the_fifo_loads():
+    print("lane: vref_code and the flop pin loads in the code file")
+    text = lane.codes_text(lane.Codes(vref=42, deskew=0, strobe=1, gate=15), fifo_flop())
+    assert ".param vref_code=42" in text
+    assert ".param fifo_d_cap=0.5f" in text
+    assert ".param fifo_clk_cap=0.5f" in text
+    assert ".param gate_b0=1 gate_b1=1 gate_b2=1 gate_b3=1" in text
+    assert "pwl" not in text.lower()
+
+
+@pytest.mark.parametrize("name, value", [("vref", 64), ("deskew", 32), ("strobe", 128), ("gate", -1), ("gate", 2.0)])
+def test_code_file_rejects_codes_out_of_range(name, value):
+    print(f"lane: {name} {value} must fail")
+    codes = lane.Codes(vref=31, deskew=0, strobe=36, gate=9)
+    setattr(codes, name, value)
+    with pytest.raises(lane.LaneError):
+        lane.codes_text(codes, fifo_flop())
+
+
+LOGIC_TIMING = lane.Timing(read_delay=3.15e-9, gate_rise=[2.0e-9, 2.125e-9, 1.875e-9, 2.25e-9],
+                           gate_fall=[6.0e-9, 6.125e-9, 5.875e-9, 6.25e-9], reset_width=36e-9, cycles=(0, 3, 6, 9))
+
+
+def pwl_of(text, name):
+    """Times and levels of one PWL source in a stimulus text."""
+    block = re.search(rf"(?ms)^V{name} {name}_src 0 pwl\((.*?)\)", text)
+    assert block, f"no source V{name}"
+    numbers = block.group(1).replace("+", " ").replace("p", "e-12").split()
+    values = np.array(numbers, dtype=float)
+    return values[0::2], values[1::2]
+
+
+def pwl_crossings(text, name, direction):
+    times, levels = pwl_of(text, name)
+    grid = np.linspace(0, times[-1] + 1e-9, 400001)
+    return measure.crossings(grid, np.interp(grid, times, levels), VDD / 2, direction)
+
+
+def stimulus_for(timing):
+    schedule = list(lane.read_plan(timing).bursts)
+    stop = lane.stop_time(schedule, timing, 3.0e-9, 1.5e-9)
+    return schedule, stop, lane.stimulus_text(schedule, timing, VDD, stop)
+
+
+def test_read_plan_puts_reads_on_the_clk_grid_from_the_phy_rst_release():
+    print("lane: phy_rst released at 2 ns, first rd_cmd on that edge, one every 6 ns")
+    schedule = list(lane.read_plan(LOGIC_TIMING).bursts)
+    assert [burst.request for burst in schedule] == pytest.approx([2e-9, 8e-9, 14e-9, 20e-9], abs=1e-15)
+    assert [burst.preamble_start - burst.request for burst in schedule] == pytest.approx([3.15e-9] * 4, abs=1e-15)
+
+
+def test_stimulus_drives_gate_req_at_the_logic_times():
+    print("lane: gate_req rises and falls at each read's own times after its rd_cmd")
+    schedule, _, text = stimulus_for(LOGIC_TIMING)
+    rises = pwl_crossings(text, "gate_req", "rise")
+    falls = pwl_crossings(text, "gate_req", "fall")
+    requests = np.array([burst.request for burst in schedule])
+    assert rises - requests == pytest.approx(LOGIC_TIMING.gate_rise, abs=0.01 * PS)
+    assert falls - requests == pytest.approx(LOGIC_TIMING.gate_fall, abs=0.01 * PS)
+
+
+def test_stimulus_holds_phy_rst_from_the_start_to_its_release_only():
+    print("lane: phy_rst high from the operating point, released at 2 ns, then low for good")
+    schedule, _, text = stimulus_for(LOGIC_TIMING)
+    times, levels = pwl_of(text, "rst")
+    assert levels[0] == pytest.approx(VDD)
+    assert pwl_crossings(text, "rst", "fall") == pytest.approx([2e-9], abs=0.01 * PS)
+    assert len(pwl_crossings(text, "rst", "rise")) == 0
+    assert pwl_crossings(text, "gate_req", "rise")[0] > 2e-9 + 1e-9
+    assert "36 ns wide" in text
+
+
+def test_stimulus_starts_each_preamble_a_read_delay_after_rd_cmd():
+    print("lane: DRAM enables rise 3.15 ns after each rd_cmd, data 500 ps later")
+    schedule, stop, text = stimulus_for(LOGIC_TIMING)
+    enables = pwl_crossings(text, "dq_oe", "rise")
+    assert enables == pytest.approx([burst.request + 3.15e-9 for burst in schedule], abs=0.01 * PS)
+    strobe = pwl_crossings(text, "dqs_t_in", "rise")
+    assert len(strobe) == 4 * 16
+    assert strobe[0] == pytest.approx(schedule[0].request + 3.65e-9, abs=0.01 * PS)
+    assert f".param lane_stop={stop * 1e12:.1f}p" in text
+
+
+def test_stimulus_gives_the_gate_req_edges_a_real_ramp():
+    print("lane: gate_req ramps over 20 ps")
+    _, _, text = stimulus_for(LOGIC_TIMING)
+    times, levels = pwl_of(text, "gate_req")
+    ramps = np.diff(times)[np.abs(np.diff(levels)) > 0]
+    assert ramps == pytest.approx([20 * PS] * 8, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("reach, gate_delay, after", [(4.0e-9, 0.1e-9, "wstb"), (2.5e-9, 1.5e-9, "freeze")])
+def test_stop_time_covers_the_last_word_strobe_and_the_freeze(reach, gate_delay, after):
+    print(f"lane: reach {reach * 1e9:g} ns, gate delay {gate_delay * 1e9:g} ns: run ends after the {after}")
+    schedule = list(lane.read_plan(LOGIC_TIMING).bursts)
+    stop = lane.stop_time(schedule, LOGIC_TIMING, reach, gate_delay)
+    last = schedule[-1]
+    expected = {"wstb": last.data_start + reach + 0.3e-9, "freeze": last.request + 6.25e-9 + gate_delay + 1.0e-9}[after]
+    assert stop == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("reach, gate_delay", [(0.0, 1e-9), (-1e-9, 1e-9), (float("nan"), 1e-9), (2e-9, 0.0),
+                                               (2e-9, float("inf"))])
+def test_stop_time_rejects_a_bad_reach_or_gate_delay(reach, gate_delay):
+    print(f"lane: reach {reach}, gate delay {gate_delay} must fail")
+    with pytest.raises(lane.LaneError):
+        lane.stop_time(list(lane.read_plan(LOGIC_TIMING).bursts), LOGIC_TIMING, reach, gate_delay)
+
+
+def test_word_reach_is_the_model_last_wstb_fall():
+    print("lane: synthetic set, last edge 31 UI after the first, plus wstb delay and width")
+    link = Link(model_params.parse(synthetic.params()))
+    codes = lane.Codes(vref=32, deskew=0, strobe=40, gate=10)
+    first = link.clock_lag_ps + link.strobe_shift_ps(40)
+    capture = link.params.capture
+    expected = first + 31 * 62.5 + link.params.rx.duty_error_ps + capture.wstb_delay_ps + capture.wstb_width_ps
+    assert lane.word_reach(link, codes) == pytest.approx(expected * PS, abs=1e-3 * PS)
+    later = lane.word_reach(link, lane.Codes(vref=32, deskew=0, strobe=80, gate=10))
+    assert later - lane.word_reach(link, codes) == pytest.approx((link.strobe_shift_ps(80) - link.strobe_shift_ps(40)) * PS,
+                                                                   abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("change", ["three rises", "fall before rise", "cycles 4 apart", "no reset", "overlap"])
+def test_read_plan_rejects_bad_timing(change):
+    print(f"lane: {change} must fail")
+    timing = lane.Timing(read_delay=3.15e-9, gate_rise=[2e-9] * 4, gate_fall=[6e-9] * 4, reset_width=36e-9)
+    if change == "three rises":
+        timing.gate_rise = [2e-9] * 3
+    elif change == "fall before rise":
+        timing.gate_fall = [6e-9, 1e-9, 6e-9, 6e-9]
+    elif change == "cycles 4 apart":
+        timing.cycles = (0, 4, 8, 12)
+    elif change == "no reset":
+        timing.reset_width = 0.0
+    else:
+        timing.gate_fall = [8.5e-9] * 4
+    with pytest.raises(lane.LaneError):
+        stimulus_for(timing)
+
+
+# Training result
+
+def training_result(**changes):
+    reads = [{"cycle": 3 * index, "gate_req_rise_ps": 2000.0 + 125 * index, "gate_req_fall_ps": 6000.0 + 125 * index}
+             for index in range(4)]
+    result = {"train_done": True, "read_delay_ps": 3150.0, "phy_rst_bringup_cycles": 18, "reads": reads,
+              "codes": {"strobe": 37, "gate_code": 9, "coarse": 1, "vref": [30, 31, 32, 33, 34, 35, 36, 37],
+                        "deskew": [2, 0, 0, 0, 0, 0, 0, 0]}}
+    result.update(changes)
+    return result
+
+
+def test_timing_and_codes_come_from_the_training_result():
+    print("lane: gate_req times in s, phy_rst 18 cycles, DQ 0's VREF and deskew")
+    timing = lane.timing_of(training_result())
+    assert timing.gate_rise == pytest.approx([2.0e-9, 2.125e-9, 2.25e-9, 2.375e-9], abs=1e-15)
+    assert timing.gate_fall == pytest.approx([6.0e-9, 6.125e-9, 6.25e-9, 6.375e-9], abs=1e-15)
+    assert timing.reset_width == pytest.approx(36e-9, abs=1e-15)
+    assert timing.read_delay == pytest.approx(3.15e-9, abs=1e-15)
+    assert timing.cycles == (0, 3, 6, 9)
+    codes = lane.codes_of(training_result())
+    assert (codes.vref, codes.deskew, codes.strobe, codes.gate) == (30, 2, 37, 9)
+
+
+@pytest.mark.parametrize("changes", [{"reads": []}, {"phy_rst_bringup_cycles": None}, {"phy_rst_bringup_cycles": 0}])
+def test_timing_rejects_an_incomplete_result(changes):
+    print(f"lane: {changes} must fail")
+    with pytest.raises(lane.LaneError):
+        lane.timing_of(training_result(**changes))
+
+
+@pytest.mark.parametrize("field, value", [("gate_req_rise_ps", None), ("gate_req_fall_ps", "late"),
+                                          ("gate_req_rise_ps", float("nan")), ("cycle", None)])
+def test_timing_rejects_a_garbled_read(field, value):
+    print(f"lane: read 2 with {field} = {value!r} must fail")
+    result = training_result()
+    result["reads"][2][field] = value
+    with pytest.raises(lane.LaneError):
+        lane.timing_of(result)
+
+
+@pytest.mark.parametrize("codes", [{}, {"strobe": 37, "gate_code": 9, "vref": [], "deskew": [0]},
+                                   {"strobe": 128, "gate_code": 9, "vref": [30], "deskew": [0]}])
+def test_codes_reject_a_garbled_result(codes):
+    print(f"lane: codes {codes} must fail")
+    with pytest.raises(lane.LaneError):
+        lane.codes_of(training_result(codes=codes))
+
+
+def test_saved_timing_and_codes_read_back(tmp_path):
+    print("lane: timing and codes saved beside the deck come back unchanged")
+    corner = spice.corners()["tt"]
+    codes = lane.Codes(vref=41, deskew=3, strobe=77, gate=12)
+    lane.save_timing(tmp_path, LOGIC_TIMING, corner, codes)
+    timing = lane.load_timing(tmp_path)
+    assert timing.gate_rise == pytest.approx(LOGIC_TIMING.gate_rise, abs=1e-18)
+    assert timing.gate_fall == pytest.approx(LOGIC_TIMING.gate_fall, abs=1e-18)
+    assert (timing.read_delay, timing.reset_width, timing.cycles) == (3.15e-9, 36e-9, (0, 3, 6, 9))
+    assert lane.load_codes(tmp_path) == codes
+
+
+@pytest.mark.parametrize("how", ["missing", "not json", "no codes", "code too wide", "no timing"])
+def test_saved_timing_rejects_a_garbled_file(tmp_path, how):
+    print(f"lane: timing file {how} must fail")
+    lane.save_timing(tmp_path, LOGIC_TIMING, spice.corners()["tt"], lane.Codes(vref=41, deskew=3, strobe=77, gate=12))
+    path = tmp_path / lane.TIMING_FILE
+    data = json.loads(path.read_text())
+    if how == "missing":
+        path.unlink()
+    elif how == "not json":
+        path.write_text(path.read_text()[:-20])
+    elif how == "no codes":
+        del data["codes"]
+    elif how == "code too wide":
+        data["codes"]["deskew"] = 32
+    else:
+        del data["gate_fall"]
+    if how in ("no codes", "code too wide", "no timing"):
+        path.write_text(json.dumps(data))
+    with pytest.raises(lane.LaneError):
+        lane.load_codes(tmp_path) if how in ("no codes", "code too wide") else lane.load_timing(tmp_path)
+
+
+# Replay of the transistor words
+
+@pytest.mark.parametrize("latency", [LATENCY, 3.2e-9], ids=["short", "last word after the next rd_cmd"])
+def test_burst_words_read_each_word_at_its_wstb(latency):
+    print(f"lane: bytes q0 first, fw on the first word, times of q and wstb, read delay {latency * 1e9:g} ns")
+    run = synthetic_run(latency=latency)
+    assert (word_times(run.schedule[0])[-1] > run.schedule[1].request) == (latency > 3e-9)
+    reads = lane.burst_words(run)
+    assert [len(words) for words in reads] == [4, 4]
+    for burst, words in zip(run.schedule, reads):
+        for index, word in enumerate(words):
+            bits = burst.bits[8 * index:8 * index + 8]
+            assert word["q"] == sum(int(bit) << position for position, bit in enumerate(bits))
+            assert word["fw"] == int(index == 0)
+            assert word["wstb_rise_s"] == pytest.approx(word_times(burst)[index], abs=0.01 * PS)
+            assert word["wstb_fall_s"] - word["wstb_rise_s"] == pytest.approx(50 * PS, abs=0.01 * PS)
+            assert word["wstb_rise_s"] - word["q_s"] == pytest.approx(40 * PS, abs=0.01 * PS)
+
+
+def test_replay_words_are_timed_from_each_rd_cmd():
+    print("lane: replay times in ps after the read's rd_cmd")
+    run = synthetic_run()
+    entries = lane.replay_words(run)
+    assert [entry["cycle"] for entry in entries] == [0, 3]
+    for burst, entry in zip(run.schedule, entries):
+        first = entry["words"][0]
+        expected = (word_times(burst)[0] - burst.request) / PS
+        assert first["wstb_rise_ps"] == pytest.approx(expected, abs=0.01)
+        assert first["q_ps"] == pytest.approx(expected - 40, abs=0.01)
+
+
+def rd_data_result(run, flip=None, reads=None):
+    words = []
+    for index, burst in enumerate(run.schedule):
+        value = sum(int(bit) << position for position, bit in enumerate(burst.bits))
+        if flip is not None and flip[0] == index:
+            value ^= 1 << flip[1]
+        words.append([f"{value:08x}"] + ["00000000"] * 7)
+    return {"rd_data_dq": words[:reads]}
+
+
+def test_rd_data_errors_known_answers():
+    print("lane: rd_data DQ 0 against the bits sent")
+    run = synthetic_run()
+    assert lane.rd_data_errors(rd_data_result(run), run) == (0, 64)
+    assert lane.rd_data_errors(rd_data_result(run, flip=(1, 5)), run) == (1, 64)
+    assert lane.rd_data_errors(rd_data_result(run, reads=1), run) == (32, 64)
+
+
+def test_rd_data_errors_see_a_reversed_word():
+    print("lane: bit 31 first in time would differ")
+    run = synthetic_run()
+    result = rd_data_result(run)
+    result["rd_data_dq"][0][0] = f"{int(format(int(result['rd_data_dq'][0][0], 16), '032b')[::-1], 2):08x}"
+    errors, _ = lane.rd_data_errors(result, run)
+    assert errors > 0
+
+
+# Model on the same bits and codes
+
+def test_aggressor_bits_are_read_at_the_slot_centres():
+    print("lane: aggressor bits of each burst from its source")
+    run = synthetic_run()
+    rows = lane.aggressor_bits(run)
+    pattern = aggressor_pattern(200)
+    assert rows[0].tolist() == pattern[:32].tolist()
+    assert rows[1].tolist() == pattern[96:128].tolist()
+
+
+@pytest.mark.parametrize("strobe, setup, hold", [(35, 27.0, 27.5), (40, 32.0, 22.5)])
+def test_model_margins_known_answer(strobe, setup, hold):
+    print(f"lane: synthetic model at strobe {strobe}")
+    params = model_params.parse(synthetic.params())
+    codes = lane.Codes(vref=32, deskew=0, strobe=strobe, gate=10)
+    assert lane.model_margins(params, codes, synthetic_run()) == pytest.approx((setup, hold), abs=1e-6)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ((20.0, 18.0), (22.0, 20.0), 10.0),
+    ((18.0, 20.0), (20.0, 22.0), 10.0),
+    ((15.0, 25.0), (24.0, 20.0), 25.0),
+    ((25.0, 15.0), (20.0, 24.0), 25.0),
+    ((24.0, 30.0), (20.0, 26.0), 20.0),
+])
+def test_margin_error_pct_takes_the_worse_side_in_either_order(model, transistor, expected):
+    print(f"measure: model {model}, transistor {transistor}")
+    assert measure.margin_error_pct(model, transistor) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [((20.0, 18.0), (0.0, 20.0)), ((20.0, 18.0), (-3.0, 20.0)),
+                                               ((np.nan, 18.0), (22.0, 20.0)), ((20.0,), (22.0, 20.0))])
+def test_margin_error_pct_rejects_bad_margins(model, transistor):
+    print(f"measure: model {model}, transistor {transistor} must fail")
+    with pytest.raises(ValueError):
+        measure.margin_error_pct(model, transistor)
 
 
 # Aggressor enable
@@ -397,7 +944,7 @@ def enable_at(text, instants):
 
 def test_aggressor_enable_high_around_each_burst_only():
     print("lane: aggressor from 250 ps before the preamble to 250 ps after the postamble")
-    schedule = list(stimulus.schedule(bursts=3, latency=lane.LATENCY).bursts)
+    schedule = list(stimulus.schedule(bursts=3, latency=LATENCY).bursts)
     text = lane.aggressor_enable(schedule, VDD)
     guard = 250 * PS
     for burst in schedule:
@@ -412,28 +959,28 @@ def test_aggressor_enable_high_around_each_burst_only():
 
 # Code 0 offset
 
+STROBE_TABLE = np.linspace(100, 227, 128) * PS
+DESKEW_TABLE = (50 + np.array([0, 2, 5, 10] + list(range(11, 39)))) * PS
+
+
 @pytest.mark.parametrize("offset", [12, -12])
 def test_code0_offset_at_code_0_reads_the_placed_time(offset):
     print(f"lane: strobe {offset} ps from the nearest crossing at code 0")
     run = synthetic_run(pattern=ALTERNATING, lag=(offset - UI / 2 / PS) * PS)
-    strobe_s = np.linspace(100, 227, 128) * PS
-    assert lane.code0_offset(run, tables(strobe_s), lane.Codes(strobe=0)) == pytest.approx(offset * PS, abs=1e-3 * PS)
+    assert lane.code0_offset(run, 0.0, 0.0) == pytest.approx(offset * PS, abs=1e-3 * PS)
 
 
-def test_code0_offset_takes_out_the_strobe_table():
+def test_code0_offset_takes_out_the_strobe_shift():
     print("lane: strobe code 15 sits 15 ps later")
-    strobe_s = np.linspace(100, 227, 128) * PS
     run = synthetic_run(pattern=ALTERNATING, lag=(12 + 15 - UI / 2 / PS) * PS)
-    offset = lane.code0_offset(run, tables(strobe_s), lane.Codes(strobe=15))
+    offset = lane.code0_offset(run, STROBE_TABLE[15] - STROBE_TABLE[0], 0.0)
     assert offset == pytest.approx(12 * PS, abs=1e-3 * PS)
 
 
-def test_code0_offset_takes_out_the_deskew_table():
+def test_code0_offset_takes_out_the_deskew_shift():
     print("lane: deskew code 3 delays DQ by 10 ps")
-    strobe_s = np.linspace(100, 227, 128) * PS
-    deskew_s = (50 + np.array([0, 2, 5, 10] + list(range(11, 39)))) * PS
     run = synthetic_run(pattern=ALTERNATING, lag=(12 + 15 - 10 - UI / 2 / PS) * PS)
-    offset = lane.code0_offset(run, tables(strobe_s, deskew_s), lane.Codes(strobe=15, deskew=3))
+    offset = lane.code0_offset(run, STROBE_TABLE[15] - STROBE_TABLE[0], DESKEW_TABLE[3] - DESKEW_TABLE[0])
     assert offset == pytest.approx(12 * PS, abs=1e-3 * PS)
 
 
@@ -442,27 +989,8 @@ def test_code0_offset_rejects_no_data_crossing():
     run = synthetic_run(bursts=1, pattern=ALTERNATING)
     run.wave["v(dq_s)"] = np.full_like(run.wave["time"], 0.4)
     run.wave["v(dq_sb)"] = np.full_like(run.wave["time"], 0.6)
-    strobe_s = np.linspace(100, 227, 128) * PS
     with pytest.raises(ValueError):
-        lane.code0_offset(run, tables(strobe_s), lane.Codes(strobe=0))
-
-
-# Delay unwrapping
-
-def test_unwrap_restores_monotonic_delays():
-    print("scan: delays wrapping past 125 ps, once and twice")
-    period = 125 * PS
-    for true in ([100, 110, 120, 130, 140, 150, 170], [100, 150, 200, 250, 300]):
-        true = np.array(true) * PS
-        result = scan.unwrap(np.mod(true, period), period)
-        assert result == pytest.approx(true, abs=1e-18)
-        assert np.all(np.diff(result) > 0)
-
-
-def test_unwrap_keeps_a_real_step():
-    print("scan: 40 ps step kept")
-    delays = np.array([100, 140, 150, 110, 120]) * PS
-    assert scan.unwrap(delays, 125 * PS) == pytest.approx(delays, abs=1e-18)
+        lane.code0_offset(run, 0.0, 0.0)
 
 
 # Eye folding
@@ -492,3 +1020,13 @@ def test_folded_rejects_no_whole_span():
     time = np.linspace(0, 2e-9, 4001)
     with pytest.raises(ValueError):
         eyes.folded(time, time, np.array([10 * PS, 2e-9 - 10 * PS]), span=100 * PS)
+
+
+# Read delay
+
+def test_read_delay_puts_the_first_strobe_edge_at_the_gate_4_ns_after_rd_cmd():
+    print("lane: synthetic set, gate lag 5 + 330 - 4 - 320 + 100 = 111 ps")
+    params = model_params.parse(synthetic.params())
+    assert lane.read_delay_ps(params) == pytest.approx(4000 - 500 - 111, abs=0.05)
+    later = model_params.parse(synthetic.params(chained={"dqs_pad_to_gate_ps": 150.0}))
+    assert lane.read_delay_ps(later) == pytest.approx(4000 - 500 - 161, abs=0.05)

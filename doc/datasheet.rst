@@ -152,7 +152,7 @@ Blocks
      - PMOS slvt input pair of 48 fins with RC degeneration (CTLE), mirror-loaded gain pairs, inverters to rail. The same cell receives DQ against VREF and DQS_t against DQS_c.
    * - dq_replica
      - in out vdd vss
-     - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0 and the clock buffer with its loads. cellgen/dq_replica.py writes it from those cells.
+     - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0 and the clock buffer with its loads, device for device (tests/test_replica.py holds the devices and fins equal).
    * - deskew
      - in code4..code0 out outb vdd vss
      - slvt inverter chain with 31 switched inverter loads; the two MSBs are thermometer coded.
@@ -164,7 +164,7 @@ Blocks
      - Binary-weighted chain of gate-loaded inverters, 16 steps over at least one 2 ns clock period.
    * - dqs_gate
      - in gate_en close rst out open vdd vss
-     - Edge-armed gate that opens only while the strobe is low, closes on close or rst, and gives a 50 ps open pulse.
+     - Edge-armed gate that opens only while the strobe is low, closes on close, on the falling gate_en or on rst, and gives a 50 ps open pulse.
    * - dqs_delay
      - in code3..code0 out_even out_odd vdd vss
      - 17 taps of slvt inverter pairs with tap buffers, two tri-state mux trees.
@@ -175,8 +175,8 @@ Blocks
      - in clk_r clk_f vdd vss
      - Complementary drivers aligned by cross-coupled pairs, 20-fin outputs.
    * - clk_div
-     - clk open rst c2_1 c2_0 c4_3..c4_0 wstb close vdd vss
-     - Toggle flop and Johnson counter reset by open, word strobe per 8 bits, close after the 16th falling edge, frozen until the next open.
+     - clk open gate_en rst c2_1 c2_0 c4_3..c4_0 wstb fw close vdd vss
+     - Toggle flop and Johnson counter reset by open, buffered phase drivers for the byte's eight demuxes, word strobe per 8 bits with the first-word flag fw beside q, close after the 16th falling edge, frozen by the falling gate_en or rst until the next open.
    * - demux
      - dr df c2_1 c2_0 c4_3..c4_0 q7..q0 vdd vss
      - 17 static flops: 1:4 per sampler and an output register loaded once per word.
@@ -186,9 +186,9 @@ Blocks
    * - channel (bench)
      - dq, agg, dqs_t, dqs_c near and far
      - Lossless 40 ohm line of 150 ps behind 12 RLGC sections with skin and dielectric branches. 5.08 dB at 8 GHz, FEXT -25.0 dB at tt.
-   * - code_drive, clock_load (bench)
-     - in out vdd vss; clk vdd vss
-     - Two inverters behind each code source. Seven samplers' clock-pin devices as one load per strobe phase.
+   * - code_drive, clock_load, demux_load, fifo_load (bench)
+     - in out vdd vss; clk vdd vss; c2_1 c2_0 c4_3..c4_0 vdd vss; q7..q0 fw wstb vss
+     - Two inverters behind each code source. Seven samplers' clock-pin devices as one load per strobe phase. Seven demuxes' clock-pin devices on the divider phases. The read FIFO's flop pins on q, fw and wstb, with the pin capacitance of DFFHQNx1_ASAP7_75t_R from the kit's Liberty at the corner's process.
 
 Block figures
 -------------
@@ -234,11 +234,11 @@ These figures come from the block benches named, on the schematic.
      - 40.7 (ss_hot)
      - 26.7 (ff_hot)
      - benches/rx_tb.sp
-   * - Receiver added jitter, peak to peak (ps)
-     - 0.8
-     - 3.1 (ss_hot), 4.5 (ss_cold)
-     - -1.1 (ff_hot)
-     - benches/rx_tb.sp
+   * - Receiver added jitter, spread of the crossing delays over a PRBS7 period (ps)
+     - 8.5
+     - 12.2 (ss_cold)
+     - 6.3 (ff_cold), 4.3 (ff_hot)
+     - ``python3 -m kouread.rx_check``
    * - Receiver duty error on DQS (ps)
      - -0.41
      - +0.77 (ss_hot)

@@ -82,3 +82,98 @@ The plan was read against the specification before any circuit was drawn, and ea
      - The deskew cell's code-0 delay was only in the DQ path, leaving 35 to 65 ps of offset at strobe code 0.
      - A deskew cell at code 0 sits in the strobe path between the receiver and the gate.
      - Lane bench prints code0_offset_ps at every corner (covered). The offset still misses 5 ps at ff_hot and ss_hot for another cause, listed under R3.
+
+Review of the first lane
+------------------------
+
+The first lane, its netlists, benches, lane script and recorded figures were read as at a design review. The findings L1 to L9 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by (status)
+   * - L1
+     - high
+     - The lane subtracted one sampler setup and hold, taken at tt and ss_cold only, at every corner, while the capture chain (sampler and demux) fails earlier.
+     - Setup and hold are those of the capture chain, the word at the demux output going wrong, measured at the lane's own corner by a block simulation.
+     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). The transistor margin scan at one slow corner (pending, with the corner work).
+   * - L2
+     - high
+     - dq_replica, deskew, dqs_gate and gate_delay were written by a schematic writer.
+     - All four are hand-written cells, a repeated stage as a small subcircuit in the same file, and the writer is gone.
+     - tests/test_replica.py holds dq_replica's devices and fins equal to the strobe-path stages it copies (covered).
+   * - L3
+     - medium
+     - The DQ and DQS receivers drive different loads in a different order, a second cause of the code-0 offset at ss_hot.
+     - Both paths present the same loads in the same order from the receiver to the sampler pins.
+     - Replica bench with each path driven by its own receiver at ss_hot and ff_hot, and the code0_offset row (pending, with the corner work).
+   * - L4
+     - medium
+     - q, fw and wstb carried no load, and the words were read at the exact wstb crossing.
+     - q, fw and wstb carry the FIFO flops' pin capacitance from the kit's Liberty (cells/fifo_load.sp), and each bit's setup and hold at wstb is measured against the flop's Liberty figures.
+     - Capture bench rows capture_q_setup, capture_q_hold, capture_fw_setup and capture_fw_hold, and lane rows lane_q_setup, lane_q_hold, lane_fw_setup and lane_fw_hold at every corner (covered).
+   * - L5
+     - medium
+     - Energy was averaged over windows timed at the DRAM, while the slice lags by about 330 ps.
+     - Windows follow each burst through the slice to its last word strobe.
+     - Energy at tt from the lane bench, and a measurement test in tests/test_lane.py that a window shifted by the path delay changes the figure (covered).
+   * - L6
+     - medium
+     - The VREF DAC had never been stepped with the receiver on vref.
+     - Step the DAC with the receiver attached at ss_cold, to settle to half a step in 20 ns.
+     - DAC step bench at ss_cold (pending, with the corner work; listed in signoff/pending).
+   * - L7
+     - medium
+     - The receiver bench's added jitter could come out negative.
+     - Added jitter is the spread of the receiver's crossing delays over a PRBS7 period, which cannot be negative.
+     - ``python3 -m kouread.rx_check`` at every corner, and tests/test_rx_check.py with a known answer and a negative case (covered). The figure misses its 5 ps block budget (listed in signoff/pending).
+   * - L8
+     - medium
+     - The lane deck was composed as text inside the lane script.
+     - benches/lane.sp is a plain deck that includes the stimulus and code files the script writes beside it.
+     - The lane bench runs that deck, and ``make lane`` prints its path (covered).
+   * - L9
+     - medium
+     - The DQS receiver's mismatch offset, at least 2.8 mV sigma, was budgeted at 2 mV, and a one-way .dc can miss the trip point of its cross-coupled pair.
+     - Budget it, or size the receiver down to 2 mV.
+     - Offset bench with a .dc swept both ways over 30 seeds at each corner (pending, with the mismatch work).
+
+Review of the revised plan
+--------------------------
+
+The plan revised for the logic, the model, the word handover and the CPU table was read against the specification and the first lane's figures. The findings T1 to T4 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by (status)
+   * - T1
+     - high
+     - A 2 ns phy_rst on the clk grid between bursts has no valid placement at about 30% of round-trip phases, and none at all at long gate codes at ss_hot with doubled wire.
+     - gate_req is held two clk cycles, and the falling gate_en, through the same gate_delay, clears dqs_gate and freezes clk_div. phy_rst serves bring-up and recovery only, and the lane drives gate_req and phy_rst at the RTL's times.
+     - Gate bench row gate_clear at every corner and capture bench row capture_freeze (covered). cocotb case r4_t1_phase_sweep_ss_hot_wire2 (@R4T1@).
+   * - T2
+     - high
+     - Without a burst start in the FIFO, a three-word burst frames every later burst across two reads.
+     - clk_div flags the first word (fw) beside q, FIFO entries are 65 bits, rd_widen starts a burst only on fw and drops an incomplete one, and a rotation of 8 or more is a framing cause.
+     - Capture bench row capture_fw at every corner, and cocotb case t2_three_word_burst_framing (covered).
+   * - T3
+     - high
+     - With a toggling idle, a late gate still counts four words, so the late edge is found 250 to 375 ps late.
+     - A gate setting passes only when its flagged burst gives four words carrying the training character in order.
+     - cocotb case s1_t3_toggling_idle_gate_in_preamble at the ss_hot wire 2 gate table (@S1T3@).
+   * - T4
+     - high
+     - The CPU table left out the 128-code strobe sweep, which both benches would have run.
+     - The full sweeps run only in the model bench at the four slow points, a 31-code table serves elsewhere, and every bench's CPU time is recorded.
+     - One whole sign-off run on 8 cores with the CPU of every bench recorded in the README (@T4@).

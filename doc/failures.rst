@@ -138,6 +138,32 @@ Samplers, divider and demux
    * - c2 gave 11 of 16 edges at ss_hot.
      - The 125 ps toggle loop did not close.
      - The toggle flop takes the clock and its complement directly, with 2-fin devices.
+   * - With the byte's eight demuxes on its phases, the divider gave three word strobes a burst at ss_hot, and with doubled wire 11 of 16 c4 edges, two word strobes and no close.
+     - The Johnson counter closed its 125 ps loop through the phase outputs, which now carried eight demuxes' clock pins.
+     - The counter loop closes on its own slave nodes with 2-fin devices, and buffered phase drivers (12 fins, 24 for the phases that clock two flops) carry the demux pins. The capture bench loads the phases with the other seven demuxes' clock pins (cells/demux_load.sp) and passes at every corner and at ss_hot and ss_cold with doubled wire.
+
+Block simulations
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The strobe table read codes 28 and 36 up to 0.86 ps early at ss_hot, and the tap codes 32, 64 and 96 up to 0.62 ps late.
+     - One fixed settling time followed every code change, while a change of three bits or of a tap needs longer, and a change of the top tap bits switches a whole subtree of the mux.
+     - The wait after each change scales with the corner's code-0 delay and with the bits that change (short, long and deep settles).
+   * - The deskew sweep stopped in its operating point.
+     - The samplers on the deskew output have no well-posed DC solution without gmin stepping.
+     - The run starts from zero with uic, and its first code slot is left unmeasured while the bench settles.
+   * - At ss_hot with doubled wire the capture sweep gave a hold time of 10.54 ps at the edge of its range.
+     - Every hold test at word positions 2 and 6 failed across the range, and a pass at another position hid it, because the range was judged on all positions together.
+     - The last test of every position must pass, or the range moves; setup and hold are both judged before one rerun. The hold time there is 10.77 ps.
+   * - The model bench stopped at ss_hot with doubled wire when it trained the strobe for the residual skew figure.
+     - The search started at strobe code 0, which lies inside the capture chain's aperture there, so the window around it was a few codes wide.
+     - The search starts half a UI past code 0, as gate training does.
 
 Deskew and replica
 ------------------
@@ -222,3 +248,27 @@ Logic
    * - Gate training failed with 125 ps steps at a round-trip phase of 625 ps.
      - Sixteen codes made exactly one clk period, so the late edge fell between code 15 of one coarse cycle and code 0 of the next and no cycle showed a pass-to-fail step.
      - A cycle that ends passing, followed by one with no pass at all, marks the late edge at code 15.
+   * - VREF training stopped with the clipped cause on every DQ at tt.
+     - A quarter of the strobe window from the centre, the equalised PRBS7 eye still spans beyond the DAC's 60 to 190 mV, so both pass ranges touched codes 0 and 63.
+     - The search points move outward while a range is clipped, to 12, 14 and 15 thirty-seconds of the window, and the clipped cause is set only at the last pair.
+   * - The trained strobe sat 2 to 3 codes early of the PRBS7 eye centre, 29.5 ps setup against 20.6 ps hold on transistors at tt.
+     - Strobe, deskew and VREF trials were judged on the training character, whose longest run is 3 bits, so its eye is wider on one side than that of PRBS7.
+     - Those trials are judged on PRBS7 read data, with the checker reseeded on each trial; gate training and alignment stay on the training character.
+   * - A PRBS7 strobe trial passed a whole bit off in about one case in four.
+     - When the idle bit beside a burst happens to continue the sequence, a read shifted by one bit still checks clean.
+     - Each DQ keeps only the run of passing codes that holds the coarse strobe code.
+   * - The VREF pass ranges moved by several codes from one trial to the next.
+     - Two reads (64 bits) cover half the PRBS7 period, so the worst pattern was not always in the trial.
+     - Four reads a trial (128 bits).
+   * - Training took 12,700 reads with the outward VREF search.
+     - Four tries of 128 VREF trials each.
+     - A try before the last stops at its first trial once any DQ passes at code 0; training now takes about 7,100 reads at tt.
+   * - Word alignment failed on one DQ at ss_hot with doubled wire, with 13.5 ps of skew on it.
+     - The coarse strobe step took the middle of the codes where at least five of eight DQ read the training character, which follows the majority and left the late DQ outside its own eye.
+     - The coarse step reads the character every 4 codes and takes the middle of the longest run of codes at the highest count of passing DQ.
+   * - After that change the strobe sweep found no common window after deskew.
+     - Each DQ kept only its run of passes through the coarse code, while a PRBS7 eye is narrower than the character's and one DQ's ended just before it.
+     - Each DQ's run is kept from one coarse step before the common run.
+   * - At ss_hot with wire 1 the round-trip phase sweep, with the bench's per-DQ skew and offset, trained at 9 of 16 phases, the others stopping with the VREF clipped cause.
+     - At the outer search points each DQ's VREF passes had gaps, and stray passes near code 0 or 63 came and went with the PRBS7 data of each trial, while the search took the first and last pass.
+     - The second VREF search keeps, for each DQ, only the run of passes that holds its own current code. The first search keeps the first and last pass, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a kept run would sit far from mid-swing. All 16 phases train.

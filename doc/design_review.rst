@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The last word of every burst needed strobe edges after the postamble, which never come.
      - Each 8-bit word is handed over by wstb, made from the strobe edge that completes it; the widening to 32 bits is on the clk side.
-     - Lane bench: four BL32 bursts with released strobe between them, no flush bits, every bit compared from bit 0 of the first burst to the last bit of the last (covered). cocotb case with the strobe stopped after each postamble (pending, logic not built).
+     - Lane bench: four BL32 bursts with released strobe between them, no flush bits, every bit compared from bit 0 of the first burst to the last bit of the last, and rd_data through the RTL's FIFO, widening and alignment (covered). cocotb case r1_last_word_without_strobe (covered).
    * - R2
      - high
      - A divider held in reset while the gate is closed loses the last delayed edges at long strobe codes, or makes a runt phase pulse.
@@ -31,27 +31,27 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - A gate enable on the 2 ns clock grid opens in the 500 ps preamble only a quarter of the time.
      - gate_delay (4 bits, about 125 ps a step at ff) times gate_req; gate_train sets it; the gate closes itself after the 16th falling edge.
-     - gate_delay in transistors in the lane, its code chosen by the lane scan (covered). cocotb phase sweep with gate training (pending, logic not built).
+     - gate_delay in transistors in the lane, its code and the gate_req times from the RTL trained on the model (covered). cocotb case r4_t1_phase_sweep_ss_hot_wire2: gate training at 16 round-trip phases over 2 ns with the ss_hot wire 2 gate table (covered).
    * - R5
      - high
      - With fixed even and odd mux outputs the interpolator weight goes to the later tap only on odd codes, so the delay steps back at tap boundaries.
      - pi takes the tap parity on code3 and reflects its weights; each mux changes only while its input has zero weight.
-     - Strobe sweep of all 128 codes (``make strobe-sweep``), failing on a step that is not positive: monotonic at tt, ss_hot wire 2 and ff_cold (covered at tt). Decode table test tests/test_strobe_decode.py (covered). Sweeps at ss_hot and ss_cold as model rows (pending, model bench not built).
+     - Model bench rows dqs_step and dqs_monotonic on the 128-code sweep at ss_hot and ss_cold, wire 1 and 2 (covered). Decode table test tests/test_strobe_decode.py (covered).
    * - R6
      - high
      - Eight taps of up to 24 ps at ss give a 3 ps mean step with no room for interpolator error or doubled wire.
      - 16 taps of about 7 ps at ff and at most 13 ps at ss, loaded with MOS gates; deskew budgeted for a 2.3 ps step at ss with doubled wire.
-     - Rows dqs_step, dqs_step_wire2, dqs_range, deskew_step_wire2 and deskew_range in the model bench (pending, model bench not built); block sweeps recorded in the datasheet.
+     - Model bench rows dqs_step, dqs_step_wire2, dqs_range, dqs_range_wire2, deskew_step, deskew_step_wire2, deskew_range and deskew_range_wire2 at their corners (covered).
    * - R7
      - high
      - The margin budget spread position errors over both sides and did not budget model placement or the DQS receiver offset.
      - Position errors count in full on one side, setup and hold each on their own side, 2 ps for model placement, 2 mV offset sigma for the shared receiver.
-     - Lane at ss_hot and ss_cold, wire 1 and 2, in sign-off: setup and hold margins of 21.1 to 25.6 ps at all four points (covered). The check that setup and hold differ by at most one strobe step plus the placement budget (pending, needs the model).
+     - Lane at ss_hot and ss_cold, wire 1 and 2, in sign-off, on the RTL's codes (covered). The check that setup and hold differ by at most one strobe step plus the placement budget (pending).
    * - R8
      - high
      - The PRBS7 eye at the pad is wider than the DAC span, so a VREF search at the eye centre passes every code and cancels no offset.
-     - vref_train searches at the two quarter points of the eye and averages; a pass range touching code 0 or 63 reports a clipped cause.
-     - Offset bench, model test with a 170 mV eye and logic clipped-eye case (all pending, not built).
+     - vref_train searches away from the strobe centre on each side, moving outward while a pass range touches code 0 or 63, keeps each DQ's run of passes around its own code, and averages the middles; a range still clipped at the outermost points reports the clipped cause.
+     - Model test with a 170 mV eye and ±12 mV offset, tests/test_model_training.py (covered). cocotb case r8_clipped_eye_cause (covered). Offset bench (pending, with the mismatch work).
    * - R9
      - medium
      - An offset bench waiting 20 ns a code took over 100 CPU hours.
@@ -61,22 +61,22 @@ The plan was read against the specification before any circuit was drawn, and ea
      - medium
      - The model margin included jitter that the silent transistor lane lacks, an 18 to 23 % error against a 20 % row.
      - The model is compared with jitter and noise off on the same bits and codes.
-     - model_agreement row (pending, model not built).
+     - model_agreement row at every corner, and the jitter test in tests/test_model_jitter.py (covered).
    * - S1
      - high
      - Gate training that accepts openings in the idle time centres the gate before the preamble, where later noise is counted as edges.
      - gate_train sets the opening from the late edge of the passing window, half a preamble before it.
-     - Logic case with a toggling idle strobe (pending, logic not built). The lane scan places gate_en in the middle of the preamble from the measured arrival (covered).
+     - cocotb case s1_t3_toggling_idle_gate_in_preamble at the ss_hot wire 2 gate table (covered).
    * - S2
      - high
      - A short count leaves the gate open, so the next burst gets no open pulse and its first edge closes the gate.
-     - dqs_gate and clk_div take a rst that closes the gate and freezes the divider; it is asserted at power-up and between bursts.
-     - Gate bench and capture bench with rst at power-up and between bursts (covered at tt); lane drives rst the same way (covered). Logic case with a short count (pending, logic not built).
+     - The falling gate_en closes dqs_gate and freezes clk_div after every read, so a short count never leaves the gate open; rst serves bring-up only (T1).
+     - Gate bench rows gate_short_burst, gate_clear and gate_after_clear, and capture bench rows capture_short_burst and capture_freeze, at every corner (covered). cocotb case s2_short_count_dropped (covered).
    * - S3
      - medium
      - A self-synchronising PRBS7 checker reports no error on a DQ stuck at zero, and a VREF search then runs to code 63.
      - prbs_check counts seven zeros in a row as an error, since PRBS7 never holds them.
-     - Logic case with one DQ stuck at zero after word alignment (pending, logic not built).
+     - cocotb cases s3_stuck_after_alignment_named and s3_stuck_in_prbs_check_counted (covered).
    * - S4
      - high
      - The deskew cell's code-0 delay was only in the DQ path, leaving 35 to 65 ps of offset at strobe code 0.
@@ -161,7 +161,7 @@ The plan revised for the logic, the model, the word handover and the CPU table w
      - high
      - A 2 ns phy_rst on the clk grid between bursts has no valid placement at about 30% of round-trip phases, and none at all at long gate codes at ss_hot with doubled wire.
      - gate_req is held two clk cycles, and the falling gate_en, through the same gate_delay, clears dqs_gate and freezes clk_div. phy_rst serves bring-up and recovery only, and the lane drives gate_req and phy_rst at the RTL's times.
-     - Gate bench row gate_clear at every corner and capture bench row capture_freeze (covered). cocotb case r4_t1_phase_sweep_ss_hot_wire2 (@R4T1@).
+     - Gate bench row gate_clear at every corner and capture bench row capture_freeze (covered). cocotb case r4_t1_phase_sweep_ss_hot_wire2 (covered).
    * - T2
      - high
      - Without a burst start in the FIFO, a three-word burst frames every later burst across two reads.
@@ -171,7 +171,7 @@ The plan revised for the logic, the model, the word handover and the CPU table w
      - high
      - With a toggling idle, a late gate still counts four words, so the late edge is found 250 to 375 ps late.
      - A gate setting passes only when its flagged burst gives four words carrying the training character in order.
-     - cocotb case s1_t3_toggling_idle_gate_in_preamble at the ss_hot wire 2 gate table (@S1T3@).
+     - cocotb case s1_t3_toggling_idle_gate_in_preamble at the ss_hot wire 2 gate table (covered).
    * - T4
      - high
      - The CPU table left out the 128-code strobe sweep, which both benches would have run.

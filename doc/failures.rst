@@ -222,6 +222,12 @@ Lane
    * - The code-0 offset read about -9 ps at tt and -17 ps at ff_hot.
      - It took the DQ crossing nearest the trained strobe edge, which sits near the middle of the eye, so the crossing flipped between the two sides.
      - Each edge is moved back to its code-0 time first, and the nearest crossing there is taken: -4.8 ps at tt from the same run.
+   * - The replay of the transistor words through the RTL failed at tt, since the last word strobe of the last burst never fell in the record.
+     - That word strobe falls only when the falling gate_en freezes the divider, 260 ps after it at tt and 450 ps at ss_hot with doubled wire, and the run stopped at the last postamble.
+     - The run stops 1 ns after the last read's falling gate_en, or 300 ps after the last word strobe the model predicts if that is later.
+   * - The lane deck with a 5 ps maximum step moved the hold margin by 2.9 ps and the model agreement from 11 to 29 % at tt, and 10 ps or no limit stopped on a time step too small.
+     - The sampler and divider edges need the small step, and the run has no operating point to start from.
+     - The 2 ps step stays. Against a 1 ps reference it puts DQ crossings about 0.7 ps late a side at tt, and the chained block run, which the model takes its code-0 offset from, uses the same step.
 
 Logic
 -----

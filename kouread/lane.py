@@ -31,7 +31,7 @@ AGGRESSOR_GUARD = 250e-12
 TAIL = 300e-12
 
 # Sampling edges of a burst lie within this time after its last bit leaves the DRAM. ss_hot
-# reaches about 560 ps with doubled wire, and the next burst starts at least 3 ns later.
+# reaches 540 ps with doubled wire, and the next burst starts at least 3 ns later.
 MAX_PATH = 1.0e-9
 
 # The last word strobe falls 260 ps after the falling gate_en at tt and 450 ps at ss_hot with

@@ -51,7 +51,7 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-The lane figures come from ``signoff run signoff/kouread.toml`` (bench lane), with four BL32 bursts of PRBS7 (128 bits) and the codes that the lane's scan chose at the corner.
+The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone (bench lane), on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters come from block simulations at the same corner, and its codes, gate_req times and phy_rst width drive the deck.
 
 .. list-table::
    :header-rows: 1
@@ -70,60 +70,108 @@ The lane figures come from ``signoff run signoff/kouread.toml`` (bench lane), wi
      - 0
      - 0
      - 0
-     - 72
+     - 0
+     - 0
+   * - rd_data errors in 128
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
    * - Setup margin (ps)
-     - 25.2
+     - 26.4
+     - 22.5
+     - 24.4
      - 25.6
+     - 27.0
+     - 15.2
      - 23.9
-     - 24.8
-     - 26.1
-     - 23.8
-     - 24.5
    * - Hold margin (ps)
-     - 22.2
-     - 22.4
-     - 22.2
-     - 23.3
-     - 22.6
-     - 22.4
-     - 21.1
+     - 24.7
+     - 20.5
+     - 19.6
+     - 25.0
+     - 23.6
+     - 14.2
+     - 14.5
+   * - Capture chain setup, hold (ps)
+     - 1.98, 1.93
+     - 4.60, 6.07
+     - 3.46, 4.04
+     - 1.27, 1.69
+     - 1.26, 0.30
+     - 9.44, 10.77
+     - 6.00, 6.69
    * - Eye height at the pad (mV)
-     - 138.1
-     - 107.0
-     - 106.5
-     - 153.8
-     - 151.6
-     - 102.6
-     - 106.4
+     - 134.5
+     - 103.6
+     - 108.2
+     - 149.6
+     - 159.6
+     - 99.6
+     - 106.0
    * - Energy (pJ/bit)
-     - 0.088
-     - 0.074
-     - 0.060
-     - 0.137
-     - 0.105
-     - 0.076
-     - 0.063
+     - 0.090
+     - 0.075
+     - 0.062
+     - 0.140
+     - 0.109
+     - 0.077
+     - 0.064
    * - Code-0 offset (ps)
-     - -4.6
-     - -13.5
-     - -3.3
-     - -7.1
+     - -2.3
+     - -9.0
      - -2.1
-     - -15.8
-     - -4.5
+     - -4.2
+     - -0.2
+     - -10.5
+     - -2.6
    * - DQ pad to sampler delay (ps)
-     - 212.9
+     - 214.6
      - 299.8
-     - 246.9
-     - 193.8
+     - 248.5
+     - 193.7
      - 161.4
      - 331.7
      - 273.9
+   * - q setup, hold margin at the FIFO flop (ps)
+     - 42.5, 429.4
+     - 50.6, 401.5
+     - 41.8, 416.4
+     - 42.9, 437.7
+     - 35.6, 445.4
+     - 61.8, 387.2
+     - 51.8, 403.9
+   * - fw setup, hold margin at the FIFO flop (ps)
+     - 23.3, 450.0
+     - 24.9, 430.4
+     - 18.9, 441.5
+     - 25.9, 455.7
+     - 20.9, 461.1
+     - 32.8, 423.7
+     - 25.5, 435.6
+   * - Model margin error (%)
+     - 3.8
+     - 6.4
+     - 18.1
+     - 2.9
+     - 9.6
+     - 23.4
+     - 26.1
+   * - Codes: VREF, deskew, strobe, gate
+     - 31, 1, 36, 10
+     - 29, 0, 30, 6
+     - 29, 1, 33, 8
+     - 31, 0, 40, 11
+     - 32, 0, 43, 13
+     - 29, 0, 26, 6
+     - 29, 0, 29, 7
 
-Margins are taken at the sampler pins against a setup time of 3.1 ps and a hold time of 3.0 ps, the larger of the sampler bench's tt and ss_cold figures. The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over the burst windows.
+Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over windows that follow each burst through the slice to its last word strobe. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
 
-With doubled wire the setup margin moves by -1.8 ps at ss_hot and +0.6 ps at ss_cold, the hold margin by 0.0 and -1.1 ps, and the eye height by -4.4 and -0.1 mV. These are one run each, so a change under about 1 ps is within the scan's one-code placement. At ss_hot with doubled wire the divider's /4 counter gives three word strobes a burst instead of four, so that point loses 72 bits although its sampler margins hold.
+With doubled wire the setup margin moves by -7.3 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -6.3 and -5.2 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -4.0 and -2.1 mV. Each is one run on codes that training chose at that point.
 
 Blocks
 ------

@@ -26,7 +26,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The strobe path has about five more stages than the DQ path, so code 0 already samples late and bit 0 of each burst is lost.
      - dq_replica copies the gate, tap mux, interpolator and clock buffer into the DQ path, and a deskew cell at code 0 sits in the strobe path (S4).
-     - Lane bench prints code0_offset_ps and bit0_edge_index at every corner, held by the project rows code0_offset and bit0_edge. Bit 0 lands on sampler_r at every corner. The offset is -4.6 ps at tt but -7.1 ps at ff_hot and -13.5 ps at ss_hot (pending).
+     - Lane bench prints code0_offset_ps and bit0_edge_index at every corner, held by the project rows code0_offset and bit0_edge. Bit 0 lands on sampler_r at every corner on the RTL's codes. The offset is -2.3 ps at tt, -4.2 ps at ff_hot and -0.2 ps at ff_cold, but -9.0 ps at ss_hot (pending, with the corner work, L3).
    * - R4
      - high
      - A gate enable on the 2 ns clock grid opens in the 500 ps preamble only a quarter of the time.
@@ -81,7 +81,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The deskew cell's code-0 delay was only in the DQ path, leaving 35 to 65 ps of offset at strobe code 0.
      - A deskew cell at code 0 sits in the strobe path between the receiver and the gate.
-     - Lane bench prints code0_offset_ps at every corner (covered). The offset still misses 5 ps at ff_hot and ss_hot for another cause, listed under R3.
+     - Lane bench prints code0_offset_ps at every corner (covered). The offset still misses 5 ps at ss_hot for another cause, listed under R3.
 
 Review of the first lane
 ------------------------
@@ -176,4 +176,4 @@ The plan revised for the logic, the model, the word handover and the CPU table w
      - high
      - The CPU table left out the 128-code strobe sweep, which both benches would have run.
      - The full sweeps run only in the model bench at the four slow points, a 31-code table serves elsewhere, and every bench's CPU time is recorded.
-     - One whole sign-off run on 8 cores with the CPU of every bench recorded in the README (@T4@).
+     - One whole sign-off run on 8 cores with the CPU of every bench recorded in the README (run, 72.5 minutes against the 45-minute limit, pending).

@@ -29,7 +29,58 @@ Every code the lane uses comes from the logic. At each corner the lane bench fir
 
 The training sequence, its registers and failure causes are in doc/registers.rst, and the logic's self-checking bench in doc/logic_bench.rst.
 
-@RESULTS@
+## Results
+
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone (the run that preceded this commit, on 8 cores). Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+
+### Lane
+
+Bench lane, on the codes that the RTL found when trained on the model at the same corner. Limits are the specification's, except the project rows named.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | limit |
+|---|---|---|---|---|---|---|---|---|
+| bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rd_data errors in 128 bits, through the RTL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0, project row |
+| setup margin at the sampler pins (ps) | 26.4 | 22.5 | 24.4 | 25.6 | 27.0 | 15.2 | 23.9 | at least 12.5 at ss |
+| hold margin at the sampler pins (ps) | 24.7 | 20.5 | 19.6 | 25.0 | 23.6 | 14.2 | 14.5 | at least 12.5 at ss |
+| capture chain setup taken off (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 | |
+| eye height at the pad (mV) | 134.5 | 103.6 | 108.2 | 149.6 | 159.6 | 99.6 | 106.0 | at least 60 at ss |
+| energy (pJ/bit) | 0.090 | 0.075 | 0.062 | 0.140 | 0.109 | 0.077 | 0.064 | at most 0.6 at tt |
+| code-0 offset (ps) | -2.3 | -9.0 | -2.1 | -4.2 | -0.2 | -10.5 | -2.6 | within 5, project row |
+| q setup margin against the FIFO flop (ps) | 42.5 | 50.6 | 41.8 | 42.9 | 35.6 | 61.8 | 51.8 | 0, project row |
+| fw setup margin against the FIFO flop (ps) | 23.3 | 24.9 | 18.9 | 25.9 | 20.9 | 32.8 | 25.5 | 0, project row |
+| model margin error, worse side (%) | 3.8 | 6.4 | 18.1 | 2.9 | 9.6 | 23.4 | 26.1 | 20 |
+| model margins, jitter and noise off, setup (ps) | 25.6 | 24.2 | 23.2 | 26.2 | 26.5 | 18.0 | 22.9 | model |
+| model margins, jitter and noise off, hold (ps) | 27.0 | 21.8 | 23.6 | 25.7 | 25.8 | 17.5 | 18.2 | model |
+| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 32, 0, 43, 13 | 29, 0, 26, 6 | 29, 0, 29, 7 | |
+
+All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.0 ps) and the model's margin differs from the transistors' by 23 and 26 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_cold with doubled wire and at ss_hot with doubled wire are the smallest, 14.5 and 14.2 ps, after 6.7 and 10.8 ps of capture-chain hold are taken off.
+
+### Model bench
+
+Bench model: block simulations on the schematic at each point, the model's parameter set, and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The residual skew is the model's, after its strobe training with up to 15 ps injected per DQ.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| strobe delay range (ps) | 126.2 | 172.9 | 145.9 | 113.8 | 97.5 | 198.9 | 168.7 | 123.3 | 106.1 | at least 70 at ff |
+| largest strobe step (ps) |  | 1.63 | 1.40 |  |  | 1.87 | 1.57 |  |  | at most 3 at ss |
+| smallest strobe step (ps) |  | 0.56 | 0.59 |  |  | 0.80 | 0.68 |  |  | above 0 at ss |
+| 31-code table against the sweep (ps) |  | -0.84 | -0.60 |  |  | -0.92 | -0.76 |  |  |  |
+| deskew range (ps) | 53.8 | 71.6 | 59.4 | 51.2 | 42.9 | 76.9 | 64.0 | 53.3 | 44.7 | at least 40 at ff |
+| largest deskew step (ps) |  | 2.62 | 2.23 |  |  | 2.81 | 2.38 |  |  | at most 3 at ss |
+| smallest deskew step (ps) |  | 1.63 | 1.62 |  |  | 1.73 | 1.74 |  |  | above 0 at ss |
+| VREF at code 0 (mV) | 59.7 | 56.7 | 56.7 | 62.7 | 62.7 | 56.7 | 56.7 | 62.7 | 62.7 | at most 60 at tt |
+| VREF at code 63 (mV) | 190.3 | 180.8 | 180.8 | 199.8 | 199.8 | 180.8 | 180.8 | 199.8 | 199.8 | at least 190 at tt |
+| smallest VREF step (mV) | 2.072 | 1.960 | 1.969 | 2.165 | 2.176 | 1.960 | 1.969 | 2.165 | 2.176 | above 0 |
+| capture chain setup (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 | 1.83 | 2.03 |  |
+| capture chain hold (ps) | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 | 0.81 | 0.58 |  |
+| code-0 offset of the chained run (ps) | -3.7 | -10.2 | -4.3 | -4.7 | -1.3 | -10.7 | -4.7 | -5.0 | -1.5 |  |
+| residual skew, model (ps) | 1.10 | 1.70 | 1.34 | 1.34 | 1.31 | 2.29 | 2.29 | 0.95 | 0.48 | 2 at tt, stretch |
+
+The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,920 ASAP7 cells against 8,000.
+
+Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the ss_hot lane run's codes with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case) and doc/plots/channel.png (S21 and FEXT).
+
 
 ## Benches
 
@@ -53,7 +104,19 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 | sampler | `python3 -m kouread.spice benches/sampler_tb.sp` | sampler setup, hold and clock-to-q |
 | replica | `python3 -m kouread.spice benches/replica_tb.sp` | DQ replica against the strobe path's fixed stages |
 
-@CPU@
+### CPU time
+
+CPU minutes of each bench run in that sign-off run, eight runs side by side on 8 cores. The whole run took 72.5 minutes of wall time and 435 CPU minutes (for its first 25 minutes two other lane runs shared the machine).
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 |
+|---|---|---|---|---|---|---|---|---|---|
+| lane: block simulations | 11.6 | 11.9 | 12.6 | 11.6 | 12.2 | 17.6 | 17.8 |  |  |
+| lane: deck | 21.7 | 21.3 | 19.9 | 24.2 | 23.5 | 19.8 | 18.7 |  |  |
+| lane: whole bench | 33.9 | 33.9 | 33.0 | 36.4 | 36.3 | 37.9 | 37.1 |  |  |
+| model | 12.2 | 20.0 | 23.1 | 11.5 | 12.3 | 24.3 | 24.0 | 11.4 | 12.5 |
+
+The gate bench takes about 1.7 CPU minutes a corner (`signoff sim signoff/kouread.toml gate`, five corners), the capture bench 3.4 to 3.7 (`make capture`), and the logic bench 8.0. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. The whole run misses the 45-minute aim, which is listed in signoff/pending.
+
 
 ## Layout of the repository
 

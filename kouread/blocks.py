@@ -1215,10 +1215,6 @@ def deskew_summary(rows):
     return deskew_sweep.summary(rows)
 
 
-# The strobe table is scheduled from the chained run, so chain comes before strobe
-ORDER = ("channel", "step", "offset", "chain", "strobe", "deskew", "dac", "gate", "clear", "capture")
-
-
 def run_blocks(corner, folder, full, command):
     """Every block simulation of one corner, as a model parameter set with figures and CPU times.
 
@@ -1228,75 +1224,51 @@ def run_blocks(corner, folder, full, command):
     """
     runner = Runner(corner, Path(folder))
     figures, sources, parts = {}, {}, {}
-
-    def channel():
-        parts["channel"], found = channel_block(runner)
+    for name, block in (("channel", channel_block), ("step", step_block)):
+        parts[name], found = block(runner)
         figures.update(found)
-
-    def step():
-        parts["step"], found = step_block(runner)
-        figures.update(found)
-
-    def offset():
-        parts["offset"], parts["dqs_offset"], found = offset_block(runner)
-        figures.update(found)
-
-    def chain():
-        parts["chained"], parts["timing"], found = chain_block(runner)
-        figures.update(found)
+    parts["offset"], parts["dqs_offset"], found = offset_block(runner)
+    figures.update(found)
+    parts["chained"], parts["timing"], found = chain_block(runner)
+    figures.update(found)
 
     # Strobe table, or the full sweep with the table codes taken from it
-    def strobe():
-        codes, delays = strobe_block(runner, full, parts["timing"]["line_delay_ps"] * 1e-12)
-        parts["strobe"] = {"codes": list(codes), "delay_ps": list(delays * 1e12), "full_sweep": bool(full)}
-        sources["strobe"] = f"the {len(codes)}-code sweep" if full else f"the {len(codes)}-code table"
-        if full:
-            table_codes = strobe_table_codes()
-            error, at = table_error(codes, delays, table_codes, delays[table_codes])
-            step_max, step_max_at, step_min, step_min_at = steps(delays)
-            figures.update({"dqs_step_max_ps": step_max * 1e12, "dqs_step_min_ps": step_min * 1e12,
-                            "strobe_table_error_ps": error * 1e12})
-            say(f"strobe steps {step_min * 1e12:.3f} ps into code {step_min_at} to {step_max * 1e12:.3f} ps into code "
-                f"{step_max_at}; the {len(table_codes)}-code table is off by {error * 1e12:+.3f} ps at code {at}")
-        figures["dqs_range_ps"] = parts["strobe"]["delay_ps"][-1] - parts["strobe"]["delay_ps"][0]
+    codes, delays = strobe_block(runner, full, parts["timing"]["line_delay_ps"] * 1e-12)
+    parts["strobe"] = {"codes": list(codes), "delay_ps": list(delays * 1e12), "full_sweep": bool(full)}
+    sources["strobe"] = f"the {len(codes)}-code sweep" if full else f"the {len(codes)}-code table"
+    if full:
+        table_codes = strobe_table_codes()
+        error, at = table_error(codes, delays, table_codes, delays[table_codes])
+        step_max, step_max_at, step_min, step_min_at = steps(delays)
+        figures.update({"dqs_step_max_ps": step_max * 1e12, "dqs_step_min_ps": step_min * 1e12,
+                        "strobe_table_error_ps": error * 1e12})
+        say(f"strobe steps {step_min * 1e12:.3f} ps into code {step_min_at} to {step_max * 1e12:.3f} ps into code "
+            f"{step_max_at}; the {len(table_codes)}-code table is off by {error * 1e12:+.3f} ps at code {at}")
+    figures["dqs_range_ps"] = parts["strobe"]["delay_ps"][-1] - parts["strobe"]["delay_ps"][0]
 
     # Deskew at every code where its steps are judged, else at the table codes
-    def deskew():
-        codes = list(range(DESKEW_CODES)) if full else list(DESKEW_TABLE_CODES)
-        rows = deskew_block(runner, codes)
-        summary = deskew_summary(rows)
-        parts["deskew"] = {"codes": codes, "delay_ps": [row["delay_ps"] for row in rows]}
-        figures["deskew_range_ps"] = summary["deskew_range_ps"]
-        sources["deskew"] = "the 32-code sweep" if full else f"the {len(codes)}-code table"
-        if full:
-            figures["deskew_step_max_ps"] = summary["deskew_step_max_ps"]
-            figures["deskew_step_min_ps"] = summary["deskew_step_min_ps"]
-            error, at = table_error(codes, parts["deskew"]["delay_ps"], list(DESKEW_TABLE_CODES),
-                                    [parts["deskew"]["delay_ps"][code] for code in DESKEW_TABLE_CODES])
-            figures["deskew_table_error_ps"] = error
-            say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
+    codes = list(range(DESKEW_CODES)) if full else list(DESKEW_TABLE_CODES)
+    rows = deskew_block(runner, codes)
+    summary = deskew_summary(rows)
+    parts["deskew"] = {"codes": codes, "delay_ps": [row["delay_ps"] for row in rows]}
+    figures["deskew_range_ps"] = summary["deskew_range_ps"]
+    sources["deskew"] = "the 32-code sweep" if full else f"the {len(codes)}-code table"
+    if full:
+        figures["deskew_step_max_ps"] = summary["deskew_step_max_ps"]
+        figures["deskew_step_min_ps"] = summary["deskew_step_min_ps"]
+        error, at = table_error(codes, parts["deskew"]["delay_ps"], list(DESKEW_TABLE_CODES),
+                                [parts["deskew"]["delay_ps"][code] for code in DESKEW_TABLE_CODES])
+        figures["deskew_table_error_ps"] = error
+        say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
 
-    def dac():
-        parts["dac"], found = dac_block(runner)
+    # DAC, gate delay, gate clear and capture chain
+    for name, block in (("dac", dac_block), ("gate", gate_block)):
+        parts[name], found = block(runner)
         figures.update(found)
-
-    def gate():
-        parts["gate"], found = gate_block(runner)
-        figures.update(found)
-
-    def clear():
-        parts["arm_ps"], parts["clear_ps"], found = clear_block(runner)
-        figures.update(found)
-
-    def capture():
-        parts["capture"], found = capture_block(runner)
-        figures.update(found)
-
-    # Run the blocks
-    actions = {"channel": channel, "step": step, "offset": offset, "chain": chain, "strobe": strobe,
-               "deskew": deskew, "dac": dac, "gate": gate, "clear": clear, "capture": capture}
-    for name in ORDER:
-        actions[name]()
+    parts["arm_ps"], parts["clear_ps"], found = clear_block(runner)
+    figures.update(found)
+    parts["capture"], found = capture_block(runner)
+    figures.update(found)
 
     timing = parts["timing"]
     channel_section = {**parts["channel"], "dqs_delay_ps": timing["dqs_delay_ps"]}

@@ -12,8 +12,8 @@ import numpy as np
 
 from . import capture_check, liberty, measure, spice, stimulus
 
-UI = 62.5e-12
-CLOCK = 2e-9
+UI = stimulus.UI
+CLOCK = stimulus.CLOCK_PERIOD
 BIT_RATE = 16e9
 STROBE_SHARE = 1 / 8
 READS = 4
@@ -42,10 +42,6 @@ FREEZE_TAIL = 1.0e-9
 # and bias have settled. The lane is static while phy_rst holds, yet every ns of it costs about
 # half a CPU minute at the 2 ps step, so the rest of the bring-up width is not simulated.
 RESET_RELEASE = 2e-9
-
-# Read delay rule of the logic bench: the first rising strobe edge reaches the gate 4 ns after rd_cmd
-ARRIVAL_PS = 4000.0
-PREAMBLE_PS = 500.0
 
 # Sigmas of the model's noisy margin and error-rate estimate. The transistor lane is silent, so
 # these are stated assumptions: 1 ps rms on every data crossing and strobe edge, 1 mV rms at the
@@ -586,10 +582,11 @@ def model_error_rate(params, codes, run):
 # The bench
 
 def read_delay_ps(params):
-    """rd_cmd to preamble that puts the first rising strobe edge at the gate 4 ns after rd_cmd, as in the logic bench."""
+    """rd_cmd to preamble by the logic bench's rule."""
+    from .logic.harness import read_delay_for
     from .model.link import Link
 
-    return round(ARRIVAL_PS - PREAMBLE_PS - Link(params).gate_lag_ps, 1)
+    return read_delay_for(Link(params))
 
 
 def timing_of(result):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kouread import blocks
+from kouread import blocks, spice
 
 PS = 1e-12
 
@@ -561,3 +561,51 @@ def test_gate_edges_reject_a_merged_or_missing_pulse():
         blocks.gate_edges(request_rises, request_falls, (request_rises + delays)[:-1], request_falls + delays, windows, stop)
     with pytest.raises(blocks.BlockError):
         blocks.gate_edges(request_rises[:-1], request_falls, request_rises + delays, request_falls + delays, windows, stop)
+
+
+# Assembly of the parameter set
+
+def test_run_blocks_assembles_every_section(tmp_path, monkeypatch):
+    say("run_blocks: each block once, chain before strobe, every section of the set filled")
+    called = []
+
+    def stub(name, value):
+        def block(runner, *args):
+            called.append(name)
+            return value
+        return block
+
+    timing = {"delay_ps": 20.0, "duty_error_ps": 0.1, "dqs_delay_ps": 50.0, "line_delay_ps": 100.0}
+    monkeypatch.setattr(blocks, "channel_block", stub("channel", ({"pulse_mv": [1.0]}, {"pulse_peak_mv": 1.0})))
+    monkeypatch.setattr(blocks, "step_block", stub("step", ([0.5, 1.0], {})))
+    monkeypatch.setattr(blocks, "offset_block", stub("offset", (0.1, 0.2, {})))
+    monkeypatch.setattr(blocks, "chain_block", stub("chain", ({"code0_offset_ps": -3.0}, timing, {})))
+
+    def strobe(runner, full, line_delay):
+        called.append("strobe")
+        assert line_delay == pytest.approx(100e-12)
+        codes = list(range(blocks.STROBE_CODES))
+        return codes, (100.0 + np.arange(blocks.STROBE_CODES)) * PS
+
+    def deskew(runner, codes):
+        called.append("deskew")
+        return [{"code": code, "delay_ps": 10.0 + 2 * code, "rise_ps": 10.0 + 2 * code, "fall_ps": 10.0 + 2 * code,
+                 "width_in_ps": 62.5, "width_out_ps": 62.5, "skew_ps": 0.0} for code in codes]
+
+    monkeypatch.setattr(blocks, "strobe_block", strobe)
+    monkeypatch.setattr(blocks, "deskew_block", deskew)
+    monkeypatch.setattr(blocks, "dac_block", stub("dac", ({"codes": [0], "vref_mv": [60.0]}, {})))
+    monkeypatch.setattr(blocks, "gate_block", stub("gate", ({"codes": [0], "delay_ps": [90.0]}, {})))
+    monkeypatch.setattr(blocks, "clear_block", stub("clear", (58.0, 47.0, {})))
+    monkeypatch.setattr(blocks, "capture_block", stub("capture", ({"setup_ps": 2.0, "hold_ps": 1.9}, {})))
+    corner = spice.corners()["tt"]
+    result = blocks.run_blocks(corner, tmp_path, True, "a command")
+    assert called == ["channel", "step", "offset", "chain", "strobe", "deskew", "dac", "gate", "clear", "capture"]
+    params = result.params
+    assert params["channel"]["dqs_delay_ps"] == 50.0
+    assert params["rx"]["offset_mv"] == 0.1 and params["rx"]["dqs_offset_mv"] == 0.2
+    assert params["gate"]["arm_ps"] == 58.0 and params["gate"]["clear_ps"] == 47.0
+    assert params["strobe"]["full_sweep"] is True and len(params["deskew"]["codes"]) == blocks.DESKEW_CODES
+    assert result.figures["dqs_range_ps"] == pytest.approx(127.0)
+    assert result.figures["dqs_step_max_ps"] == pytest.approx(1.0)
+    assert result.figures["deskew_step_min_ps"] == pytest.approx(2.0)

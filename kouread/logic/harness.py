@@ -8,6 +8,9 @@ from ..model.link import BURST_CYCLES, DQ_COUNT, POSTAMBLE_PS, PREAMBLE_PS, UI_P
 from ..prbs import prbs7
 
 CLK_PS = 2000
+
+# First rising strobe edge at the gate input, after the edge that samples rd_cmd
+ARRIVAL_PS = 4000.0
 READ_SPACING = 3
 GATE_REQ_CYCLES = 2
 BURST_BITS = 2 * BURST_CYCLES
@@ -35,6 +38,11 @@ STEPS = {
 # Time-out field of each step in the TIMEOUT register, and the reset fields
 TIMEOUT_FIELD = {3: 0, 4: 1, 5: 2, 6: 3, 7: 4, 8: 3, 9: 5}
 TIMEOUT_RESET = 0x578446
+
+
+def read_delay_for(link, arrival_ps=ARRIVAL_PS):
+    """Read delay that puts the first rising strobe edge at the gate input arrival_ps after rd_cmd."""
+    return round(arrival_ps - PREAMBLE_PS - link.gate_lag_ps, 1)
 
 
 class HarnessError(RuntimeError):

@@ -14,12 +14,11 @@ from ..model import training as model_training
 from ..model.link import DQ_COUNT, Codes, Link
 from . import cases, plot
 from .harness import (
-    CAUSES, CLK_PS, STEPS, HarnessError, compare_reads, dq_list, number_tag, rd_data_rows, timeout_cycles, word_of,
+    ARRIVAL_PS, CAUSES, CLK_PS, STEPS, HarnessError, compare_reads, dq_list, number_tag, rd_data_rows, read_delay_for,
+    timeout_cycles, word_of,
 )
 from .sim import Harness
 
-# First rising strobe edge at the gate input, after the edge that samples rd_cmd
-ARRIVAL_PS = 4000.0
 PHASES = 16
 PHASE_STEP_PS = 125.0
 
@@ -47,11 +46,6 @@ def make_link(corner, stuck_dq=None, offsets=None, nominal=False, seed=1):
     if stuck_dq is not None:
         stuck[stuck_dq] = 0
     return Link(params, skew_ps=skew, offset_mv=offset, stuck=stuck, seed=seed)
-
-
-def read_delay_for(link, arrival_ps):
-    """Read delay that puts the first rising strobe edge at the gate input arrival_ps after rd_cmd."""
-    return round(arrival_ps - 500.0 - link.gate_lag_ps, 1)
 
 
 class Outcome:

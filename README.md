@@ -114,8 +114,11 @@ CPU minutes of each bench run in that sign-off run, eight runs side by side on 8
 | lane: deck | 21.7 | 21.3 | 19.9 | 24.2 | 23.5 | 19.8 | 18.7 |  |  |
 | lane: whole bench | 33.9 | 33.9 | 33.0 | 36.4 | 36.3 | 37.9 | 37.1 |  |  |
 | model | 12.2 | 20.0 | 23.1 | 11.5 | 12.3 | 24.3 | 24.0 | 11.4 | 12.5 |
+| gate (wall minutes, one thread) | 2.6 | 2.5 | 1.8 | 1.8 | 1.7 | | | | |
+| capture (wall minutes, one thread) | 3.0 | 2.8 | 3.4 | 2.9 | 3.0 | | | | |
+| logic (no corner) | 8.0 | | | | | | | | |
 
-The gate bench takes about 1.7 CPU minutes a corner (`signoff sim signoff/kouread.toml gate`, five corners), the capture bench 3.4 to 3.7 (`make capture`), and the logic bench 8.0. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. The whole run misses the 45-minute aim, which is listed in signoff/pending.
+The gate and capture benches print no CPU time, so their rows give the wall time of each single-threaded run in the same sign-off run, from its files. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. The whole run misses the 45-minute aim, which is listed in signoff/pending.
 
 
 ## Layout of the repository

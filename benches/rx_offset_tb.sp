@@ -25,15 +25,17 @@ Xload_dqb dq_outb load_dqb vdd 0 code_drive
 Xload_dqs dqs_out load_dqs vdd 0 code_drive
 Xload_dqsb dqs_outb load_dqsb vdd 0 code_drive
 
-* Sweep 20 mV either side of each reference in 0.2 mV steps, up and then down
+* Sweep 40 mV either side of each reference in 0.2 mV steps, up and then down
+* Both trip points stay inside the span with 40 mV of DC hysteresis and up to 15 mV of offset.
+* A crossed corner has shown 39 mV of hysteresis.
 .control
 op
-let low = v(vref) - 0.02
-let high = v(vref) + 0.02
+let low = v(vref) - 0.04
+let high = v(vref) + 0.04
 set dq_low = $&low
 set dq_high = $&high
-let low = v(pad_dqs_c) - 0.02
-let high = v(pad_dqs_c) + 0.02
+let low = v(pad_dqs_c) - 0.04
+let high = v(pad_dqs_c) + 0.04
 set dqs_low = $&low
 set dqs_high = $&high
 dc vdq $dq_low $dq_high 0.0002

@@ -444,6 +444,47 @@ def code0_offset(run, strobe_shift, deskew_shift):
     return float(np.median(offsets))
 
 
+def close_pulses(run):
+    """Rising close crossings after the first rd_cmd."""
+    time = run.wave["time"]
+    rises = measure.crossings(time, run.wave["v(close)"], run.vdd / 2, "rise")
+    return rises[rises >= run.schedule[0].request]
+
+
+def gate_pulses(run):
+    """Rising and falling gate_en crossings of each read, one pair a read."""
+    time = run.wave["time"]
+    half = run.vdd / 2
+    rises = measure.crossings(time, run.wave["v(gate_en)"], half, "rise")
+    rises = rises[rises >= run.schedule[0].request]
+    falls = measure.crossings(time, run.wave["v(gate_en)"], half, "fall")
+    if len(rises) != len(run.schedule):
+        raise ValueError(f"gate_en rises {len(rises)} times for {len(run.schedule)} reads")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            raise ValueError(f"gate_en rising at {rise * 1e9:.4f} ns never falls in the record")
+        pairs.append((float(rise), float(later[0])))
+    return pairs
+
+
+def close_leads(run):
+    """Each read's falling gate_en minus its own close, in s, or None for a read without one.
+
+    A read's own close is the first close rising between its rising gate_en and the next read's.
+    A close that comes after the falling gate_en gives a negative lead.
+    """
+    closes = close_pulses(run)
+    pairs = gate_pulses(run)
+    leads = []
+    for index, (rise, fall) in enumerate(pairs):
+        end = pairs[index + 1][0] if index + 1 < len(pairs) else np.inf
+        mine = closes[(closes > rise) & (closes < end)]
+        leads.append(fall - float(mine[0]) if len(mine) else None)
+    return leads
+
+
 def burst_words(run):
     """Each burst's words at its wstb rises: q byte (q0 in bit 0), fw, and q, wstb rise and fall times in s."""
     time = run.wave["time"]
@@ -519,6 +560,21 @@ def lane_figures(run, setup, hold, flop=None):
         figures["energy_pj_per_bit"] = measure.energy_per_bit(power, BIT_RATE) * 1e12
     except ValueError as error:
         say(f"no energy: {error}")
+
+    # Close of each burst ahead of its falling gate_en
+    # A read without its own close leaves close_lead_ps out, so that the falling gate_en's clear
+    # never passes for a close.
+    try:
+        figures["close_pulses"] = len(close_pulses(run))
+        leads = close_leads(run)
+        say("close ahead of the falling gate_en by " + ", ".join("none" if lead is None else f"{lead * 1e12:.1f}"
+                                                                for lead in leads) + " ps")
+        if None in leads:
+            say(f"no close lead: read {leads.index(None)} has no close of its own")
+        else:
+            figures["close_lead_ps"] = min(leads) * 1e12
+    except (KeyError, ValueError) as error:
+        say(f"no close figures: {error!r}")
 
     # Word handover into the FIFO flops
     if flop is not None:

@@ -1030,3 +1030,110 @@ def test_read_delay_puts_the_first_strobe_edge_at_the_gate_4_ns_after_rd_cmd():
     assert lane.read_delay_ps(params) == pytest.approx(4000 - 500 - 111, abs=0.05)
     later = model_params.parse(synthetic.params(chained={"dqs_pad_to_gate_ps": 150.0}))
     assert lane.read_delay_ps(later) == pytest.approx(4000 - 500 - 161, abs=0.05)
+
+
+# Close against the falling gate_en
+
+GATE_LAG = 0.8e-9
+GATE_WIDTH = 4e-9
+CLOSE_LAG = 100 * PS
+CLOSE_WIDTH = 60 * PS
+
+
+def close_run(moves=None, drop=(), extra=(), bursts=3):
+    """A run whose gate_en follows each rd_cmd by GATE_LAG for GATE_WIDTH and whose close fires after each 16th edge.
+
+    moves maps a read to a shift of its close, drop lists reads without a close, extra adds
+    close pulses at the times given. A close glitch before the first rd_cmd must not count.
+    """
+    run = synthetic_run(bursts=bursts)
+    time = run.wave["time"]
+    gate = [moment for burst in run.schedule for moment in (burst.request + GATE_LAG, burst.request + GATE_LAG + GATE_WIDTH)]
+    run.wave["v(gate_en)"] = square(time, gate)
+    closes = [0.5e-9] + list(extra)
+    for burst in run.schedule:
+        if burst.index not in drop:
+            closes.append(burst.data_end + DELAY + CLOSE_LAG + (moves or {}).get(burst.index, 0.0))
+    run.wave["v(close)"] = square(time, pulses(sorted(closes), CLOSE_WIDTH))
+    return run
+
+
+def expected_lead(burst, move=0.0):
+    return burst.request + GATE_LAG + GATE_WIDTH - (burst.data_end + DELAY + CLOSE_LAG + move)
+
+
+def test_close_figures_known_answer():
+    print("lane: close 100 ps after the last sampling edge, gate_en falling 4.8 ns after rd_cmd")
+    run = close_run()
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["close_pulses"] == 3
+    assert figures["close_lead_ps"] == pytest.approx(expected_lead(run.schedule[0]) / PS, abs=0.5)
+    leads = lane.close_leads(run)
+    assert leads == pytest.approx([expected_lead(burst) for burst in run.schedule], abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("late", [0, 2])
+def test_close_lead_takes_the_smallest_in_either_order(late):
+    print(f"lane: read {late} closes 300 ps later than the others")
+    run = close_run(moves={late: 300 * PS, 1: 100 * PS})
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["close_lead_ps"] == pytest.approx(expected_lead(run.schedule[late], 300 * PS) / PS, abs=0.5)
+
+
+def test_close_after_the_falling_gate_en_gives_a_negative_lead():
+    print("lane: read 1 closes 150 ps after its falling gate_en")
+    run = close_run()
+    burst = run.schedule[1]
+    run = close_run(moves={1: expected_lead(burst) + 150 * PS})
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["close_pulses"] == 3
+    assert figures["close_lead_ps"] == pytest.approx(-150, abs=0.5)
+
+
+@pytest.mark.parametrize("missing", [0, 1, 2])
+def test_missing_close_leaves_the_lead_out(missing):
+    print(f"lane: read {missing} has no close, cleared only by its falling gate_en")
+    run = close_run(drop=(missing,))
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["close_pulses"] == 2
+    assert "close_lead_ps" not in figures
+    assert lane.close_leads(run)[missing] is None
+
+
+def test_close_after_the_next_rising_gate_en_is_not_the_reads_own():
+    print("lane: read 0 closes after read 1's gate_en rose, so read 0 has no close of its own")
+    run = close_run()
+    late = run.schedule[1].request + GATE_LAG + 200 * PS
+    run = close_run(drop=(0,), extra=(late,))
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert figures["close_pulses"] == 3
+    assert "close_lead_ps" not in figures
+
+
+def test_close_pulses_count_an_extra_close():
+    print("lane: a stray close between reads is counted")
+    run = close_run()
+    stray = run.schedule[0].request + GATE_LAG + GATE_WIDTH + 300 * PS
+    run = close_run(extra=(stray,))
+    assert lane.lane_figures(run, SETUP, HOLD)["close_pulses"] == 4
+
+
+@pytest.mark.parametrize("name, how", [("v(close)", "missing"), ("v(gate_en)", "missing"), ("v(close)", "nan"),
+                                       ("v(gate_en)", "short")])
+def test_close_figures_reject_garbled_waves(name, how):
+    print(f"lane: {name} {how} must leave the close lead out")
+    run = broken(close_run(), name, how)
+    figures = lane.lane_figures(run, SETUP, HOLD)
+    assert "close_lead_ps" not in figures
+    with pytest.raises((KeyError, ValueError)):
+        lane.close_leads(run)
+
+
+def test_close_figures_reject_a_missing_gate_en_pulse():
+    print("lane: gate_en pulsing for two reads of three must fail")
+    run = close_run()
+    time = run.wave["time"]
+    run.wave["v(gate_en)"] = np.where(time > run.schedule[2].request, 0.0, run.wave["v(gate_en)"])
+    with pytest.raises(ValueError):
+        lane.gate_pulses(run)
+    assert "close_lead_ps" not in lane.lane_figures(run, SETUP, HOLD)

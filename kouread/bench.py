@@ -13,6 +13,10 @@ from . import blocks, spice
 # Skew injected per DQ for the residual skew figure, 15 ps either way
 INJECTED_SKEW_PS = (-15.0, 15.0, -10.7, 10.7, -6.4, 6.4, -2.1, 2.1)
 
+# Corners where the model itself is judged (residual skew); elsewhere the model bench's rows
+# hold only the delay tables and the DAC, so it runs those alone
+MODEL_CORNERS = ("tt",)
+
 
 def say(text):
     print(f"model: {text}", flush=True)
@@ -71,29 +75,35 @@ def model(argv):
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / f"{corner.name}_wire{wire:g}")
     folder.mkdir(parents=True, exist_ok=True)
     full = corner.name in blocks.FULL_SWEEP_CORNERS
-    say(f"corner {corner.name}, wire {wire:g}, {'full' if full else 'table'} strobe and deskew sweeps, in {folder}")
+    whole = bool(arguments.write) or corner.name in MODEL_CORNERS
+    say(f"corner {corner.name}, wire {wire:g}, {'full' if full else 'table'} strobe and deskew sweeps, "
+        f"{'every block and the model' if whole else 'delay tables and DAC only'}, in {folder}")
 
-    # Simulate every block, then check the set against the model's schema
+    # Simulate the blocks, then check a whole set against the model's schema
     from .model import params
 
     started = blocks.cpu_seconds()
     wall = time.monotonic()
     try:
-        result = blocks.run_blocks(corner, folder, full, command_line(corner, arguments.write))
-        params.write(result.params, folder / "model_params.json")
-        if arguments.write:
-            params.write(result.params, arguments.write)
-            say(f"parameter set written to {arguments.write}")
-        skew, training = residual_skew(result.params)
+        if whole:
+            result = blocks.run_blocks(corner, folder, full, command_line(corner, arguments.write))
+            params.write(result.params, folder / "model_params.json")
+            if arguments.write:
+                params.write(result.params, arguments.write)
+                say(f"parameter set written to {arguments.write}")
+            skew, training = residual_skew(result.params)
+        else:
+            result = blocks.run_tables(corner, folder, full)
     except (blocks.BlockError, spice.SimulationError, params.ParamError, ValueError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         say(f"{(blocks.cpu_seconds() - started) / 60:.3f} CPU minutes of ngspice before the failure")
         return 1
-    say(f"trained strobe code {training.strobe}, deskew codes {training.deskew}")
 
     # Print the figures, naming the table behind the delay figures
     figures = dict(result.figures)
-    figures["residual_skew_ps"] = skew
+    if whole:
+        say(f"trained strobe code {training.strobe}, deskew codes {training.deskew}")
+        figures["residual_skew_ps"] = skew
     say(f"dqs_range_ps from {result.sources['strobe']}, codes 0 and 127")
     if full:
         say(f"dqs_step_max_ps, dqs_step_min_ps from the 128-code sweep; strobe_table_error_ps is the largest "
@@ -101,8 +111,10 @@ def model(argv):
     say(f"deskew_range_ps from {result.sources['deskew']}, codes 0 and 31, the worse of rising and falling edges")
     if full:
         say("deskew_step_max_ps, deskew_step_min_ps from the 32-code sweep, both edges")
-    say("vref figures from the DAC at every code; setup_ps and hold_ps of the capture chain at the sampler pins")
-    say(f"residual_skew_ps on the model after strobe training with {list(INJECTED_SKEW_PS)} ps injected")
+    say("vref figures from the DAC at every code")
+    if whole:
+        say("setup_ps and hold_ps of the capture chain at the sampler pins")
+        say(f"residual_skew_ps on the model after strobe training with {list(INJECTED_SKEW_PS)} ps injected")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, (float, np.floating)) else f"{name} = {value}", flush=True)
 

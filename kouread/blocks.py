@@ -680,7 +680,7 @@ def deskew_stimulus(codes):
     """Code sources with a first slot at the first code, left unmeasured while the bench settles."""
     named = f"0 to {codes[-1]}" if list(codes) == list(range(len(codes))) else ", ".join(str(code) for code in codes)
     lines = [f"* Codes {named}, one a slot, after a settling slot",
-             "* The run starts from zero, since the operating point of the samplers needs gmin stepping."]
+             "* The run starts from zero, with the input stage preset by .ic."]
     changes = [index * DESKEW_SLOT for index in range(2, len(codes) + 1)]
     for bit in range(5):
         levels = [(code >> bit) & 1 for code in codes]
@@ -1215,25 +1215,10 @@ def deskew_summary(rows):
     return deskew_sweep.summary(rows)
 
 
-def run_blocks(corner, folder, full, command):
-    """Every block simulation of one corner, as a model parameter set with figures and CPU times.
-
-    full runs the 128-code strobe sweep and the 32-code deskew sweep, and checks the table codes
-    of each against its own sweep; otherwise the strobe table and the deskew table codes serve.
-    sources names the table behind each figure.
-    """
-    runner = Runner(corner, Path(folder))
-    figures, sources, parts = {}, {}, {}
-    for name, block in (("channel", channel_block), ("step", step_block)):
-        parts[name], found = block(runner)
-        figures.update(found)
-    parts["offset"], parts["dqs_offset"], found = offset_block(runner)
-    figures.update(found)
-    parts["chained"], parts["timing"], found = chain_block(runner)
-    figures.update(found)
-
+def delay_tables(runner, full, line_delay, parts, figures, sources):
+    """Strobe and deskew delays into parts, their range and step figures into figures."""
     # Strobe table, or the full sweep with the table codes taken from it
-    codes, delays = strobe_block(runner, full, parts["timing"]["line_delay_ps"] * 1e-12)
+    codes, delays = strobe_block(runner, full, line_delay)
     parts["strobe"] = {"codes": list(codes), "delay_ps": list(delays * 1e12), "full_sweep": bool(full)}
     sources["strobe"] = f"the {len(codes)}-code sweep" if full else f"the {len(codes)}-code table"
     if full:
@@ -1261,6 +1246,26 @@ def run_blocks(corner, folder, full, command):
         figures["deskew_table_error_ps"] = error
         say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
 
+
+def run_blocks(corner, folder, full, command):
+    """Every block simulation of one corner, as a model parameter set with figures and CPU times.
+
+    full runs the 128-code strobe sweep and the 32-code deskew sweep, and checks the table codes
+    of each against its own sweep; otherwise the strobe table and the deskew table codes serve.
+    sources names the table behind each figure.
+    """
+    runner = Runner(corner, Path(folder))
+    figures, sources, parts = {}, {}, {}
+    for name, block in (("channel", channel_block), ("step", step_block)):
+        parts[name], found = block(runner)
+        figures.update(found)
+    parts["offset"], parts["dqs_offset"], found = offset_block(runner)
+    figures.update(found)
+    parts["chained"], parts["timing"], found = chain_block(runner)
+    figures.update(found)
+
+    delay_tables(runner, full, parts["timing"]["line_delay_ps"] * 1e-12, parts, figures, sources)
+
     # DAC, gate delay, gate clear and capture chain
     for name, block in (("dac", dac_block), ("gate", gate_block)):
         parts[name], found = block(runner)
@@ -1280,6 +1285,21 @@ def run_blocks(corner, folder, full, command):
               "chained": parts["chained"], "strobe": parts["strobe"], "deskew": parts["deskew"], "dac": parts["dac"],
               "gate": gate_section, "capture": parts["capture"]}
     return Result(params, figures, sources, dict(runner.cpu))
+
+
+def run_tables(corner, folder, full):
+    """The strobe and deskew delay tables and the DAC alone, for the rows that hold only them.
+
+    Code 0's delay, from a short run held there, stands in for the chained run's line delay in
+    scheduling the strobe codes.
+    """
+    runner = Runner(corner, Path(folder))
+    figures, sources, parts = {}, {}, {}
+    bottom, _ = strobe_run(runner, "strobe_bottom_tb", [0], [], TOP_STOP, [0.0])
+    delay_tables(runner, full, bottom[0], parts, figures, sources)
+    parts["dac"], found = dac_block(runner)
+    figures.update(found)
+    return Result(None, figures, sources, dict(runner.cpu))
 
 
 # Committed decks

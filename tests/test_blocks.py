@@ -480,6 +480,34 @@ def test_bench_command_line_regenerates_the_file():
         "python3 -m kouread.bench model --corner ss_hot --wire 2 --write tests/cases/model_ss_hot_wire2.json"
 
 
+def test_bench_runs_the_tables_alone_where_the_model_is_not_judged(monkeypatch, tmp_path, capsys):
+    say("the model bench runs every block at tt or when it writes a set, else the tables and DAC")
+    from kouread import bench
+
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    called = []
+
+    def tables(corner, folder, full):
+        called.append(("tables", corner.name, full))
+        return blocks.Result(None, {"dqs_range_ps": 80.0, "deskew_range_ps": 45.0}, {"strobe": "t", "deskew": "t"}, {})
+
+    def whole(corner, folder, full, command):
+        called.append(("whole", corner.name, full))
+        raise blocks.BlockError("stop here")
+
+    monkeypatch.setattr(blocks, "run_tables", tables)
+    monkeypatch.setattr(blocks, "run_blocks", whole)
+    assert bench.main(["model", "--corner", "ff_hot", "--folder", str(tmp_path / "a")]) == 0
+    assert "dqs_range_ps = 80" in capsys.readouterr().out
+    assert bench.main(["model", "--corner", "ss_cold", "--wire", "2", "--folder", str(tmp_path / "b")]) == 0
+    assert bench.main(["model", "--corner", "tt", "--folder", str(tmp_path / "c")]) == 1
+    assert bench.main(["model", "--corner", "ff_hot", "--folder", str(tmp_path / "d"),
+                       "--write", str(tmp_path / "set.json")]) == 1
+    assert called == [("tables", "ff_hot", False), ("tables", "ss_cold", True), ("whole", "tt", False),
+                      ("whole", "ff_hot", False)]
+
+
 def test_bench_rejects_an_unknown_bench():
     from kouread import bench
 

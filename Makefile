@@ -7,7 +7,7 @@ STAMP := build/.setup
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
-.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture clean
+.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed clean
 
 all: test
 
@@ -46,6 +46,16 @@ capture: $(STAMP)
 
 channel: $(STAMP)
 	$(PYTHON) -m kouread.channel --plot
+
+# transistor margin scan: the trained strobe code moved by each printed margin and one step beyond
+SCAN_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss_hot)
+.PHONY: margin-scan
+margin-scan: $(STAMP)
+	$(PYTHON) -m kouread.margin_scan --corner $(SCAN_CORNER) --wire $(WIRE)
+
+# block benches at the crossed corners, once, outside CI
+crossed: $(STAMP)
+	$(PYTHON) -m kouread.crossed
 
 # logic: cell count on ASAP7, and unknown outputs after reset in Icarus
 .PHONY: synth reset-test

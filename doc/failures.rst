@@ -53,7 +53,7 @@ Receiver and VREF
      - 1.4 kohm loads and an 8-fin output PMOS, which also brings the duty error back to -0.36 ps at tt.
    * - The DAC bench aborted with a time step too small a few ns after code edges.
      - Not found. It disappears when the whole receiver is not in the same deck.
-     - The DAC bench loads vref with an equivalent 48-fin gate. The lane runs the DAC with the real receiver, and the risk is listed in signoff/pending until a lane run passes.
+     - The DAC bench loads vref with an equivalent 48-fin gate. The DAC step bench (benches/dac_step_tb.sp) now runs the whole receiver on vref at a 4 ps and a 2 ps maximum step without an abort.
    * - The receiver bench reported an added jitter of -1.1 ps at ff_hot.
      - The figure was the output crossings' spread on the bit grid less the input's, two figures that need not order.
      - Added jitter is the spread of the delays from each input crossing to its own output crossing over one whole PRBS7 period, measured in kouread/rx_check.py. It reads 4.3 ps at ff_hot, 8.5 ps at tt and 12.2 ps at ss_cold, above the 5 ps block budget (listed in signoff/pending), because a transition after a single bit reaches the receiver with less overdrive.
@@ -203,7 +203,7 @@ Lane
      - Fix
    * - The first whole-lane run stopped in the operating point (gmin and source stepping failed, time step too small at the DRAM predriver input).
      - About 2,300 BSIM-CMG devices with latches, MOS capacitors and held drivers have no well-posed DC solution from ngspice's start.
-     - The lane starts from zero with uic while rst is high for the first nanosecond, and the first request comes at 2 ns. The DAC output starts at its programmed level (.ic), since its 100 fF settles through the pass tree in several ns.
+     - The lane starts from zero with uic while rst is high for the first nanosecond, and the first request comes at 2 ns. The DAC output starts at its programmed level (.ic), since its decoupling settles through the pass tree in several ns.
    * - A one-burst lane took 8 minutes, so four bursts would have taken over half an hour a corner.
      - Device evaluation dominates: 14 full dummy samplers, a free-running aggressor that kept the step small in the idle time, and a 1 ps step cap.
      - The other slices' samplers are their clock-pin devices (cells/clock_load.sp), the aggressor is driven from 250 ps before each preamble to 250 ps after each postamble, and the step cap is 2 ps (checked against 1 ps on the gate delay to 0.25 ps).
@@ -278,3 +278,35 @@ Logic
    * - At ss_hot with wire 1 the round-trip phase sweep, with the bench's per-DQ skew and offset, trained at 9 of 16 phases, the others stopping with the VREF clipped cause.
      - At the outer search points each DQ's VREF passes had gaps, and stray passes near code 0 or 63 came and went with the PRBS7 data of each trial, while the search took the first and last pass.
      - The second VREF search keeps, for each DQ, only the run of passes that holds its own current code. The first search keeps the first and last pass, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a kept run would sit far from mid-swing. All 16 phases train.
+
+Corners, doubled wire and mismatch
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The code-0 offset was -10.2 ps at ss_hot in the chained run (-9.0 ps on the lane).
+     - The DQ receiver switches 5 to 8 ps later than the strobe receiver at ss_hot (4 to 5 ps at ff_hot), since it sees half the overdrive and its gain stage swings about 90 mV against 150 mV into the first inverters. Unequal loads and order after the receivers gave only 0.1 to 0.4 ps of it.
+     - Not fixed. Three attempts: the DQ path in the strobe path's order and loads (rx, deskew, replica, samplers), kept, -9.7 ps at ss_hot; DQS_t received against the midpoint of DQS_t and DQS_c, which met the row at every corner but doubled the strobe receiver's hysteresis and mismatch duty error and pushed its systematic duty error past 2 ps, so it was removed; stronger first inverters, more gain-stage swing or a limiter stage, 3.7 to 9.95 ps with twice the rise and fall asymmetry. Listed in signoff/pending.
+   * - dq_replica's copy of the divider's clock pin had 2+2 fins against 7+7 on clk_div.
+     - clk_div was rebuilt after the replica was written.
+     - A device-for-device copy of the pin, and the replica test now derives it from clk_div.sp.
+   * - The deskew bench failed at ff_cold with three input pulses in the settling slot.
+     - The new input stage (a copy of the receiver's output driver) pulled its input high before its own input had risen, since the run starts from zero.
+     - The input stage starts at its resting levels by .ic.
+   * - The VREF DAC took 17.8 ns at ss_cold, 20.7 ns at ss_hot and 35 ns at the fast corners to settle to half a step with the receiver on vref and PRBS7 at the pad.
+     - The 2-fin pass tree (about 20 kohm) into about 150 fF is a 3.5 ns time constant at ss_hot, and at the fast corners the receiver's kickback ripple exceeded a whole step.
+     - 6-fin pass devices and 200 fF of decoupling: 13.8 ns at ss_cold, 15.9 ns at ss_hot, 6.3 ns at ff_cold. With 8 fins the operating point of the DAC and receiver at mid-scale no longer converged at ss_cold.
+   * - The first DAC step bench gave 21 ns and 1.8 mV of ripple at ss_cold.
+     - The pad was driven straight from the DRAM driver, with edges three times steeper than through the channel.
+     - The bench drives the pad through the channel, as the lane does; its ripple then matches the lane's vref during bursts.
+   * - At the crossed corner ss_hot_hv the receiver offset bench stopped.
+     - The DC hysteresis of the receiver's cross-coupled pair reached 39 mV there, with R and C at 0.8 of nominal, and its down trip lay outside the bench's 20 mV sweep.
+     - The sweep covers 40 mV either side. The hysteresis itself is listed in signoff/pending.
+   * - At the crossed corners the receiver's duty error reached +3.2 ps (ss_hot_hv) and -2.5 ps (ff_hot_lv) and its added jitter 14.3 ps (ff_hot_lv).
+     - The receiver's loads and its 8:3 output trim were balanced only where the resistor spread moves with the process; the first-stage and gain-stage swings follow the resistors.
+     - Not fixed; listed in signoff/pending.

@@ -7,7 +7,7 @@ STAMP := build/.setup
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
-.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed clean
+.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed offset clean
 
 all: test
 
@@ -52,6 +52,10 @@ SCAN_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER
 .PHONY: margin-scan
 margin-scan: $(STAMP)
 	$(PYTHON) -m kouread.margin_scan --corner $(SCAN_CORNER) --wire $(WIRE)
+
+# receiver offsets under mismatch and the residual after VREF training, at one corner
+offset: $(STAMP)
+	$(PYTHON) -m kouread.offset --corner $(CORNER) --wire $(WIRE)
 
 # block benches at the crossed corners, once, outside CI
 crossed: $(STAMP)

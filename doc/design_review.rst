@@ -26,7 +26,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The strobe path has about five more stages than the DQ path, so code 0 already samples late and bit 0 of each burst is lost.
      - dq_replica copies the gate, tap mux, interpolator and clock buffer into the DQ path, and a deskew cell at code 0 sits in the strobe path (S4).
-     - Lane bench prints code0_offset_ps and bit0_edge_index at every corner, held by the project rows code0_offset and bit0_edge. Bit 0 lands on sampler_r at every corner on the RTL's codes. The offset is -2.3 ps at tt, -4.2 ps at ff_hot and -0.2 ps at ff_cold, but -9.0 ps at ss_hot (pending, with the corner work, L3).
+     - Lane bench prints code0_offset_ps and bit0_edge_index at every corner, held by the project rows code0_offset and bit0_edge. Bit 0 lands on sampler_r at every corner on the RTL's codes. The offset misses its row at ss_hot (pending after three attempts, L3).
    * - R4
      - high
      - A gate enable on the 2 ns clock grid opens in the 500 ps preamble only a quarter of the time.
@@ -51,12 +51,12 @@ The plan was read against the specification before any circuit was drawn, and ea
      - high
      - The PRBS7 eye at the pad is wider than the DAC span, so a VREF search at the eye centre passes every code and cancels no offset.
      - vref_train searches away from the strobe centre on each side, moving outward while a pass range touches code 0 or 63, keeps each DQ's run of passes around its own code, and averages the middles; a range still clipped at the outermost points reports the clipped cause.
-     - Model test with a 170 mV eye and ±12 mV offset, tests/test_model_training.py (covered). cocotb case r8_clipped_eye_cause (covered). Offset bench (pending, with the mismatch work).
+     - Model test with a 170 mV eye and ±12 mV offset, tests/test_model_training.py (covered). cocotb case r8_clipped_eye_cause (covered). Offset bench (signoff bench offset, 32 seeds at each corner): the residual after training is at most 2.58 mV, but at ss_hot 16 of the 32 seeds do not train in the first VREF search (listed in signoff/pending).
    * - R9
      - medium
      - An offset bench waiting 20 ns a code took over 100 CPU hours.
      - Two .dc runs a seed around a model search; block sweeps step codes inside one transient; a CPU table for every run.
-     - Block sweeps step codes inside one transient (covered); offset bench (pending, not built).
+     - Block sweeps step codes inside one transient (covered). The offset bench reads each trip from ramps both ways in two transient sessions a seed, since .dc does not converge through the latch's fold with the DAC on vref; about 14 CPU minutes a corner, most of it the block simulations behind its model (run).
    * - R10
      - medium
      - The model margin included jitter that the silent transistor lane lacks, an 18 to 23 % error against a 20 % row.
@@ -101,7 +101,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - high
      - The lane subtracted one sampler setup and hold, taken at tt and ss_cold only, at every corner, while the capture chain (sampler and demux) fails earlier.
      - Setup and hold are those of the capture chain, the word at the demux output going wrong, measured at the lane's own corner by a block simulation.
-     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). The transistor margin scan at one slow corner (pending, with the corner work).
+     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). ``make margin-scan`` at ss_hot moves the trained strobe code by each printed margin and one step beyond (run, recorded in the datasheet): the first error comes at 1.0 ps of printed setup margin, one strobe step early, and none one step past the hold margin, which is pessimistic (listed in signoff/pending).
    * - L2
      - high
      - dq_replica, deskew, dqs_gate and gate_delay were written by a schematic writer.
@@ -111,7 +111,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - medium
      - The DQ and DQS receivers drive different loads in a different order, a second cause of the code-0 offset at ss_hot.
      - Both paths present the same loads in the same order from the receiver to the sampler pins.
-     - Replica bench with each path driven by its own receiver at ss_hot and ff_hot, and the code0_offset row (pending, with the corner work).
+     - The DQ path is now receiver, deskew, replica and samplers, as the strobe path is receiver, deskew at code 0, gate and line, and the replica's outputs carry the clock buffer's loads; tests/test_replica.py holds the order and loads in the lane and chained decks. benches/replica_tb.sp drives each path from its own receiver at ss_hot and ff_hot: the stages after the receivers agree within 1 ps, and the rest of the offset is the DQ receiver's lower overdrive (code0_offset pending after three attempts).
    * - L4
      - medium
      - q, fw and wstb carried no load, and the words were read at the exact wstb crossing.
@@ -126,7 +126,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - medium
      - The VREF DAC had never been stepped with the receiver on vref.
      - Step the DAC with the receiver attached at ss_cold, to settle to half a step in 20 ns.
-     - DAC step bench at ss_cold (pending, with the corner work; listed in signoff/pending).
+     - benches/dac_step_tb.sp, signoff bench dac_step, row dac_settle at ss_hot, ss_cold and ff_cold (covered). The first run missed at every corner, so the pass tree went to 6 fins and the decoupling to 200 fF.
    * - L7
      - medium
      - The receiver bench's added jitter could come out negative.
@@ -141,7 +141,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - medium
      - The DQS receiver's mismatch offset, at least 2.8 mV sigma, was budgeted at 2 mV, and a one-way .dc can miss the trip point of its cross-coupled pair.
      - Budget it, or size the receiver down to 2 mV.
-     - Offset bench with a .dc swept both ways over 30 seeds at each corner (pending, with the mismatch work).
+     - Offset bench over 32 seeds at each corner, trips read both ways: the DQS offset is 4.3 to 5.6 mV sigma and its duty error 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget (row dqs_duty_mismatch, listed in signoff/pending).
 
 Review of the revised plan
 --------------------------

@@ -310,3 +310,18 @@ Corners, doubled wire and mismatch
    * - At the crossed corners the receiver's duty error reached +3.2 ps (ss_hot_hv) and -2.5 ps (ff_hot_lv) and its added jitter 14.3 ps (ff_hot_lv).
      - The receiver's loads and its 8:3 output trim were balanced only where the resistor spread moves with the process; the first-stage and gain-stage swings follow the resistors.
      - Not fixed; listed in signoff/pending.
+   * - The offset bench's .dc sweeps with the DAC on vref did not converge where the receiver's latch flips (4 of 8 seeds at tt).
+     - The cross-coupled pair and the DAC tree have no smooth DC path through the fold, and raising the iteration limit, finer source stepping and a 1 Gohm shunt did not help.
+     - Both inputs are ramped down and then up at 50 mV/ns over 70 mV either side, and each trip is read at the receiver's own inputs; 25 and 50 mV/ns agree within 0.08 mV.
+   * - Those ramps ended in "timestep too small" at the latch's jump with a 20 ps or larger maximum step, on nominal cells too.
+     - The jump is a few ps long.
+     - A 5 ps maximum step and the gear method.
+   * - The operating point from zero failed on some mismatch seeds (gmin stepping on seed 11, source stepping on seed 2).
+     - Latches and the DAC tree with shifted thresholds start from a poor guess.
+     - Nodesets from the nominal front end's operating point at the same code.
+   * - At ss_hot 16 of 32 mismatch seeds did not train.
+     - In the logic's first VREF search a stray coarse vote widens the window to 36 to 44 codes, a stray pass at code 63 counts as clipping, and the search moves out until both points leave every eye; strobe training then narrows the window and the final search clips.
+     - Not fixed; the RTL and the model agree, and with the first search skipped every seed trains. Listed in signoff/pending.
+   * - The DQS receiver's duty error from mismatch is 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget.
+     - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate: 43 % of the variance is in the 20-fin split tails and 20 % in the input pair.
+     - Not fixed; listed in signoff/pending.

@@ -7,26 +7,20 @@ Vss vss 0 0
 * Data pattern: a 2-UI pulse, a 1-UI gap and a 1-UI pulse in every slot
 * Each code holds for a 580 ps slot. The code bits change at the slot start and the first
 * data edge follows 100 ps later, so the switch gates have settled when it arrives.
-Vdata data_src 0 pwl(0 0 100p 0 112p {vdd} 225p {vdd} 237p 0 287.5p 0 299.5p {vdd} 350p {vdd} 362p 0 580p 0) r=0
-Rdata data_src data 50
+Vdata data 0 pwl(0 0 100p 0 112p {vdd} 225p {vdd} 237p 0 287.5p 0 299.5p {vdd} 350p {vdd} 362p 0 580p 0) r=0
 
-* Input stage, a copy of the receiver's first inverter and output driver
-Nd1p datab data vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 3:4 slvt, as rx's first inverters
-Nd1n datab data vss vss nmos_slvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nd2p in datab vdd vdd pmos_lvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)} $ 3:8 lvt, as rx's output drivers
-Nd2n in datab vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Cdata data vss {0.15f*wire*cscale}
+* Input inverter pair, as the replica's output stage drives the deskew
+Nd1p datab data vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nd1n datab data vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nd2p in datab vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nd2n in datab vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Cdatab datab vss {0.15f*wire*cscale}
 Cin in vss {0.15f*wire*cscale}
-
-* Start the input stage at its resting levels. The run starts from zero, and the 8-fin pull-up
-* would otherwise put a glitch on in before the first slot.
-.ic v(datab)={vdd}
 
 * stimulus begin
 * Written by kouread/blocks.py (python3 -m kouread.blocks decks); edit the generator
 * Codes 0 to 31, one a slot, after a settling slot
-* The run starts from zero, with the input stage preset by .ic.
+* The run starts from zero, since the operating point of the samplers needs gmin stepping.
 Vb0 b0 0 pwl(
 + 0 0 1155.0000p 0 1165.0000p {vdd} 1735.0000p {vdd} 1745.0000p 0 2315.0000p 0 2325.0000p {vdd} 2895.0000p {vdd}
 + 2905.0000p 0 3475.0000p 0 3485.0000p {vdd} 4055.0000p {vdd} 4065.0000p 0 4635.0000p 0 4645.0000p {vdd} 5215.0000p {vdd}
@@ -61,8 +55,16 @@ Xb4 b4 code4 vdd vss code_drive
 * Device under test
 Xdut in code4 code3 code2 code1 code0 out outb vdd vss deskew
 
-* Load as in the lane: the replica on out, nothing on outb
-Xload out load loadb vdd vss dq_replica
+* Both samplers of the slice on the outputs, clocked on opposite phases
+Vclk clksrc 0 pulse(0 {vdd} 20p 12p 12p 50.5p 125p)
+Nc1p clkb clksrc vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nc1n clkb clksrc vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nc2p clk clkb vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nc2n clk clkb vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Cclkb clkb vss {0.15f*wire*cscale}
+Cclk clk vss {0.15f*wire*cscale}
+Xsr clk out outb qr qbr vdd vss sampler
+Xsf clkb out outb qf qbf vdd vss sampler
 
 .control
 run

@@ -123,8 +123,8 @@ Xg3 g3_in g3 vdd_bench 0 code_drive
 Xbias ibias vdd_dqs 0 rx_bias
 Xdac v5 v4 v3 v2 v1 v0 vref vdd_dq vddq_dac 0 vref_dac
 Xrx_dq pad_dq vref dq_rx dq_rxb ibias vdd_dq 0 rx
-Xdeskew dq_rx d4 d3 d2 d1 d0 dq_d dq_db vdd_dq 0 deskew
-Xreplica dq_d dq_s dq_sb vdd_dq 0 dq_replica
+Xreplica dq_rx dq_rep vdd_dq 0 dq_replica
+Xdeskew dq_rep d4 d3 d2 d1 d0 dq_s dq_sb vdd_dq 0 deskew
 Xsampler_r clk_r dq_s dq_sb dr drb vdd_dq 0 sampler
 Xsampler_f clk_f dq_s dq_sb df dfb vdd_dq 0 sampler
 Xdemux dr df c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7 q6 q5 q4 q3 q2 q1 q0 vdd_dq 0 demux

@@ -58,9 +58,8 @@ Xv5 v5_in v5 vdd 0 code_drive
 Xdac v5 v4 v3 v2 v1 v0 vref vdd vddq 0 vref_dac
 
 * Receiver on the DQ pad
-* Its outputs carry one inverter each in place of the deskew (4+4 slvt fins on out), since
-* nothing after the receiver reaches back to the pad. The strobe lines couple to nothing and
-* stay released.
+* Its outputs carry one inverter each in place of the replica, since nothing after the
+* receiver reaches back to the pad. The strobe lines couple to nothing and stay released.
 Xbias ibias vdd 0 rx_bias
 Xrx_dq pad_dq vref dq_rx dq_rxb ibias vdd 0 rx
 Xload dq_rx load vdd 0 code_drive

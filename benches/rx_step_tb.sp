@@ -30,10 +30,13 @@ Xdac v5 v4 v3 v2 v1 v0 vref vdd vddq 0 vref_dac
 Vpad pad_src 0 pwl(0 0 0.9975n 0 1.0025n {vddq/2} 1.6975n {vddq/2} 1.7025n 0)
 Rpad pad_src pad 20
 
-* Receiver, loaded as in the lane by a deskew at code 0 on out and nothing on outb
+* Receiver
+* Its outputs carry one inverter each in place of the replica, since the CTLE nodes do not
+* see past the gain stage.
 Xbias ibias vdd 0 rx_bias
 Xrx pad vref rx_out rx_outb ibias vdd 0 rx
-Xdeskew rx_out 0 0 0 0 0 deskew_out deskew_outb vdd 0 deskew
+Xload rx_out load vdd 0 code_drive
+Xloadb rx_outb loadb vdd 0 code_drive
 
 * The DAC output starts at its code 31 level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*31)/(7433+63*49.75+1433)}

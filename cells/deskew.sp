@@ -120,7 +120,7 @@ Ndumsp n8 vdd udum vdd pmos_slvt l=20n nfin=9 asej={aj(9)} adej={aj(9)} psej={pj
 Ndumr udum vdd vss vss nmos_slvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * Split into complementary outputs
-Noap p n9 vdd vdd pmos_slvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)} $ 4+5 fins: drives the strobe gate, or its copy at the head of the replica
+Noap p n9 vdd vdd pmos_slvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)} $ 4+5 fins: drives the inputs of both samplers
 Noan p n9 vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nobp out p vdd vdd pmos_slvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
 Nobn out p vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}

@@ -42,9 +42,9 @@ Cw_pin pin vss {0.15f*wire*cscale}
 .ends dq_replica_clock_pin
 
 * Each device copies one in dqs_gate held open, dqs_delay at tap 0, pi with every unit on
-* even or clk_buf, or a sampler or divider clock pin on clk_r and clk_f. A change to one of
-* those must be copied here, and tests/test_replica.py fails until it is.
-.subckt dq_replica in out outb vdd vss
+* even, or clk_buf. A change to one of those stages must be copied here, and
+* tests/test_replica.py fails until it is.
+.subckt dq_replica in out vdd vss
 
 * Strobe gate, held open
 * opened is tied high, so the pass NAND and the output inverter follow in. The set NOR of the
@@ -87,7 +87,7 @@ Npoutan pi_out p_mix vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} ps
 Npoutbp p_outb pi_out vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: pi complement output
 Npoutbn p_outb pi_out vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* Clock buffer, out as clk_r and outb as clk_f
+* Clock buffer, both sides, because the cross-coupled pairs set the clk_r edge
 Ncr1p c_r1 pi_out vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: clk_buf split
 Ncr1n c_r1 pi_out vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Ncr2p c_r2 c_r1 vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
@@ -110,15 +110,12 @@ Ncx2frp c_r3 c_f3 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej=
 Ncx2frn c_r3 c_f3 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncrdrvp out c_r3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)} $ 20 fins: clk_buf drivers
 Ncrdrvn out c_r3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Ncfdrvp outb c_f3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Ncfdrvn outb c_f3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Ncfdummyp c_fdummy outb vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: clk_buf divider-input dummy on clk_f
-Ncfdummyn c_fdummy outb vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ncfdrvp clk_f c_f3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
+Ncfdrvn clk_f c_f3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
+Ncfdummyp c_fdummy clk_f vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: clk_buf divider-input dummy on clk_f
+Ncfdummyn c_fdummy clk_f vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* Load the outputs as the sampler clocks and the divider load clk_r and clk_f
-* out and outb each drive the data pins of both samplers (1+1 fins a pin). Seven clock pins and
-* a 2+2 fin make-up pin a side stand in for the eight sampler clocks, since the two data pins
-* and the make-up pin add up to one 4+4 fin clock pin.
+* Load the clocks as the samplers and divider do
 Xclk_r0 out vdd vss dq_replica_clock_pin
 Xclk_r1 out vdd vss dq_replica_clock_pin
 Xclk_r2 out vdd vss dq_replica_clock_pin
@@ -126,25 +123,17 @@ Xclk_r3 out vdd vss dq_replica_clock_pin
 Xclk_r4 out vdd vss dq_replica_clock_pin
 Xclk_r5 out vdd vss dq_replica_clock_pin
 Xclk_r6 out vdd vss dq_replica_clock_pin
-Nmakeup_rp makeup_r out vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: clock pin less two data pins
-Nmakeup_rn makeup_r out vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Xclk_f0 outb vdd vss dq_replica_clock_pin
-Xclk_f1 outb vdd vss dq_replica_clock_pin
-Xclk_f2 outb vdd vss dq_replica_clock_pin
-Xclk_f3 outb vdd vss dq_replica_clock_pin
-Xclk_f4 outb vdd vss dq_replica_clock_pin
-Xclk_f5 outb vdd vss dq_replica_clock_pin
-Xclk_f6 outb vdd vss dq_replica_clock_pin
-Nmakeup_fp makeup_f outb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nmakeup_fn makeup_f outb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-
-* Divider clock pin on out, one device for each clk_div device gated by clk
-Ndivckfp div_ckf out vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ 3 fins: clk_div clock inverter
-Ndivckfn div_ckf out vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Ndivtogmp div_tog_m out vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: clk_div toggle flop clock gates
-Ndivtogmn div_tog_m out vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivtogsp div_tog_s out vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivtogsn div_tog_s out vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Xclk_r7 out vdd vss dq_replica_clock_pin
+Xclk_f0 clk_f vdd vss dq_replica_clock_pin
+Xclk_f1 clk_f vdd vss dq_replica_clock_pin
+Xclk_f2 clk_f vdd vss dq_replica_clock_pin
+Xclk_f3 clk_f vdd vss dq_replica_clock_pin
+Xclk_f4 clk_f vdd vss dq_replica_clock_pin
+Xclk_f5 clk_f vdd vss dq_replica_clock_pin
+Xclk_f6 clk_f vdd vss dq_replica_clock_pin
+Xclk_f7 clk_f vdd vss dq_replica_clock_pin
+Ndivp div_in out vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: divider clock input
+Ndivn div_in out vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * Wire load
 Cw_g_set g_set vss {0.15f*wire*cscale}
@@ -172,15 +161,10 @@ Cw_c_f1 c_f1 vss {0.15f*wire*cscale}
 Cw_c_r3 c_r3 vss {0.15f*wire*cscale}
 Cw_c_f3 c_f3 vss {0.15f*wire*cscale}
 Cw_out out vss {0.15f*wire*cscale}
-Cw_outb outb vss {0.15f*wire*cscale}
+Cw_clk_f clk_f vss {0.15f*wire*cscale}
 Cw_c_fdummy c_fdummy vss {0.15f*wire*cscale}
-Cw_makeup_r makeup_r vss {0.15f*wire*cscale}
-Cw_makeup_f makeup_f vss {0.15f*wire*cscale}
-Cw_div_ckf div_ckf vss {0.15f*wire*cscale}
-Cw_div_tog_m div_tog_m vss {0.15f*wire*cscale}
-Cw_div_tog_s div_tog_s vss {0.15f*wire*cscale}
-
-* Clock route to the other seven slices' samplers, as clock_load puts on clk_r and clk_f
-Cw_out_route out vss {7*0.15f*wire*cscale}
-Cw_outb_route outb vss {7*0.15f*wire*cscale}
+Cw_div_in div_in vss {0.15f*wire*cscale}
+* Clock route to the eight samplers of each edge
+Cw_out_fanout out vss {8*0.15f*wire*cscale}
+Cw_clk_f_fanout clk_f vss {8*0.15f*wire*cscale}
 .ends dq_replica

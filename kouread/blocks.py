@@ -680,7 +680,7 @@ def deskew_stimulus(codes):
     """Code sources with a first slot at the first code, left unmeasured while the bench settles."""
     named = f"0 to {codes[-1]}" if list(codes) == list(range(len(codes))) else ", ".join(str(code) for code in codes)
     lines = [f"* Codes {named}, one a slot, after a settling slot",
-             "* The run starts from zero, with the input stage preset by .ic."]
+             "* The run starts from zero, since the operating point of the samplers needs gmin stepping."]
     changes = [index * DESKEW_SLOT for index in range(2, len(codes) + 1)]
     for bit in range(5):
         levels = [(code >> bit) & 1 for code in codes]

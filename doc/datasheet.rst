@@ -173,6 +173,279 @@ Margins are taken at the sampler pins, less the capture chain's setup and hold m
 
 With doubled wire the setup margin moves by -7.3 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -6.3 and -5.2 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -4.0 and -2.1 mV. Each is one run on codes that training chose at that point.
 
+Doubled wire
+------------
+
+Each figure below is from the whole sign-off run on the present front end (commit a4f821d, the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Corner
+     - Wire 1
+     - Wire 2
+     - Move
+   * - Setup margin (ps)
+     - lane
+     - ss_hot
+     - 22.53
+     - 15.20
+     - -7.33
+   * - Hold margin (ps)
+     - lane
+     - ss_hot
+     - 20.50
+     - 14.22
+     - -6.28
+   * - Capture chain setup, hold (ps)
+     - lane
+     - ss_hot
+     - 4.60, 6.07
+     - 9.44, 10.77
+     - +4.85, +4.70
+   * - Code-0 offset (ps)
+     - lane
+     - ss_hot
+     - -9.03
+     - -10.52
+     - -1.49
+   * - DQ pad to sampler delay (ps)
+     - lane
+     - ss_hot
+     - 299.8
+     - 331.7
+     - +31.9
+   * - Eye height at the pad (mV)
+     - lane
+     - ss_hot
+     - 103.6
+     - 99.6
+     - -4.0
+   * - Largest strobe step (ps)
+     - model
+     - ss_hot
+     - 1.63
+     - 1.87
+     - +0.24
+   * - Strobe delay range (ps)
+     - model
+     - ss_hot
+     - 172.9
+     - 198.9
+     - +26.0
+   * - Largest deskew step (ps)
+     - model
+     - ss_hot
+     - 2.62
+     - 2.81
+     - +0.18
+   * - Deskew range (ps)
+     - model
+     - ss_hot
+     - 71.6
+     - 76.9
+     - +5.3
+   * - Setup margin (ps)
+     - lane
+     - ss_cold
+     - 24.37
+     - 23.95
+     - -0.42
+   * - Hold margin (ps)
+     - lane
+     - ss_cold
+     - 19.65
+     - 14.46
+     - -5.19
+   * - Capture chain setup, hold (ps)
+     - lane
+     - ss_cold
+     - 3.46, 4.04
+     - 6.00, 6.69
+     - +2.54, +2.66
+   * - Code-0 offset (ps)
+     - lane
+     - ss_cold
+     - -2.08
+     - -2.60
+     - -0.52
+   * - DQ pad to sampler delay (ps)
+     - lane
+     - ss_cold
+     - 248.5
+     - 273.9
+     - +25.4
+   * - Eye height at the pad (mV)
+     - lane
+     - ss_cold
+     - 108.2
+     - 106.0
+     - -2.1
+   * - Largest strobe step (ps)
+     - model
+     - ss_cold
+     - 1.40
+     - 1.57
+     - +0.17
+   * - Strobe delay range (ps)
+     - model
+     - ss_cold
+     - 145.9
+     - 168.7
+     - +22.7
+   * - Largest deskew step (ps)
+     - model
+     - ss_cold
+     - 2.23
+     - 2.38
+     - +0.15
+   * - Deskew range (ps)
+     - model
+     - ss_cold
+     - 59.4
+     - 64.0
+     - +4.6
+   * - Strobe delay range (ps)
+     - model
+     - ff_hot
+     - 113.8
+     - 123.3
+     - +9.5
+   * - Deskew range (ps)
+     - model
+     - ff_hot
+     - 51.2
+     - 53.3
+     - +2.1
+   * - Strobe delay range (ps)
+     - model
+     - ff_cold
+     - 97.5
+     - 106.1
+     - +8.5
+   * - Deskew range (ps)
+     - model
+     - ff_cold
+     - 42.9
+     - 44.7
+     - +1.8
+
+Every wire 2 row of the specification is met: no bit errors at ss_hot and ss_cold, margins of at least 14.2 ps, strobe and deskew ranges of at least 106.1 and 44.7 ps at the fast corners, and steps of at most 1.87 and 2.81 ps at the slow corners. Most of the margin lost at ss_hot is the capture chain's slower decision.
+
+
+Margin scan
+-----------
+
+``make margin-scan`` runs the lane at ss_hot (wire 1) on the RTL's trained codes, then moves the strobe code by each printed margin and one step beyond, with every other code and time kept. It ran once, outside CI, on the schematic of commit a4f821d, whose front end is the present one (the VREF DAC has since grown, which the lane holds static). A lower code moves the sampling edge earlier and eats the setup margin. The row hold + 2 was one more deck run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Strobe code
+     - Edge shift, table / deck (ps)
+     - Predicted
+     - Bit errors in 128
+     - Setup, hold margin left (ps)
+   * - trained
+     - 30
+     - 0 / 0
+     - inside
+     - 0
+     - 22.53, 20.50
+   * - setup
+     - 14
+     - -22.29 / -21.78
+     - inside by 0.24 ps
+     - 0
+     - 0.53, 42.05
+   * - setup + 1
+     - 13
+     - -23.65 / -23.03
+     - outside by 1.13 ps
+     - 1
+     - -0.73, 43.26
+   * - hold
+     - 45
+     - +19.52 / +20.27
+     - inside by 0.97 ps
+     - 0
+     - 42.80, 0.20
+   * - hold + 1
+     - 46
+     - +20.83 / +21.51
+     - outside by 0.33 ps
+     - 0
+     - 44.07, -1.01
+   * - hold + 2
+     - 47
+     - / +22.72
+     - outside
+     - 0
+     - , -2.29
+
+On the setup side errors begin one step past the printed margin, as it says. On the hold side no error appears one or two steps past it: the printed hold margin is pessimistic by at least 2.3 ps, since the capture chain's hold (6.07 ps) is the worst over bit positions (5.3 to 6.6 ps at positions 2, 5 and 6, 1.1 to 2.6 ps at the others) and is taken off every edge. The same scan on the strobe path's order for the DQ path (commit 065bb9b, since reverted) gave its first setup error at 1.0 ps of printed margin and none one step past the hold margin. The hold miss is listed in signoff/pending. Each scan took about 100 CPU minutes.
+
+Mismatch
+--------
+
+The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. Figures are from one run of the bench at each corner, outside the whole sign-off run, with the chained run behind its model taken on the strobe path's order for the DQ path (since taken out); the mismatch figures themselves come from the receivers and the DAC alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Seeds trained of 32
+     - 32
+     - 16
+     - 32
+     - 32
+     - 32
+   * - Largest residual after training (mV)
+     - 1.21
+     - 1.70
+     - 1.39
+     - 2.58
+     - 1.44
+   * - DQ input offset, sigma (mV)
+     - 5.52
+     - 7.12
+     - 5.47
+     - 7.07
+     - 5.60
+   * - DQS input offset, sigma (mV)
+     - 4.30
+     - 5.62
+     - 4.27
+     - 5.43
+     - 4.43
+   * - DQS duty error, sigma (ps)
+     - 0.85
+     - 1.58
+     - 1.15
+     - 0.78
+     - 0.61
+   * - DQS duty error, 3 sigma (ps)
+     - 2.56
+     - 4.74
+     - 3.46
+     - 2.35
+     - 1.84
+
+Training removes the DQ offset to within 2.6 mV against the 8 mV limit wherever it trains. At ss_hot half the seeds stop in the first VREF search, and the DQS receiver's duty error exceeds its 1.6 ps budget at every corner; both are listed in signoff/pending. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
+
+DAC step
+--------
+
+The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. From runs of the deck at each corner with a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot): 9.9 ns at tt, 15.9 ns at ss_hot, 13.8 ns at ss_cold, 7.1 ns at ff_hot and 6.3 ns at ff_cold, all on the full-scale step, with 0.5 to 1.2 mV of kickback ripple. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
+
 Blocks
 ------
 
@@ -191,7 +464,7 @@ Blocks
      - 36.8 ohm resistor and an slvt switch, 40 ohm in all at tt, the switch 8 % of it.
    * - vref_dac
      - code5..code0 vref vdd vddq vss
-     - 12 kohm ladder from VDDQ, 59.7 to 190.3 mV in 2.07 mV steps at tt, six-level NMOS pass tree, 100 fF on vref.
+     - 12 kohm ladder from VDDQ, 59.7 to 190.3 mV in 2.07 mV steps at tt, six-level tree of 6-fin NMOS pass devices, 200 fF on vref; settles to half a step within 16 ns of a full-scale code change with the receiver on vref.
    * - rx_bias
      - ibias vdd vss
      - Beta-multiplier reference with start-up, shared by the nine receivers of a byte.

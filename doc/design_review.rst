@@ -101,7 +101,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - high
      - The lane subtracted one sampler setup and hold, taken at tt and ss_cold only, at every corner, while the capture chain (sampler and demux) fails earlier.
      - Setup and hold are those of the capture chain, the word at the demux output going wrong, measured at the lane's own corner by a block simulation.
-     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). ``make margin-scan`` at ss_hot moves the trained strobe code by each printed margin and one step beyond (run, recorded in the datasheet): the first error comes at 1.0 ps of printed setup margin, one strobe step early, and none one step past the hold margin, which is pessimistic (listed in signoff/pending).
+     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). ``make margin-scan`` at ss_hot moves the trained strobe code by each printed margin and one step beyond (run, recorded in the datasheet): errors begin one step past the setup margin, as it says, but not one or two steps past the hold margin, which is pessimistic (listed in signoff/pending).
    * - L2
      - high
      - dq_replica, deskew, dqs_gate and gate_delay were written by a schematic writer.
@@ -111,7 +111,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - medium
      - The DQ and DQS receivers drive different loads in a different order, a second cause of the code-0 offset at ss_hot.
      - Both paths present the same loads in the same order from the receiver to the sampler pins.
-     - The DQ path is now receiver, deskew, replica and samplers, as the strobe path is receiver, deskew at code 0, gate and line, and the replica's outputs carry the clock buffer's loads; tests/test_replica.py holds the order and loads in the lane and chained decks. benches/replica_tb.sp drives each path from its own receiver at ss_hot and ff_hot: the stages after the receivers agree within 1 ps, and the rest of the offset is the DQ receiver's lower overdrive (code0_offset pending after three attempts).
+     - The strobe path's order for the DQ path (receiver, deskew, replica, samplers, the replica's outputs carrying the clock buffer's loads) was built, and benches/replica_tb.sp drove each path from its own receiver at ss_hot and ff_hot: the stages after the receivers agreed within 1 ps, and the rest of the offset is the DQ receiver's lower overdrive. It was taken out because the model's margin error at ss_cold rose past its 20 % row (L3 and code0_offset pending).
    * - L4
      - medium
      - q, fw and wstb carried no load, and the words were read at the exact wstb crossing.

@@ -291,13 +291,10 @@ Corners, doubled wire and mismatch
      - Fix
    * - The code-0 offset was -10.2 ps at ss_hot in the chained run (-9.0 ps on the lane).
      - The DQ receiver switches 5 to 8 ps later than the strobe receiver at ss_hot (4 to 5 ps at ff_hot), since it sees half the overdrive and its gain stage swings about 90 mV against 150 mV into the first inverters. Unequal loads and order after the receivers gave only 0.1 to 0.4 ps of it.
-     - Not fixed. Three attempts: the DQ path in the strobe path's order and loads (rx, deskew, replica, samplers), kept, -9.7 ps at ss_hot; DQS_t received against the midpoint of DQS_t and DQS_c, which met the row at every corner but doubled the strobe receiver's hysteresis and mismatch duty error and pushed its systematic duty error past 2 ps, so it was removed; stronger first inverters, more gain-stage swing or a limiter stage, 3.7 to 9.95 ps with twice the rise and fall asymmetry. Listed in signoff/pending.
-   * - dq_replica's copy of the divider's clock pin had 2+2 fins against 7+7 on clk_div.
+     - Not fixed. Three attempts: the DQ path in the strobe path's order and loads (rx, deskew, replica, samplers), -9.7 ps at ss_hot in the chained run and -8.7 ps on the lane, taken out again because it moved the model's margin error at ss_cold from 18.1 to 20.1 % against the 20 % row; DQS_t received against the midpoint of DQS_t and DQS_c, which met the row at every corner but doubled the strobe receiver's hysteresis and mismatch duty error and pushed its systematic duty error past 2 ps, so it was removed; stronger first inverters, more gain-stage swing or a limiter stage, 3.7 to 9.95 ps with twice the rise and fall asymmetry. Listed in signoff/pending.
+   * - dq_replica's copy of the divider's clock pin has 2+2 fins against 7+7 on clk_div.
      - clk_div was rebuilt after the replica was written.
-     - A device-for-device copy of the pin, and the replica test now derives it from clk_div.sp.
-   * - The deskew bench failed at ff_cold with three input pulses in the settling slot.
-     - The new input stage (a copy of the receiver's output driver) pulled its input high before its own input had risen, since the run starts from zero.
-     - The input stage starts at its resting levels by .ic.
+     - A device-for-device copy was built with the strobe path's order and taken out with it; listed in signoff/pending with L3.
    * - The VREF DAC took 17.8 ns at ss_cold, 20.7 ns at ss_hot and 35 ns at the fast corners to settle to half a step with the receiver on vref and PRBS7 at the pad.
      - The 2-fin pass tree (about 20 kohm) into about 150 fF is a 3.5 ns time constant at ss_hot, and at the fast corners the receiver's kickback ripple exceeded a whole step.
      - 6-fin pass devices and 200 fF of decoupling: 13.8 ns at ss_cold, 15.9 ns at ss_hot, 6.3 ns at ff_cold. With 8 fins the operating point of the DAC and receiver at mid-scale no longer converged at ss_cold.

@@ -31,7 +31,7 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone (the run that preceded this commit, on 8 cores). Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a4f821d on 8 cores, whose lane front end is the present one. Since then the VREF DAC's pass tree and decoupling have grown (the lane holds its code static), the model bench runs only what its rows need away from tt, and the DAC step, offset, margin-scan and crossed-corner benches have been added; the datasheet gives their figures and runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
@@ -87,10 +87,11 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | bench | run | what it measures |
 |---|---|---|
 | lane | `make lane`, signoff bench `lane` | block simulations, training of the RTL on the model, then PRBS7 through DRAM driver, channel, pads and the transistor lane on the trained codes; bit errors, margins, eye height, energy, word handover against the FIFO flops' Liberty figures, code-0 offset, model agreement, rd_data through the RTL |
-| model | `make model`, signoff bench `model` | every block simulation of one corner, the model's parameter set, the strobe, deskew and VREF rows, the capture chain's setup and hold and the residual skew; full 128-code strobe and 32-code deskew sweeps at ss_hot and ss_cold |
+| model | `make model`, signoff bench `model` | at tt, every block simulation, the model's parameter set and the residual skew on the model; elsewhere the strobe and deskew tables and the DAC alone, which are all its rows hold there; full 128-code strobe and 32-code deskew sweeps at ss_hot and ss_cold |
 | logic | `make logic`, signoff bench `logic` | cocotb cases of the RTL on the model and the Icarus reset test |
 | gate | signoff bench `gate` | strobe edges passed per burst, no reopening after close, clear on the falling gate_en |
-| capture | `make capture`, signoff bench `capture` | samplers, divider and demux over three bursts with the FIFO and demux loads, divider cycles, word handover, fw, freeze |
+| capture | `make capture`, signoff bench `capture` | samplers, divider and demux over three bursts with the FIFO and demux loads, divider cycles, close pulses, word handover, fw, freeze |
+| dac_step | signoff bench `dac_step` | VREF DAC codes stepped (31 to 32 and back, full scale both ways) with the receiver on vref and PRBS7 at the pad through the channel; settling to half a step and kickback ripple |
 | synthesis | `make synth` | the logic mapped onto the ASAP7 cells, cell count |
 | bathtub | `python3 -m kouread.lane_bathtub FOLDER PNG` | the model's timing bathtub at a lane run's codes, with its transistor margins marked |
 | channel | `python3 -m kouread.channel --plot` | S21, FEXT and pulse response against an FFT of S21 |
@@ -102,23 +103,27 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | deskew sweep | `make deskew-sweep CORNER=tt` | delay over all 32 deskew codes |
 | gate delay | `python3 -m kouread.spice benches/gate_delay_tb.sp` | gate_delay steps and range |
 | sampler | `python3 -m kouread.spice benches/sampler_tb.sp` | sampler setup, hold and clock-to-q |
-| replica | `python3 -m kouread.spice benches/replica_tb.sp` | DQ replica against the strobe path's fixed stages |
+| replica | `python3 -m kouread.spice benches/replica_tb.sp` | each path driven by its own receiver from pad-level sources and loaded as in the lane; receiver, replica and deskew delays and the code-0 offset |
+| margin scan | `make margin-scan` (ss_hot unless `CORNER` is given) | the lane at the trained codes, then the strobe code moved by each printed margin and one step beyond; where bit errors begin |
+| crossed corners | `make crossed` | each block's shortest bench at slow process and 0.735 V cold and hot, and fast process at 0.665 V hot, with R and C at the opposite spread |
 
 ### CPU time
 
-CPU minutes of each bench run in that sign-off run, eight runs side by side on 8 cores. The whole run took 72.5 minutes of wall time and 435 CPU minutes (for its first 25 minutes two other lane runs shared the machine).
+CPU minutes of each bench in the last whole run of `signoff run signoff/kouread.toml` on a clean clone (commit a63bad2, with the strobe path's order for the DQ path, since taken out; the lane and model benches cost the same on either order). It took 73.8 minutes of wall time and 367 CPU minutes on 8 cores, while a margin scan (two decks) and a crossed-corner run shared the machine. The offset bench was added after that run; one run of it at each corner took 12.3 to 14.9 CPU minutes.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 |
 |---|---|---|---|---|---|---|---|---|---|
-| lane: block simulations | 11.6 | 11.9 | 12.6 | 11.6 | 12.2 | 17.6 | 17.8 |  |  |
-| lane: deck | 21.7 | 21.3 | 19.9 | 24.2 | 23.5 | 19.8 | 18.7 |  |  |
-| lane: whole bench | 33.9 | 33.9 | 33.0 | 36.4 | 36.3 | 37.9 | 37.1 |  |  |
-| model | 12.2 | 20.0 | 23.1 | 11.5 | 12.3 | 24.3 | 24.0 | 11.4 | 12.5 |
+| lane: block simulations | 11.6 | 12.0 | 12.2 | 11.2 | 11.9 | 16.4 | 16.1 |  |  |
+| lane: deck | 20.2 | 19.1 | 19.2 | 21.8 | 21.8 | 18.8 | 19.5 |  |  |
+| lane: whole bench | 32.3 | 31.5 | 32.0 | 33.5 | 34.3 | 35.6 | 36.1 |  |  |
+| model | 11.8 | 12.3 | 13.9 | 3.8 | 4.2 | 11.5 | 12.4 | 3.5 | 4.8 |
+| offset (one run outside the whole run) | 14.8 | 12.3 | 14.9 | 14.4 | 14.8 | | | | |
+| dac_step (wall minutes, one thread) | | 5.1 | 5.5 | | 6.3 | | | | |
 | gate (wall minutes, one thread) | 2.6 | 2.5 | 1.8 | 1.8 | 1.7 | | | | |
 | capture (wall minutes, one thread) | 3.0 | 2.8 | 3.4 | 2.9 | 3.0 | | | | |
 | logic (no corner) | 8.0 | | | | | | | | |
 
-The gate and capture benches print no CPU time, so their rows give the wall time of each single-threaded run in the same sign-off run, from its files. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. The whole run misses the 45-minute aim, which is listed in signoff/pending.
+The model bench runs every block and the model only at tt, where the residual skew is judged, and the strobe and deskew tables and the DAC alone elsewhere, which took it from 141 to 78 CPU minutes. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. With the offset bench a whole run comes to about 440 CPU minutes, so it misses the 45-minute aim; this is listed in signoff/pending.
 
 
 ## Layout of the repository

@@ -446,6 +446,405 @@ DAC step
 
 The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. From runs of the deck at each corner with a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot): 9.9 ns at tt, 15.9 ns at ss_hot, 13.8 ns at ss_cold, 7.1 ns at ff_hot and 6.3 ns at ff_cold, all on the full-scale step, with 0.5 to 1.2 mV of kickback ripple. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with low supplies and high R and C, and fast ones with high supplies and low R and C. The specification's ranges also allow the crossings below, where each block's shortest bench was run once, outside CI, on the schematic, with ``make crossed`` (python3 -m kouread.crossed, its tables in build/crossed/table.md). The DAC, DAC step, deskew and receiver offset parts were rerun on the present DAC with ``python3 -m kouread.crossed --only dac --only dac_step --only deskew --only chained --only rx_step --only rx_offset``, and the chained and receiver step parts on the present front end with ``python3 -m kouread.crossed --only chained --only rx_step``. Each figure is held to the row or block budget that holds it at the locked corners. Rows stated at tt only are shown but not held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - VDDQ (V)
+     - rscale, cscale
+   * - ss_cold_hv
+     - ss
+     - 0.735
+     - -40
+     - 0.525
+     - 0.8
+   * - ss_hot_hv
+     - ss
+     - 0.735
+     - 125
+     - 0.525
+     - 0.8
+   * - ff_hot_lv
+     - ff
+     - 0.665
+     - 125
+     - 0.475
+     - 1.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Figure
+     - Limit
+     - ss_cold_hv
+     - ss_hot_hv
+     - ff_hot_lv
+   * - gate
+     - strobe edges passed, burst after a mid-rail idle
+     - exactly 16 (row gate_edges_first)
+     - 16, pass
+     - 16, pass
+     - 16, pass
+   * - gate
+     - strobe edges passed, burst after a toggling idle
+     - exactly 16 (row gate_edges_second)
+     - 16, pass
+     - 16, pass
+     - 16, pass
+   * - gate
+     - edges passed after close
+     - at most 0 (row gate_no_reopen)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - gate
+     - edges passed, 10-cycle burst
+     - exactly 10 (row gate_short_burst)
+     - 10, pass
+     - 10, pass
+     - 10, pass
+   * - gate
+     - edges passed after the clear
+     - at most 0 (row gate_clear)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - gate
+     - edges passed, burst after the clear
+     - exactly 16 (row gate_after_clear)
+     - 16, pass
+     - 16, pass
+     - 16, pass
+   * - gate
+     - opening ahead of the first edge (ps)
+     - 0 to 500 (row gate_opens_in_preamble)
+     - 201.2, pass
+     - 145, pass
+     - 195.2, pass
+   * - gate
+     - open pulse width, burst A (ps)
+     - 40 to 60 (open pulse window)
+     - 32.79, miss
+     - 33.44, miss
+     - 73.9, miss
+   * - capture
+     - bit errors
+     - at most 0 (row capture_errors)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - capture
+     - bits compared
+     - at least 64 (row capture_bits)
+     - 64, pass
+     - 64, pass
+     - 64, pass
+   * - capture
+     - divider cycles, first burst
+     - exactly 16 (row divider_cycles)
+     - 16, pass
+     - 16, pass
+     - 16, pass
+   * - capture
+     - divider cycles, second burst
+     - exactly 16 (row divider_cycles_second)
+     - 16, pass
+     - 16, pass
+     - 16, pass
+   * - capture
+     - narrowest phase pulse over half its period
+     - at least 0.9 (row divider_runt)
+     - 0.9895, pass
+     - 0.9901, pass
+     - 0.988, pass
+   * - capture
+     - q setup margin at the FIFO flop (ps)
+     - at least 0 (row capture_q_setup)
+     - 31.01, pass
+     - 39.23, pass
+     - 49.02, pass
+   * - capture
+     - q hold margin at the FIFO flop (ps)
+     - at least 0 (row capture_q_hold)
+     - 426.3, pass
+     - 411.8, pass
+     - 429.4, pass
+   * - capture
+     - fw setup margin at the FIFO flop (ps)
+     - at least 0 (row capture_fw_setup)
+     - 12.25, pass
+     - 17.43, pass
+     - 29.17, pass
+   * - capture
+     - fw hold margin at the FIFO flop (ps)
+     - at least 0 (row capture_fw_hold)
+     - 446.1, pass
+     - 435.2, pass
+     - 450.6, pass
+   * - capture
+     - fw errors
+     - at most 0 (row capture_fw)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - capture
+     - word strobes of a 10-cycle burst
+     - exactly 2 (row capture_short_burst)
+     - 2, pass
+     - 2, pass
+     - 2, pass
+   * - capture
+     - close pulses of a 10-cycle burst
+     - at most 0 (row capture_short_close)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - capture
+     - divider edges after the freeze
+     - at most 0 (row capture_freeze)
+     - 0, pass
+     - 0, pass
+     - 0, pass
+   * - dac
+     - VREF at code 0 (mV)
+     - at most 60 (row vref_low, tt only, not held)
+     - failed
+     - 62.71, not held
+     - 56.76, not held
+   * - dac
+     - VREF at code 63 (mV)
+     - at least 190 (row vref_high, tt only, not held)
+     - failed
+     - 199.8, not held
+     - 180.8, not held
+   * - dac
+     - smallest VREF step (mV)
+     - at least 0 (row vref_monotonic)
+     - failed
+     - 2.168, pass
+     - 1.95, pass
+   * - dac_step
+     - VREF settling to half a step, worst code step (ns)
+     - at most 20 (DAC budget)
+     - 7.697, pass
+     - 8.893, pass
+     - 12.38, pass
+   * - dac_step
+     - VREF kickback ripple, peak to peak (mV)
+     -  
+     - 0.8728
+     - 0.7241
+     - 0.8639
+   * - dac_step
+     - VREF step of the settling band (mV)
+     -  
+     - 2.176
+     - 2.169
+     - 1.951
+   * - strobe
+     - strobe delay range, codes 0 to 127 (ps)
+     - at least 70 (row dqs_range)
+     - 127.7, pass
+     - 152.3, pass
+     - 126.4, pass
+   * - strobe
+     - largest strobe step, codes 24 to 40 (ps)
+     - at most 3 (row dqs_step)
+     - 1.136, pass
+     - 1.368, pass
+     - 1.149, pass
+   * - strobe
+     - smallest strobe step between table codes (ps)
+     - at least 0 (row dqs_monotonic)
+     - 0.8331, pass
+     - 0.679, pass
+     - 0.7615, pass
+   * - deskew
+     - deskew range, codes 0 to 31 (ps)
+     - at least 40 (row deskew_range)
+     - 54.44, pass
+     - 65.93, pass
+     - 54.88, pass
+   * - deskew
+     - largest deskew step, codes 7 to 8, 15 to 16, 23 to 24 (ps)
+     - at most 3 (row deskew_step)
+     - 1.656, pass
+     - 2.312, pass
+     - 1.747, pass
+   * - deskew
+     - smallest deskew step between table codes (ps)
+     - at least 0 (row deskew_monotonic)
+     - 1.5, pass
+     - 1.552, pass
+     - 1.578, pass
+   * - gate_table
+     - gate delay, codes 0 to 15 (ps)
+     -  
+     - 2451
+     - 2933
+     - 2576
+   * - gate_table
+     - smallest gate delay step (ps)
+     - at least 125 (gate_delay step aim)
+     - 154.1, pass
+     - 183.5, pass
+     - 159.9, pass
+   * - gate_table
+     - largest gate delay step (ps)
+     -  
+     - 185.9
+     - 229.5
+     - 200.6
+   * - gate_table
+     - stray gate_en pulses after code changes
+     -  
+     - 1
+     - 2
+     - 2
+   * - gate_clear
+     - rising gate_en to the gate open (ps)
+     -  
+     - 57.13
+     - 69.07
+     - 58.47
+   * - gate_clear
+     - falling gate_en to the gate cleared (ps)
+     -  
+     - 47.68
+     - 56.22
+     - 47.13
+   * - gate_clear
+     - falling gate_en to the divider cleared (ps)
+     -  
+     - 62.12
+     - 73.74
+     - 62.32
+   * - capture_chain
+     - capture chain setup (ps)
+     - at most 4 (capture chain budget)
+     - 1.855, pass
+     - 2.372, pass
+     - 1.77, pass
+   * - capture_chain
+     - capture chain hold (ps)
+     - at most 4 (capture chain budget)
+     - 1.865, pass
+     - 2.557, pass
+     - 1.981, pass
+   * - chained
+     - code-0 offset of the chained run (ps)
+     - -5 to 5 (row code0_offset)
+     - -6.569, miss
+     - -14.96, miss
+     - -2.71, pass
+   * - chained
+     - DQ pad to sampler pins (ps)
+     -  
+     - 214.6
+     - 271.1
+     - 216.3
+   * - chained
+     - strobe pad to sampler clock (ps)
+     -  
+     - 212.2
+     - 260.6
+     - 213.2
+   * - chained
+     - strobe receiver duty error (ps)
+     -  
+     - 0.7143
+     - 2.478
+     - -2.703
+   * - chained
+     - duty error at the sampler clocks (ps)
+     -  
+     - 0.4581
+     - 2.299
+     - -2.888
+   * - channel
+     - single-bit pulse peak at the pad (mV)
+     -  
+     - 189.6
+     - 187.9
+     - 203.4
+   * - channel
+     - FEXT peak at the pad (mV)
+     -  
+     - 13.77
+     - 12.5
+     - 11.92
+   * - rx_step
+     - CTLE step peak over its final value
+     -  
+     - 1.239
+     - 1.174
+     - 1.287
+   * - rx_offset
+     - DQ receiver systematic offset (mV)
+     -  
+     - -0.0006421
+     - -0.5037
+     - 0.006725
+   * - rx_offset
+     - strobe receiver systematic offset (mV)
+     -  
+     - -0.0006421
+     - -0.5037
+     - 0.006725
+   * - rx_offset
+     - DQ receiver DC hysteresis (mV)
+     -  
+     - 16.6
+     - 39.19
+     - 3.79
+   * - rx
+     - receiver delay (ps)
+     -  
+     - 22.02
+     - 40.49
+     - 29.8
+   * - rx
+     - receiver added jitter (ps)
+     - at most 5 (receiver budget)
+     - 4.359, pass
+     - 9.159, miss
+     - 14.27, miss
+   * - rx
+     - receiver duty error on DQS (ps)
+     - size at most 1 (receiver budget)
+     - 1.445, miss
+     - 3.213, miss
+     - -2.478, miss
+   * - sampler
+     - sampler setup (ps)
+     - at most 3 (sampler budget)
+     - 2.1, pass
+     - 2.262, pass
+     - 1.974, pass
+   * - sampler
+     - sampler hold (ps)
+     -  
+     - 1.4
+     - -0.2621
+     - 1.026
+   * - sampler
+     - sampler clock to q (ps)
+     -  
+     - 24.19
+     - 28.42
+     - 24.38
+
+Every gate and capture row, the strobe and deskew tables, the capture chain and the DAC step hold at the three crossings. The receiver does not: its duty error on DQS (+1.4, +3.2 and -2.5 ps) and its added jitter at ss_hot_hv and ff_hot_lv (9.2 and 14.3 ps) exceed its block budgets, and its DC hysteresis reaches 39 mV at ss_hot_hv, because its load resistors and 8:3 output trim were balanced where the resistor spread moves with the process. The same cause moves the chained code-0 offset to -15.0 ps at ss_hot_hv. The gate's open pulse is 33 ps at the slow crossings and 74 ps at ff_hot_lv, outside its 40 to 60 ps window, because its width comes from a resistor charging MOS gate capacitance; every gate row still passes. The DAC's .dc code sweep finds no operating point above code 10 at ss_cold_hv, while the transient DAC step bench settles there in 7.7 ns. Each miss is listed in signoff/pending (crossed-rx, crossed-code0, crossed-open-pulse, crossed-dac-dc).
+
 Blocks
 ------
 

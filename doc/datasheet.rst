@@ -51,7 +51,7 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone (bench lane), on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters come from block simulations at the same corner, and its codes, gate_req times and phy_rst width drive the deck.
+The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone of commit a4f821d (bench lane), whose lane circuits are the present ones except the VREF DAC, which the lane holds at a static code, on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters come from block simulations at the same corner, and its codes, gate_req times and phy_rst width drive the deck.
 
 .. list-table::
    :header-rows: 1

@@ -322,3 +322,9 @@ Corners, doubled wire and mismatch
    * - The DQS receiver's duty error from mismatch is 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget.
      - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate: 43 % of the variance is in the 20-fin split tails and 20 % in the input pair.
      - Not fixed; listed in signoff/pending.
+   * - The first margin scan measured an edge move of -12.4 ps where the strobe table gave -22.3 ps.
+     - The circuits changed in the working tree between its base run and its shifted decks, and every deck reads the cells when it starts.
+     - The scan compares each deck and the cells with the base run's and reports a miss if any differ; it was rerun on a fixed tree.
+   * - The offset bench's strobe slope window caught 17 of 20 pad edges.
+     - It ignored the channel's delay of about 225 ps.
+     - The window runs to the burst end plus 250 ps and must hold exactly 20 edges.

@@ -1247,6 +1247,25 @@ def delay_tables(runner, full, line_delay, parts, figures, sources):
         say(f"the {len(DESKEW_TABLE_CODES)}-code deskew table is off by {error:+.3f} ps at code {at}")
 
 
+def parameter_set(corner, command, parts):
+    """The model's parameter set from the parts of the block simulations, as run_blocks names them."""
+    timing = parts["timing"]
+    return {"format": 1, "corner": corner_section(corner), "command": command,
+            "channel": {**parts["channel"], "dqs_delay_ps": timing["dqs_delay_ps"]},
+            "rx": {"dt_ps": STEP_DT * 1e12, "step": list(parts["step"]), "delay_ps": timing["delay_ps"],
+                   "offset_mv": parts["offset"], "dqs_offset_mv": parts["dqs_offset"],
+                   "duty_error_ps": timing["duty_error_ps"]},
+            "chained": parts["chained"], "strobe": parts["strobe"], "deskew": parts["deskew"], "dac": parts["dac"],
+            "gate": {**parts["gate"], "arm_ps": parts["arm_ps"], "clear_ps": parts["clear_ps"]},
+            "capture": parts["capture"]}
+
+
+def held_strobe_delay(runner, code):
+    """Delay-line input to clk_r at one strobe code, held through a short run."""
+    delays, _ = strobe_run(runner, f"strobe_{code}_tb", [code], [], TOP_STOP, [0.0])
+    return float(delays[0])
+
+
 def run_blocks(corner, folder, full, command):
     """Every block simulation of one corner, as a model parameter set with figures and CPU times.
 
@@ -1275,15 +1294,7 @@ def run_blocks(corner, folder, full, command):
     parts["capture"], found = capture_block(runner)
     figures.update(found)
 
-    timing = parts["timing"]
-    channel_section = {**parts["channel"], "dqs_delay_ps": timing["dqs_delay_ps"]}
-    gate_section = {**parts["gate"], "arm_ps": parts["arm_ps"], "clear_ps": parts["clear_ps"]}
-    params = {"format": 1, "corner": corner_section(corner), "command": command, "channel": channel_section,
-              "rx": {"dt_ps": STEP_DT * 1e12, "step": list(parts["step"]), "delay_ps": timing["delay_ps"],
-                     "offset_mv": parts["offset"], "dqs_offset_mv": parts["dqs_offset"],
-                     "duty_error_ps": timing["duty_error_ps"]},
-              "chained": parts["chained"], "strobe": parts["strobe"], "deskew": parts["deskew"], "dac": parts["dac"],
-              "gate": gate_section, "capture": parts["capture"]}
+    params = parameter_set(corner, command, parts)
     return Result(params, figures, sources, dict(runner.cpu))
 
 
@@ -1295,8 +1306,7 @@ def run_tables(corner, folder, full):
     """
     runner = Runner(corner, Path(folder))
     figures, sources, parts = {}, {}, {}
-    bottom, _ = strobe_run(runner, "strobe_bottom_tb", [0], [], TOP_STOP, [0.0])
-    delay_tables(runner, full, bottom[0], parts, figures, sources)
+    delay_tables(runner, full, held_strobe_delay(runner, 0), parts, figures, sources)
     parts["dac"], found = dac_block(runner)
     figures.update(found)
     return Result(None, figures, sources, dict(runner.cpu))

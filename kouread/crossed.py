@@ -282,8 +282,7 @@ def strobe_part(corner, folder):
     # Schedule the code changes from a short run held at code 0, since the chained run that gives
     # the model bench this delay belongs to the later parts
     runner = blocks.Runner(corner, folder)
-    zero, _ = blocks.strobe_run(runner, "strobe_zero_tb", [0], [], blocks.TOP_STOP, [0.0])
-    codes, delays = blocks.strobe_block(runner, False, zero[0])
+    codes, delays = blocks.strobe_block(runner, False, blocks.held_strobe_delay(runner, 0))
     delays = delays * 1e12
     smallest, largest = table_steps(codes, delays)
     return {"dqs_range_ps": float(delays[-1] - delays[0]), "dqs_table_step_min_ps": smallest,

@@ -301,11 +301,15 @@ def data_crossings(run):
     return measure.crossings(time, run.wave["v(dq_s)"] - run.wave["v(dq_sb)"], 0.0, "both")
 
 
+def rises_after_request(run, probe):
+    """Rising mid-rail crossings of a saved node after the first rd_cmd."""
+    rises = measure.crossings(run.wave["time"], run.wave[f"v({probe})"], run.vdd / 2, "rise")
+    return rises[rises >= run.schedule[0].request]
+
+
 def word_strobes(run):
     """Rising wstb crossings after the first rd_cmd."""
-    time = run.wave["time"]
-    rises = measure.crossings(time, run.wave["v(wstb)"], run.vdd / 2, "rise")
-    return rises[rises >= run.schedule[0].request]
+    return rises_after_request(run, "wstb")
 
 
 def received_bits(run):
@@ -446,18 +450,13 @@ def code0_offset(run, strobe_shift, deskew_shift):
 
 def close_pulses(run):
     """Rising close crossings after the first rd_cmd."""
-    time = run.wave["time"]
-    rises = measure.crossings(time, run.wave["v(close)"], run.vdd / 2, "rise")
-    return rises[rises >= run.schedule[0].request]
+    return rises_after_request(run, "close")
 
 
 def gate_pulses(run):
     """Rising and falling gate_en crossings of each read, one pair a read."""
-    time = run.wave["time"]
-    half = run.vdd / 2
-    rises = measure.crossings(time, run.wave["v(gate_en)"], half, "rise")
-    rises = rises[rises >= run.schedule[0].request]
-    falls = measure.crossings(time, run.wave["v(gate_en)"], half, "fall")
+    rises = rises_after_request(run, "gate_en")
+    falls = measure.crossings(run.wave["time"], run.wave["v(gate_en)"], run.vdd / 2, "fall")
     if len(rises) != len(run.schedule):
         raise ValueError(f"gate_en rises {len(rises)} times for {len(run.schedule)} reads")
     pairs = []

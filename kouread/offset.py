@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, spice
+from . import bench, blocks, measure, spice
 from .logic import cases
 from .model import params as model_params
 from .model import training
@@ -311,15 +311,6 @@ def strobe_slopes(runner):
 
 # Model parameter set
 
-def strobe_ends(runner):
-    """Delay-line input to clk_r at strobe codes 0 and 127, each held through a short run."""
-    delays = []
-    for code in STROBE_ENDS:
-        found, _ = blocks.strobe_run(runner, f"strobe_{code}_tb", [code], [], blocks.TOP_STOP, [0.0])
-        delays.append(float(found[0]) * 1e12)
-    return {"codes": list(STROBE_ENDS), "delay_ps": delays, "full_sweep": False}
-
-
 def parameter_set(runner, command):
     """The model's parameter set from this bench's own block simulations at the corner.
 
@@ -331,21 +322,17 @@ def parameter_set(runner, command):
     parts = {}
     parts["channel"], _ = blocks.channel_block(runner)
     parts["step"], _ = blocks.step_block(runner)
-    offset_mv, dqs_offset_mv, _ = blocks.offset_block(runner)
-    chained, timing, _ = blocks.chain_block(runner)
+    parts["offset"], parts["dqs_offset"], _ = blocks.offset_block(runner)
+    parts["chained"], parts["timing"], _ = blocks.chain_block(runner)
     parts["dac"], _ = blocks.dac_block(runner)
-    strobe = strobe_ends(runner)
+    parts["strobe"] = {"codes": list(STROBE_ENDS), "full_sweep": False,
+                       "delay_ps": [blocks.held_strobe_delay(runner, code) * 1e12 for code in STROBE_ENDS]}
     rows = blocks.deskew_block(runner, list(DESKEW_ENDS))
-    gate, _ = blocks.gate_block(runner)
-    arm, clear, _ = blocks.clear_block(runner)
-    capture, _ = blocks.capture_block(runner)
-    return {"format": 1, "corner": blocks.corner_section(runner.corner), "command": command,
-            "channel": {**parts["channel"], "dqs_delay_ps": timing["dqs_delay_ps"]},
-            "rx": {"dt_ps": blocks.STEP_DT * 1e12, "step": list(parts["step"]), "delay_ps": timing["delay_ps"],
-                   "offset_mv": offset_mv, "dqs_offset_mv": dqs_offset_mv, "duty_error_ps": timing["duty_error_ps"]},
-            "chained": chained, "strobe": strobe,
-            "deskew": {"codes": list(DESKEW_ENDS), "delay_ps": [float(row["delay_ps"]) for row in rows]},
-            "dac": parts["dac"], "gate": {**gate, "arm_ps": arm, "clear_ps": clear}, "capture": capture}
+    parts["deskew"] = {"codes": list(DESKEW_ENDS), "delay_ps": [float(row["delay_ps"]) for row in rows]}
+    parts["gate"], _ = blocks.gate_block(runner)
+    parts["arm_ps"], parts["clear_ps"], _ = blocks.clear_block(runner)
+    parts["capture"], _ = blocks.capture_block(runner)
+    return blocks.parameter_set(runner.corner, command, parts)
 
 
 # Training on the model
@@ -594,15 +581,6 @@ def front_end(runner, deck, netlist, seed, code, centre_mv, strobe_sweep, name, 
     return found
 
 
-def corner_of(arguments):
-    corner = spice.corner_from_environment()
-    if corner is None:
-        corner = spice.corners()[arguments.corner]
-        if arguments.wire is not None:
-            corner = corner.with_params(wire=arguments.wire)
-    return corner
-
-
 def run(corner, folder, seeds=SEEDS):
     runner = blocks.Runner(corner, Path(folder))
     for stale in ("nodesets", "mismatch"):
@@ -680,7 +658,7 @@ def main(argv=None):
     parser.add_argument("--wire", type=float)
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
-    corner = corner_of(arguments)
+    corner = bench.corner_of(arguments)
     wire = corner.params.get("wire", 1.0)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR")
                   or spice.ROOT / "build" / "offset" / f"{corner.name}_wire{wire:g}")

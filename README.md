@@ -58,7 +58,7 @@ All seven lane points carry PRBS7 without error on the RTL's codes, and every wo
 
 ### Model bench
 
-Bench model: block simulations on the schematic at each point, the model's parameter set, and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The residual skew is the model's, after its strobe training with up to 15 ps injected per DQ.
+Bench model: block simulations on the schematic at each point, the model's parameter set, and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The residual skew is the model's, after its strobe training with up to 15 ps injected per DQ. In that run the model bench ran every block at every point; it now does so only at tt, so the capture chain, chained code-0 offset and residual skew figures of the other points come from that run alone, and the lane bench prints its own corner's capture chain.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|

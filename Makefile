@@ -7,7 +7,7 @@ STAMP := build/.setup
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
-.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed offset clean
+.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed offset params params-check clean
 
 all: test
 
@@ -18,7 +18,7 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# lane at one corner: block simulations, training on the model, then the transistor deck
+# lane at one corner: its committed parameter set, training on the model, then the transistor deck
 lane: $(STAMP)
 	@echo "lane: deck benches/lane.sp, run in build/lane/$(CORNER)_wire$(WIRE) beside its stimulus and codes"
 	$(PYTHON) -m kouread.bench lane --corner $(CORNER) --wire $(WIRE)
@@ -26,6 +26,16 @@ lane: $(STAMP)
 # block simulations of one corner and the model's parameter set
 model: $(STAMP)
 	$(PYTHON) -m kouread.bench model --corner $(CORNER) --wire $(WIRE)
+
+# the committed parameter sets that the lane and offset benches read, block simulations at the
+# lane's seven corners (about 12 CPU minutes each, one thread each; make -j7 params runs them
+# side by side), and the check that every set is current
+SET_POINTS := tt_wire1 ss_hot_wire1 ss_cold_wire1 ff_hot_wire1 ff_cold_wire1 ss_hot_wire2 ss_cold_wire2
+params: $(SET_POINTS:%=params-%)
+params-%: $(STAMP)
+	$(PYTHON) -m kouread.sets --corner $(word 1,$(subst _wire, ,$*)) --wire $(word 2,$(subst _wire, ,$*))
+params-check: $(STAMP)
+	$(PYTHON) -m kouread.sets --check
 
 # logic: cocotb cases on the model and the reset test
 logic: $(STAMP)

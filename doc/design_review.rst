@@ -56,7 +56,7 @@ The plan was read against the specification before any circuit was drawn, and ea
      - medium
      - An offset bench waiting 20 ns a code took over 100 CPU hours.
      - Two .dc runs a seed around a model search; block sweeps step codes inside one transient; a CPU table for every run.
-     - Block sweeps step codes inside one transient (covered). The offset bench reads each trip from ramps both ways in two transient sessions a seed, since .dc does not converge through the latch's fold with the DAC on vref; about 14 CPU minutes a corner, most of it the block simulations behind its model (run).
+     - Block sweeps step codes inside one transient (covered). The offset bench reads each trip from ramps both ways in two transient sessions a seed, since .dc does not converge through the latch's fold with the DAC on vref; its model reads the corner's committed parameter set, and one chained run gives the strobe's slope (run).
    * - R10
      - medium
      - The model margin included jitter that the silent transistor lane lacks, an 18 to 23 % error against a 20 % row.
@@ -101,7 +101,7 @@ The first lane, its netlists, benches, lane script and recorded figures were rea
      - high
      - The lane subtracted one sampler setup and hold, taken at tt and ss_cold only, at every corner, while the capture chain (sampler and demux) fails earlier.
      - Setup and hold are those of the capture chain, the word at the demux output going wrong, measured at the lane's own corner by a block simulation.
-     - The capture sweep in the block simulations of the model and lane benches prints them at every corner and the lane subtracts its own corner's figures (covered). ``make margin-scan`` at ss_hot moves the trained strobe code by each printed margin and one step beyond (run, recorded in the datasheet): errors begin one step past the setup margin, as it says, but not one or two steps past the hold margin, which is pessimistic (listed in signoff/pending).
+     - The capture sweep of the block simulations puts them in each corner's committed parameter set, and the lane subtracts its own corner's figures (covered). ``make margin-scan`` at ss_hot moves the trained strobe code by each printed margin and one step beyond (run, recorded in the datasheet): errors begin one step past the setup margin, as it says, but not one or two steps past the hold margin, which is pessimistic (listed in signoff/pending).
    * - L2
      - high
      - dq_replica, deskew, dqs_gate and gate_delay were written by a schematic writer.

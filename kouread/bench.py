@@ -1,6 +1,7 @@
 """Model and lane command benches."""
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -62,6 +63,26 @@ def residual_skew(data, injected=INJECTED_SKEW_PS):
     return training.residual_skew_ps(link, result.deskew), result
 
 
+def compared_path(corner):
+    from . import sets
+
+    return sets.set_path(corner).relative_to(spice.ROOT)
+
+
+def committed_difference(corner, full, fresh):
+    """This run's parameter set against the corner's committed one, which the lane and offset
+    benches read, where one is committed and this run made the same table sweeps; else None."""
+    from . import sets
+
+    if full or (corner.name, corner.params.get("wire", 1.0)) not in sets.POINTS:
+        return None
+    try:
+        committed = sets.check(corner)
+    except sets.SetError as error:
+        raise blocks.BlockError(str(error)) from None
+    return sets.difference_pct(fresh, json.loads(committed.read_text()))
+
+
 def model(argv):
     parser = argparse.ArgumentParser(prog="python3 -m kouread.bench model",
                                      description="block simulations of one corner, the model parameters and their figures")
@@ -92,6 +113,7 @@ def model(argv):
                 params.write(result.params, arguments.write)
                 say(f"parameter set written to {arguments.write}")
             skew, training = residual_skew(result.params)
+            compared = committed_difference(corner, full, result.params)
         else:
             result = blocks.run_tables(corner, folder, full)
     except (blocks.BlockError, spice.SimulationError, params.ParamError, ValueError) as error:
@@ -104,6 +126,11 @@ def model(argv):
     if whole:
         say(f"trained strobe code {training.strobe}, deskew codes {training.deskew}")
         figures["residual_skew_ps"] = skew
+        if compared:
+            pct, field, fresh, committed = compared
+            say(f"committed set {compared_path(corner)}: largest difference {pct:.3g} % at {field} "
+                f"({fresh:.6g} here, {committed:.6g} committed)")
+            figures["committed_set_difference_pct"] = pct
     say(f"dqs_range_ps from {result.sources['strobe']}, codes 0 and 127")
     if full:
         say(f"dqs_step_max_ps, dqs_step_min_ps from the 128-code sweep; strobe_table_error_ps is the largest "

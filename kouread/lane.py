@@ -708,18 +708,20 @@ def print_figures(figures):
 
 
 def block_parameters(corner, folder):
-    """Block simulations of this corner without the full sweeps, written as the model's parameter file."""
-    from . import blocks
+    """This corner's committed model parameter set (kouread/sets.py), checked against the tree and
+    copied into the run's folder."""
+    from . import sets
     from .model import params as model_params
 
-    command = f"python3 -m kouread.bench lane --corner {corner.name} --wire {corner.params.get('wire', 1.0):g}"
-    result = blocks.run_blocks(corner, Path(folder) / "blocks", False, command)
-    path = model_params.write(result.params, Path(folder) / "model_params.json")
-    return path, result
+    try:
+        committed = sets.check(corner)
+    except sets.SetError as error:
+        raise LaneError(str(error)) from None
+    return model_params.write(model_params.load(committed), Path(folder) / "model_params.json"), committed
 
 
 def bench(corner, folder):
-    """Block simulations, training on the model, the transistor deck and the replay, at one corner."""
+    """The committed parameter set, training on the model, the transistor deck and the replay, at one corner."""
     from .logic import train
     from .model import params as model_params
     from .model.link import Link
@@ -728,14 +730,12 @@ def bench(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cpu, figures = {}, {}
 
-    # Block simulations without the full sweeps
-    started = cpu_seconds()
-    params_path, blocks_result = block_parameters(corner, folder)
+    # The corner's committed parameter set, from the block simulations without the full sweeps
+    params_path, committed = block_parameters(corner, folder)
     params = model_params.load(params_path)
-    cpu["blocks"] = cpu_seconds() - started
     capture = params.capture
-    say(f"parameters in {params_path}, capture chain setup {capture.setup_ps:.2f} ps and hold {capture.hold_ps:.2f} ps, "
-        f"{cpu['blocks'] / 60:.2f} CPU minutes")
+    say(f"parameters from {committed.relative_to(spice.ROOT)} ({params.command}), capture chain setup "
+        f"{capture.setup_ps:.2f} ps and hold {capture.hold_ps:.2f} ps")
 
     # Training in Icarus on the model at this corner
     started = cpu_seconds()

@@ -311,28 +311,21 @@ def strobe_slopes(runner):
 
 # Model parameter set
 
-def parameter_set(runner, command):
-    """The model's parameter set from this bench's own block simulations at the corner.
+def parameter_set(runner):
+    """The corner's committed model parameter set (kouread/sets.py), checked against the tree.
 
     The VREF search turns on the pad pulse, the CTLE step, the DAC table and the receiver's
-    systematic offset. The chained run, the two ends of the strobe and deskew tables, the gate
-    and the capture chain place the strobe where the model's strobe training finds the window,
-    which the search points are taken from.
+    systematic offset; the chained run, the strobe and deskew tables, the gate and the capture
+    chain place the strobe where the model's strobe training finds the window, which the search
+    points are taken from.
     """
-    parts = {}
-    parts["channel"], _ = blocks.channel_block(runner)
-    parts["step"], _ = blocks.step_block(runner)
-    parts["offset"], parts["dqs_offset"], _ = blocks.offset_block(runner)
-    parts["chained"], parts["timing"], _ = blocks.chain_block(runner)
-    parts["dac"], _ = blocks.dac_block(runner)
-    parts["strobe"] = {"codes": list(STROBE_ENDS), "full_sweep": False,
-                       "delay_ps": [blocks.held_strobe_delay(runner, code) * 1e12 for code in STROBE_ENDS]}
-    rows = blocks.deskew_block(runner, list(DESKEW_ENDS))
-    parts["deskew"] = {"codes": list(DESKEW_ENDS), "delay_ps": [float(row["delay_ps"]) for row in rows]}
-    parts["gate"], _ = blocks.gate_block(runner)
-    parts["arm_ps"], parts["clear_ps"], _ = blocks.clear_block(runner)
-    parts["capture"], _ = blocks.capture_block(runner)
-    return blocks.parameter_set(runner.corner, command, parts)
+    from . import sets
+
+    try:
+        path = sets.check(runner.corner)
+    except sets.SetError as error:
+        raise OffsetError(str(error)) from None
+    return model_params.load(path).to_dict(), path
 
 
 # Training on the model
@@ -587,22 +580,21 @@ def run(corner, folder, seeds=SEEDS):
         shutil.rmtree(runner.folder / stale, ignore_errors=True)
     deck = blocks.deck(DECK)
     netlist = netlist_text()
-    wire = corner.params.get("wire", 1.0)
-    command = f"python3 -m kouread.offset --corner {corner.name} --wire {wire:g}"
-    say(f"corner {corner.name}, wire {wire:g}, in {folder}")
+    say(f"corner {corner.name}, wire {corner.params.get('wire', 1.0):g}, in {folder}")
     say(f"mismatch: delvtrand of {SIGMA_MV:g} mV sigma over sqrt(nfin) on every device of "
         f"{', '.join(sorted({cell for _, cell, _ in SITES}))}, numpy default_rng(seed), seeds {seeds[0]} to {seeds[-1]}")
 
-    # Build the model's parameter set from this corner's own block simulations
-    started = blocks.cpu_seconds()
-    data = parameter_set(runner, command)
-    parameters_cpu = blocks.cpu_seconds() - started
+    # The corner's committed parameter set, and the chained run for the strobe's slope
+    data, committed = parameter_set(runner)
     params = model_params.parse(data)
     model_params.write(data, runner.folder / "model_params.json")
+    started = blocks.cpu_seconds()
+    blocks.chain_block(runner)
     slopes = strobe_slopes(runner)
+    chain_cpu = blocks.cpu_seconds() - started
     code = middle_code(data)
     table = data["dac"]["vref_mv"]
-    say(f"parameter set written to {runner.folder / 'model_params.json'}; DAC code {code} ({table[code]:.2f} mV) "
+    say(f"parameter set from {committed.relative_to(spice.ROOT)} ({params.command}); DAC code {code} ({table[code]:.2f} mV) "
         f"for the offsets; strobe slope at the pads {slopes[0]:.2f} mV/ps rising and {slopes[1]:.2f} mV/ps "
         f"falling over the {blocks.CHAIN_BITS} edges of the chained run")
 
@@ -648,7 +640,7 @@ def run(corner, folder, seeds=SEEDS):
     widest = max(max(row.dq_hysteresis_mv, row.dqs_hysteresis_mv) for row in rows)
     say(f"widest hysteresis {widest:.1f} mV at {2 * DQ_SPAN / RAMP_TIME * 1e-9 * 1e3:g} mV/ns, inside ramps of "
         f"+-{DQ_SPAN * 1e3:g} mV on DQ and +-{DQS_SPAN * 1e3:g} mV on DQS_t")
-    return rows, slopes, parameters_cpu
+    return rows, slopes, chain_cpu
 
 
 def main(argv=None):
@@ -665,7 +657,7 @@ def main(argv=None):
     started = blocks.cpu_seconds()
     wall = time.monotonic()
     try:
-        rows, slopes, parameters_cpu = run(corner, folder)
+        rows, slopes, chain_cpu = run(corner, folder)
         values = figures(rows, slopes)
     except (OffsetError, blocks.BlockError, spice.SimulationError, ValueError) as error:
         print(f"offset: failed: {error}", file=sys.stderr, flush=True)
@@ -678,8 +670,8 @@ def main(argv=None):
     for line in figure_lines(values):
         print(line, flush=True)
     total = blocks.cpu_seconds() - started
-    print(f"cpu_minutes_parameters = {parameters_cpu / 60:.3f}")
-    print(f"cpu_minutes_seeds = {(total - parameters_cpu) / 60:.3f}")
+    print(f"cpu_minutes_chain = {chain_cpu / 60:.3f}")
+    print(f"cpu_minutes_seeds = {(total - chain_cpu) / 60:.3f}")
     print(f"cpu_minutes_total = {total / 60:.3f}")
     say(f"wall time {(time.monotonic() - wall) / 60:.1f} minutes")
     return 0

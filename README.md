@@ -18,14 +18,16 @@ You need the tools of this machine image (ngspice 45, Icarus Verilog, Yosys, the
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, then runs the lane bench at the typical corner (block simulations, training of the RTL on the model, the transistor deck on the trained codes) and prints its figures; `CORNER=ss_hot WIRE=2` selects another corner |
+| `make lane` | installs the Python packages, then runs the lane bench at the typical corner (the corner's committed parameter set, training of the RTL on the model, the transistor deck on the trained codes) and prints its figures; `CORNER=ss_hot WIRE=2` selects another corner |
 | `make test` | installs the Python packages, runs pytest, then `signoff run signoff/kouread.toml` |
+
+After a change to a cell, a block deck or kouread/blocks.py, run `make -j7 params` before the lane: it writes the seven committed parameter sets again, and `make params-check` tells whether they are current.
 
 `make lane` prints the path of the plain deck it runs (benches/lane.sp, with its stimulus and code files written beside it in the run folder), so you can open and rerun the lane in ngspice. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Codes
 
-Every code the lane uses comes from the logic. At each corner the lane bench first runs the block simulations that the link model needs (kouread/blocks.py) and writes the model's parameter set. The RTL (rtl/read_logic.sv) then trains in Icarus through cocotb against the bit-by-bit model at that corner, with the controller issuing a read every 6 ns. The trained VREF, deskew, strobe and gate codes, the gate_req edges of each read and the phy_rst width at bring-up go into the transistor deck. The words that the transistor run hands over at q, fw and wstb then pass through the RTL's FIFO, widening and alignment in Icarus, and rd_data is compared with the bits sent. No code is chosen on transistors.
+Every code the lane uses comes from the logic. At each corner the lane bench first reads the link model's parameter set for that corner from kouread/model/sets/. `make params` writes these sets from the block simulations of kouread/blocks.py at each of the lane's seven corners, with the SHA-256 digest of every cell, block deck and measurement file they read beside each set, and the lane and offset benches refuse a set whose digest is not the tree's, so a changed circuit fails them until `make -j7 params` has run again (about 12 CPU minutes a set). At tt the model bench runs the same block simulations in every sign-off run and prints how far its set lies from the committed one (row committed_set). The RTL (rtl/read_logic.sv) then trains in Icarus through cocotb against the bit-by-bit model at that corner, with the controller issuing a read every 6 ns. The trained VREF, deskew, strobe and gate codes, the gate_req edges of each read and the phy_rst width at bring-up go into the transistor deck. The words that the transistor run hands over at q, fw and wstb then pass through the RTL's FIFO, widening and alignment in Icarus, and rd_data is compared with the bits sent. No code is chosen on transistors.
 
 The training sequence, its registers and failure causes are in doc/registers.rst, and the logic's self-checking bench in doc/logic_bench.rst.
 
@@ -86,7 +88,7 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 
 | bench | run | what it measures |
 |---|---|---|
-| lane | `make lane`, signoff bench `lane` | block simulations, training of the RTL on the model, then PRBS7 through DRAM driver, channel, pads and the transistor lane on the trained codes; bit errors, margins, eye height, energy, word handover against the FIFO flops' Liberty figures, code-0 offset, model agreement, rd_data through the RTL |
+| lane | `make lane`, signoff bench `lane` | the corner's committed parameter set, training of the RTL on the model, then PRBS7 through DRAM driver, channel, pads and the transistor lane on the trained codes; bit errors, margins, eye height, energy, word handover against the FIFO flops' Liberty figures, code-0 offset, model agreement, rd_data through the RTL |
 | model | `make model`, signoff bench `model` | at tt, every block simulation, the model's parameter set and the residual skew on the model; elsewhere the strobe and deskew tables and the DAC alone, which are all its rows hold there; full 128-code strobe and 32-code deskew sweeps at ss_hot and ss_cold |
 | logic | `make logic`, signoff bench `logic` | cocotb cases of the RTL on the model and the Icarus reset test |
 | gate | signoff bench `gate` | strobe edges passed per burst, no reopening after close, clear on the falling gate_en |

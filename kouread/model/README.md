@@ -1,6 +1,6 @@
 # Link model
 
-The link model stands in for the analog read path of one byte lane: eight DQ, the strobe path, the gate, the divider and the word handover. It is built from one corner's parameter file, which the block simulations of that corner write, and it answers in two forms. The bit-by-bit form takes codes, gate_req times and phy_rst, as the logic drives them, and returns the words, fw and wstb edges of each read. The margin form gives setup and hold margins at the sampler pins and the eye height at the pad, with jitter and noise off, for comparison with the transistor lane on the same bits and codes.
+The link model stands in for the analog read path of one byte lane: eight DQ, the strobe path, the gate, the divider and the word handover. It is built from one corner's parameter file, which the block simulations of that corner write (the lane's seven corners are committed in kouread/model/sets/, written by `make params`), and it answers in two forms. The bit-by-bit form takes codes, gate_req times and phy_rst, as the logic drives them, and returns the words, fw and wstb edges of each read. The margin form gives setup and hold margins at the sampler pins and the eye height at the pad, with jitter and noise off, for comparison with the transistor lane on the same bits and codes.
 
 Every time is in ps and every voltage in mV. Bit 0 of a read is launched at the DRAM predriver input one preamble (500 ps) after `preamble_ps`, on the same time axis as gate_req.
 

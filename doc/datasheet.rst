@@ -391,7 +391,7 @@ On the setup side errors begin one step past the printed margin, as it says. On 
 Mismatch
 --------
 
-The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. Figures are from one run of the bench at each corner, outside the whole sign-off run, with the chained run behind its model taken on the strobe path's order for the DQ path (since taken out); the mismatch figures themselves come from the receivers and the DAC alone.
+The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. The model behind the training is the corner's committed parameter set (kouread/model/sets/). Figures are from one run of ``python3 -m kouread.offset`` at each corner on commit 930204b, outside the whole sign-off run, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -404,16 +404,16 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
      - ff_cold
    * - Seeds trained of 32
      - 32
-     - 16
+     - 32
      - 32
      - 32
      - 32
    * - Largest residual after training (mV)
-     - 1.21
-     - 1.70
-     - 1.39
-     - 2.58
-     - 1.44
+     - 1.28
+     - 2.14
+     - 1.35
+     - 2.64
+     - 1.53
    * - DQ input offset, sigma (mV)
      - 5.52
      - 7.12
@@ -439,7 +439,7 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
      - 2.35
      - 1.84
 
-Training removes the DQ offset to within 2.6 mV against the 8 mV limit wherever it trains. At ss_hot half the seeds stop in the first VREF search, and the DQS receiver's duty error exceeds its 1.6 ps budget at every corner; both are listed in signoff/pending. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
+Every seed trains, and training removes the DQ offset to within 2.7 mV against the 8 mV limit. The DQS receiver's duty error exceeds its 1.6 ps budget at every corner, which is listed in signoff/pending. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
 
 DAC step
 --------

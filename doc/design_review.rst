@@ -50,8 +50,8 @@ The plan was read against the specification before any circuit was drawn, and ea
    * - R8
      - high
      - The PRBS7 eye at the pad is wider than the DAC span, so a VREF search at the eye centre passes every code and cancels no offset.
-     - vref_train searches away from the strobe centre on each side, moving outward while a pass range touches code 0 or 63, keeps each DQ's run of passes around its own code, and averages the middles; a range still clipped at the outermost points reports the clipped cause.
-     - Model test with a 170 mV eye and ±12 mV offset, tests/test_model_training.py (covered). cocotb case r8_clipped_eye_cause (covered). Offset bench (signoff bench offset, 32 seeds at each corner): the residual after training is at most 2.58 mV, but at ss_hot 16 of the 32 seeds do not train in the first VREF search (listed in signoff/pending).
+     - vref_train searches away from the strobe centre on each side, moving outward while a pass range touches code 0 or 63 (in the first search, 63 only when the passes run unbroken up to it), keeps each DQ's run of passes around its own code, and averages the middles; a range still clipped at the outermost points reports the clipped cause.
+     - Model test with a 170 mV eye and ±12 mV offset, tests/test_model_training.py (covered). cocotb case r8_clipped_eye_cause, RTL cases stray_vref_pass_ignored and vref_clipped_at_63_fails (covered). Offset bench (signoff bench offset, 32 seeds at each corner): every seed trains and the residual after training is at most 2.64 mV (run).
    * - R9
      - medium
      - An offset bench waiting 20 ns a code took over 100 CPU hours.

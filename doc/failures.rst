@@ -318,7 +318,7 @@ Corners, doubled wire and mismatch
      - Nodesets from the nominal front end's operating point at the same code.
    * - At ss_hot 16 of 32 mismatch seeds did not train.
      - In the logic's first VREF search a stray coarse vote widens the window to 36 to 44 codes, a stray pass at code 63 counts as clipping, and the search moves out until both points leave every eye; strobe training then narrows the window and the final search clips.
-     - Not fixed; the RTL and the model agree, and with the first search skipped every seed trains. Listed in signoff/pending.
+     - The first search counts a range as touching code 63 only when the DQ passed at every code from its first pass up (rtl/vref_train.sv marks a fail after a pass in each sweep, eight flops; the model mirrors it). Of four variants compared on the model, one try with no move-out and runs kept as in the second search both broke skewed bytes, and taking the clip from the kept run cost about 100 cells. Every seed now trains at every corner.
    * - The DQS receiver's duty error from mismatch is 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget.
      - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate: 43 % of the variance is in the 20-fin split tails and 20 % in the input pair.
      - Not fixed; listed in signoff/pending.

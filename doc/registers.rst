@@ -441,7 +441,7 @@ The alignment step compares each DQ with the character rotated left by k bits (r
 
 Each VREF search sets strobe_code to the strobe centre minus an offset d, and then plus d (held inside 0 to 127). At each point it sweeps one vref_code over all DQ from 0 to 63 and keeps each DQ's first and last passing codes, lo and hi. The middle of the lower range is written to vref_code at once. The DQ's vref_code then becomes (lo1 + hi1 + lo2 + hi2 + 2)/4, rounded down. The first try takes d as W/4, the quarter points of the eye. The equalised PRBS7 eye is taller than the DAC's span over most of its width, so near the centre both ranges often run from code 0 to 63 and their middles say nothing about the offset. While any DQ's range touches code 0 or 63, the search therefore tries again further out, at d of 12, 14 and then 15 32nds of W, rounded down. In the second search the last points lie W/32 inside the edges of the window common to all DQ, where every DQ passed in the strobe sweep at its own VREF. The first search takes W from the coarse step, before deskew, so its points can lie outside the eye of a skewed DQ. A try before the last stops at its first trial when a DQ passes at code 0, since that range is clipped. STROBE.offset gives the d of the latest try.
 
-Near the edges of the eye a PRBS7 trial can pass a whole bit off, so a DQ's passes at one point can have gaps and stray passes near code 0 or 63 that change from trial to trial. The second search therefore takes lo and hi from the run of passes that holds the DQ's own vref_code (at the upper point, the middle of the lower range) and ignores passes outside it. The first fail past the code ends the run. A run that ends short of the code is kept only until a later run starts, so a DQ whose eye lies wholly below its code keeps the last run there, and one whose eye lies wholly above it keeps the first run past it. The first search keeps the first and last passes, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a run would place vref_code far from mid-swing. A stray pass at code 0 still stops a try before the last, which only moves the points out. At tt the second search typically ends at 14 32nds (21 codes for a window of 48).
+Near the edges of the eye a PRBS7 trial can pass a whole bit off, so a DQ's passes at one point can have gaps and stray passes near code 0 or 63 that change from trial to trial. The second search therefore takes lo and hi from the run of passes that holds the DQ's own vref_code (at the upper point, the middle of the lower range) and ignores passes outside it. The first fail past the code ends the run. A run that ends short of the code is kept only until a later run starts, so a DQ whose eye lies wholly below its code keeps the last run there, and one whose eye lies wholly above it keeps the first run past it. The first search keeps the first and last passes, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a run would place vref_code far from mid-swing. Its range counts as touching code 63 only when the DQ passed at every code from its first pass up to 63, so a lone stray pass at 63 does not move the points out. A stray pass at code 0 still stops a try before the last, which only moves the points out. At tt the second search typically ends at 14 32nds (21 codes for a window of 48).
 
 In the first search a DQ with a pass range at one point only takes that point's middle, and a DQ with none keeps its code, so the first search never fails. The second search fails on a DQ that has no pass range at one of the two points of its last try (cause 6), and on a run that still includes code 0 or 63 at the last points (cause 7). STATUS.clipped and STATUS bits 23:16 then name only the DQ whose ranges are clipped.
 

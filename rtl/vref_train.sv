@@ -56,6 +56,7 @@ module vref_train (
     logic [6:0]  range_sum;
     logic [5:0]  low_middle;
     logic        clipped;
+    logic [7:0]  broken;
     logic        both;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [7:0]  both_total;
@@ -93,11 +94,17 @@ module vref_train (
     // waits in the DQ's own VREF register, its half bit beside it.
     assign range_sum  = first_sel + last_sel;
     assign low_middle = vref[6*select +: 6];
-    assign clipped    = seen[select] && (first_sel == 7'd0 || last_sel == 7'd63);
     assign both       = low_seen[select] && seen[select];
     assign both_total = {1'b0, low_middle, low_half[select]} + {1'b0, range_sum} + 8'd2;
     assign one_total  = low_seen[select] ? {1'b0, low_middle, low_half[select]} + 8'd1
                                          : {1'b0, range_sum} + 8'd1;
+
+    // The first search keeps first and last passes, so its range can end on
+    // a lone stray pass at code 63. It counts as clipped there only when the
+    // DQ passed at every code from its first pass up, since moving out on a
+    // stray takes the points past the eyes. The second search keeps runs.
+    assign clipped = seen[select] && (first_sel == 7'd0
+                                      || (last_sel == 7'd63 && (final_pass || !broken[select])));
 
     // Only the second search can fail
     assign done      = state == FINISH;
@@ -152,6 +159,13 @@ module vref_train (
                 endcase
             end
         end
+
+    // Mark each DQ that fails after a pass in this sweep
+    always_ff @(posedge clk)
+        if (sweep_start)
+            broken <= '0;
+        else if (sweeping && point_done)
+            broken <= broken | (seen & ~trial_pass);
 
     // Search position and the gathered ranges. Each is set before it is
     // read in every search, so they take no reset.

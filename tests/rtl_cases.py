@@ -41,11 +41,13 @@ class Lane:
 
     Its numbers are round ones, far simpler than the link model: 1 ps a strobe
     code, 1.5 ps a deskew code, and a diamond eye 46.5 ps wide and 68 VREF
-    codes high at its centre. It only exercises the logic.
+    codes high at its centre. It only exercises the logic. A DQ in stray_top
+    also reads right at VREF code 63 anywhere across its eye, a stray pass
+    well above its range.
     """
 
     def __init__(self, dut, read_delay=3300.0, gate_base=150.0, gate_step=125.0,
-                 dq_delay=None, vref_centre=None, stuck=(), idle="quiet", seed=1):
+                 dq_delay=None, vref_centre=None, stuck=(), idle="quiet", seed=1, stray_top=()):
         self.dut = dut
         self.read_delay = read_delay
         self.gate_base = gate_base
@@ -53,6 +55,7 @@ class Lane:
         self.dq_delay = dq_delay or [0.0] * 8
         self.vref_centre = vref_centre or [31] * 8
         self.stuck = set(stuck)
+        self.stray_top = set(stray_top)
         self.idle = idle
         self.random = random.Random(seed)
         self.pattern = "character"
@@ -92,7 +95,8 @@ class Lane:
         shift = int(place // UI_PS)
         inside = place - shift * UI_PS
         height = 34.0 * (1.0 - abs(inside - UI_PS / 2) / (UI_PS / 2 - 8.0))
-        if 8.0 <= inside <= UI_PS - 8.0 and abs(vref - self.vref_centre[dq]) <= height:
+        stray = dq in self.stray_top and vref == 63
+        if 8.0 <= inside <= UI_PS - 8.0 and (abs(vref - self.vref_centre[dq]) <= height or stray):
             index = edge + shift
             return bits[dq][index] if 0 <= index < 32 else 0
         return self.random.getrandbits(1)
@@ -494,6 +498,66 @@ async def clipped_vref_fails(dut):
     assert (status >> 12) & 15 == 8, "failed step should be the second VREF search"
     assert (status >> 16) & 0xFF == 1 << 4
     assert (status >> 24) & 0xFF == 1 << 4
+
+
+async def first_search_offsets(dut, found):
+    """Record the coarse window and every search offset of the first VREF search (step 6)."""
+    while True:
+        await RisingEdge(dut.clk)
+        if int(dut.u_seq.step.value) == 6 and int(dut.vref_sweeping.value):
+            found["window"].add(int(dut.window.value))
+            found["offsets"].add(int(dut.vref_offset.value))
+
+
+@cocotb.test()
+async def stray_vref_pass_ignored(dut):
+    """DQ 3 also passes at VREF code 63 at every strobe code inside its eye, far above its range.
+    The first search keeps first and last passes, but a pass at 63 with fails below it is no clip,
+    so the search stays at its first points, W/4 from the centre, and every DQ trains to its own
+    centre."""
+    lane, controller = await start(dut, stray_top={3})
+    await fast_settings(controller)
+    first = {"window": set(), "offsets": set()}
+    watcher = cocotb.start_soon(first_search_offsets(dut, first))
+    status = await controller.train()
+    watcher.cancel()
+    found = await codes(controller)
+    report(dut, status, found, controller)
+    dut._log.info("first search: coarse window %s, offsets %s", first["window"], first["offsets"])
+    assert len(first["window"]) == 1, "the coarse window changed during the first search"
+    window = first["window"].pop()
+    assert first["offsets"] == {(window * 8) >> 5}, f"first search moved out to {sorted(first['offsets'])}"
+    assert status & 0x2, f"training did not finish, cause {(status >> 8) & 15} at step {(status >> 12) & 15}"
+    for dq in range(8):
+        assert abs(found["vref"][dq] - 31) <= 1, f"DQ{dq} VREF {found['vref'][dq]}"
+
+
+@cocotb.test()
+async def vref_clipped_at_63_fails(dut):
+    """A receiver offset that puts DQ 4's eye centre at VREF code 61: its passes run unbroken to
+    code 63 at every search point, so the first search moves out to its outermost points and
+    the second ends with the clipped cause on DQ 4 alone. Gate training and alignment run at
+    VREF 42, where that DQ still reads the character."""
+    centres = [31] * 8
+    centres[4] = 61
+    lane, controller = await start(dut, vref_centre=centres)
+    await fast_settings(controller)
+    await controller.write(SWEEP, (4 << 20) | (1 << 16) | (42 << 8) | 36)
+    first = {"window": set(), "offsets": set()}
+    watcher = cocotb.start_soon(first_search_offsets(dut, first))
+    status = await controller.train()
+    watcher.cancel()
+    found = await codes(controller)
+    report(dut, status, found, controller)
+    dut._log.info("first search: coarse window %s, offsets %s", first["window"], first["offsets"])
+    window = first["window"].pop()
+    assert first["offsets"] == {(window * reach) >> 5 for reach in (8, 12, 14, 15)}, \
+        f"first search offsets {sorted(first['offsets'])} in a window of {window}"
+    assert status & 0x4 and (status >> 8) & 15 == 7
+    assert (status >> 12) & 15 == 8, "failed step should be the second VREF search"
+    assert (status >> 16) & 0xFF == 1 << 4
+    assert (status >> 24) & 0xFF == 1 << 4
+    assert found["offset"] == (found["window"] * 15) >> 5
 
 
 async def gate_sweep(dut, step, idle):

@@ -231,11 +231,43 @@ def test_vref_stray_pass_at_code_63_is_ignored(monkeypatch):
     assert result.causes == ["ok"] * 8
     assert result.vref[:2] == [31, 30]
 
-    # The first search takes the first and last pass, so the stray clips it and it moves out
+    # The first search takes the first and last pass, but the fails below the stray keep it from
+    # clipping, so it stays at its first points
     first = given_search(final=False)
-    assert [found["offset"] for found in first.tries] == [8, 12]
-    assert first.tries[0]["edges"][0] == [(24, 63), (24, 63)]
+    print(f"training: first search offsets {[found['offset'] for found in first.tries]}, VREF {first.vref[:2]}")
+    assert [found["offset"] for found in first.tries] == [8]
+    assert first.edges[0] == [(24, 63), (24, 63)]
     assert first.causes == ["ok"] * 8
+    assert first.vref[:2] == [(24 + 63 + 24 + 63 + 2) // 4, 30]
+
+
+def test_first_vref_search_moves_out_on_passes_unbroken_to_code_63(monkeypatch):
+    clipped = flags_of("." * 30 + "P" * 34)
+    rows = {}
+    for offset in (8, 12, 14, 15):
+        rows[SEARCH_CENTRE - offset] = [clipped]
+        rows[SEARCH_CENTRE + offset] = [clipped]
+    swept = given_sweeps(monkeypatch, rows)
+    first = given_search(final=False)
+    print(f"training: first search on a range clipped at 63, swept at {swept}, VREF {first.vref[:2]}")
+    assert swept == [56, 72, 52, 76, 50, 78, 49, 79]
+    assert [found["offset"] for found in first.tries] == [8, 12, 14, 15]
+    assert first.edges[0] == [(30, 63), (30, 63)]
+    assert first.causes == ["clipped"] + ["ok"] * 7
+    assert first.vref[:2] == [47, 30]
+
+
+@pytest.mark.parametrize("flags, unbroken", [
+    ("....PPPP", True),
+    ("PPPPPPPP", True),
+    (".......P", True),         # a lone pass at the last code, nothing below it
+    ("..PP.PPP", False),        # a fail inside the passes
+    ("..PPPP..", False),        # passes that stop short of the last code
+    ("P......P", False),        # passes at both ends only
+    ("........", False),
+])
+def test_unbroken_to_top(flags, unbroken):
+    assert training.unbroken_to_top([flag == "P" for flag in flags]) is unbroken
 
 
 def test_vref_stray_pass_at_code_0_moves_out_then_is_ignored(monkeypatch):

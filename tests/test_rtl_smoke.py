@@ -18,6 +18,8 @@ CASES = [
     "late_dq_fails_edge_index",
     "early_dq_fails_framing",
     "clipped_vref_fails",
+    "stray_vref_pass_ignored",
+    "vref_clipped_at_63_fails",
     "gate_phases_slow",
     "gate_phases_fast",
     "prbs_stuck_counts",

@@ -134,6 +134,14 @@ def pass_edges(flags):
     return int(passing[0]), int(passing[-1])
 
 
+def unbroken_to_top(flags):
+    """Whether a sweep passes at every code from its first pass to its last code, as the logic's
+    per-DQ mark of a fail after a pass tells it."""
+    flags = np.asarray(flags, dtype=bool)
+    passing = np.flatnonzero(flags)
+    return bool(passing.size) and bool(flags[passing[0]:].all())
+
+
 def run_edges(flags, reference, keep_short=False):
     """First and last code of the run of passes that holds the reference, None when there is none.
 
@@ -236,13 +244,16 @@ def vref_train(link, codes, timing, pattern=None, quarter_codes=16, aggressor_bi
     holds its current VREF code (run_edges with keep_short), and the middle of the lower run
     becomes its code at once, so that it is the reference of the upper point. The first search
     (final False) takes the first and last pass instead, since its points can lie outside a
-    skewed DQ's eye, where the passes are strays on both sides of mid-swing. The two middles
-    are then averaged, rounding half up. While a run touches code 0 or 63, the points move out,
-    to 12, 14 and then 15 32nds of the window, and the search runs again. A try before the last
-    stops at its first trial when a DQ passes at code 0, since that range is clipped. A run still
-    touching an end at the last points sets the clipped cause, and a DQ without a run at one of
-    them the no_window cause. With final False (the first search) such a DQ takes the middle of
-    the run it has. An empty window gives one search at the centre.
+    skewed DQ's eye, where the passes are strays on both sides of mid-swing. Such a range can
+    end at code 63 on a lone stray, and moving out on it takes the points past the eyes, so it
+    counts as touching 63 only when the DQ passes at every code from its first pass up
+    (unbroken_to_top). The two middles are then averaged, rounding half up. While a run touches
+    code 0 or 63, the points move out, to 12, 14 and then 15 32nds of the window, and the search
+    runs again. A try before the last stops at its first trial when a DQ passes at code 0, since
+    that range is clipped. A run still touching an end at the last points sets the clipped cause,
+    and a DQ without a run at one of them the no_window cause. With final False (the first
+    search) such a DQ takes the middle of the run it has. An empty window gives one search at
+    the centre.
     """
     top = TOP_CODE["vref"]
     window = 4 * quarter_codes if window_codes is None else window_codes
@@ -268,7 +279,8 @@ def vref_train(link, codes, timing, pattern=None, quarter_codes=16, aggressor_bi
                 edges[dq][column] = found
                 if found is None:
                     continue
-                clipped[dq] = clipped[dq] or found[0] == 0 or found[1] == top
+                top_clipped = found[1] == top and (final or unbroken_to_top(table[:, dq]))
+                clipped[dq] = clipped[dq] or found[0] == 0 or top_clipped
                 if side == -1:
                     current[dq] = (found[0] + found[1]) >> 1
         tries.append({"offset": offset, "edges": edges, "stopped": stopped})

@@ -26,6 +26,7 @@ module sweep_track (
     logic [8:0]  taking;
     logic [8:0]  renew;
     logic [7:0]  ends;
+    logic [7:0]  stray;
     logic [7:0]  forget;
 
     // With keep_run a DQ keeps only the run of passes that holds the
@@ -34,6 +35,10 @@ module sweep_track (
     // from the eye when the idle bits beside the burst happen to continue
     // the sequence, and first and last passes alone would take in those
     // stray runs. The byte vote serves only the coarse sweep.
+    //
+    // In the strobe sweeps a run shorter than one coarse step is a stray
+    // and is forgotten wherever it ends, since a pass at the eye's edge
+    // followed by a fail would otherwise close the DQ on a one-code range.
     //
     // In lane_mode (the VREF sweeps) each DQ's reference is its own VREF
     // code, and a run that ends short of it stays stale until a later run
@@ -46,7 +51,11 @@ module sweep_track (
     assign taking = pass & {1'b1, ~closed};
     assign renew  = ~seen | {1'b0, stale};
     assign ends   = {8{keep_run}} & seen[7:0] & ~pass[7:0] & ~closed & ~stale;
-    assign forget = ends & not_past & {8{!lane_mode}};
+    for (genvar lane = 0; lane < 8; lane++) begin : g_stray
+        assign stray[lane] = !lane_mode && last[7*lane +: 7] - first[7*lane +: 7] < 7'd3;
+    end
+
+    assign forget = ends & (not_past | stray) & {8{!lane_mode}};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -63,7 +72,7 @@ module sweep_track (
             closed <= '0;
             stale  <= '0;
         end else if (update) begin
-            closed <= closed | (ends & ~not_past);
+            closed <= closed | (ends & ~not_past & ~stray);
             stale  <= (stale & ~pass[7:0]) | (ends & not_past & {8{lane_mode}});
         end
 

@@ -142,14 +142,16 @@ def unbroken_to_top(flags):
     return bool(passing.size) and bool(flags[passing[0]:].all())
 
 
-def run_edges(flags, reference, keep_short=False):
+def run_edges(flags, reference, keep_short=False, shortest=1):
     """First and last code of the run of passes that holds the reference, None when there is none.
 
     As in the logic's sweep tracker, the first fail past the reference ends the search, so a DQ
     whose passes all lie past it keeps the first run there. A run that ends at or short of the
     reference is forgotten, so a DQ whose passes all lie short of it has none. With keep_short
     (the VREF sweeps) such a run is kept until a later run replaces it, so that a DQ whose eye
-    lies wholly below its reference keeps the last run there.
+    lies wholly below its reference keeps the last run there. Without it, a run of fewer than
+    shortest codes is a stray and is forgotten wherever it ends (the strobe sweeps give one
+    coarse step).
     """
     seen = closed = stale = False
     first = last = None
@@ -161,7 +163,8 @@ def run_edges(flags, reference, keep_short=False):
             last = code
             seen, stale = True, False
         elif seen and not stale:
-            if code > reference:
+            stray = not keep_short and last - first + 1 < shortest
+            if code > reference and not stray:
                 closed = True
             elif keep_short:
                 stale = True
@@ -331,7 +334,7 @@ def strobe_train(link, codes, timing, pattern=None, aggressor_bits=None, referen
     # Find each DQ's edges
     exact, shifted = strobe_sweep(link, codes, timing, bursts, aggressor_bits)
     reads += exact.shape[0] * len(bursts)
-    edges = [run_edges(exact[:, dq], reference) for dq in range(DQ_COUNT)]
+    edges = [run_edges(exact[:, dq], reference, shortest=COARSE_STEP) for dq in range(DQ_COUNT)]
     for dq, found in enumerate(edges):
         if found is None:
             causes[dq] = "edge_index" if shifted[:, dq].any() else "no_window"
@@ -357,7 +360,7 @@ def strobe_train(link, codes, timing, pattern=None, aggressor_bits=None, referen
     # Centre the strobe on the common window
     exact, _ = strobe_sweep(link, codes.replace(deskew=deskew), timing, bursts, aggressor_bits)
     reads += exact.shape[0] * len(bursts)
-    edges = [run_edges(exact[:, dq], reference) for dq in range(DQ_COUNT)]
+    edges = [run_edges(exact[:, dq], reference, shortest=COARSE_STEP) for dq in range(DQ_COUNT)]
     for dq in seen:
         if edges[dq] is None and causes[dq] == "ok":
             causes[dq] = "no_window"

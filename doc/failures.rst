@@ -320,11 +320,23 @@ Corners, doubled wire and mismatch
      - In the logic's first VREF search a stray coarse vote widens the window to 36 to 44 codes, a stray pass at code 63 counts as clipping, and the search moves out until both points leave every eye; strobe training then narrows the window and the final search clips.
      - The first search counts a range as touching code 63 only when the DQ passed at every code from its first pass up (rtl/vref_train.sv marks a fail after a pass in each sweep, eight flops; the model mirrors it). Of four variants compared on the model, one try with no move-out and runs kept as in the second search both broke skewed bytes, and taking the clip from the kept run cost about 100 cells. Every seed now trains at every corner.
    * - The DQS receiver's duty error from mismatch is 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget.
-     - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate: 43 % of the variance is in the 20-fin split tails and 20 % in the input pair.
-     - Not fixed; listed in signoff/pending.
+     - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate. Shifting each device by one sigma at ss_hot puts 27 % of the variance in the gain-stage mirrors, 25 % in the first inverters, 21 % in the split tails, 13 % in the input pair and 11 % in the gain pairs. Everything after the first stage is divided by its DC gain, only 0.8 at ss_hot, because the CTLE trades DC gain for peaking. The row needs 1.9 mV, less than the 48-fin input pair alone gives (2.04 mV).
+     - Three sizing attempts, each run on the offset bench at ss_hot (32 seeds) and rx_check at tt and ss_hot. (1) One 46-fin tail shared through two 680 ohm degeneration resistors: 4.19 ps, 24 seeds trained (before the VREF search mend). (2) That, with 7:9 first inverters, a 2-fin cross-coupled pair and 6:3 outputs: 3.70 ps, 32 seeds, lower delay, jitter, duty error and hysteresis at tt, ss_hot, ss_cold and ff_cold, 7 % more receiver power, 4.80 ps jitter at ff_hot. (3) That, with a 96-fin input pair and a 60-fin tail: 3.51 ps, 24 seeds, 5.68 ps jitter at ff_hot against the 5 ps budget. Attempt 2 is in the design. Sizing reaches about a quarter less sigma; the row needs two thirds less, which takes an offset or duty trim on the DQS receiver. Listed in signoff/pending.
    * - The first margin scan measured an edge move of -12.4 ps where the strobe table gave -22.3 ps.
      - The circuits changed in the working tree between its base run and its shifted decks, and every deck reads the cells when it starts.
      - The scan compares each deck and the cells with the base run's and reports a miss if any differ; it was rerun on a fixed tree.
    * - The offset bench's strobe slope window caught 17 of 20 pad edges.
      - It ignored the channel's delay of about 225 ps.
      - The window runs to the burst end plus 250 ps and must hold exactly 20 edges.
+   * - The lane at ff_hot stopped in training with no common strobe window, after the DQ path went back to receiver, replica, deskew with the 6-fin DAC; before the stop the lane had been run on that tree at ss_cold only.
+     - In the second strobe sweep DQ 0 passed alone at code 9, at its eye's edge, failed at 10 and passed from 11 to 67. The sweep tracker closes a DQ at its first fail past run_start (8), so DQ 0's range was 9 to 9.
+     - In the strobe sweeps a run shorter than one coarse step (four codes) is forgotten wherever it ends (rtl/sweep_track.sv, and run_edges in the model). The trained codes at the other six lane corners did not change. Every change to the circuits or the logic is now followed by a whole sign-off run.
+   * - The first form of that rule, a 7-bit subtract and compare of each DQ's first and last pass, took the logic to 8,236 cells against the 8,000 limit.
+     - Eight subtractors.
+     - A 2-bit saturating count of each run's passes behind one clock gate: 7,996 cells, with the same trained codes and logic bench figures.
+   * - A whole sign-off run made while other simulations shared the machine ended with the lane and offset benches timed out.
+     - The bench time-outs of signoff/kouread.toml are wall-clock minutes, and 25 jobs on 8 cores stretched every run past them.
+     - Whole runs are made on an otherwise idle machine.
+   * - The lane and offset benches repeated at every corner the block simulations that the model bench also ran, about 11 CPU minutes a corner (16 with doubled wire), and a whole run took 74 minutes.
+     - Sign-off benches share no files, so each bench built its own parameter set.
+     - The lane's seven parameter sets are committed in kouread/model/sets/ with a digest of their inputs (``make params``), the lane and offset benches refuse a stale one, and the model bench compares its own tt set with the committed one.

@@ -121,10 +121,10 @@ The figures below are from ``python3 -m kouread.logic.bench`` on tests/cases/mod
      - Words per gate 4, 4, 4, 4, 3, 4 and so on, DROPS 1, 15 whole bursts intact.
    * - s3_stuck_after_alignment_named
      - pass
-     - DQ 5 stuck from cycle 2216 (step 6), cause 8 at step 7, DQ 5 named.
+     - DQ 5 stuck from cycle 2600 (step 6), cause 8 at step 7, DQ 5 named.
    * - s3_stuck_in_prbs_check_counted
      - pass
-     - DQ 5 stuck from cycle 20,729 (step 9), 15 error words on DQ 5 and none on the others, cause 11 at step 9, DQ 5 named.
+     - DQ 5 stuck from cycle 21,113 (step 9), 15 error words on DQ 5 and none on the others, cause 11 at step 9, DQ 5 named.
    * - r1_last_word_without_strobe
      - pass
      - 48 reads, four word strobes at every gate, 0 bit errors in 12,288.
@@ -171,7 +171,7 @@ The bench needs iverilog and vvp, cocotb 2.1 and the committed parameter files t
 
 The printout gives each case's verdict with cocotb's own verdict, its finding, its checks and figures (codes, cause, reads, simulated time), the rows of the phase sweep, the listed misses, then the figures that sign-off reads: ``cases``, ``failures`` and ``reset_unknown_bits``.
 
-The run above took 5.9 CPU minutes (5.8 minutes wall, one process), of which the phase sweep took 3.9. A tt training costs about 20 CPU seconds.
+The run above took 6.8 CPU minutes (6.7 minutes wall, one process, on a shared machine), of which the phase sweep took 4.7. A tt training costs about 20 CPU seconds.
 
 Training plot
 -------------

@@ -445,7 +445,7 @@ Near the edges of the eye a PRBS7 trial can pass a whole bit off, so a DQ's pass
 
 In the first search a DQ with a pass range at one point only takes that point's middle, and a DQ with none keeps its code, so the first search never fails. The second search fails on a DQ that has no pass range at one of the two points of its last try (cause 6), and on a run that still includes code 0 or 63 at the last points (cause 7). STATUS.clipped and STATUS bits 23:16 then name only the DQ whose ranges are clipped.
 
-The strobe step first checks that every rotation is 0. It sweeps strobe_code over 0 to 127 and keeps each DQ's left edge L (first passing code) and right edge R (last passing code) of its run of passing codes from the reference on, the reference being f - 4 (0 when f is 0). The reference lies before f because a DQ's PRBS7 eye is narrower than its character eye, so the eye of an early DQ can end before the coarse code. A PRBS7 trial away from the eye can pass by chance, when the idle bits next to each burst happen to continue the sequence, so passes outside that run are ignored: a run that ends at or short of the reference is forgotten, and the first fail past it ends the DQ's run. A DQ whose passes all lie short of the reference therefore counts as having none (cause 8). The step then parks the strobe one code before the latest left edge and adds one to the deskew code of every DQ that still passes there, trying again after each step, until each of them fails. It sweeps again in the same way and sets strobe_code to (max L + min R + 1)/2, rounded down, which is the centre of the window common to all DQ found with one more bit and rounded. W becomes min R - max L for the second VREF search.
+The strobe step first checks that every rotation is 0. It sweeps strobe_code over 0 to 127 and keeps each DQ's left edge L (first passing code) and right edge R (last passing code) of its run of passing codes from the reference on, the reference being f - 4 (0 when f is 0). The reference lies before f because a DQ's PRBS7 eye is narrower than its character eye, so the eye of an early DQ can end before the coarse code. A PRBS7 trial away from the eye can pass by chance, when the idle bits next to each burst happen to continue the sequence, so passes outside that run are ignored: a run that ends at or short of the reference is forgotten, and the first fail past it ends the DQ's run. A DQ whose passes all lie short of the reference therefore counts as having none (cause 8). A run of fewer than 4 codes (one coarse step) is a stray and is forgotten wherever it ends, so that a lone pass just before the eye, followed by a fail, does not end the DQ's run there. The step then parks the strobe one code before the latest left edge and adds one to the deskew code of every DQ that still passes there, trying again after each step, until each of them fails. It sweeps again in the same way and sets strobe_code to (max L + min R + 1)/2, rounded down, which is the centre of the window common to all DQ found with one more bit and rounded. W becomes min R - max L for the second VREF search.
 
 What the DRAM returns
 ~~~~~~~~~~~~~~~~~~~~~

@@ -27,6 +27,9 @@ module sweep_track (
     logic [8:0]  renew;
     logic [7:0]  ends;
     logic [7:0]  stray;
+    logic [7:0]  long_run;
+    logic [15:0] run_length;
+    logic [15:0] run_length_next;
     logic [7:0]  forget;
 
     // With keep_run a DQ keeps only the run of passes that holds the
@@ -51,9 +54,7 @@ module sweep_track (
     assign taking = pass & {1'b1, ~closed};
     assign renew  = ~seen | {1'b0, stale};
     assign ends   = {8{keep_run}} & seen[7:0] & ~pass[7:0] & ~closed & ~stale;
-    for (genvar lane = 0; lane < 8; lane++) begin : g_stray
-        assign stray[lane] = !lane_mode && last[7*lane +: 7] - first[7*lane +: 7] < 7'd3;
-    end
+    assign stray = {8{!lane_mode}} & ~long_run;
 
     assign forget = ends & (not_past | stray) & {8{!lane_mode}};
 
@@ -75,6 +76,22 @@ module sweep_track (
             closed <= closed | (ends & ~not_past & ~stray);
             stale  <= (stale & ~pass[7:0]) | (ends & not_past & {8{lane_mode}});
         end
+
+    // Count the passes of each run after its first, up to 3. A lane that
+    // does not take a pass starts again from 0, since its run has ended.
+    for (genvar lane = 0; lane < 8; lane++) begin : g_length
+        assign long_run[lane] = &run_length[2*lane +: 2];
+        assign run_length_next[2*lane +: 2] = {2{pass[lane] && seen[lane]}}
+                                            & {|run_length[2*lane +: 2], run_length[2*lane + 1] | !run_length[2*lane]};
+    end
+
+    gated_reg #(.WIDTH(16)) u_length (
+        .clk    (clk),
+        .rst_n  (1'b1),
+        .enable (update && !clear),
+        .d      (run_length_next),
+        .q      (run_length)
+    );
 
     // Keep the first and the last passing value, each group behind its own
     // clock gate. A lane's values mean nothing until it has been seen, so

@@ -43,11 +43,14 @@ class Lane:
     code, 1.5 ps a deskew code, and a diamond eye 46.5 ps wide and 68 VREF
     codes high at its centre. It only exercises the logic. A DQ in stray_top
     also reads right at VREF code 63 anywhere across its eye, a stray pass
-    well above its range.
+    well above its range. A DQ in stray_left also reads right 1 to 2 ps
+    before its eye opens at its VREF code, so that it passes at one strobe
+    code, fails at the next and passes through its eye after that.
     """
 
     def __init__(self, dut, read_delay=3300.0, gate_base=150.0, gate_step=125.0,
-                 dq_delay=None, vref_centre=None, stuck=(), idle="quiet", seed=1, stray_top=()):
+                 dq_delay=None, vref_centre=None, stuck=(), idle="quiet", seed=1, stray_top=(),
+                 stray_left=()):
         self.dut = dut
         self.read_delay = read_delay
         self.gate_base = gate_base
@@ -56,6 +59,7 @@ class Lane:
         self.vref_centre = vref_centre or [31] * 8
         self.stuck = set(stuck)
         self.stray_top = set(stray_top)
+        self.stray_left = set(stray_left)
         self.idle = idle
         self.random = random.Random(seed)
         self.pattern = "character"
@@ -96,6 +100,9 @@ class Lane:
         inside = place - shift * UI_PS
         height = 34.0 * (1.0 - abs(inside - UI_PS / 2) / (UI_PS / 2 - 8.0))
         stray = dq in self.stray_top and vref == 63
+        opens = 8.0 + (UI_PS / 2 - 8.0) * abs(vref - self.vref_centre[dq]) / 34.0
+        if dq in self.stray_left and opens - 2.0 <= inside < opens - 1.0:
+            return bits[dq][edge + shift] if 0 <= edge + shift < 32 else 0
         if 8.0 <= inside <= UI_PS - 8.0 and (abs(vref - self.vref_centre[dq]) <= height or stray):
             index = edge + shift
             return bits[dq][index] if 0 <= index < 32 else 0
@@ -532,6 +539,90 @@ async def stray_vref_pass_ignored(dut):
         assert abs(found["vref"][dq] - 31) <= 1, f"DQ{dq} VREF {found['vref'][dq]}"
 
 
+# States of strobe_train
+F_SWEEP, F_CHECK = 5, 6
+
+
+async def full_sweep_flags(dut, sweeps):
+    """Record each DQ's pass flag at every code of the two full strobe sweeps."""
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.u_strobe.state.value) == F_SWEEP and int(dut.point_done.value):
+            second = int(dut.u_strobe.second.value)
+            sweeps[second][int(dut.sweep_value.value) & 0x7F] = int(dut.trial_pass.value)
+
+
+async def second_sweep_edges(dut, edges):
+    """Record each DQ's kept run once the second full sweep has ended."""
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.u_strobe.state.value) == F_CHECK and int(dut.u_strobe.second.value):
+            seen = int(dut.u_track.seen.value)
+            first = int(dut.u_track.first.value)
+            last = int(dut.u_track.last.value)
+            edges.extend(((first >> 7 * dq) & 127, (last >> 7 * dq) & 127) if seen >> dq & 1 else None
+                         for dq in range(8))
+            return
+
+
+@cocotb.test()
+async def stray_strobe_pass_ignored(dut):
+    """DQ 0, 12 ps later than the others, passes at one strobe code, fails at the next and passes
+    through its eye after that, in both full sweeps. The stray lies past the coarse run's start,
+    so a DQ closed on it would end training with no window. It is forgotten, and DQ 0 keeps its
+    eye."""
+    delays = [12.0] + [0.0] * 7
+    lane, controller = await start(dut, dq_delay=delays, stray_left={0})
+    await fast_settings(controller)
+    sweeps = [{}, {}]
+    edges = []
+    watchers = [cocotb.start_soon(full_sweep_flags(dut, sweeps)),
+                cocotb.start_soon(second_sweep_edges(dut, edges))]
+    status = await controller.train()
+    for watcher in watchers:
+        watcher.cancel()
+    found = await codes(controller)
+    report(dut, status, found, controller)
+    run_start = int(dut.u_strobe.run_start.value)
+
+    # Find DQ 0's stray and eye in both sweeps
+    eyes = []
+    for index, sweep in enumerate(sweeps):
+        assert len(sweep) == 128, f"sweep {index} recorded {len(sweep)} codes"
+        flags = [sweep[code] & 1 for code in range(128)]
+        text = "".join(".P"[flag] for flag in flags)
+        dut._log.info("sweep %d: DQ 0 %s", index, text)
+        width = max(len(run) for run in text.split("."))
+        eye = text.index("P" * width)
+        stray = eye - 2
+        dut._log.info("sweep %d: DQ 0 passes at %d, eye %d to %d, run start %d", index, stray, eye,
+                      eye + width - 1, run_start)
+        assert width >= 40
+        assert flags[stray:eye] == [1, 0] and not any(flags[run_start + 1:stray])
+        assert stray > run_start
+        eyes.append((eye, eye + width - 1))
+
+    # DQ 0 alone passes at the stray code after deskew
+    stray = eyes[1][0] - 2
+    assert sweeps[1][stray] == 1, f"DQ pass flags 0x{sweeps[1][stray]:02x} at the stray code"
+
+    # DQ 0 keeps the eye's run and training centres on the common eye
+    dut._log.info("second sweep runs %s", edges)
+    assert edges[0] == eyes[1]
+    assert status & 0x2, f"training did not finish, cause {(status >> 8) & 15} at step {(status >> 12) & 15}"
+    arrival = [delays[dq] + 1.5 * found["deskew"][dq] for dq in range(8)]
+    left = max(arrival) + 8.0
+    right = min(arrival) + UI_PS - 8.0
+    dut._log.info("common eye %.1f to %.1f ps, strobe at %d, window %d", left, right, found["strobe"],
+                  found["window"])
+    assert found["deskew"][0] == 0
+    assert abs(found["strobe"] - (left + right) / 2) <= 1.5
+    assert found["window"] >= right - left - 3.0
+    assert await controller.read(ERRORS) == 0
+
+
 @cocotb.test()
 async def vref_clipped_at_63_fails(dut):
     """A receiver offset that puts DQ 4's eye centre at VREF code 61: its passes run unbroken to
@@ -711,6 +802,19 @@ TRACK_CASES = [
 ]
 
 
+STRAY_CASES = [
+    # DQ 0 to 7 at strobe codes 0 to 127, against a reference of 8
+    ("." * 9 + "P." + "P" * 57 + "." * 60, (11, 67)),              # a pass at the eye's edge
+    ("." * 9 + "PPP." + "P" * 50 + "." * 65, (13, 62)),            # three codes
+    ("." * 9 + "PPPP." + "P" * 50 + "." * 64, (9, 12)),            # four codes close the DQ
+    ("P.PP" + "." * 10 + "P" * 40 + "." * 74, (14, 53)),           # strays short of the reference
+    ("." * 20 + "P" * 40 + ".P." + "P" * 10 + "." * 55, (20, 59)),  # a stray after the eye
+    ("." * 50 + "P" + "." * 77, None),                             # a lone stray
+    ("." * 127 + "P", (127, 127)),                                 # no fail ends it at the last code
+    ("." * 30 + "P.P.PP." + "P" * 30 + "." * 61, (37, 66)),        # strays one after another
+]
+
+
 def track_rows(texts):
     return [[flag == "P" for flag in text] for text in texts]
 
@@ -776,6 +880,17 @@ async def sweep_track_runs(dut):
     assert found == wanted
     assert found[1] is None and found[0] == (23, 38)
 
+    # Strobe sweeps forget a run shorter than a coarse step, VREF sweeps keep it
+    rows = track_rows([text for text, _ in STRAY_CASES])
+    found = await track_sweep(dut, rows, False, 8, [0] * 8)
+    wanted = [run_edges(row, 8, shortest=4) for row in rows]
+    dut._log.info("strobe mode strays: %s, model %s", found, wanted)
+    assert found == wanted
+    assert found == [edges for _, edges in STRAY_CASES]
+    found = await track_sweep(dut, [row[:64] for row in rows[:2]] + [[False] * 64] * 6, True, 0, [8] * 8)
+    dut._log.info("VREF mode strays: %s", found[:2])
+    assert found[:2] == [(9, 9), (9, 11)]
+
     # Seeded random runs and strays
     chance = random.Random(7)
     for sweep in range(12):
@@ -792,7 +907,7 @@ async def sweep_track_runs(dut):
         references = [chance.randrange(64) for _ in range(8)]
         reference = chance.randrange(128)
         found = await track_sweep(dut, rows, lane_mode, reference, references)
-        wanted = [run_edges(row, references[lane] if lane_mode else reference, keep_short=lane_mode)
-                  for lane, row in enumerate(rows)]
+        wanted = [run_edges(row, references[lane], keep_short=True) if lane_mode else
+                  run_edges(row, reference, shortest=4) for lane, row in enumerate(rows)]
         assert found == wanted, f"sweep {sweep}: {found} against {wanted}"
     dut._log.info("12 random sweeps agree with the model")

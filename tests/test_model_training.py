@@ -73,6 +73,48 @@ def test_run_edges_keep_a_short_run_for_vref(flags, reference, edges):
     assert training.run_edges([flag == "P" for flag in flags], reference, keep_short=True) == edges
 
 
+@pytest.mark.parametrize("flags, reference, edges", [
+    ("....P.PPPPPPP...", 2, (6, 12)),       # one-code stray past the reference, then the eye
+    ("....PPP.PPPPPPP.", 2, (8, 14)),       # three-code stray
+    ("....PPPP.PPPPPP.", 2, (4, 7)),        # four codes are a run, and the fail after it closes
+    ("....PPPPPP.P....", 2, (4, 9)),        # a stray after the eye changes nothing
+    ("P.PP....PPPPPP..", 5, (8, 13)),       # strays short of the reference
+    ("..........P.....", 5, None),          # a lone stray
+])
+def test_run_edges_forget_a_stray_in_the_strobe_sweeps(flags, reference, edges):
+    assert training.run_edges([flag == "P" for flag in flags], reference, shortest=4) == edges
+
+
+def test_run_edges_forget_the_stray_at_the_eye_edge():
+    """Strobe sweep with a pass at code 9, a fail at 10 and the eye from 11 to 67, against a
+    reference of 8."""
+    flags = [code == 9 or 11 <= code <= 67 for code in range(128)]
+    assert training.run_edges(flags, 8, shortest=4) == (11, 67)
+    assert training.run_edges(flags, 8) == (9, 9)
+
+
+@pytest.mark.parametrize("flags, reference, edges", [
+    ("....P.PPPPPPP...", 2, (4, 4)),
+    ("....PPP.PPPPPPP.", 2, (4, 6)),
+    ("P....PPPPP...P", 7, (5, 9)),
+    ("PPP.......PP..", 6, (10, 11)),
+])
+def test_run_edges_shortest_leaves_the_vref_sweeps_alone(flags, reference, edges):
+    flags = [flag == "P" for flag in flags]
+    assert training.run_edges(flags, reference, keep_short=True, shortest=4) == edges
+    assert training.run_edges(flags, reference, keep_short=True) == edges
+
+
+@pytest.mark.parametrize("flags, reference, edges", [
+    ("....P.PPPPPPP...", 2, (4, 4)),
+    ("....PPP.PPPPPPP.", 2, (4, 6)),
+])
+def test_run_edges_close_on_a_stray_without_shortest(flags, reference, edges):
+    flags = [flag == "P" for flag in flags]
+    assert training.run_edges(flags, reference, shortest=1) == edges
+    assert training.run_edges(flags, reference) == edges
+
+
 # Bits of a trial
 
 def test_trial_reads_run_on_from_burst_to_burst():
@@ -377,6 +419,32 @@ def test_deskew_removes_injected_skew():
     # The late edges meet within one deskew step (1.5 ps) and one strobe step (1 ps)
     assert after < 2.5
     assert abs(margins.setup_ps - margins.hold_ps) <= 2.5 + 1.0
+
+
+def test_strobe_train_forgets_a_stray_at_the_eye_edge(monkeypatch):
+    """Both sweeps pass every DQ from code 11 to 67, and DQ 0 at code 9 as well, with the coarse
+    run starting at 8. No DQ passes at code 10, where the deskew probe is parked."""
+    exact = np.zeros((128, 8), dtype=bool)
+    exact[11:68] = True
+    exact[9, 0] = True
+    parked = []
+
+    def sweep(link, codes, timing, pattern, aggressor_bits=None):
+        return exact, np.zeros_like(exact)
+
+    def trial(link, codes, timing, pattern=None, aggressor_bits=None):
+        parked.append(codes.strobe)
+        return np.zeros(8, dtype=bool), np.zeros(8, dtype=bool)
+
+    monkeypatch.setattr(training, "strobe_sweep", sweep)
+    monkeypatch.setattr(training, "trial_result", trial)
+    result = training.strobe_train(None, NOMINAL, TIMING, reference=8)
+    print(f"strobe {result.strobe}, window {result.window}, edges {result.edges[:2]}, probe at {parked}")
+    assert result.causes == ["ok"] * 8
+    assert result.edges == [(11, 67)] * 8
+    assert parked == [10]
+    assert result.strobe == 39 and result.window == 56
+    assert result.deskew == [0] * 8
 
 
 def test_strobe_train_flags_a_dq_a_whole_bit_early():

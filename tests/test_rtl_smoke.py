@@ -19,6 +19,7 @@ CASES = [
     "early_dq_fails_framing",
     "clipped_vref_fails",
     "stray_vref_pass_ignored",
+    "stray_strobe_pass_ignored",
     "vref_clipped_at_63_fails",
     "gate_phases_slow",
     "gate_phases_fast",

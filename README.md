@@ -79,7 +79,7 @@ Bench model: block simulations on the schematic at each point, the model's param
 | code-0 offset of the chained run (ps) | -3.7 | -10.2 | -4.3 | -4.7 | -1.3 | -10.7 | -4.7 | -5.0 | -1.5 |  |
 | residual skew, model (ps) | 1.10 | 1.70 | 1.34 | 1.34 | 1.31 | 2.29 | 2.29 | 0.95 | 0.48 | 2 at tt, stretch |
 
-The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,920 ASAP7 cells against 8,000.
+The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,996 ASAP7 cells (1,645 flops) against 8,000.
 
 Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the ss_hot lane run's codes with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case) and doc/plots/channel.png (S21 and FEXT).
 

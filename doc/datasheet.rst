@@ -449,7 +449,7 @@ The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VR
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with low supplies and high R and C, and fast ones with high supplies and low R and C. The specification's ranges also allow the crossings below, where each block's shortest bench was run once, outside CI, on the schematic, with ``make crossed`` (python3 -m kouread.crossed, its tables in build/crossed/table.md). The DAC and deskew parts were rerun on the present DAC with ``python3 -m kouread.crossed --only dac --only deskew``, and every part that holds the receiver on the present receiver with ``python3 -m kouread.crossed --only rx --only rx_step --only rx_offset --only chained --only dac_step``; the DAC's .dc part was not rerun on it. Each figure is held to the row or block budget that holds it at the locked corners. Rows stated at tt only are shown but not held.
+The locked corners pair slow transistors with low supplies and high R and C, and fast ones with high supplies and low R and C. The specification's ranges also allow the crossings below, where each block's shortest bench was run once, outside CI, on the schematic, with ``make crossed`` (python3 -m kouread.crossed, its tables in build/crossed/table.md). The DAC, DAC step, deskew and receiver offset parts were rerun on the present DAC with ``python3 -m kouread.crossed --only dac --only dac_step --only deskew --only chained --only rx_step --only rx_offset``, and the chained and receiver step parts on the present front end with ``python3 -m kouread.crossed --only chained --only rx_step``. Each figure is held to the row or block budget that holds it at the locked corners. Rows stated at tt only are shown but not held.
 
 .. list-table::
    :header-rows: 1
@@ -635,15 +635,15 @@ The locked corners pair slow transistors with low supplies and high R and C, and
    * - dac_step
      - VREF settling to half a step, worst code step (ns)
      - at most 20 (DAC budget)
-     - 7.689, pass
-     - 8.889, pass
-     - 12.36, pass
+     - 7.697, pass
+     - 8.893, pass
+     - 12.38, pass
    * - dac_step
      - VREF kickback ripple, peak to peak (mV)
      -  
-     - 0.8207
-     - 0.6477
-     - 0.826
+     - 0.8728
+     - 0.7241
+     - 0.8639
    * - dac_step
      - VREF step of the settling band (mV)
      -  
@@ -743,33 +743,33 @@ The locked corners pair slow transistors with low supplies and high R and C, and
    * - chained
      - code-0 offset of the chained run (ps)
      - -5 to 5 (row code0_offset)
-     - -5.879, miss
-     - -11.64, miss
-     - -2.024, pass
+     - -6.569, miss
+     - -14.96, miss
+     - -2.71, pass
    * - chained
      - DQ pad to sampler pins (ps)
      -  
-     - 211.4
-     - 262.2
-     - 212.4
+     - 214.6
+     - 271.1
+     - 216.3
    * - chained
      - strobe pad to sampler clock (ps)
      -  
-     - 209.6
-     - 255.2
-     - 210.1
+     - 212.2
+     - 260.6
+     - 213.2
    * - chained
      - strobe receiver duty error (ps)
      -  
-     - 0.5265
-     - 2.095
-     - -2.058
+     - 0.7143
+     - 2.478
+     - -2.703
    * - chained
      - duty error at the sampler clocks (ps)
      -  
-     - 0.1373
-     - 1.74
-     - -2.395
+     - 0.4581
+     - 2.299
+     - -2.888
    * - channel
      - single-bit pulse peak at the pad (mV)
      -  
@@ -785,45 +785,45 @@ The locked corners pair slow transistors with low supplies and high R and C, and
    * - rx_step
      - CTLE step peak over its final value
      -  
-     - 1.235
-     - 1.185
-     - 1.271
+     - 1.239
+     - 1.174
+     - 1.287
    * - rx_offset
      - DQ receiver systematic offset (mV)
      -  
-     - 0.09896
-     - -0.3044
-     - 0.007844
+     - -0.0006421
+     - -0.5037
+     - 0.006725
    * - rx_offset
      - strobe receiver systematic offset (mV)
      -  
-     - 0.09896
-     - -0.3044
-     - 0.007844
+     - -0.0006421
+     - -0.5037
+     - 0.006725
    * - rx_offset
      - DQ receiver DC hysteresis (mV)
      -  
-     - 12.4
-     - 28.79
-     - 3.787
+     - 16.6
+     - 39.19
+     - 3.79
    * - rx
      - receiver delay (ps)
      -  
-     - 18.74
-     - 32.32
-     - 25.89
+     - 22.02
+     - 40.49
+     - 29.8
    * - rx
      - receiver added jitter (ps)
      - at most 5 (receiver budget)
-     - 3.818, pass
-     - 6.383, miss
-     - 12.91, miss
+     - 4.359, pass
+     - 9.159, miss
+     - 14.27, miss
    * - rx
      - receiver duty error on DQS (ps)
      - size at most 1 (receiver budget)
-     - 1.27, miss
-     - 2.788, miss
-     - -1.84, miss
+     - 1.445, miss
+     - 3.213, miss
+     - -2.478, miss
    * - sampler
      - sampler setup (ps)
      - at most 3 (sampler budget)
@@ -843,7 +843,7 @@ The locked corners pair slow transistors with low supplies and high R and C, and
      - 28.42
      - 24.38
 
-Every gate and capture row, the strobe and deskew tables, the capture chain and the DAC step hold at the three crossings. The receiver does not: its duty error on DQS (+1.3, +2.8 and -1.8 ps) exceeds its 1 ps block budget at all three, its added jitter at ss_hot_hv and ff_hot_lv (6.4 and 12.9 ps) exceeds 5 ps, and its DC hysteresis reaches 29 mV at ss_hot_hv, because its load resistors and output trim were balanced where the resistor spread moves with the process. The same cause moves the chained code-0 offset to -11.6 ps at ss_hot_hv. The gate's open pulse is 33 ps at the slow crossings and 74 ps at ff_hot_lv, outside its 40 to 60 ps window, because its width comes from a resistor charging MOS gate capacitance; every gate row still passes. The DAC's .dc code sweep found no operating point above code 10 at ss_cold_hv on the previous receiver, while the transient DAC step bench settles there in 7.7 ns. Each miss is listed in signoff/pending (crossed-rx, crossed-code0, crossed-open-pulse, crossed-dac-dc).
+Every gate and capture row, the strobe and deskew tables, the capture chain and the DAC step hold at the three crossings. The receiver does not: its duty error on DQS (+1.4, +3.2 and -2.5 ps) and its added jitter at ss_hot_hv and ff_hot_lv (9.2 and 14.3 ps) exceed its block budgets, and its DC hysteresis reaches 39 mV at ss_hot_hv, because its load resistors and 8:3 output trim were balanced where the resistor spread moves with the process. The same cause moves the chained code-0 offset to -15.0 ps at ss_hot_hv. The gate's open pulse is 33 ps at the slow crossings and 74 ps at ff_hot_lv, outside its 40 to 60 ps window, because its width comes from a resistor charging MOS gate capacitance; every gate row still passes. The DAC's .dc code sweep finds no operating point above code 10 at ss_cold_hv, while the transient DAC step bench settles there in 7.7 ns. Each miss is listed in signoff/pending (crossed-rx, crossed-code0, crossed-open-pulse, crossed-dac-dc).
 
 Blocks
 ------
@@ -869,7 +869,7 @@ Blocks
      - Beta-multiplier reference with start-up, shared by the nine receivers of a byte.
    * - rx
      - inp inn out outb ibias vdd vss
-     - PMOS slvt input pair of 48 fins on one shared tail through two degeneration resistors with a capacitor across (CTLE), mirror-loaded gain pairs, 7:9 inverters and a 2-fin cross-coupled pair to rail. The same cell receives DQ against VREF and DQS_t against DQS_c.
+     - PMOS slvt input pair of 48 fins with RC degeneration (CTLE), mirror-loaded gain pairs, inverters to rail. The same cell receives DQ against VREF and DQS_t against DQS_c.
    * - dq_replica
      - in out vdd vss
      - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0 and the clock buffer with its loads, device for device (tests/test_replica.py holds the devices and fins equal).
@@ -950,27 +950,27 @@ These figures come from the block benches named, on the schematic.
      - 274.5 (ff_hot)
      - benches/far_pad_dc.sp
    * - Receiver delay (ps)
-     - 21.2
-     - 34.3 (ss_hot)
-     - 22.4 (ff_hot)
+     - 24.7
+     - 40.7 (ss_hot)
+     - 26.7 (ff_hot)
      - benches/rx_tb.sp
    * - Receiver added jitter, spread of the crossing delays over a PRBS7 period (ps)
-     - 7.7
-     - 10.7 (ss_cold)
-     - 5.2 (ff_cold), 4.8 (ff_hot)
+     - 8.5
+     - 12.2 (ss_cold)
+     - 6.3 (ff_cold), 4.3 (ff_hot)
      - ``python3 -m kouread.rx_check``
    * - Receiver duty error on DQS (ps)
-     - -0.20
-     - +0.73 (ss_hot)
-     - -0.87 (ff_cold)
+     - -0.41
+     - +0.77 (ss_hot)
+     - -1.32 (ff_cold)
      - benches/rx_tb.sp
    * - Receiver power (mW)
-     - 0.88
-     - 0.72 (ss_hot)
-     - 1.50 (ff_hot)
+     - 0.83
+     - 0.67 (ss_hot)
+     - 1.38 (ff_hot)
      - benches/rx_tb.sp
    * - CTLE peaking (dB, at 8.4 GHz)
-     - 3.10
+     - 3.28
      -
      -
      - benches/rx_ac.sp

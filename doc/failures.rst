@@ -321,7 +321,7 @@ Corners, doubled wire and mismatch
      - The first search counts a range as touching code 63 only when the DQ passed at every code from its first pass up (rtl/vref_train.sv marks a fail after a pass in each sweep, eight flops; the model mirrors it). Of four variants compared on the model, one try with no move-out and runs kept as in the second search both broke skewed bytes, and taking the clip from the kept run cost about 100 cells. Every seed now trains at every corner.
    * - The DQS receiver's duty error from mismatch is 1.8 to 4.7 ps at 3 sigma against the 1.6 ps budget.
      - Its offset is 4.3 to 5.6 mV sigma, twice the 2.8 mV estimate. Shifting each device by one sigma at ss_hot puts 27 % of the variance in the gain-stage mirrors, 25 % in the first inverters, 21 % in the split tails, 13 % in the input pair and 11 % in the gain pairs. Everything after the first stage is divided by its DC gain, only 0.8 at ss_hot, because the CTLE trades DC gain for peaking. The row needs 1.9 mV, less than the 48-fin input pair alone gives (2.04 mV).
-     - Three sizing attempts, each run on the offset bench at ss_hot (32 seeds) and rx_check at tt and ss_hot. (1) One 46-fin tail shared through two 680 ohm degeneration resistors: 4.19 ps, 24 seeds trained (before the VREF search mend). (2) That, with 7:9 first inverters, a 2-fin cross-coupled pair and 6:3 outputs: 3.70 ps, 32 seeds, lower delay, jitter, duty error and hysteresis at tt, ss_hot, ss_cold and ff_cold, 7 % more receiver power, 4.80 ps jitter at ff_hot. (3) That, with a 96-fin input pair and a 60-fin tail: 3.51 ps, 24 seeds, 5.68 ps jitter at ff_hot against the 5 ps budget. Attempt 2 is in the design. Sizing reaches about a quarter less sigma; the row needs two thirds less, which takes an offset or duty trim on the DQS receiver. Listed in signoff/pending.
+     - Three sizing attempts, each run on the offset bench at ss_hot (32 seeds) and rx_check at tt and ss_hot. (1) One 46-fin tail shared through two 680 ohm degeneration resistors: 4.19 ps, 24 seeds trained (before the VREF search mend). (2) That, with 7:9 first inverters, a 2-fin cross-coupled pair and 6:3 outputs: 3.70 ps, 32 seeds, lower delay, jitter, duty error and hysteresis at tt, ss_hot, ss_cold and ff_cold, 7 % more receiver power, 4.80 ps jitter at ff_hot. (3) That, with a 96-fin input pair and a 60-fin tail: 3.51 ps, 24 seeds, 5.68 ps jitter at ff_hot against the 5 ps budget. Attempt 2 was taken into the design and run through a whole sign-off run, where the lane's hold margin at ss_hot with doubled wire fell from 14.2 to 10.6 ps against the 12.5 ps row (the transistor eye there narrowed by 3.7 ps while the model's moved by 1 ps, model error 54 %), so the receiver went back to its split tails. Sizing reaches about a quarter less sigma; the row needs two thirds less, which takes an offset or duty trim on the DQS receiver. Listed in signoff/pending.
    * - The first margin scan measured an edge move of -12.4 ps where the strobe table gave -22.3 ps.
      - The circuits changed in the working tree between its base run and its shifted decks, and every deck reads the cells when it starts.
      - The scan compares each deck and the cells with the base run's and reports a miss if any differ; it was rerun on a fixed tree.

@@ -100,7 +100,7 @@ def test_draws_repeat_for_a_seed_and_differ_between_seeds():
     assert first == again
     assert first != other
     say(f"devices per site: {[(site, len(values)) for site, values in draws.items()]}")
-    assert [len(draws[site]) for site, _, _ in offset.SITES] == [138, 6, 27, 27]
+    assert [len(draws[site]) for site, _, _ in offset.SITES] == [138, 6, 28, 28]
 
 
 def test_every_device_of_the_front_end_cells_is_mismatched():

@@ -51,7 +51,7 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone of commit a4f821d (bench lane), whose lane circuits are the present ones except the VREF DAC, which the lane holds at a static code, on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters come from block simulations at the same corner, and its codes, gate_req times and phy_rst width drive the deck.
+The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone of commit a7952ab (bench lane), on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters are the corner's committed set (kouread/model/sets/, written by ``make params`` from block simulations at that corner on the same circuits), and its codes, gate_req times and phy_rst width drive the deck.
 
 .. list-table::
    :header-rows: 1
@@ -81,21 +81,21 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 0
      - 0
    * - Setup margin (ps)
-     - 26.4
-     - 22.5
-     - 24.4
-     - 25.6
-     - 27.0
-     - 15.2
-     - 23.9
+     - 26.46
+     - 22.64
+     - 24.42
+     - 25.61
+     - 28.24
+     - 14.53
+     - 24.01
    * - Hold margin (ps)
-     - 24.7
-     - 20.5
-     - 19.6
-     - 25.0
-     - 23.6
-     - 14.2
-     - 14.5
+     - 24.69
+     - 20.44
+     - 19.64
+     - 24.95
+     - 23.15
+     - 12.83
+     - 14.45
    * - Capture chain setup, hold (ps)
      - 1.98, 1.93
      - 4.60, 6.07
@@ -105,13 +105,13 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 9.44, 10.77
      - 6.00, 6.69
    * - Eye height at the pad (mV)
-     - 134.5
+     - 134.8
      - 103.6
-     - 108.2
-     - 149.6
-     - 159.6
-     - 99.6
-     - 106.0
+     - 108.0
+     - 149.8
+     - 158.0
+     - 98.1
+     - 105.7
    * - Energy (pJ/bit)
      - 0.090
      - 0.075
@@ -121,27 +121,27 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 0.077
      - 0.064
    * - Code-0 offset (ps)
-     - -2.3
-     - -9.0
-     - -2.1
-     - -4.2
-     - -0.2
-     - -10.5
-     - -2.6
+     - -2.29
+     - -9.02
+     - -2.06
+     - -4.16
+     - -0.06
+     - -10.64
+     - -2.58
    * - DQ pad to sampler delay (ps)
-     - 214.6
-     - 299.8
-     - 248.5
+     - 214.5
+     - 299.7
+     - 248.4
      - 193.7
-     - 161.4
-     - 331.7
-     - 273.9
+     - 161.3
+     - 331.8
+     - 273.8
    * - q setup, hold margin at the FIFO flop (ps)
      - 42.5, 429.4
      - 50.6, 401.5
      - 41.8, 416.4
      - 42.9, 437.7
-     - 35.6, 445.4
+     - 35.6, 445.5
      - 61.8, 387.2
      - 51.8, 403.9
    * - fw setup, hold margin at the FIFO flop (ps)
@@ -152,31 +152,39 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 20.9, 461.1
      - 32.8, 423.7
      - 25.5, 435.6
+   * - Close lead over the falling gate_en (ps)
+     - 1564
+     - 1170
+     - 1407
+     - 1581
+     - 1612
+     - 1207
+     - 1211
    * - Model margin error (%)
-     - 3.8
-     - 6.4
-     - 18.1
-     - 2.9
-     - 9.6
-     - 23.4
-     - 26.1
+     - 3.9
+     - 5.6
+     - 18.5
+     - 3.0
+     - 9.4
+     - 32.8
+     - 25.6
    * - Codes: VREF, deskew, strobe, gate
      - 31, 1, 36, 10
      - 29, 0, 30, 6
      - 29, 1, 33, 8
      - 31, 0, 40, 11
-     - 32, 0, 43, 13
-     - 29, 0, 26, 6
+     - 31, 0, 44, 13
+     - 30, 0, 26, 6
      - 29, 0, 29, 7
 
 Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over windows that follow each burst through the slice to its last word strobe. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
 
-With doubled wire the setup margin moves by -7.3 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -6.3 and -5.2 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -4.0 and -2.1 mV. Each is one run on codes that training chose at that point.
+With doubled wire the setup margin moves by -8.1 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -7.6 and -5.2 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -5.5 and -2.3 mV. Each is one run on codes that training chose at that point.
 
 Doubled wire
 ------------
 
-Each figure below is from the whole sign-off run on the present front end (commit a4f821d, the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
+Each figure below is from the whole sign-off run of commit a7952ab (the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
 
 .. list-table::
    :header-rows: 1
@@ -190,15 +198,15 @@ Each figure below is from the whole sign-off run on the present front end (commi
    * - Setup margin (ps)
      - lane
      - ss_hot
-     - 22.53
-     - 15.20
-     - -7.33
+     - 22.64
+     - 14.53
+     - -8.12
    * - Hold margin (ps)
      - lane
      - ss_hot
-     - 20.50
-     - 14.22
-     - -6.28
+     - 20.44
+     - 12.83
+     - -7.62
    * - Capture chain setup, hold (ps)
      - lane
      - ss_hot
@@ -208,27 +216,27 @@ Each figure below is from the whole sign-off run on the present front end (commi
    * - Code-0 offset (ps)
      - lane
      - ss_hot
-     - -9.03
-     - -10.52
-     - -1.49
+     - -9.02
+     - -10.64
+     - -1.63
    * - DQ pad to sampler delay (ps)
      - lane
      - ss_hot
-     - 299.8
-     - 331.7
-     - +31.9
+     - 299.7
+     - 331.8
+     - +32.1
    * - Eye height at the pad (mV)
      - lane
      - ss_hot
      - 103.6
-     - 99.6
-     - -4.0
+     - 98.1
+     - -5.5
    * - Largest strobe step (ps)
      - model
      - ss_hot
-     - 1.63
+     - 1.62
      - 1.87
-     - +0.24
+     - +0.25
    * - Strobe delay range (ps)
      - model
      - ss_hot
@@ -250,14 +258,14 @@ Each figure below is from the whole sign-off run on the present front end (commi
    * - Setup margin (ps)
      - lane
      - ss_cold
-     - 24.37
-     - 23.95
-     - -0.42
+     - 24.42
+     - 24.01
+     - -0.41
    * - Hold margin (ps)
      - lane
      - ss_cold
-     - 19.65
-     - 14.46
+     - 19.64
+     - 14.45
      - -5.19
    * - Capture chain setup, hold (ps)
      - lane
@@ -268,27 +276,27 @@ Each figure below is from the whole sign-off run on the present front end (commi
    * - Code-0 offset (ps)
      - lane
      - ss_cold
-     - -2.08
-     - -2.60
+     - -2.06
+     - -2.58
      - -0.52
    * - DQ pad to sampler delay (ps)
      - lane
      - ss_cold
-     - 248.5
-     - 273.9
+     - 248.4
+     - 273.8
      - +25.4
    * - Eye height at the pad (mV)
      - lane
      - ss_cold
-     - 108.2
-     - 106.0
-     - -2.1
+     - 108.0
+     - 105.7
+     - -2.3
    * - Largest strobe step (ps)
      - model
      - ss_cold
      - 1.40
-     - 1.57
-     - +0.17
+     - 1.56
+     - +0.16
    * - Strobe delay range (ps)
      - model
      - ss_cold
@@ -318,7 +326,7 @@ Each figure below is from the whole sign-off run on the present front end (commi
      - ff_hot
      - 51.2
      - 53.3
-     - +2.1
+     - +2.0
    * - Strobe delay range (ps)
      - model
      - ff_cold
@@ -332,7 +340,7 @@ Each figure below is from the whole sign-off run on the present front end (commi
      - 44.7
      - +1.8
 
-Every wire 2 row of the specification is met: no bit errors at ss_hot and ss_cold, margins of at least 14.2 ps, strobe and deskew ranges of at least 106.1 and 44.7 ps at the fast corners, and steps of at most 1.87 and 2.81 ps at the slow corners. Most of the margin lost at ss_hot is the capture chain's slower decision.
+Every wire 2 row of the specification is met: no bit errors at ss_hot and ss_cold, margins of at least 12.8 ps, strobe and deskew ranges of at least 106.1 and 44.7 ps at the fast corners, and steps of at most 1.87 and 2.81 ps at the slow corners. Most of the margin lost at ss_hot is the capture chain's slower decision.
 
 
 Margin scan
@@ -391,7 +399,7 @@ On the setup side errors begin one step past the printed margin, as it says. On 
 Mismatch
 --------
 
-The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. The model behind the training is the corner's committed parameter set (kouread/model/sets/). Figures are from one run of ``python3 -m kouread.offset`` at each corner on commit 930204b, outside the whole sign-off run, on the schematic.
+The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. The model behind the training is the corner's committed parameter set (kouread/model/sets/). Figures are from the whole sign-off run of commit a7952ab (bench offset), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +447,7 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
      - 2.35
      - 1.84
 
-Every seed trains, and training removes the DQ offset to within 2.7 mV against the 8 mV limit. The DQS receiver's duty error exceeds its 1.6 ps budget at every corner, which is listed in signoff/pending. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
+Every seed trains, and training removes the DQ offset to within 2.7 mV against the 8 mV limit. The DQS receiver's duty error exceeds its 1.6 ps budget at every corner, which is listed in signoff/pending. Three sizing attempts on the receiver (doc/failures.rst) reached 4.19, 3.70 and 3.51 ps at ss_hot on the offset bench; the 3.70 ps design went through a whole sign-off run (commit 5d3ef22), where the lane's hold margin at ss_hot with doubled wire fell to 10.6 ps against 12.5, and it was taken out. Closing the row needs an offset or duty trim on the DQS receiver. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
 
 DAC step
 --------

@@ -33,7 +33,7 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a4f821d on 8 cores, whose lane front end is the present one. Since then the VREF DAC's pass tree and decoupling have grown (the lane holds its code static), the model bench runs only what its rows need away from tt, and the DAC step, offset, margin-scan and crossed-corner benches have been added; the datasheet gives their figures and runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a7952ab on 8 cores, unless it names another run. The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
@@ -43,41 +43,46 @@ Bench lane, on the codes that the RTL found when trained on the model at the sam
 |---|---|---|---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rd_data errors in 128 bits, through the RTL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0, project row |
-| setup margin at the sampler pins (ps) | 26.4 | 22.5 | 24.4 | 25.6 | 27.0 | 15.2 | 23.9 | at least 12.5 at ss |
-| hold margin at the sampler pins (ps) | 24.7 | 20.5 | 19.6 | 25.0 | 23.6 | 14.2 | 14.5 | at least 12.5 at ss |
-| capture chain setup taken off (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 | |
-| eye height at the pad (mV) | 134.5 | 103.6 | 108.2 | 149.6 | 159.6 | 99.6 | 106.0 | at least 60 at ss |
+| setup margin at the sampler pins (ps) | 26.5 | 22.6 | 24.4 | 25.6 | 28.2 | 14.5 | 24.0 | at least 12.5 at ss |
+| hold margin at the sampler pins (ps) | 24.7 | 20.4 | 19.6 | 25.0 | 23.1 | 12.8 | 14.4 | at least 12.5 at ss |
+| capture chain setup taken off (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |
+| capture chain hold taken off (ps) | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 |  |
+| eye height at the pad (mV) | 134.8 | 103.6 | 108.0 | 149.8 | 158.0 | 98.1 | 105.7 | at least 60 at ss |
 | energy (pJ/bit) | 0.090 | 0.075 | 0.062 | 0.140 | 0.109 | 0.077 | 0.064 | at most 0.6 at tt |
-| code-0 offset (ps) | -2.3 | -9.0 | -2.1 | -4.2 | -0.2 | -10.5 | -2.6 | within 5, project row |
+| code-0 offset (ps) | -2.3 | -9.0 | -2.1 | -4.2 | -0.1 | -10.6 | -2.6 | within 5, project row |
 | q setup margin against the FIFO flop (ps) | 42.5 | 50.6 | 41.8 | 42.9 | 35.6 | 61.8 | 51.8 | 0, project row |
 | fw setup margin against the FIFO flop (ps) | 23.3 | 24.9 | 18.9 | 25.9 | 20.9 | 32.8 | 25.5 | 0, project row |
-| model margin error, worse side (%) | 3.8 | 6.4 | 18.1 | 2.9 | 9.6 | 23.4 | 26.1 | 20 |
-| model margins, jitter and noise off, setup (ps) | 25.6 | 24.2 | 23.2 | 26.2 | 26.5 | 18.0 | 22.9 | model |
-| model margins, jitter and noise off, hold (ps) | 27.0 | 21.8 | 23.6 | 25.7 | 25.8 | 17.5 | 18.2 | model |
-| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 32, 0, 43, 13 | 29, 0, 26, 6 | 29, 0, 29, 7 | |
+| close lead over the falling gate_en (ps) | 1564 | 1170 | 1407 | 1581 | 1612 | 1207 | 1211 | at least 0, project row |
+| model margin error, worse side (%) | 3.9 | 5.6 | 18.5 | 3.0 | 9.4 | 32.8 | 25.6 | 20 |
+| model margins, jitter and noise off, setup (ps) | 25.7 | 24.4 | 23.3 | 26.2 | 27.0 | 17.7 | 23.0 | model |
+| model margins, jitter and noise off, hold (ps) | 26.9 | 21.6 | 23.5 | 25.7 | 25.3 | 17.0 | 18.1 | model |
+| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 31, 0, 44, 13 | 30, 0, 26, 6 | 29, 0, 29, 7 | |
+| lane CPU minutes | 26.2 | 26.0 | 24.5 | 28.6 | 27.9 | 22.4 | 21.7 | |
 
-All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.0 ps) and the model's margin differs from the transistors' by 23 and 26 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_cold with doubled wire and at ss_hot with doubled wire are the smallest, 14.5 and 14.2 ps, after 6.7 and 10.8 ps of capture-chain hold are taken off.
+All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.0 ps) and the model's margin differs from the transistors' by 33 and 26 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_hot and ss_cold with doubled wire are the smallest, 12.8 and 14.4 ps, after 10.8 and 6.7 ps of capture-chain hold are taken off.
 
 ### Model bench
 
-Bench model: block simulations on the schematic at each point, the model's parameter set, and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The residual skew is the model's, after its strobe training with up to 15 ps injected per DQ. In that run the model bench ran every block at every point; it now does so only at tt, so the capture chain, chained code-0 offset and residual skew figures of the other points come from that run alone, and the lane bench prints its own corner's capture chain.
+Bench model: block simulations on the schematic and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The model bench runs every block, and the model's residual skew after strobe training with up to 15 ps injected per DQ, only at tt. The rows marked committed set come from the lane's seven parameter sets in kouread/model/sets/ (block simulations by `make params` on the same circuits), the residual skew there from the model on each set.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
 | strobe delay range (ps) | 126.2 | 172.9 | 145.9 | 113.8 | 97.5 | 198.9 | 168.7 | 123.3 | 106.1 | at least 70 at ff |
-| largest strobe step (ps) |  | 1.63 | 1.40 |  |  | 1.87 | 1.57 |  |  | at most 3 at ss |
-| smallest strobe step (ps) |  | 0.56 | 0.59 |  |  | 0.80 | 0.68 |  |  | above 0 at ss |
+| largest strobe step (ps) |  | 1.62 | 1.40 |  |  | 1.87 | 1.56 |  |  | at most 3 at ss |
+| smallest strobe step (ps) |  | 0.56 | 0.60 |  |  | 0.81 | 0.69 |  |  | above 0 at ss |
 | 31-code table against the sweep (ps) |  | -0.84 | -0.60 |  |  | -0.92 | -0.76 |  |  |  |
 | deskew range (ps) | 53.8 | 71.6 | 59.4 | 51.2 | 42.9 | 76.9 | 64.0 | 53.3 | 44.7 | at least 40 at ff |
 | largest deskew step (ps) |  | 2.62 | 2.23 |  |  | 2.81 | 2.38 |  |  | at most 3 at ss |
 | smallest deskew step (ps) |  | 1.63 | 1.62 |  |  | 1.73 | 1.74 |  |  | above 0 at ss |
 | VREF at code 0 (mV) | 59.7 | 56.7 | 56.7 | 62.7 | 62.7 | 56.7 | 56.7 | 62.7 | 62.7 | at most 60 at tt |
 | VREF at code 63 (mV) | 190.3 | 180.8 | 180.8 | 199.8 | 199.8 | 180.8 | 180.8 | 199.8 | 199.8 | at least 190 at tt |
-| smallest VREF step (mV) | 2.072 | 1.960 | 1.969 | 2.165 | 2.176 | 1.960 | 1.969 | 2.165 | 2.176 | above 0 |
-| capture chain setup (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 | 1.83 | 2.03 |  |
-| capture chain hold (ps) | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 | 0.81 | 0.58 |  |
-| code-0 offset of the chained run (ps) | -3.7 | -10.2 | -4.3 | -4.7 | -1.3 | -10.7 | -4.7 | -5.0 | -1.5 |  |
-| residual skew, model (ps) | 1.10 | 1.70 | 1.34 | 1.34 | 1.31 | 2.29 | 2.29 | 0.95 | 0.48 | 2 at tt, stretch |
+| smallest VREF step (mV) | 2.072 | 1.958 | 1.969 | 2.162 | 2.176 | 1.958 | 1.969 | 2.162 | 2.176 | above 0 |
+| residual skew, model (ps) | 1.10 |  |  |  |  |  |  |  |  | 2 at tt, stretch |
+| committed set difference (%) | 0.000 |  |  |  |  |  |  |  |  | at most 0.1 at tt, project row |
+| capture chain setup (ps), committed set | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |  | model from block simulations |
+| capture chain hold (ps), committed set | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 |  |  | model from block simulations |
+| code-0 offset of the chained run (ps), committed set | -3.6 | -10.0 | -4.2 | -4.7 | -1.3 | -10.6 | -4.6 |  |  | model from block simulations |
+| residual skew, model (ps), committed set | 1.10 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
 
 The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,996 ASAP7 cells (1,645 flops) against 8,000.
 
@@ -111,21 +116,16 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 
 ### CPU time
 
-CPU minutes of each bench in the last whole run of `signoff run signoff/kouread.toml` on a clean clone (commit a63bad2, with the strobe path's order for the DQ path, since taken out; the lane and model benches cost the same on either order). It took 73.8 minutes of wall time and 367 CPU minutes on 8 cores, while a margin scan (two decks) and a crossed-corner run shared the machine. The offset bench was added after that run; one run of it at each corner took 12.3 to 14.9 CPU minutes.
+CPU minutes of each bench in the whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a7952ab, with nothing else on the machine: 52.6 minutes of wall time and 385 CPU minutes on 8 cores (pytest first, 2.1 minutes).
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 |
 |---|---|---|---|---|---|---|---|---|---|
-| lane: block simulations | 11.6 | 12.0 | 12.2 | 11.2 | 11.9 | 16.4 | 16.1 |  |  |
-| lane: deck | 20.2 | 19.1 | 19.2 | 21.8 | 21.8 | 18.8 | 19.5 |  |  |
-| lane: whole bench | 32.3 | 31.5 | 32.0 | 33.5 | 34.3 | 35.6 | 36.1 |  |  |
-| model | 11.8 | 12.3 | 13.9 | 3.8 | 4.2 | 11.5 | 12.4 | 3.5 | 4.8 |
-| offset (one run outside the whole run) | 14.8 | 12.3 | 14.9 | 14.4 | 14.8 | | | | |
-| dac_step (wall minutes, one thread) | | 5.1 | 5.5 | | 6.3 | | | | |
-| gate (wall minutes, one thread) | 2.6 | 2.5 | 1.8 | 1.8 | 1.7 | | | | |
-| capture (wall minutes, one thread) | 3.0 | 2.8 | 3.4 | 2.9 | 3.0 | | | | |
-| logic (no corner) | 8.0 | | | | | | | | |
+| lane: deck | 25.5 | 25.5 | 23.8 | 27.9 | 27.2 | 21.7 | 21.0 |  |  |
+| lane: whole bench | 26.2 | 26.0 | 24.5 | 28.6 | 27.9 | 22.4 | 21.7 |  |  |
+| model | 15.2 | 16.0 | 16.8 | 5.1 | 5.5 | 14.5 | 13.5 | 4.1 | 5.0 |
+| offset | 10.6 | 8.8 | 9.3 | 9.7 | 9.8 | | | | |
 
-The model bench runs every block and the model only at tt, where the residual skew is judged, and the strobe and deskew tables and the DAC alone elsewhere, which took it from 141 to 78 CPU minutes. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps. With the offset bench a whole run comes to about 440 CPU minutes, so it misses the 45-minute aim; this is listed in signoff/pending.
+The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; with eight runs sharing the machine each deck took 21 to 28 CPU minutes, against 16 to 17 alone. The run misses the 45-minute limit, which is listed in signoff/pending.
 
 
 ## Layout of the repository

@@ -45,10 +45,6 @@ AIM_TOLERANCE_MV = 0.01
 LOGIC_VREF_INIT = 31
 LOGIC_STROBE_INIT = 36
 
-# Strobe code-0 and code-127 delays from short runs; the model interpolates between them
-STROBE_ENDS = (0, blocks.STROBE_CODES - 1)
-DESKEW_ENDS = (0, blocks.DESKEW_CODES - 1)
-
 
 class OffsetError(RuntimeError):
     pass

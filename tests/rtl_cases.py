@@ -516,14 +516,9 @@ async def first_search_offsets(dut, found):
             found["offsets"].add(int(dut.vref_offset.value))
 
 
-@cocotb.test()
-async def stray_vref_pass_ignored(dut):
-    """DQ 3 also passes at VREF code 63 at every strobe code inside its eye, far above its range.
-    The first search keeps first and last passes, but a pass at 63 with fails below it is no clip,
-    so the search stays at its first points, W/4 from the centre, and every DQ trains to its own
-    centre."""
-    lane, controller = await start(dut, stray_top={3})
-    await fast_settings(controller)
+async def train_watching_first_search(dut, controller):
+    """Train, recording the first VREF search; the status, the codes and the first search's
+    coarse window, which must hold through it, and its set of offsets."""
     first = {"window": set(), "offsets": set()}
     watcher = cocotb.start_soon(first_search_offsets(dut, first))
     status = await controller.train()
@@ -532,8 +527,19 @@ async def stray_vref_pass_ignored(dut):
     report(dut, status, found, controller)
     dut._log.info("first search: coarse window %s, offsets %s", first["window"], first["offsets"])
     assert len(first["window"]) == 1, "the coarse window changed during the first search"
-    window = first["window"].pop()
-    assert first["offsets"] == {(window * 8) >> 5}, f"first search moved out to {sorted(first['offsets'])}"
+    return status, found, first["window"].pop(), first["offsets"]
+
+
+@cocotb.test()
+async def stray_vref_pass_ignored(dut):
+    """DQ 3 also passes at VREF code 63 at every strobe code inside its eye, far above its range.
+    The first search keeps first and last passes, but a pass at 63 with fails below it is no clip,
+    so the search stays at its first points, W/4 from the centre, and every DQ trains to its own
+    centre."""
+    lane, controller = await start(dut, stray_top={3})
+    await fast_settings(controller)
+    status, found, window, offsets = await train_watching_first_search(dut, controller)
+    assert offsets == {(window * 8) >> 5}, f"first search moved out to {sorted(offsets)}"
     assert status & 0x2, f"training did not finish, cause {(status >> 8) & 15} at step {(status >> 12) & 15}"
     for dq in range(8):
         assert abs(found["vref"][dq] - 31) <= 1, f"DQ{dq} VREF {found['vref'][dq]}"
@@ -634,16 +640,9 @@ async def vref_clipped_at_63_fails(dut):
     lane, controller = await start(dut, vref_centre=centres)
     await fast_settings(controller)
     await controller.write(SWEEP, (4 << 20) | (1 << 16) | (42 << 8) | 36)
-    first = {"window": set(), "offsets": set()}
-    watcher = cocotb.start_soon(first_search_offsets(dut, first))
-    status = await controller.train()
-    watcher.cancel()
-    found = await codes(controller)
-    report(dut, status, found, controller)
-    dut._log.info("first search: coarse window %s, offsets %s", first["window"], first["offsets"])
-    window = first["window"].pop()
-    assert first["offsets"] == {(window * reach) >> 5 for reach in (8, 12, 14, 15)}, \
-        f"first search offsets {sorted(first['offsets'])} in a window of {window}"
+    status, found, window, offsets = await train_watching_first_search(dut, controller)
+    assert offsets == {(window * reach) >> 5 for reach in (8, 12, 14, 15)}, \
+        f"first search offsets {sorted(offsets)} in a window of {window}"
     assert status & 0x4 and (status >> 8) & 15 == 7
     assert (status >> 12) & 15 == 8, "failed step should be the second VREF search"
     assert (status >> 16) & 0xFF == 1 << 4

@@ -124,8 +124,12 @@ CPU minutes of each bench in the whole run of `signoff run signoff/kouread.toml`
 | lane: whole bench | 26.2 | 26.0 | 24.5 | 28.6 | 27.9 | 22.4 | 21.7 |  |  |
 | model | 15.2 | 16.0 | 16.8 | 5.1 | 5.5 | 14.5 | 13.5 | 4.1 | 5.0 |
 | offset | 10.6 | 8.8 | 9.3 | 9.7 | 9.8 | | | | |
+| dac_step (wall minutes, one thread) | | 6.8 | 7.5 | | 7.7 | | | | |
+| gate (wall minutes, one thread) | 2.5 | 2.6 | 2.5 | 2.1 | 2.3 | | | | |
+| capture (wall minutes, one thread) | 3.4 | 3.3 | 3.3 | 3.5 | 4.1 | | | | |
+| logic (no corner) | 8.4 | | | | | | | | |
 
-The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in an earlier run with fewer. The run misses the 45-minute limit, which is listed in signoff/pending.
+The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. The run misses the 45-minute limit, which is listed in signoff/pending.
 
 
 ## Layout of the repository

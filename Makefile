@@ -63,6 +63,11 @@ SCAN_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER
 margin-scan: $(STAMP)
 	$(PYTHON) -m kouread.margin_scan --corner $(SCAN_CORNER) --wire $(WIRE)
 
+# bytes with per-DQ skew and offset trained on the model at the lane's seven points
+.PHONY: skew-bytes
+skew-bytes: $(STAMP)
+	$(PYTHON) -m kouread.skew_bytes
+
 # receiver offsets under mismatch and the residual after VREF training, at one corner
 offset: $(STAMP)
 	$(PYTHON) -m kouread.offset --corner $(CORNER) --wire $(WIRE)

@@ -449,6 +449,50 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
 
 Every seed trains, and training removes the DQ offset to within 2.7 mV against the 8 mV limit. The DQS receiver's duty error exceeds its 1.6 ps budget at every corner, which is listed in signoff/pending. Three sizing attempts on the receiver (doc/failures.rst) reached 4.19, 3.70 and 3.51 ps at ss_hot on the offset bench; the 3.70 ps design went through a whole sign-off run (commit 5d3ef22), where the lane's hold margin at ss_hot with doubled wire fell to 10.6 ps against 12.5, and it was taken out. Closing the row needs an offset or duty trim on the DQS receiver. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
 
+Training under skew
+-------------------
+
+``make skew-bytes`` (python3 -m kouread.skew_bytes) trains 24 bytes at each of the lane's seven points on the link model with the point's committed parameter set, each DQ with its own skew drawn evenly within 15 ps and receiver offset drawn evenly within 12 mV (seeds 1 to 24), through the logic's sequence as kouread/offset.py mirrors it: coarse strobe, VREF search, strobe and deskew, final VREF search. The residual skew is the spread of skew plus deskew delay over the eight DQ of the bytes that trained. Model only; one run on the present logic and sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Point
+     - Bytes trained
+     - Residual skew, median (ps)
+     - Residual skew, largest (ps)
+   * - tt
+     - 23 of 24
+     - 2.16
+     - 3.41
+   * - ss_hot
+     - 19 of 24
+     - 3.55
+     - 5.76
+   * - ss_cold
+     - 23 of 24
+     - 2.70
+     - 3.75
+   * - ff_hot
+     - 23 of 24
+     - 2.39
+     - 3.31
+   * - ff_cold
+     - 24 of 24
+     - 2.22
+     - 3.43
+   * - ss_hot wire 2
+     - 6 of 24
+     - 3.89
+     - 6.58
+   * - ss_cold wire 2
+     - 24 of 24
+     - 2.42
+     - 5.04
+
+Most misses end clipped in the final VREF search; six at ss_hot with doubled wire end in strobe training (five with the edge-index cause, one with no common window), and in the one looked at (seed 4) the first search had left a DQ's VREF at code 62. The first VREF search takes its points from the coarse step, before deskew, where they can lie outside a skewed DQ's eye. A sequence that trains the strobe first at the reset VREF and again after the first VREF search trained 24 of 24 at every point (residual skew at most 2.84 ps), but on the lane it moved the strobe code at ss_cold by one step, where the model's margin error rose to 21.4 % against the 20 % row, so it is not in the design (doc/failures.rst; listed in signoff/pending). The lane's own byte trains at every point, and the logic bench's ss_hot cases with their skews train.
+
 DAC step
 --------
 

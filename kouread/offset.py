@@ -357,14 +357,15 @@ def trial_patterns():
     return cases.character_bits(), cases.prbs_reads(), "neighbour"
 
 
-def train_byte(params, offsets_mv):
-    """The logic's training sequence on the model for one byte with its own DQ offsets.
+def train_byte(params, offsets_mv, skew_ps=None):
+    """The logic's training sequence on the model for one byte with its own DQ offsets (and DQ
+    skews, none when not given).
 
     Coarse strobe, the first VREF search, strobe and deskew, then the final VREF search, as
     read_logic runs them. Any cause other than ok fails, since the residual of a DQ that did not
     train is not an offset.
     """
-    link = Link(params, offset_mv=list(offsets_mv))
+    link = Link(params, offset_mv=list(offsets_mv), skew_ps=None if skew_ps is None else list(skew_ps))
     codes, timing = training_frame(params)
     character, reads, aggressor = trial_patterns()
     coarse = training.coarse_train(link, codes, timing, character, aggressor)

@@ -130,7 +130,7 @@ CPU minutes of each bench in the whole run of `signoff run signoff/kouread.toml`
 | capture (wall minutes, one thread) | 3.4 | 3.3 | 3.3 | 3.5 | 4.1 | | | | |
 | logic (no corner) | 8.4 | | | | | | | | |
 
-The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. On CI the whole .ci/run of commit 81c56fc took 42.3 minutes (2538 s), under the 45-minute limit and over the 30-minute aim, which is listed in signoff/pending.
+The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. On CI the whole .ci/run of commit 81c56fc took 42.3 minutes (2538 s), and on a clean clone here that of commit 240b104 took 41.2 minutes (305 CPU minutes, the same figures as the a7952ab run), under the 45-minute limit and over the 30-minute aim, which is listed in signoff/pending.
 
 
 ## Layout of the repository

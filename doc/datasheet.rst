@@ -452,7 +452,7 @@ Every seed trains, and training removes the DQ offset to within 2.7 mV against t
 Training under skew
 -------------------
 
-``make skew-bytes`` (python3 -m kouread.skew_bytes) trains 24 bytes at each of the lane's seven points on the link model with the point's committed parameter set, each DQ with its own skew drawn evenly within 15 ps and receiver offset drawn evenly within 12 mV (seeds 1 to 24), through the logic's sequence as kouread/offset.py mirrors it: coarse strobe, VREF search, strobe and deskew, final VREF search. The residual skew is the spread of skew plus deskew delay over the eight DQ of the bytes that trained. Model only; one run on the present logic and sets.
+``make skew-bytes`` (python3 -m kouread.skew_bytes) trains 24 bytes at each of the lane's seven points on the link model with the point's committed parameter set, each DQ with its own skew drawn evenly within 15 ps and receiver offset drawn evenly within 12 mV (seeds 1 to 24 of the logic bench's cases.dq_spread, rounded to 0.01), through the logic's sequence as kouread/offset.py mirrors it: coarse strobe, VREF search, strobe and deskew, final VREF search. The residual skew is the spread of skew plus deskew delay over the eight DQ of the bytes that trained. Model only; one run of the command on commit SKEWRUN, 3.4 to 4.4 CPU minutes a point, seven points side by side.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ Training under skew
      - 2.16
      - 3.41
    * - ss_hot
-     - 19 of 24
+     - 20 of 24
      - 3.55
      - 5.76
    * - ss_cold
@@ -477,21 +477,21 @@ Training under skew
    * - ff_hot
      - 23 of 24
      - 2.39
-     - 3.31
+     - 3.32
    * - ff_cold
      - 24 of 24
-     - 2.22
+     - 2.23
      - 3.43
    * - ss_hot wire 2
      - 6 of 24
-     - 3.89
+     - 3.88
      - 6.58
    * - ss_cold wire 2
      - 24 of 24
      - 2.42
      - 5.04
 
-Most misses end clipped in the final VREF search; six at ss_hot with doubled wire end in strobe training (five with the edge-index cause, one with no common window), and in the one looked at (seed 4) the first search had left a DQ's VREF at code 62. The first VREF search takes its points from the coarse step, before deskew, where they can lie outside a skewed DQ's eye. A sequence that trains the strobe first at the reset VREF and again after the first VREF search trained 24 of 24 at every point (residual skew at most 2.84 ps), but on the lane it moved the strobe code at ss_cold by one step, where the model's margin error rose to 21.4 % against the 20 % row, so it is not in the design (doc/failures.rst; listed in signoff/pending). The lane's own byte trains at every point, and the logic bench's ss_hot cases with their skews train.
+Most misses end clipped in the final VREF search; six at ss_hot with doubled wire end in strobe training (five with the edge-index cause, one with no common window), and in the one looked at (seed 4, before the draws were rounded) the first search had left a DQ's VREF at code 62. The first VREF search takes its points from the coarse step, before deskew, where they can lie outside a skewed DQ's eye. A sequence that trains the strobe first at the reset VREF and again after the first VREF search trained 24 of 24 at every point (residual skew at most 2.84 ps; the same command on a tree with that sequence, which is not in this repository, before the draws were rounded), but on the lane (bench lane at all seven points on that tree, outside sign-off) it moved the strobe code at ss_cold by one step, where the model's margin error rose to 21.4 % against the 20 % row, so it is not in the design (doc/failures.rst; listed in signoff/pending). The lane's own byte trains at every point, and the logic bench's ss_hot cases with their skews train.
 
 DAC step
 --------

@@ -340,6 +340,6 @@ Corners, doubled wire and mismatch
    * - The lane and offset benches repeated at every corner the block simulations that the model bench also ran, about 11 CPU minutes a corner (16 with doubled wire), and a whole run took 74 minutes.
      - Sign-off benches share no files, so each bench built its own parameter set.
      - The lane's seven parameter sets are committed in kouread/model/sets/ with a digest of their inputs (``make params``), the lane and offset benches refuse a stale one, and the model bench compares its own tt set with the committed one.
-   * - On the model, bytes with skews within 15 ps and offsets within 12 mV per DQ train 6 of 24 at ss_hot with doubled wire and 19 of 24 at ss_hot (``make skew-bytes``; 23 or 24 of 24 elsewhere).
+   * - On the model, bytes with skews within 15 ps and offsets within 12 mV per DQ train 6 of 24 at ss_hot with doubled wire and 20 of 24 at ss_hot (``make skew-bytes``; 23 or 24 of 24 elsewhere).
      - The first VREF search takes its points from the coarse step's code and window, before deskew, so they can lie outside a skewed DQ's eye, and one clipped DQ moves every point out. A DQ can leave it with its VREF near code 62 and no strobe window (edge-index cause), or with a VREF several codes off that narrows the common strobe window, so that the final search still clips at its outermost points.
-     - Not fixed. One attempt: strobe training first at the reset VREF, then the VREF search, strobe and deskew again from deskew code 0, then the final VREF search, the first search's own rules removed (7,972 cells). It trained 24 of 24 bytes at every point on the model, residual skew 1.5 to 2.0 ps median and at most 2.84 ps, and every RTL case and logic bench case passed. On the lane it moved one or two trained codes by one step at six of the seven points; at ss_cold the strobe code went from 33 to 34 and the model's margin error from 18.5 to 21.4 % against the 20 % row (hold 22.3 ps on the model against 18.4 ps on transistors; the chained run's code-0 offset there, -4.2 ps, is 2.1 ps from the lane's), so the sequence was kept out of the design. It needs the model's timing at ss_cold first. Listed in signoff/pending.
+     - Not fixed. One attempt: strobe training first at the reset VREF, then the VREF search, strobe and deskew again from deskew code 0, then the final VREF search, the first search's own rules removed (7,972 cells). It trained 24 of 24 bytes at every point on the model (before the draws were rounded to 0.01, when the present sequence trained 19 of 24 at ss_hot), residual skew 1.5 to 2.0 ps median and at most 2.84 ps, and every RTL case and logic bench case passed. On the lane it moved one or two trained codes by one step at six of the seven points; at ss_cold the strobe code went from 33 to 34 and the model's margin error from 18.5 to 21.4 % against the 20 % row (hold 22.3 ps on the model against 18.4 ps on transistors; the chained run's code-0 offset there, -4.2 ps, is 2.1 ps from the lane's), so the sequence was kept out of the design. It needs the model's timing at ss_cold first. Listed in signoff/pending.

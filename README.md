@@ -112,7 +112,7 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | sampler | `python3 -m kouread.spice benches/sampler_tb.sp` | sampler setup, hold and clock-to-q |
 | replica | `python3 -m kouread.spice benches/replica_tb.sp` | each path driven by its own receiver from pad-level sources and loaded as in the lane; receiver, replica and deskew delays and the code-0 offset |
 | margin scan | `make margin-scan` (ss_hot unless `CORNER` is given) | the lane at the trained codes, then the strobe code moved by each printed margin and one step beyond; where bit errors begin |
-| skew bytes | `make skew-bytes` | 24 bytes with per-DQ skew within 15 ps and offset within 12 mV trained through the logic's sequence on the model at the lane's seven points; bytes trained and residual skew |
+| skew bytes | `make skew-bytes` | 24 bytes with per-DQ skew within 15 ps and offset within 12 mV trained through the logic's sequence on the model at the lane's seven points; bytes trained and residual skew (3.4 to 4.4 CPU minutes a point, seven side by side) |
 | crossed corners | `make crossed` | each block's shortest bench at slow process and 0.735 V cold and hot, and fast process at 0.665 V hot, with R and C at the opposite spread |
 
 ### CPU time
@@ -130,7 +130,7 @@ CPU minutes of each bench in the whole run of `signoff run signoff/kouread.toml`
 | capture (wall minutes, one thread) | 3.4 | 3.3 | 3.3 | 3.5 | 4.1 | | | | |
 | logic (no corner) | 8.4 | | | | | | | | |
 
-The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, and a larger step moved the margins by several ps; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. On CI the whole .ci/run of commit 81c56fc took 42.3 minutes (2538 s), and on a clean clone here that of commit 240b104 took 41.2 minutes (305 CPU minutes, the same figures as the a7952ab run), under the 45-minute limit and over the 30-minute aim, which is listed in signoff/pending.
+The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, which sets its time points throughout (about 560 a ns); the tt deck of commit 81c56fc rerun outside sign-off at a 3 and a 4 ps step had 30 and 43 % fewer points but margins 1 to 2 ps away; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. On CI the whole .ci/run of commit 81c56fc took 42.3 minutes (2538 s), and on a clean clone here that of commit 240b104 took 41.2 minutes (305 CPU minutes, the same figures as the a7952ab run), under the 45-minute limit and over the 30-minute aim, which is listed in signoff/pending.
 
 
 ## Layout of the repository

@@ -452,7 +452,7 @@ Every seed trains, and training removes the DQ offset to within 2.7 mV against t
 Training under skew
 -------------------
 
-``make skew-bytes`` (python3 -m kouread.skew_bytes) trains 24 bytes at each of the lane's seven points on the link model with the point's committed parameter set, each DQ with its own skew drawn evenly within 15 ps and receiver offset drawn evenly within 12 mV (seeds 1 to 24 of the logic bench's cases.dq_spread, rounded to 0.01), through the logic's sequence as kouread/offset.py mirrors it: coarse strobe, VREF search, strobe and deskew, final VREF search. The residual skew is the spread of skew plus deskew delay over the eight DQ of the bytes that trained. Model only; one run of the command on commit SKEWRUN, 3.4 to 4.4 CPU minutes a point, seven points side by side.
+``make skew-bytes`` (python3 -m kouread.skew_bytes) trains 24 bytes at each of the lane's seven points on the link model with the point's committed parameter set, each DQ with its own skew drawn evenly within 15 ps and receiver offset drawn evenly within 12 mV (seeds 1 to 24 of the logic bench's cases.dq_spread, rounded to 0.01), through the logic's sequence as kouread/offset.py mirrors it: coarse strobe, VREF search, strobe and deskew, final VREF search. The residual skew is the spread of skew plus deskew delay over the eight DQ of the bytes that trained. Model only; one run of the command on commit bf0c295, 3.4 to 4.4 CPU minutes a point, seven points side by side.
 
 .. list-table::
    :header-rows: 1

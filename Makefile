@@ -57,6 +57,18 @@ capture: $(STAMP)
 channel: $(STAMP)
 	$(PYTHON) -m kouread.channel --plot
 
+# time-step convergence of the lane deck at tt and at ss_hot with doubled wire (references at 1 and
+# 0.5 ps, about 3 hours of CPU), and of the chained run and the full strobe and deskew sweeps
+CONVERGENCE_JOBS ?= 5
+.PHONY: convergence convergence-lane convergence-blocks
+convergence: convergence-lane convergence-blocks
+convergence-lane: $(STAMP)
+	$(PYTHON) -m kouread.convergence lane --corner tt --wire 1 --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p
+	$(PYTHON) -m kouread.convergence lane --corner ss_hot --wire 2 --jobs $(CONVERGENCE_JOBS) --settings deck,step_1p,step_2p
+convergence-blocks: $(STAMP)
+	$(PYTHON) -m kouread.convergence blocks --corner tt --wire 1 --which chain --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p
+	$(PYTHON) -m kouread.convergence blocks --corner ss_hot --wire 1 --which sweeps --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p
+
 # transistor margin scan: the trained strobe code moved by each printed margin and one step beyond
 SCAN_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss_hot)
 .PHONY: margin-scan

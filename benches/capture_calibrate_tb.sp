@@ -60,6 +60,9 @@ Rdiv_b div_b 0 1meg
 Rdiv_c div_c vdd 1meg
 Rdiv_d div_d 0 1meg
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 save v(strobe_src) v(inp_b_src) v(clk_r) v(clk_f) v(inp) v(inn)
 run

@@ -161,6 +161,9 @@ Xload_f clk_f vdd_load 0 clock_load
 * The DAC output starts at its code 31 level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*31)/(7433+63*49.75+1433)}
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 save v(dq_in_src) v(dqs_t_in_src) v(pad_dq) v(vref) v(dq_rx) v(dq_s) v(dq_sb) v(pad_dqs_t) v(pad_dqs_c) v(dqs_rx) v(dqs_in) v(gate_en) v(open) v(dqs_g) v(clk_r) v(clk_f)
 run

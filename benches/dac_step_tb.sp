@@ -84,7 +84,8 @@ Nload_n 0 rx_out 0 0 nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4
 
 * Cap the step at 4 ps, about 16 points a bit, to follow the kickback between pad edges
 * A 2 ps cap moves the settling time and the ripple by less than 0.3 percent at ss_cold and ss_hot.
-.options klu
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options klu vntol=1e-4 abstol=1e-9
 .tran 1p 230n 0 4p uic
 
 .control

@@ -66,6 +66,9 @@ Cclk clk vss {0.15f*wire*cscale}
 Xsr clk out outb qr qbr vdd vss sampler
 Xsf clkb out outb qf qbf vdd vss sampler
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 run
 write deskew_tb.raw v(in) v(out) v(outb)

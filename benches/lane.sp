@@ -148,8 +148,11 @@ Xload_demux c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 vdd_load 0 demux_load
 * The DAC output starts at its code's ladder level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*vref_code)/(7433+63*49.75+1433)}
 
-.options klu
-.tran 1p {lane_stop} 0 2p uic
+* A 1.2 ps cap keeps the margins and code-0 offset within 0.15 ps and the eye within 0.35 mV of a 1 ps
+* cap at tt, where a 2 ps cap left them 0.8 ps and 2.9 mV away (make convergence). Newton takes 0.1 mV
+* and 1 nA, and 1 Tohm on every node keeps internal nodes off a singular matrix.
+.options klu vntol=1e-4 abstol=1e-9 rshunt=1e12
+.tran 1p {lane_stop} 0 1.2p uic
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(fw) v(wstb) v(clk_r) v(clk_f) v(dq_s) v(dq_sb)

@@ -51,8 +51,9 @@ Xload_dqsb dqs_outb load_dqsb vdd 0 code_drive
 * source stepping and the transient operating point all fail for some seeds once the DAC sits on
 * the input. A ramp carries the latch through its jump as the circuit itself does. Each trip is
 * read at the receiver's own inputs, so the lag of vref behind the DQ ramp drops out. Steps of
-* 20 ps or more miss the latch's jump and end in a time step too small.
-.option method=gear
+* 20 ps or more miss the latch's jump and end in a time step too small. Newton takes 0.1 mV and 1 nA,
+* which moves a trip point by far less than 0.01 mV.
+.option method=gear vntol=1e-4 abstol=1e-9
 
 .control
 run

@@ -70,6 +70,9 @@ Xloadb dq_rxb loadb vdd 0 code_drive
 
 .tran 1p 6.2n 0 2p uic
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 save v(dq_src) v(agg_src) v(pad_dq) v(pad_agg) v(vref)
 run

@@ -43,6 +43,9 @@ Xloadb rx_outb loadb vdd 0 code_drive
 
 .tran 0.5p 2.4n 0 1p uic
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 save v(pad) v(vref) v(xrx.ap) v(xrx.an) v(rx_out) v(ibias)
 run

@@ -107,6 +107,9 @@ Cw_div_in div_in vss {0.15f*wire*cscale}
 * on the off transistor stacks, and the runner rejects any log that says so.
 .tran 1p 49245p uic
 
+* Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
+.options vntol=1e-4 abstol=1e-9
+
 .control
 run
 write strobe_sweep_tb.raw v(in) v(out_even) v(out_odd) v(pi_out) v(clk_r) v(clk_f)

@@ -177,3 +177,58 @@ The plan revised for the logic, the model, the word handover and the CPU table w
      - The CPU table left out the 128-code strobe sweep, which both benches would have run.
      - The full sweeps run only in the model bench at the four slow points, a 31-code table serves elsewhere, and every bench's CPU time is recorded.
      - One whole sign-off run on 8 cores with the CPU of every bench recorded in the README (run, 72.5 minutes against the 45-minute limit, pending).
+
+Review of the trained lane at every corner
+------------------------------------------
+
+The landed lane, logic and model were read at every lane point from a clean-clone sign-off run, with the netlists alongside. The findings V1 to V8 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by (status)
+   * - V1
+     - high
+     - close comes back through the delay line, interpolator, clock buffer and divider 212 to 448 ps after the 16th falling edge, while the postamble lasts 125 ps. At ss_cold the idle pad differential rings through the DQS receiver's threshold and the open gate passes a rise and a fall that reach clk_r 14 ps before the burst's last word strobe.
+     - A defined idle strobe and a gate shut inside the postamble, with the close latency taken into the model from block simulations.
+     - Gate and capture benches with close from the real clk_div loop and the DQS receiver at +3 and -3 sigma; the lane's dqs_g edges after each postamble (pending).
+   * - V2
+     - medium
+     - One 4-fin diode biases the byte's nine receivers, while the benches load ibias with two receivers or with the first-cut receiver's fins and current.
+     - Every bench loads ibias with the byte's other receivers as they are, decoupled at the receivers if eight DQ switching together move the DQS receiver's delay by more than 1 ps.
+     - Receiver bench with the eight DQ inputs switching together at ss_hot and ff_cold (pending).
+   * - V3
+     - high
+     - clk_r, clk_f and the divider phases span the byte but carry the wire of a local net; 20 fF lumped on each broke the capture chain at ss_hot with doubled wire.
+     - A byte floorplan gives each byte-spanning net a distributed RC, the drivers are sized into it and the far slice's skew enters the model's placement.
+     - The lane at every point with the spine, printing the far slice's clock arrival against the near slice's (pending).
+   * - V4
+     - high
+     - The lane's margins moved 1 to 2 ps when the deck's maximum step went from 2 to 3 or 4 ps, and a 1 ps rerun moved the tt margins by -0.78 and +0.60 ps and the eye by -2.8 mV.
+     - A convergence study of the lane deck chose its step: a 1.2 ps cap with Newton tolerances of 0.1 mV and 1 nA, within 0.5 ps and 0.5 mV of a 1 ps reference at tt and at ss_hot with doubled wire. The chained run keeps its 2 ps cap (code-0 offset within 0.3 ps of 1 ps), the full strobe and deskew sweeps take 2 ps (steps within 0.07 ps), the tables keep 1 ps.
+     - ``make convergence`` (lane at tt and at ss_hot with doubled wire, chained run at tt, sweeps at ss_hot), tables in doc/datasheet.rst (covered).
+   * - V5
+     - high
+     - The whole .ci/run took 298 CPU minutes on 8 cores before the flow, IBIS and faults, while a 2-core machine can run 220 inside CI's limit.
+     - Idle costs no aggressor edges, the model bench runs only the block simulations that its rows use at each point, the offset bench takes the strobe slope from the committed set, and the block, gate, capture, DAC step and offset decks take looser Newton tolerances and, where their figures allow, a 2 ps cap.
+     - One clean-clone .ci/run with every bench's CPU minutes in the README (run; the converged lane costs more than the 2 ps one, so the CPU limits are missed and listed in signoff/pending).
+   * - V6
+     - high
+     - Training fails skewed bytes at the slow corners (6 of 24 at ss_hot with doubled wire), the margins are off-centre at the cold corners, and the model gives the DQ receiver one delay for both edge directions.
+     - The model takes the receiver's rising, falling and data-dependent delays from block simulations, then a sequence that trains skewed bytes goes in.
+     - model_agreement with doubled wire, the balance check of R7 as a project row and skewed bytes at ss_hot with doubled wire (pending).
+   * - V7
+     - high
+     - The DQS receiver's mismatch offset gives 4.74 ps of duty error at 3 sigma at ss_hot against 1.6 ps, and through the whole chain 5.8 ps either way; a -3 sigma byte at the slow corner does not train.
+     - A duty trim in the strobe path, trained by the logic, and the offset bench's duty figure taken through the receiver.
+     - dqs_duty_mismatch with the trim trained on the model, and the lane at ss_hot with doubled wire at +3 and -3 sigma (pending).
+   * - V8
+     - medium
+     - The logic bench read parameter files written before two receiver redesigns, the sets' digest listed its inputs by hand and missed kouread/deskew_sweep.py, capture_check wrote 0.0 for a margin it could not measure, and the strobe sweep's measurement had no test.
+     - The logic bench reads the committed sets after their digest check, the digest follows the imports of the block simulations, an unmeasured margin is left out, and the sweep's measurement is a function.
+     - tests/test_sets.py (a changed imported module refuses the set), tests/test_logic_cases.py (the bench reads the committed sets and refuses a stale one), tests/test_capture_check.py (flat q leaves its figures out; the NaN case demands its error), tests/test_strobe_sweep.py (known answers) (covered).

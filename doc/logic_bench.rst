@@ -98,7 +98,7 @@ r1_last_word_without_strobe, s2_short_count_dropped and t2_three_word_burst_fram
 Results
 -------
 
-The figures below are from ``python3 -m kouread.logic.bench`` on tests/cases/model_tt.json and tests/cases/model_ss_hot_wire2.json. A tt case trains in about 7,300 reads (44 us of simulated time). Every case passes and none is listed. The run ends with ``cases = 10``, ``failures = 0`` and ``reset_unknown_bits = 0``.
+The figures below are from ``python3 -m kouread.logic.bench`` on the committed sets tt_wire1.json and ss_hot_wire2.json. A tt case trains in about 7,300 reads (44 us of simulated time). Every case passes and none is listed. The run ends with ``cases = 10``, ``failures = 0`` and ``reset_unknown_bits = 0``.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ You run every case, then the Icarus reset test of kouread.logic.reset_test, with
 
     python3 -m kouread.logic.bench
 
-The bench needs iverilog and vvp, cocotb 2.1 and the committed parameter files tests/cases/model_tt.json and tests/cases/model_ss_hot_wire2.json. When a file is missing or does not load, the cases at its corner are not run and count as failures, the other cases run, and the bench exits with code 2. It also exits non-zero when Icarus is missing, a case crashes or leaves no result, or the reset test cannot run. Inside sign-off it works in $SIGNOFF_DIR/logic, elsewhere in build/logicbench/run. The log of each case is kept there as CASE.log.
+The bench needs iverilog and vvp and cocotb 2.1. It reads the committed parameter sets kouread/model/sets/tt_wire1.json and kouread/model/sets/ss_hot_wire2.json through kouread.sets.check, which refuses a set that was written at another corner or whose digest of cells, block decks, corner table and block code is not the tree's. When a set is refused, missing or does not load, the cases at its corner are not run and count as failures, the other cases run, and the bench exits with code 2. You write the sets again with ``make params``. It also exits non-zero when Icarus is missing, a case crashes or leaves no result, or the reset test cannot run. Inside sign-off it works in $SIGNOFF_DIR/logic, elsewhere in build/logicbench/run. The log of each case is kept there as CASE.log.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The bench needs iverilog and vvp, cocotb 2.1 and the committed parameter files t
    * - ``--plot PATH``
      - Draws the training plot of nominal_training_tt into PATH.
    * - ``--tt PATH``, ``--ss PATH``
-     - Other parameter files for tt and ss_hot wire 2.
+     - Other parameter files for tt and ss_hot wire 2. A file given this way is loaded but not checked against the tree.
    * - ``--work PATH``
      - Another run folder.
 
@@ -210,10 +210,10 @@ The lane bench takes its codes, gate_req and phy_rst from the RTL trained on the
 
 Both calls raise RuntimeError, after writing the result file, when training fails, when a lane read gets no gate_req, and when the gate of a lane read meets the burst of another read, which happens when the read delay lies outside the gate's coarse range. From a shell::
 
-    python3 -m kouread.logic.train --params tests/cases/model_tt.json --folder build/lane_logic --read-delay 3300 --reads 0,3,6,9
-    python3 -m kouread.logic.train --params tests/cases/model_tt.json --folder build/lane_logic --read-delay 3300 --replay words.json
+    python3 -m kouread.logic.train --params kouread/model/sets/tt_wire1.json --folder build/lane_logic --read-delay 3300 --reads 0,3,6,9
+    python3 -m kouread.logic.train --params kouread/model/sets/tt_wire1.json --folder build/lane_logic --read-delay 3300 --replay words.json
 
 Tests
 -----
 
-tests/test_logic_harness.py and tests/test_logic_cases.py test the pieces with known answers: bit order and bus packing, the DRAM patterns (PRBS7 continuity across bursts on every DQ, one-to-one burst tags), the model's words of a synthetic burst on the q bus (0x2323232323232323 first), word events and their refusals, pairing a gate with a burst in both list orders, the per-DQ match, the verdicts and listed misses, the eye-centre reference on the synthetic eye (codes 32, 27 and 35 for offsets of 0, +10 and -6 mV, from one burst or a stack whose bursts hold only ones or only zeros), the PRBS7 bursts of a trial at the DRAM's phases, the margins and balanced strobe code on the synthetic eye (setup the code less 8 ps, hold 62.5 ps less the code, equal at code 35.25 from either side), the largest table step, the plot tables, and the refusal of a missing or garbled parameter file and of garbled lane words. Running the whole bench is not a pytest; it is the sign-off bench logic.
+tests/test_logic_harness.py and tests/test_logic_cases.py test the pieces with known answers: bit order and bus packing, the DRAM patterns (PRBS7 continuity across bursts on every DQ, one-to-one burst tags), the model's words of a synthetic burst on the q bus (0x2323232323232323 first), word events and their refusals, pairing a gate with a burst in both list orders, the per-DQ match, the verdicts and listed misses, the eye-centre reference on the synthetic eye (codes 32, 27 and 35 for offsets of 0, +10 and -6 mV, from one burst or a stack whose bursts hold only ones or only zeros), the PRBS7 bursts of a trial at the DRAM's phases, the margins and balanced strobe code on the synthetic eye (setup the code less 8 ps, hold 62.5 ps less the code, equal at code 35.25 from either side), the largest table step, the plot tables, and the refusal of a missing or garbled parameter file, of a committed set with another digest or corner, and of garbled lane words. Running the whole bench is not a pytest; it is the sign-off bench logic.

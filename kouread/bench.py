@@ -97,8 +97,13 @@ def model(argv):
     folder.mkdir(parents=True, exist_ok=True)
     full = corner.name in blocks.FULL_SWEEP_CORNERS
     whole = bool(arguments.write) or corner.name in MODEL_CORNERS
-    say(f"corner {corner.name}, wire {wire:g}, {'full' if full else 'table'} strobe and deskew sweeps, "
-        f"{'every block and the model' if whole else 'delay tables and DAC only'}, in {folder}")
+    dac = wire == 1
+    if whole:
+        plan = "every block and the model, the strobe and deskew tables"
+    else:
+        plan = "full strobe and deskew sweeps" if full else "strobe and deskew end codes"
+        plan += ", the DAC" if dac else ", no DAC (its rows are judged at wire 1)"
+    say(f"corner {corner.name}, wire {wire:g}, {plan}, in {folder}")
 
     # Simulate the blocks, then check a whole set against the model's schema
     from .model import params
@@ -115,7 +120,7 @@ def model(argv):
             skew, training = residual_skew(result.params)
             compared = committed_difference(corner, full, result.params)
         else:
-            result = blocks.run_tables(corner, folder, full)
+            result = blocks.run_tables(corner, folder, full, dac)
     except (blocks.BlockError, spice.SimulationError, params.ParamError, ValueError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         say(f"{(blocks.cpu_seconds() - started) / 60:.3f} CPU minutes of ngspice before the failure")
@@ -138,7 +143,8 @@ def model(argv):
     say(f"deskew_range_ps from {result.sources['deskew']}, codes 0 and 31, the worse of rising and falling edges")
     if full:
         say("deskew_step_max_ps, deskew_step_min_ps from the 32-code sweep, both edges")
-    say("vref figures from the DAC at every code")
+    if whole or dac:
+        say("vref figures from the DAC at every code")
     if whole:
         say("setup_ps and hold_ps of the capture chain at the sampler pins")
         say(f"residual_skew_ps on the model after strobe training with {list(INJECTED_SKEW_PS)} ps injected")

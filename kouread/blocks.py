@@ -90,6 +90,28 @@ def duty_error(rises, falls):
     return (np.mean(highs) - np.mean(lows)) / 2
 
 
+def crossing_slopes(time, wave, start, stop, window=3e-12, grid=0.1e-12):
+    """Slopes of wave at its zero crossings between start and stop, rising and falling apart.
+
+    Each slope is a straight line fitted to the wave, interpolated on a fine grid, over window
+    either side of the crossing. Falling slopes come back as positive magnitudes.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    found = measure.crossings(time, wave, 0.0)
+    found = found[(found > start + window) & (found < stop - window)]
+    if found.size < 2:
+        raise BlockError(f"{found.size} zero crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    rising, falling = [], []
+    offsets = np.arange(-window, window + grid / 2, grid)
+    for moment in found:
+        slope = np.polyfit(offsets, np.interp(moment + offsets, time, wave), 1)[0]
+        (rising if slope > 0 else falling).append(abs(slope))
+    if not rising or not falling:
+        raise BlockError("the wave needs both rising and falling crossings")
+    return np.array(rising), np.array(falling)
+
+
 def nearest_offsets(edges, crossings, limit):
     """Each edge minus its nearest crossing, for the edges that have one within limit."""
     crossings = np.sort(np.asarray(crossings, dtype=float))
@@ -497,10 +519,17 @@ def chain_block(runner):
     pairs = sampling.reshape(-1, 2)
     clock_duty = float(np.mean(pairs[:, 1] - pairs[:, 0] - UI))
 
+    # Differential slope at the DQS pads, which turns a strobe receiver offset into duty error
+    rising, falling = crossing_slopes(time_, pad_t - pad_c, CHAIN_DATA, burst_end)
+    if rising.size + falling.size != CHAIN_BITS:
+        raise BlockError(f"{rising.size + falling.size} strobe crossings at the pads for their slope, expected {CHAIN_BITS}")
+
     chained = {"bits": CHAIN_BITS, "dq_pad_to_sampler_ps": float(np.median(to_sampler)) * 1e12,
                "dqs_pad_to_clk_ps": float(np.median(to_clock)) * 1e12,
                "dqs_pad_to_gate_ps": float(np.median(to_gate)) * 1e12,
-               "code0_offset_ps": float(np.median(offsets)) * 1e12}
+               "code0_offset_ps": float(np.median(offsets)) * 1e12,
+               "dqs_slope_rise_mv_per_ps": float(np.median(rising)) * 1e-9,
+               "dqs_slope_fall_mv_per_ps": float(np.median(falling)) * 1e-9}
     figures = {"code0_offset_ps": chained["code0_offset_ps"], "code0_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
                "dq_pad_to_sampler_ps": chained["dq_pad_to_sampler_ps"], "dqs_pad_to_clk_ps": chained["dqs_pad_to_clk_ps"],
                "clock_duty_error_ps": clock_duty * 1e12, "receiver_duty_error_ps": receiver_duty * 1e12,
@@ -523,6 +552,11 @@ CHANGE_GUARD = 5e-12
 LATE = 20e-12
 TOP_STOP = STROBE_START + 2 * PERIOD + 400e-12
 STROBE_MAX_STEP = "1p"
+
+# The full sweeps judge steps between neighbouring codes, which a 2 ps cap moves by under 0.07 ps
+# (ranges by under 0.7 %) against a 1 ps cap at ss_hot, at half the CPU; the tables keep 1 ps
+# for the model's absolute delays
+SWEEP_MAX_STEP = "2p"
 
 
 def strobe_table_codes():
@@ -554,14 +588,14 @@ def code_settle(previous, code, line_delay):
     return SETTLE[kind] * line_delay
 
 
-def strobe_stimulus(codes, changes, stop):
+def strobe_stimulus(codes, changes, stop, max_step=STROBE_MAX_STEP):
     """Clock and code sources of strobe_table_tb.sp: codes[i] from changes[i - 1] on."""
     lines = ["* Strobe from 300 ps on, codes stepped while it runs",
              f"Vclk clk_src 0 pulse(0 {{vdd}} {STROBE_START * 1e12:.0f}p 12p 12p 50.5p {PERIOD * 1e12:.0f}p)"]
     for bit, name in enumerate(STROBE_BITS):
         levels = [(code >> bit) & 1 for code in codes]
         lines += voltage_source(name, f"{name}_src", changes, levels, rise=20e-12)
-    lines.append(f".tran 1p {stop * 1e12:.0f}p 0 {STROBE_MAX_STEP} uic")
+    lines.append(f".tran 1p {stop * 1e12:.0f}p 0 {max_step} uic")
     return lines
 
 
@@ -627,8 +661,8 @@ def strobe_schedule(codes, estimate, launch):
     return changes, ready + estimate[-1] + 100e-12, settles
 
 
-def strobe_run(runner, name, codes, changes, stop, settles):
-    text = with_stimulus(deck("strobe_table_tb"), strobe_stimulus(codes, changes, stop))
+def strobe_run(runner, name, codes, changes, stop, settles, max_step=STROBE_MAX_STEP):
+    text = with_stimulus(deck("strobe_table_tb"), strobe_stimulus(codes, changes, stop, max_step))
     runner.run(name, text.replace("write strobe_table_tb.raw", f"write {name}.raw"))
     wave = runner.raw(name)
     time_, clock_in, clock_r = need(wave, "time", "v(in)", "v(clk_r)")
@@ -660,7 +694,7 @@ def strobe_block(runner, full, line_delay):
     estimate = line_delay + (top - line_delay) * np.array(codes) / (STROBE_CODES - 1)
     changes, stop, settles = strobe_schedule(codes, estimate, launches[0])
     name = "strobe_sweep_tb" if full else "strobe_table_tb"
-    delays, _ = strobe_run(runner, name, codes, changes, stop, settles)
+    delays, _ = strobe_run(runner, name, codes, changes, stop, settles, SWEEP_MAX_STEP if full else STROBE_MAX_STEP)
     say(f"strobe delay {delays[0] * 1e12:.2f} ps at code 0 and {delays[-1] * 1e12:.2f} ps at code 127, "
         f"{stop * 1e9:.2f} ns for {len(codes)} codes")
     return codes, delays
@@ -676,7 +710,7 @@ DESKEW_SLOT = 580e-12
 DESKEW_TABLE_CODES = (0, 4, 7, 8, 12, 15, 16, 20, 23, 24, 28, 31)
 
 
-def deskew_stimulus(codes):
+def deskew_stimulus(codes, max_step="1p"):
     """Code sources with a first slot at the first code, left unmeasured while the bench settles."""
     named = f"0 to {codes[-1]}" if list(codes) == list(range(len(codes))) else ", ".join(str(code) for code in codes)
     lines = [f"* Codes {named}, one a slot, after a settling slot",
@@ -685,15 +719,15 @@ def deskew_stimulus(codes):
     for bit in range(5):
         levels = [(code >> bit) & 1 for code in codes]
         lines += voltage_source(f"b{bit}", f"b{bit}", changes, levels)
-    lines.append(f".tran 1p {(len(codes) + 1) * DESKEW_SLOT * 1e12:.0f}p 0 1p uic")
+    lines.append(f".tran 1p {(len(codes) + 1) * DESKEW_SLOT * 1e12:.0f}p 0 {max_step} uic")
     return lines
 
 
-def deskew_block(runner, codes):
+def deskew_block(runner, codes, max_step="1p"):
     """Rise, fall and mean delay of the deskew at the given codes, from one transient."""
     from . import deskew_sweep
 
-    runner.run("deskew_tb", with_stimulus(deck("deskew_tb"), deskew_stimulus(codes)))
+    runner.run("deskew_tb", with_stimulus(deck("deskew_tb"), deskew_stimulus(codes, max_step)))
     wave = runner.raw("deskew_tb")
     time_, data_in, out, outb = need(wave, "time", "v(in)", "v(out)", "v(outb)")
     try:
@@ -1233,7 +1267,7 @@ def delay_tables(runner, full, line_delay, parts, figures, sources):
 
     # Deskew at every code where its steps are judged, else at the table codes
     codes = list(range(DESKEW_CODES)) if full else list(DESKEW_TABLE_CODES)
-    rows = deskew_block(runner, codes)
+    rows = deskew_block(runner, codes, SWEEP_MAX_STEP if full else "1p")
     summary = deskew_summary(rows)
     parts["deskew"] = {"codes": codes, "delay_ps": [row["delay_ps"] for row in rows]}
     figures["deskew_range_ps"] = summary["deskew_range_ps"]
@@ -1298,17 +1332,35 @@ def run_blocks(corner, folder, full, command):
     return Result(params, figures, sources, dict(runner.cpu))
 
 
-def run_tables(corner, folder, full):
-    """The strobe and deskew delay tables and the DAC alone, for the rows that hold only them.
+def delay_ranges(runner, figures, sources):
+    """Strobe range from short runs held at codes 0 and 127, deskew range from codes 0 and 31."""
+    bottom = held_strobe_delay(runner, 0)
+    top, _ = strobe_top(runner)
+    figures["dqs_range_ps"] = (top - bottom) * 1e12
+    sources["strobe"] = "short runs held at each end code"
+    rows = deskew_block(runner, [0, DESKEW_CODES - 1])
+    figures["deskew_range_ps"] = deskew_summary(rows)["deskew_range_ps"]
+    sources["deskew"] = "one run at both end codes"
+    say(f"strobe range {figures['dqs_range_ps']:.2f} ps, deskew range {figures['deskew_range_ps']:.2f} ps")
 
-    Code 0's delay, from a short run held there, stands in for the chained run's line delay in
-    scheduling the strobe codes.
+
+def run_tables(corner, folder, full, dac=True):
+    """The strobe and deskew delays and the DAC alone, for the rows that hold only them.
+
+    full runs the 128-code strobe and 32-code deskew sweeps whose steps the slow points judge,
+    with code 0's delay from a short run held there standing in for the chained run's line delay
+    in scheduling the strobe codes. Otherwise only the end codes of each line run, which give the
+    ranges. dac adds the DAC levels where the VREF rows are judged.
     """
     runner = Runner(corner, Path(folder))
     figures, sources, parts = {}, {}, {}
-    delay_tables(runner, full, held_strobe_delay(runner, 0), parts, figures, sources)
-    parts["dac"], found = dac_block(runner)
-    figures.update(found)
+    if full:
+        delay_tables(runner, full, held_strobe_delay(runner, 0), parts, figures, sources)
+    else:
+        delay_ranges(runner, figures, sources)
+    if dac:
+        parts["dac"], found = dac_block(runner)
+        figures.update(found)
     return Result(None, figures, sources, dict(runner.cpu))
 
 

@@ -145,6 +145,9 @@ def check(vectors, flop):
     missing = [name for name in needed if name not in vectors]
     if missing or "time" not in vectors:
         raise CheckError(f"raw file lacks {', '.join(missing) or 'time'}")
+    unusable = [name for name in ["time"] + needed if not np.all(np.isfinite(np.real(vectors[name])))]
+    if unusable:
+        raise CheckError(f"{', '.join(unusable)} {'holds' if len(unusable) == 1 else 'hold'} NaN or infinite values")
     time = np.real(vectors["time"])
     wave = {name[2:-1]: np.real(vectors[name]) for name in needed}
     supply = float(np.max(wave["clk_r"]))
@@ -279,7 +282,11 @@ def check(vectors, flop):
     figures["bit_errors"] = errors + missing_bits
     figures["bits_compared"] = compared
     figures["fw_errors"] = flags + WORDS_PER_BURST * BURSTS - sum(len(w[:WORDS_PER_BURST]) for w in words[:BURSTS])
-    figures["q_setup_to_wstb_ps"] = before * 1e12 if np.isfinite(before) else 1e3
+    if np.isfinite(before):
+        figures["q_setup_to_wstb_ps"] = before * 1e12
+    else:
+        print("capture_check: q_setup_to_wstb_ps not measured, no q edge before any word strobe")
+        failures.append("q7..q0 never change before a word strobe, so their settling is not measured")
     figures["q_hold_after_wstb_ps"] = min(after, time[-1] - words[-1][-1]) * 1e12 if words else 0.0
     print(f"capture_check: compared {compared} bits in {sum(len(w) for w in words)} words")
     if figures["bit_errors"]:
@@ -294,20 +301,25 @@ def check(vectors, flop):
     # Hold q and fw against the FIFO flop's setup and hold at the measured slews
     strobes = clock_edges(time, wave["wstb"], supply)
     figures["wstb_slew_ps"] = max(slew for _, slew in strobes) * 1e12 if strobes else 0.0
-    worst = {"q": [np.inf, np.inf, 0.0], "fw": [np.inf, np.inf, 0.0]}
+    worst = {"q": [np.inf, np.inf, -np.inf], "fw": [np.inf, np.inf, -np.inf]}
     for name in [f"q{bit}" for bit in range(BITS_PER_WORD)] + ["fw"]:
         edges = transitions(time, wave[name], supply)
         setup, hold = flop_margins(edges, strobes, flop)
         entry = worst["fw" if name == "fw" else "q"]
         entry[0], entry[1] = min(entry[0], setup), min(entry[1], hold)
         entry[2] = max([entry[2]] + [slew for _, _, slew in edges])
+    # Leave out a figure without an edge to measure it from, rather than print a number for it
     for name, (setup, hold, slew) in worst.items():
-        if not np.isfinite(setup) or not np.isfinite(hold):
-            failures.append(f"{name} has no edge on both sides of a word strobe, so its setup and hold are not measured")
-            setup, hold = min(setup, 0.0), min(hold, 0.0)
-        figures[f"{name}_setup_margin_ps"] = setup * 1e12
-        figures[f"{name}_hold_margin_ps"] = hold * 1e12
-        figures[f"{name}_slew_ps"] = slew * 1e12
+        for side, value, where in (("setup", setup, "before"), ("hold", hold, "after")):
+            if np.isfinite(value):
+                figures[f"{name}_{side}_margin_ps"] = value * 1e12
+            else:
+                print(f"capture_check: {name}_{side}_margin_ps not measured, no {name} edge {where} any word strobe")
+                failures.append(f"{name} has no edge {where} a word strobe, so its {side} margin is not measured")
+        if np.isfinite(slew):
+            figures[f"{name}_slew_ps"] = slew * 1e12
+        else:
+            print(f"capture_check: {name}_slew_ps not measured, {name} never switches")
         if setup < 0 or hold < 0:
             failures.append(f"{name} misses the FIFO flop's setup or hold: margins {setup * 1e12:.1f} and {hold * 1e12:.1f} ps")
     print(f"capture_check: FIFO flop at {flop.process}, D {flop.d_cap_ff:.4g} fF, CLK {flop.clk_cap_ff:.4g} fF")

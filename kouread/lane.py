@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import capture_check, liberty, measure, spice, stimulus
+from .prbs import prbs_bits
 
 UI = stimulus.UI
 CLOCK = stimulus.CLOCK_PERIOD
@@ -28,6 +29,7 @@ GENERATED = "* Written by kouread/lane.py for benches/lane.sp; rerun the lane be
 LOGIC_EDGE = 20e-12
 DRAM_EDGE = 10e-12
 AGGRESSOR_GUARD = 250e-12
+AGGRESSOR_ORDER = 9
 TAIL = 300e-12
 
 # Sampling edges of a burst lie within this time after its last bit leaves the DRAM. ss_hot
@@ -148,6 +150,38 @@ def aggressor_enable(schedule, vdd):
     return stimulus.pwl(edges, levels, DRAM_EDGE)
 
 
+def aggressor_input(schedule, vdd, rise=DRAM_EDGE):
+    """The aggressor's PRBS on the DQ bit grid while its driver is on, held while it is off.
+
+    The bits inside each driven window are those of the whole-run pattern, and the level for the
+    next window is set once, halfway between windows. Edges between bursts would drive nothing
+    and only cost time steps.
+    """
+    bursts = list(schedule)
+    first = int(np.ceil((rise - bursts[0].data_start) / UI))
+    stop = bursts[-1].request + stimulus.BURST_SPACING
+    last = int(np.floor((stop - rise - bursts[0].data_start) / UI))
+    times = bursts[0].data_start + UI * np.arange(first, last + 1)
+    pattern = prbs_bits(times.size + 1, AGGRESSOR_ORDER, stimulus.AGGRESSOR_SEED)
+
+    def level_at(moment):
+        return int(pattern[np.searchsorted(times, moment, side="right")])
+
+    windows = [(burst.preamble_start - AGGRESSOR_GUARD, burst.postamble_end + AGGRESSOR_GUARD) for burst in bursts]
+    edges, levels = [], [level_at(windows[0][0])]
+    for index, (start, end) in enumerate(windows):
+        for moment in times[(times > start) & (times < end)]:
+            if level_at(moment) != levels[-1]:
+                edges.append(moment)
+                levels.append(level_at(moment))
+        if index + 1 < len(windows):
+            following = level_at(windows[index + 1][0])
+            if following != levels[-1]:
+                edges.append((end + windows[index + 1][0]) / 2)
+                levels.append(following)
+    return stimulus.pwl(edges, vdd * np.asarray(levels, dtype=float), rise)
+
+
 def logic_sources(schedule, timing, vdd):
     """gate_req at the logic's times after each rd_cmd, and phy_rst high from the start until its release."""
     edges, levels = [], [0.0]
@@ -196,6 +230,7 @@ def stimulus_text(schedule, timing, vdd, stop):
     """The DRAM inputs, gate_req and phy_rst as PWL sources, and the end of the run."""
     sources = stimulus.lane_sources(stimulus.Schedule(tuple(schedule), np.concatenate([b.bits for b in schedule])), vdd,
                                     rise=DRAM_EDGE)
+    sources["agg_in"] = aggressor_input(schedule, vdd)
     sources["agg_oe"] = aggressor_enable(schedule, vdd)
     sources["gate_req"], sources["rst"] = logic_sources(schedule, timing, vdd)
     lines = [GENERATED]

@@ -33,11 +33,6 @@ DAC_BITS = 6
 SITES = (("Xdac", "vref_dac", "vref_dac_mismatch"), ("Xbias", "rx_bias", "rx_bias_mismatch"),
          ("Xrx_dq", "rx", "rx_dq_mismatch"), ("Xrx_dqs", "rx", "rx_dqs_mismatch"))
 
-# Strobe slope: differential pad crossings of the chained run, a line fitted over this much
-# either side of each
-SLOPE_WINDOW = 3e-12
-SLOPE_GRID = 0.1e-12
-
 # Boundaries of a VREF pass range are bisected to this, in mV
 AIM_TOLERANCE_MV = 0.01
 
@@ -257,29 +252,7 @@ def receiver_trip(wave, receiver, windows):
             "reference_mv": float(reference[0]) * 1e3}
 
 
-# Strobe slope and duty error
-
-def crossing_slopes(time_, wave, start, stop, window=SLOPE_WINDOW, grid=SLOPE_GRID):
-    """Slopes of wave at its zero crossings between start and stop, rising and falling apart.
-
-    Each slope is a straight line fitted to the wave, interpolated on a fine grid, over window
-    either side of the crossing. Falling slopes come back as positive magnitudes.
-    """
-    time_ = np.asarray(time_, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    found = measure.crossings(time_, wave, 0.0)
-    found = found[(found > start + window) & (found < stop - window)]
-    if found.size < 2:
-        raise OffsetError(f"{found.size} zero crossings of the strobe between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    rising, falling = [], []
-    offsets = np.arange(-window, window + grid / 2, grid)
-    for moment in found:
-        slope = np.polyfit(offsets, np.interp(moment + offsets, time_, wave), 1)[0]
-        (rising if slope > 0 else falling).append(abs(slope))
-    if not rising or not falling:
-        raise OffsetError("the strobe needs both rising and falling crossings")
-    return np.array(rising), np.array(falling)
-
+# Duty error
 
 def duty_error_ps(offset_mv, rise_mv_per_ps, fall_mv_per_ps):
     """Change of the strobe's high time when the receiver trips offset_mv above the crossing.
@@ -292,17 +265,11 @@ def duty_error_ps(offset_mv, rise_mv_per_ps, fall_mv_per_ps):
     return -np.asarray(offset_mv, dtype=float) * (1.0 / rise_mv_per_ps + 1.0 / fall_mv_per_ps)
 
 
-def strobe_slopes(runner):
-    """Median differential slope at the DQS pads over every strobe edge of the chained run's burst,
-    rising and falling, in mV/ps."""
-    wave = runner.raw("chain_tb")
-    time_, pad_t, pad_c = blocks.need(wave, "time", "v(pad_dqs_t)", "v(pad_dqs_c)")
-    start = blocks.CHAIN_DATA
-    stop = blocks.CHAIN_DATA + blocks.CHAIN_BITS * blocks.UI + 250e-12
-    rising, falling = crossing_slopes(time_, pad_t - pad_c, start, stop)
-    if rising.size + falling.size != blocks.CHAIN_BITS:
-        raise OffsetError(f"{rising.size + falling.size} strobe crossings at the pads, expected {blocks.CHAIN_BITS}")
-    return float(np.median(rising)) * 1e-9, float(np.median(falling)) * 1e-9
+def strobe_slopes(data):
+    """Median differential slope at the DQS pads over the chained run's strobe edges, rising and
+    falling, in mV/ps, as the parameter set holds them."""
+    chained = data["chained"]
+    return float(chained["dqs_slope_rise_mv_per_ps"]), float(chained["dqs_slope_fall_mv_per_ps"])
 
 
 # Model parameter set
@@ -581,19 +548,16 @@ def run(corner, folder, seeds=SEEDS):
     say(f"mismatch: delvtrand of {SIGMA_MV:g} mV sigma over sqrt(nfin) on every device of "
         f"{', '.join(sorted({cell for _, cell, _ in SITES}))}, numpy default_rng(seed), seeds {seeds[0]} to {seeds[-1]}")
 
-    # The corner's committed parameter set, and the chained run for the strobe's slope
+    # The corner's committed parameter set, with the strobe's slope from its chained run
     data, committed = parameter_set(runner)
     params = model_params.parse(data)
     model_params.write(data, runner.folder / "model_params.json")
-    started = blocks.cpu_seconds()
-    blocks.chain_block(runner)
-    slopes = strobe_slopes(runner)
-    chain_cpu = blocks.cpu_seconds() - started
+    slopes = strobe_slopes(data)
     code = middle_code(data)
     table = data["dac"]["vref_mv"]
     say(f"parameter set from {committed.relative_to(spice.ROOT)} ({params.command}); DAC code {code} ({table[code]:.2f} mV) "
         f"for the offsets; strobe slope at the pads {slopes[0]:.2f} mV/ps rising and {slopes[1]:.2f} mV/ps "
-        f"falling over the {blocks.CHAIN_BITS} edges of the chained run")
+        f"falling over the {blocks.CHAIN_BITS} edges of the set's chained run")
 
     # Offsets of every seed's front end at the middle code
     rows = []
@@ -637,7 +601,7 @@ def run(corner, folder, seeds=SEEDS):
     widest = max(max(row.dq_hysteresis_mv, row.dqs_hysteresis_mv) for row in rows)
     say(f"widest hysteresis {widest:.1f} mV at {2 * DQ_SPAN / RAMP_TIME * 1e-9 * 1e3:g} mV/ns, inside ramps of "
         f"+-{DQ_SPAN * 1e3:g} mV on DQ and +-{DQS_SPAN * 1e3:g} mV on DQS_t")
-    return rows, slopes, chain_cpu
+    return rows, slopes
 
 
 def main(argv=None):
@@ -654,7 +618,7 @@ def main(argv=None):
     started = blocks.cpu_seconds()
     wall = time.monotonic()
     try:
-        rows, slopes, chain_cpu = run(corner, folder)
+        rows, slopes = run(corner, folder)
         values = figures(rows, slopes)
     except (OffsetError, blocks.BlockError, spice.SimulationError, ValueError) as error:
         print(f"offset: failed: {error}", file=sys.stderr, flush=True)
@@ -667,8 +631,7 @@ def main(argv=None):
     for line in figure_lines(values):
         print(line, flush=True)
     total = blocks.cpu_seconds() - started
-    print(f"cpu_minutes_chain = {chain_cpu / 60:.3f}")
-    print(f"cpu_minutes_seeds = {(total - chain_cpu) / 60:.3f}")
+    print(f"cpu_minutes_seeds = {total / 60:.3f}")
     print(f"cpu_minutes_total = {total / 60:.3f}")
     say(f"wall time {(time.monotonic() - wall) / 60:.1f} minutes")
     return 0

@@ -9,6 +9,7 @@ a changed cell, deck or measurement makes the lane fail until the sets are writt
 """
 
 import argparse
+import ast
 import hashlib
 import json
 import sys
@@ -22,11 +23,13 @@ SETS = spice.ROOT / "kouread" / "model" / "sets"
 POINTS = (("tt", 1.0), ("ss_hot", 1.0), ("ss_cold", 1.0), ("ff_hot", 1.0), ("ff_cold", 1.0),
           ("ss_hot", 2.0), ("ss_cold", 2.0))
 
-# Files the block simulations read: cells, block decks, the corner table and the code that
-# writes their stimuli and measures their waves
-INPUTS = ("cells/*.sp", "cells/*.inc", "benches/*_tb.sp", "signoff/kouread.limits.toml",
-          "kouread/blocks.py", "kouread/measure.py", "kouread/spice.py", "kouread/liberty.py",
-          "kouread/prbs.py", "kouread/model/params.py")
+# Files the block simulations read besides code: cells, block decks and the corner table
+INPUTS = ("cells/*.sp", "cells/*.inc", "benches/*_tb.sp", "signoff/kouread.limits.toml")
+
+# Modules that run the block simulations and write a set. The code of the digest is these and
+# every kouread module that they import, however deep, at module level or inside a function.
+MODULES = ("kouread.blocks", "kouread.model.params")
+PACKAGE = "kouread"
 
 
 class SetError(RuntimeError):
@@ -37,16 +40,80 @@ def say(text):
     print(f"sets: {text}", flush=True)
 
 
-def input_files(root=spice.ROOT):
-    files = sorted({path for pattern in INPUTS for path in Path(root).glob(pattern)})
+def module_file(root, name):
+    """Source file of a module under root, or None when there is none."""
+    base = Path(root).joinpath(*name.split("."))
+    for path in (base.parent / f"{base.name}.py", base / "__init__.py"):
+        if path.is_file():
+            return path
+    return None
+
+
+def imports(path, name):
+    """Modules that a module's import statements name, each with whether it must exist.
+
+    Relative imports are resolved against the module's package. In `from M import a`, M must
+    exist and M.a is a module only if its file does.
+    """
+    try:
+        tree = ast.parse(path.read_bytes(), filename=str(path))
+    except (SyntaxError, ValueError) as error:
+        raise SetError(f"cannot read the imports of {path}: {error}") from None
+    package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            for alias in node.names:
+                yield alias.name, True
+        elif isinstance(node, ast.ImportFrom):
+            module = node.module or ""
+            if node.level:
+                parts = package.split(".")
+                if node.level > len(parts):
+                    raise SetError(f"{path} line {node.lineno} imports from beyond the {PACKAGE} package")
+                base = ".".join(parts[:len(parts) - node.level + 1])
+                module = f"{base}.{module}" if module else base
+            yield module, True
+            for alias in node.names:
+                if alias.name != "*":
+                    yield f"{module}.{alias.name}", False
+
+
+def modules(root=None):
+    """Source files of MODULES and of every kouread module and package that they import."""
+    root = Path(root or spice.ROOT)
+    found = {}
+    pending = [(name, "the block simulations") for name in MODULES]
+    while pending:
+        name, importer = pending.pop()
+        if name in found:
+            continue
+        path = module_file(root, name)
+        if path is None:
+            raise SetError(f"module {name}, imported by {importer}, has no source under {root}")
+        found[name] = path
+
+        # Follow the packages above it, which run first, and its own imports
+        parts = name.split(".")
+        pending += [(".".join(parts[:count]), name) for count in range(1, len(parts))]
+        for imported, required in imports(path, name):
+            if imported.split(".")[0] != PACKAGE or imported in found:
+                continue
+            if required or module_file(root, imported) is not None:
+                pending.append((imported, name))
+    return sorted(found.values())
+
+
+def input_files(root=None):
+    root = Path(root or spice.ROOT)
+    files = sorted({path for pattern in INPUTS for path in root.glob(pattern)})
     if not files:
-        raise SetError(f"no input files under {root}")
-    return files
+        raise SetError(f"no cells, block decks or corner table under {root}")
+    return sorted(set(files) | set(modules(root)))
 
 
-def digest(root=spice.ROOT):
+def digest(root=None):
     """SHA-256 over the relative path and bytes of every input file."""
-    root = Path(root)
+    root = Path(root or spice.ROOT)
     hasher = hashlib.sha256()
     for path in input_files(root):
         hasher.update(str(path.relative_to(root)).encode() + b"\0")
@@ -78,18 +145,26 @@ def same_corner(recorded, corner):
         for key, value in wanted.items())
 
 
-def check(corner):
-    """The committed set's path for this corner, after its corner and digest are checked."""
+def check(corner, root=None):
+    """The committed set's path for this corner, after its corner and its digest against the
+    tree at root are checked."""
     path, stored = set_path(corner), digest_path(corner)
     if not path.is_file() or not stored.is_file():
         raise SetError(f"no committed parameter set for {stem(corner)} in {SETS}; run make params")
-    data = json.loads(path.read_text())
-    if not same_corner(data.get("corner", {}), corner):
-        raise SetError(f"{path} was written at corner {data.get('corner')}, not at {corner}")
-    written, current = stored.read_text().split()[0], digest()
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SetError(f"{path} is not JSON: {error}; run make params") from None
+    if not isinstance(data, dict) or not isinstance(data.get("corner"), dict):
+        raise SetError(f"{path} names no corner; run make params")
+    if not same_corner(data["corner"], corner):
+        raise SetError(f"{path} was written at corner {data['corner']}, not at {corner}")
+    recorded = stored.read_text().split()
+    written, current = (recorded[0] if recorded else "none"), digest(root)
     if written != current:
+        count = len(input_files(root))
         raise SetError(f"{path} was written from other cells, decks or code (digest {written[:12]}, tree "
-                       f"{current[:12]}); run make params")
+                       f"{current[:12]} over {count} files); run make params")
     return path
 
 

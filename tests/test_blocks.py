@@ -476,20 +476,21 @@ def test_bench_command_line_regenerates_the_file():
     from kouread import bench, spice
 
     corner = spice.corners()["ss_hot"].with_params(wire=2.0)
-    assert bench.command_line(corner, "tests/cases/model_ss_hot_wire2.json") == \
-        "python3 -m kouread.bench model --corner ss_hot --wire 2 --write tests/cases/model_ss_hot_wire2.json"
+    assert bench.command_line(corner, "build/model_ss_hot_wire2.json") == \
+        "python3 -m kouread.bench model --corner ss_hot --wire 2 --write build/model_ss_hot_wire2.json"
+    assert bench.command_line(corner, None) == "python3 -m kouread.bench model --corner ss_hot --wire 2"
 
 
 def test_bench_runs_the_tables_alone_where_the_model_is_not_judged(monkeypatch, tmp_path, capsys):
-    say("the model bench runs every block at tt or when it writes a set, else the tables and DAC")
+    say("the model bench runs every block at tt or when it writes a set, else the delays, and the DAC at wire 1")
     from kouread import bench
 
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     called = []
 
-    def tables(corner, folder, full):
-        called.append(("tables", corner.name, full))
+    def tables(corner, folder, full, dac):
+        called.append(("tables", corner.name, full, dac))
         return blocks.Result(None, {"dqs_range_ps": 80.0, "deskew_range_ps": 45.0}, {"strobe": "t", "deskew": "t"}, {})
 
     def whole(corner, folder, full, command):
@@ -504,7 +505,7 @@ def test_bench_runs_the_tables_alone_where_the_model_is_not_judged(monkeypatch, 
     assert bench.main(["model", "--corner", "tt", "--folder", str(tmp_path / "c")]) == 1
     assert bench.main(["model", "--corner", "ff_hot", "--folder", str(tmp_path / "d"),
                        "--write", str(tmp_path / "set.json")]) == 1
-    assert called == [("tables", "ff_hot", False), ("tables", "ss_cold", True), ("whole", "tt", False),
+    assert called == [("tables", "ff_hot", False, True), ("tables", "ss_cold", True, False), ("whole", "tt", False),
                       ("whole", "ff_hot", False)]
 
 
@@ -515,27 +516,31 @@ def test_bench_rejects_an_unknown_bench():
     assert bench.main([]) == 2
 
 
-# Committed parameter sets
+# Committed parameter sets of the logic bench
 
-CASES = {"model_tt.json": ("tt", 1.0), "model_ss_hot_wire2.json": ("ss_hot", 2.0)}
+CASES = {"tt_wire1": ("tt", 1.0), "ss_hot_wire2": ("ss_hot", 2.0)}
+
+
+def committed_set(name):
+    from kouread import sets
+
+    path = sets.set_path(sets.point_corner(*CASES[name]))
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return path
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_committed_parameter_set_loads_and_names_its_command(name):
-    say(f"tests/cases/{name} is a valid set that names the command writing it")
-    from pathlib import Path
-
+    say(f"kouread/model/sets/{name}.json is a valid set of the lane's strobe table that names its command")
     from kouread.model import params
 
-    path = Path(__file__).parent / "cases" / name
-    if not path.exists():
-        pytest.fail(f"{path} is missing")
-    loaded = params.load(path)
+    loaded = params.load(committed_set(name))
     corner, wire = CASES[name]
     assert loaded.corner.name == corner and loaded.corner.wire == wire
-    assert loaded.command == f"python3 -m kouread.bench model --corner {corner} --wire {wire:g} --write tests/cases/{name}"
-    assert loaded.strobe.full_sweep == (corner in blocks.FULL_SWEEP_CORNERS)
-    assert len(loaded.strobe.codes) == (128 if loaded.strobe.full_sweep else len(blocks.strobe_table_codes()))
+    assert loaded.command == f"python3 -m kouread.sets --corner {corner} --wire {wire:g}"
+    assert not loaded.strobe.full_sweep
+    assert list(loaded.strobe.codes) == list(blocks.strobe_table_codes())
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
@@ -545,7 +550,7 @@ def test_residual_skew_on_the_model(name):
 
     from kouread import bench
 
-    data = json.loads((Path(__file__).parent / "cases" / name).read_text())
+    data = json.loads(committed_set(name).read_text())
     skew, result = bench.residual_skew(data)
     assert 0 < skew < 30 / 4
     assert result.deskew[1] == 0 and result.deskew[0] > result.deskew[2] > result.deskew[4] > result.deskew[6]
@@ -615,8 +620,9 @@ def test_run_blocks_assembles_every_section(tmp_path, monkeypatch):
         codes = list(range(blocks.STROBE_CODES))
         return codes, (100.0 + np.arange(blocks.STROBE_CODES)) * PS
 
-    def deskew(runner, codes):
+    def deskew(runner, codes, max_step):
         called.append("deskew")
+        assert max_step == (blocks.SWEEP_MAX_STEP if len(codes) == blocks.DESKEW_CODES else "1p")
         return [{"code": code, "delay_ps": 10.0 + 2 * code, "rise_ps": 10.0 + 2 * code, "fall_ps": 10.0 + 2 * code,
                  "width_in_ps": 62.5, "width_out_ps": 62.5, "skew_ps": 0.0} for code in codes]
 

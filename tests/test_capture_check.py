@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from kouread import capture_check
 from kouread.capture_check import CheckError, check, clock_to_data, crossings, flop_margins, group, prbs7, pulses, transitions
 from kouread.liberty import Flop, Table
 from kouread.prbs import prbs7 as reference_prbs7
@@ -424,14 +425,52 @@ def test_check_missing_vector_raises(name):
 
 
 def test_check_nan_word_bit_fails():
-    print("capture: q2 all NaN must fail")
+    print("capture: q2 all NaN must fail, naming q2")
     vectors = capture_run()
     vectors["v(q2)"] = np.full_like(vectors["time"], np.nan)
-    try:
-        figures, failures = check(vectors, flop())
-    except CheckError:
-        return
-    assert failures
+    with pytest.raises(CheckError, match=r"^v\(q2\) holds NaN or infinite values$"):
+        check(vectors, flop())
+    vectors["v(fw)"] = np.where(vectors["time"] > 900 * PS, np.inf, vectors["v(fw)"])
+    with pytest.raises(CheckError, match=r"^v\(fw\), v\(q2\) hold NaN or infinite values$"):
+        check(vectors, flop())
+
+
+def flat_q():
+    vectors = capture_run()
+    for bit in range(8):
+        vectors[f"v(q{bit})"] = np.zeros_like(vectors["time"])
+    return vectors
+
+
+def test_check_leaves_out_the_margins_of_a_flat_q(capsys):
+    print("capture: q never switches, so its margins and settling are left out and the run fails")
+    figures, failures = check(flat_q(), flop())
+    printed = capsys.readouterr().out
+    for name in ("q_setup_margin_ps", "q_hold_margin_ps", "q_slew_ps", "q_setup_to_wstb_ps"):
+        assert name not in figures
+        assert f"capture_check: {name} not measured" in printed
+    assert figures["fw_setup_margin_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["fw_hold_margin_ps"] == pytest.approx(395, abs=0.01)
+    assert "q has no edge before a word strobe, so its setup margin is not measured" in failures
+    assert "q has no edge after a word strobe, so its hold margin is not measured" in failures
+    assert "q7..q0 never change before a word strobe, so their settling is not measured" in failures
+
+
+def test_main_prints_no_figure_for_an_unmeasured_margin(monkeypatch, capsys, tmp_path):
+    print("capture: the command line prints no margin of a flat q and exits 1")
+    vectors = flat_q()
+    raw = tmp_path / "capture_tb.raw"
+    monkeypatch.setattr(capture_check.liberty, "fifo_flop", lambda process: flop())
+    monkeypatch.setattr(capture_check.liberty, "library_path", lambda process: tmp_path / f"flop_{process}.lib")
+    monkeypatch.setattr(capture_check.spice, "read_raw", lambda path: vectors if path == raw else {})
+    assert capture_check.main(["--raw", str(raw), "--process", "tt"]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in printed if " = " in line]
+    assert "fw_setup_margin_ps" in names and "fw_hold_margin_ps" in names and "bit_errors" in names
+    assert not {"q_setup_margin_ps", "q_hold_margin_ps", "q_slew_ps", "q_setup_to_wstb_ps"} & set(names)
+    assert "capture_check: FAIL q has no edge before a word strobe, so its setup margin is not measured" in printed
+    assert "capture_check: FAIL q has no edge after a word strobe, so its hold margin is not measured" in printed
+    assert printed[-1] == "capture_check: 4 failures"
 
 
 def test_check_flat_strobe_raises():

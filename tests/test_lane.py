@@ -957,6 +957,29 @@ def test_aggressor_enable_high_around_each_burst_only():
     assert enable_at(text, [0.0, schedule[-1].postamble_end + 1e-9]) == pytest.approx([0, 0], abs=1e-9)
 
 
+def test_aggressor_input_toggles_only_while_driven():
+    print("lane: aggressor PRBS of the whole run inside each driven window, one level change between windows")
+    schedule = list(stimulus.schedule(bursts=3, latency=LATENCY).bursts)
+    whole = stimulus.lane_sources(stimulus.Schedule(tuple(schedule), np.concatenate([b.bits for b in schedule])), VDD,
+                                  rise=lane.DRAM_EDGE)["agg_in"]
+    quiet = lane.aggressor_input(schedule, VDD)
+    guard = lane.AGGRESSOR_GUARD
+    windows = [(burst.preamble_start - guard, burst.postamble_end + guard) for burst in schedule]
+    grid = np.arange(0.0, schedule[-1].postamble_end + guard, 0.5 * PS)
+    inside = np.zeros_like(grid, dtype=bool)
+    for start, stop in windows:
+        inside |= (grid > start + lane.DRAM_EDGE) & (grid < stop - lane.DRAM_EDGE)
+    assert enable_at(quiet, grid[inside]) == pytest.approx(enable_at(whole, grid[inside]), abs=1e-9)
+    numbers = np.array(quiet.split(), dtype=float)
+    times = numbers[0::2]
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        between = times[(times > end) & (times < start)]
+        assert between.size in (0, 2)
+        if between.size:
+            assert np.mean(between) == pytest.approx((end + start) / 2, abs=1e-15)
+    assert times.size < np.array(whole.split()).size / 2
+
+
 # Code 0 offset
 
 STROBE_TABLE = np.linspace(100, 227, 128) * PS

@@ -1,10 +1,12 @@
 """Case bookkeeping, model references and plot tables of the logic bench."""
 
 import json
+import shutil
 
 import numpy as np
 import pytest
 
+from kouread import sets
 from kouread.logic import bench, cases, plot, train
 from kouread.logic.harness import Dram, HarnessError, Trial
 from kouread.model import params, synthetic
@@ -236,6 +238,53 @@ def test_one_strobe_sweep_is_not_enough():
 
 
 # Inputs of the bench and the lane API
+
+def committed_sets(folder, monkeypatch):
+    """Copies of the bench's committed sets in folder, each with the tree's digest."""
+    source = sets.SETS
+    folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setattr(sets, "SETS", folder)
+    current = sets.digest()
+    stems = {}
+    for corner, (name, wire) in bench.PARAMS.items():
+        stems[corner] = sets.stem(sets.point_corner(name, wire))
+        shutil.copy(source / f"{stems[corner]}.json", folder)
+        (folder / f"{stems[corner]}.sha256").write_text(f"{current}  copied for the test\n")
+    return stems
+
+
+def test_bench_reads_the_committed_sets(tmp_path, monkeypatch, capsys):
+    print("logic bench: each corner takes its committed set once sets.check passes it")
+    stems = committed_sets(tmp_path, monkeypatch)
+    assert stems == {"tt": "tt_wire1", "ss_hot_wire2": "ss_hot_wire2"}
+    files, unusable = bench.parameter_files()
+    assert unusable == {}
+    assert files == {corner: tmp_path / f"{stem}.json" for corner, stem in stems.items()}
+    assert capsys.readouterr().out.count("committed set, digest current") == 2
+
+
+def test_bench_refuses_a_stale_or_foreign_set(tmp_path, monkeypatch):
+    print("logic bench: a set with another digest or written at another corner is unusable")
+    committed_sets(tmp_path, monkeypatch)
+    (tmp_path / "tt_wire1.sha256").write_text("0" * 64 + "  written by hand\n")
+    shutil.copy(tmp_path / "tt_wire1.json", tmp_path / "ss_hot_wire2.json")
+    files, unusable = bench.parameter_files()
+    assert sorted(unusable) == ["ss_hot_wire2", "tt"]
+    assert "digest 000000000000" in unusable["tt"] and "make params" in unusable["tt"]
+    assert "was written at corner" in unusable["ss_hot_wire2"]
+    assert files["tt"] == tmp_path / "tt_wire1.json"
+
+
+def test_bench_fails_on_a_refused_set(tmp_path, monkeypatch, capsys):
+    print("logic bench: the cases of a corner whose set is refused are counted as failures")
+    committed_sets(tmp_path / "sets", monkeypatch)
+    (tmp_path / "sets" / "tt_wire1.sha256").write_text("0" * 64 + "  written by hand\n")
+    code = bench.main(["--case", "no_eye_fails_with_cause", "--work", str(tmp_path / "run")])
+    printed = capsys.readouterr().out
+    assert code == 2
+    assert "failures = 1" in printed and "no_eye_fails_with_cause cannot run" in printed
+    assert "make params" in printed
+
 
 def test_bench_fails_without_a_parameter_file(tmp_path, capsys):
     code = bench.main(["--tt", str(tmp_path / "missing.json"), "--ss", str(tmp_path / "missing_ss.json"),

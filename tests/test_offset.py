@@ -339,7 +339,7 @@ def test_slopes_of_a_sine():
     say("200 mV differential at 8 GHz crosses at 2 pi f A = 10.05 mV/ps")
     time_ = np.arange(0.0, 500e-12, 0.5e-12)
     wave = 0.2 * np.sin(2 * np.pi * 8e9 * time_ + 0.3)
-    rising, falling = offset.crossing_slopes(time_, wave, 0.0, 500e-12)
+    rising, falling = blocks.crossing_slopes(time_, wave, 0.0, 500e-12)
     assert rising.size == 4 and falling.size == 4
     assert np.all(rising * 1e-9 == pytest.approx(2 * np.pi * 8e9 * 0.2 * 1e-9, rel=0.005))
     assert np.all(falling * 1e-9 == pytest.approx(2 * np.pi * 8e9 * 0.2 * 1e-9, rel=0.005))
@@ -352,15 +352,15 @@ def test_slopes_keep_rising_and_falling_apart():
     phase = np.mod(time_, period)
     rise = period / 3
     wave = np.where(phase < rise, -0.1 + 0.2 * phase / rise, 0.1 - 0.2 * (phase - rise) / (period - rise))
-    rising, falling = offset.crossing_slopes(time_, wave, 0.0, 4 * period)
+    rising, falling = blocks.crossing_slopes(time_, wave, 0.0, 4 * period)
     assert np.median(rising) * 1e-9 == pytest.approx(20.0, rel=0.01)
     assert np.median(falling) * 1e-9 == pytest.approx(10.0, rel=0.01)
 
 
 def test_slopes_need_crossings():
     time_ = np.arange(0.0, 100e-12, 1e-12)
-    with pytest.raises(offset.OffsetError):
-        offset.crossing_slopes(time_, np.full_like(time_, 0.1), 0.0, 100e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing_slopes(time_, np.full_like(time_, 0.1), 0.0, 100e-12)
 
 
 def test_duty_error_from_offset_and_slopes():

@@ -13,15 +13,41 @@ from . import cases, reset_test
 from .harness import CAUSES
 
 ROOT = Path(__file__).resolve().parents[2]
-PARAMS = {
-    "tt": ROOT / "tests" / "cases" / "model_tt.json",
-    "ss_hot_wire2": ROOT / "tests" / "cases" / "model_ss_hot_wire2.json",
-}
+
+# Committed parameter set of each bench corner, by lane corner and wire
+PARAMS = {"tt": ("tt", 1.0), "ss_hot_wire2": ("ss_hot", 2.0)}
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def parameter_files(given=None):
+    """Each bench corner's parameter file, and the reason for every corner whose file cannot be used.
+
+    A corner takes its committed set from kouread/model/sets after sets.check, unless given
+    names another file for it, which is only loaded.
+    """
+    from .. import sets
+    from ..model import params as model_params
+
+    given = given or {}
+    files, unusable = {}, {}
+    for corner, (name, wire) in PARAMS.items():
+        point = sets.point_corner(name, wire)
+        files[corner] = Path(given[corner]).resolve() if given.get(corner) else sets.set_path(point)
+        source = "given file, not checked against the tree" if given.get(corner) else "committed set, digest current"
+        try:
+            if not given.get(corner):
+                sets.check(point)
+            model_params.load(files[corner])
+            print(f"logic bench: {corner} parameters from {files[corner]} ({source})", flush=True)
+        except (sets.SetError, model_params.ParamError) as error:
+            unusable[corner] = str(error)
+            print(f"logic bench: parameter file of {corner} unusable, its cases fail: {error}", flush=True)
+    return files, unusable
 
 
 def build(folder):
@@ -95,8 +121,8 @@ def main(argv=None):
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR/logic, else build/logicbench/run)")
     parser.add_argument("--case", action="append", help="run only the case named (repeatable)")
     parser.add_argument("--plot", help="draw the training plot of the tt run into this PNG")
-    parser.add_argument("--tt", default=str(PARAMS["tt"]), help="tt parameter file")
-    parser.add_argument("--ss", default=str(PARAMS["ss_hot_wire2"]), help="ss_hot wire 2 parameter file")
+    parser.add_argument("--tt", help="tt parameter file instead of the committed set")
+    parser.add_argument("--ss", help="ss_hot wire 2 parameter file instead of the committed set")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -109,17 +135,8 @@ def main(argv=None):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Check the parameter files before anything runs; a case whose file is missing fails
-    from ..model import params as model_params
-    params = {"tt": Path(args.tt).resolve(), "ss_hot_wire2": Path(args.ss).resolve()}
-    unusable = {}
-    for corner, path in params.items():
-        try:
-            model_params.load(path)
-            print(f"logic bench: {corner} parameters from {path}")
-        except model_params.ParamError as error:
-            unusable[corner] = str(error)
-            print(f"logic bench: parameter file of {corner} unusable, its cases fail: {error}")
+    # Check the parameter files before anything runs; a case whose file is refused fails
+    params, unusable = parameter_files({"tt": args.tt, "ss_hot_wire2": args.ss})
 
     selected = args.case or cases.CASE_NAMES
     unknown = sorted(set(selected) - set(cases.CASE_NAMES))

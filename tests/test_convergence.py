@@ -1,0 +1,95 @@
+import pytest
+
+from kouread import convergence, lane
+
+DECK = """Title line
+.include lane_stimulus.sp
+* cap comment
+.options klu vntol=1e-4
+.tran 1p {lane_stop} 0 1.2p uic
+
+.control
+run
+write lane.raw
+.endc
+.end
+"""
+
+SETTING = convergence.Setting("test", "0.5p", "klu rshunt=1e12", "a test")
+
+
+def say(text):
+    print(f"test: {text}", flush=True)
+
+
+def row(name, setup, hold, eye, code0, energy, errors=0):
+    return {"setting": name, "margin_setup_ps": setup, "margin_hold_ps": hold, "eye_height_mv": eye,
+            "code0_offset_ps": code0, "energy_pj_per_bit": energy, "bit_errors": errors}
+
+
+def test_setting_replaces_the_maximum_step_and_options():
+    say("a setting rewrites the .tran maximum step and the .options line, nothing else")
+    text = convergence.with_setting(DECK, SETTING)
+    assert ".tran 1p {lane_stop} 0 0.5p uic" in text
+    assert ".options klu rshunt=1e12\n" in text
+    assert "vntol" not in text and "1.2p" not in text
+    assert text.replace(".tran 1p {lane_stop} 0 0.5p uic", "").replace(".options klu rshunt=1e12", "") == \
+        DECK.replace(".tran 1p {lane_stop} 0 1.2p uic", "").replace(".options klu vntol=1e-4", "")
+
+
+def test_setting_adds_options_where_the_deck_has_none():
+    text = convergence.with_setting(DECK.replace(".options klu vntol=1e-4\n", ""), SETTING)
+    assert ".options klu rshunt=1e12\n.tran 1p {lane_stop} 0 0.5p uic" in text
+
+
+def test_setting_refuses_a_deck_it_cannot_read():
+    say("no .tran, two .tran, a .tran without start and cap, or two .options lines fail")
+    with pytest.raises(convergence.StudyError):
+        convergence.with_setting(DECK.replace(".tran", "* tran"), SETTING)
+    with pytest.raises(convergence.StudyError):
+        convergence.with_setting(DECK + ".tran 1p 2n 0 1p\n", SETTING)
+    with pytest.raises(convergence.StudyError):
+        convergence.with_setting(DECK.replace(" 0 1.2p uic", " uic"), SETTING)
+    with pytest.raises(convergence.StudyError):
+        convergence.with_setting(DECK + ".option gmin=1e-12\n", SETTING)
+
+
+def test_deck_setting_reads_the_lane_deck():
+    setting = convergence.deck_setting(lane.DECK.read_text())
+    assert setting.max_step.endswith("p") and "klu" in setting.options
+    assert convergence.deck_setting(DECK).max_step == "1.2p"
+
+
+def test_statistics_from_the_rusage_lines():
+    log = "Transient iterations = 64833\nTransient timepoints = 25087\nAccepted timepoints = 25086\nRejected timepoints = 1\n"
+    assert convergence.run_statistics(log) == {"accepted": 25086, "rejected": 1, "iterations": 64833}
+    with pytest.raises(convergence.StudyError):
+        convergence.run_statistics(log.replace("Rejected", "Refused"))
+
+
+def test_rows_are_judged_against_the_reference():
+    say("differences are the row less the reference, and 0.5 ps, 0.5 mV and 2 % bound them")
+    rows = convergence.judged([row("step_1p", 25.68, 25.29, 131.97, -3.24, 0.0900),
+                               row("close", 25.78, 25.20, 132.29, -3.13, 0.0901),
+                               row("far", 26.46, 24.68, 134.85, -2.29, 0.0902),
+                               row("errors", 25.68, 25.29, 131.97, -3.24, 0.0900, errors=1),
+                               row("hungry", 25.68, 25.29, 131.97, -3.24, 0.0930)])
+    by = {entry["setting"]: entry for entry in rows}
+    assert by["step_1p"]["within"] and by["close"]["within"]
+    assert by["close"]["differences"]["margin_setup_ps"] == pytest.approx(0.10)
+    assert by["close"]["differences"]["margin_hold_ps"] == pytest.approx(-0.09)
+    assert by["far"]["differences"]["eye_height_mv"] == pytest.approx(2.88)
+    assert not by["far"]["within"] and not by["errors"]["within"] and not by["hungry"]["within"]
+    assert by["hungry"]["energy_difference_pct"] == pytest.approx(100 / 30)
+
+
+def test_judging_needs_the_reference():
+    with pytest.raises(convergence.StudyError):
+        convergence.judged([row("step_2p", 26.46, 24.68, 134.85, -2.29, 0.0902)])
+
+
+def test_unknown_setting_is_refused():
+    with pytest.raises(convergence.StudyError):
+        convergence.setting_named("step_3p", DECK)
+    assert convergence.setting_named("deck", DECK).max_step == "1.2p"
+    assert convergence.setting_named("step_1p", DECK).max_step == "1p"

@@ -48,7 +48,7 @@ Outside the burst the strobe at the receiver output is quiet at `idle_level` (`i
 from kouread.model import params, training
 from kouread.model.link import Codes, Link
 
-link = Link(params.load("model_tt.json"), skew_ps=[0.0] * 8, offset_mv=[0.0] * 8)
+link = Link(params.load("kouread/model/sets/tt_wire1.json"), skew_ps=[0.0] * 8, offset_mv=[0.0] * 8)
 codes = Codes(strobe=36, gate=9, vref=[31] * 8, deskew=[0] * 8)
 burst = link.read(codes, gate_req_rise_ps=0.0, gate_req_fall_ps=4000.0, preamble_ps=1100.0, bits=bits)
 margins = link.margins(codes, bits)

@@ -343,3 +343,26 @@ Corners, doubled wire and mismatch
    * - On the model, bytes with skews within 15 ps and offsets within 12 mV per DQ train 6 of 24 at ss_hot with doubled wire and 20 of 24 at ss_hot (``make skew-bytes``; 23 or 24 of 24 elsewhere).
      - The first VREF search takes its points from the coarse step's code and window, before deskew, so they can lie outside a skewed DQ's eye, and one clipped DQ moves every point out. A DQ can leave it with its VREF near code 62 and no strobe window (edge-index cause), or with a VREF several codes off that narrows the common strobe window, so that the final search still clips at its outermost points.
      - Not fixed. One attempt: strobe training first at the reset VREF, then the VREF search, strobe and deskew again from deskew code 0, then the final VREF search, the first search's own rules removed (7,972 cells). It trained 24 of 24 bytes at every point on the model (before the draws were rounded to 0.01, when the present sequence trained 19 of 24 at ss_hot), residual skew 1.5 to 2.0 ps median and at most 2.84 ps, and every RTL case and logic bench case passed. On the lane it moved one or two trained codes by one step at six of the seven points; at ss_cold the strobe code went from 33 to 34 and the model's margin error from 18.5 to 21.4 % against the 20 % row (hold 22.3 ps on the model against 18.4 ps on transistors; the chained run's code-0 offset there, -4.2 ps, is 2.1 ps from the lane's), so the sequence was kept out of the design. It needs the model's timing at ss_cold first. Listed in signoff/pending.
+
+Time step and CPU
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The lane deck at its 2 ps cap put the tt margins 0.78 ps (setup) and 0.61 ps (hold), the eye 2.9 mV and the code-0 offset 0.95 ps away from a 1 ps cap, and 0.96, 0.76 ps, 3.5 mV and 1.13 ps from a 0.5 ps cap.
+     - Trapezoidal integration at 2 ps adds about 0.07 ps to every fast CMOS stage. Traced edge by edge against the 1 ps run over the first burst at tt: 0.05 ps at the DQ pad, 0.08 ps at the receiver output, 1.3 ps at the sampler data pins and 2.1 ps at clk_r, so the strobe path's extra stages move the sampling edges against the data.
+     - A 1.2 ps cap, within 0.15 ps and 0.35 mV of the 1 ps cap at tt (make convergence, doc/datasheet.rst).
+   * - The lane deck at a 1 ps cap stopped at 9.86 ns at tt on "timestep too small" (trouble with vq#branch), with the default and with 0.1 mV and 1 nA Newton tolerances alike.
+     - Newton failed at a time point in the idle after the first burst and every smaller step failed too; ngspice 45 with the kit's OSDI model cannot say why.
+     - The 1 ps reference carries 1 Tohm from every node to ground (rshunt), which ran to the end; a run with a 0.5 ps suggested step and no shunt also ran, and the two agree within 0.003 ps. The lane deck carries the same shunt.
+   * - Truncation-error control on the wires' charge (chgtol 1e-17 or 3e-17, trtol 7 to 50) with a 5 or 20 ps cap left idle nearly free, but the runs with trtol 20 to 50 stopped on "timestep too small" (tt at 15.8 ns with trtol 20, within 1 ns with 40 or 50, also with itl4=50 or gshunt), the 5 ps cap left the hold margin at ss_hot with doubled wire 0.47 ps from the 1 ps cap, and a 2 ps cap with chgtol 3e-17 gained nothing at ss_hot with doubled wire (hold 0.27 ps away) for 19 % more Newton iterations than a 2 ps cap.
+     - The kit's OSDI devices report no truncation error, so only the 0.15 fF wire capacitors steer the step, and the burst edges still need about 1 ps steps.
+     - Not taken; the fixed 1.2 ps cap is in the deck.
+   * - The converged lane costs more than the 2 ps one (64,800 Newton iterations against 44,400 at tt), so the lane points stay over 10 CPU minutes and the whole run over 150.
+     - Device evaluation is 91 % of every run and does not shrink with the step; the bursts need about 1,000 points a ns at tt, and the fixed cap spends the same on the idle between them.
+     - Three attempts recorded above (2 ps cap with quiet idle and Newton tolerances, 24 % faster but not converged; truncation-error control with large caps, not robust; a 2 ps cap with truncation-error control, no faster). The saving went elsewhere: the model bench, offset bench, gate, capture and DAC step decks. Listed in signoff/pending with the figures of the whole run.
+   * - Between bursts the aggressor's predriver toggled on every bit slot with its driver off, and each PWL corner cut the step.
+     - The aggressor ran on the DQ bit grid for the whole run.
+     - It toggles only inside its driven windows, with the same bits there, and changes level once halfway between them.

@@ -291,10 +291,64 @@ def block_study(corner, folder, names, which, jobs):
     return rows, problems
 
 
+def rst_rows(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [head] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def lane_rst(study):
+    head = ["Setting", "Max step", "Options", "Setup (ps)", "Hold (ps)", "Eye (mV)", "Code-0 offset (ps)",
+            "Energy (pJ/bit)", "Time points", "Newton iterations", "CPU minutes", "Within limits"]
+    rows = []
+    for row in study["rows"]:
+        cells = [row["setting"], row["max_step"], row["options"]]
+        for name, digits in (("margin_setup_ps", 2), ("margin_hold_ps", 2), ("eye_height_mv", 2), ("code0_offset_ps", 2)):
+            cells.append(f"{row[name]:.{digits}f} ({row['differences'][name]:+.{digits}f})")
+        cells.append(f"{row['energy_pj_per_bit']:.4f} ({row['energy_difference_pct']:+.2f} %)")
+        cells += [f"{row['accepted']:,}", f"{row['iterations']:,}", f"{row['cpu_minutes']:.1f}",
+                  "yes" if row["within"] else "no"]
+        rows.append(cells)
+    return rst_rows(head, rows)
+
+
+BLOCK_FIGURES = (("code0_offset_ps", "Code-0 offset (ps)"), ("dq_pad_to_sampler_ps", "DQ pad to sampler (ps)"),
+                 ("dqs_pad_to_clk_ps", "Strobe pad to clock (ps)"), ("dqs_range_ps", "Strobe range (ps)"),
+                 ("dqs_step_max_ps", "Largest strobe step (ps)"), ("dqs_step_min_ps", "Smallest strobe step (ps)"),
+                 ("deskew_range_ps", "Deskew range (ps)"), ("deskew_step_max_ps", "Largest deskew step (ps)"),
+                 ("deskew_step_min_ps", "Smallest deskew step (ps)"))
+
+
+def block_rst(study):
+    rows = study["rows"]
+    shown = [(name, label) for name, label in BLOCK_FIGURES if all(name in row for row in rows)]
+    head = ["Setting"] + [label for _, label in shown] + ["CPU minutes"]
+    body = [[row["setting"]] + [f"{row[name]:.3f}" for name, _ in shown] + [f"{sum(row['cpu_minutes'].values()):.1f}"]
+            for row in rows]
+    return rst_rows(head, body)
+
+
+def table(folders):
+    """RST tables of finished studies, each under the command and commit that made it."""
+    for folder in folders:
+        path = Path(folder) / "study.json"
+        if not path.is_file():
+            raise StudyError(f"{path} was not written")
+        study = json.loads(path.read_text())
+        if study["problems"]:
+            raise StudyError(f"{path} records failed runs: {'; '.join(study['problems'])}")
+        print(f"``{study['command']}`` at commit {study['commit']}{' with local changes' if study['local_changes'] else ''}, "
+              f"{study['corner']}:\n")
+        print(lane_rst(study) if "margin_setup_ps" in study["rows"][0] else block_rst(study))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kouread.convergence",
                                      description="run the lane deck or the long block transients at several time-step settings")
-    parser.add_argument("study", choices=["lane", "blocks"])
+    parser.add_argument("study", choices=["lane", "blocks", "table"])
+    parser.add_argument("folders", nargs="*", help="table: study folders to print")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--settings", default=",".join([DECK_SETTING, REFERENCE, "step_2p"]))
@@ -302,6 +356,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
+    if arguments.study == "table":
+        try:
+            table(arguments.folders)
+        except (StudyError, KeyError, ValueError) as error:
+            say(f"FAIL {error}")
+            return 1
+        return 0
     corner = spice.corners()[arguments.corner].with_params(wire=arguments.wire)
     names = [name.strip() for name in arguments.settings.split(",") if name.strip()]
     stem = f"{corner.name}_wire{arguments.wire:g}"

@@ -93,3 +93,31 @@ def test_unknown_setting_is_refused():
         convergence.setting_named("step_3p", DECK)
     assert convergence.setting_named("deck", DECK).max_step == "1.2p"
     assert convergence.setting_named("step_1p", DECK).max_step == "1p"
+
+
+def study_file(tmp_path, rows, problems=()):
+    import json
+
+    (tmp_path / "study.json").write_text(json.dumps({"corner": "tt_wire1", "commit": "abc1234", "local_changes": False,
+                                                     "command": "python3 -m kouread.convergence lane", "rows": rows,
+                                                     "problems": list(problems)}))
+    return tmp_path
+
+
+def test_table_prints_each_study_under_its_command(tmp_path, capsys):
+    say("a finished study prints as a table under its command and commit")
+    rows = convergence.judged([row("step_1p", 25.68, 25.29, 131.97, -3.24, 0.0900),
+                               row("deck", 25.78, 25.20, 132.29, -3.13, 0.0901)])
+    for entry in rows:
+        entry.update({"max_step": "1p", "options": "klu", "accepted": 25086, "iterations": 64833, "cpu_minutes": 33.9})
+    convergence.table([study_file(tmp_path, rows)])
+    out = capsys.readouterr().out
+    assert "python3 -m kouread.convergence lane`` at commit abc1234, tt_wire1" in out
+    assert "25.78 (+0.10)" in out and "25.20 (-0.09)" in out and "64,833" in out and "     - yes" in out
+
+
+def test_table_refuses_a_study_with_failed_runs(tmp_path):
+    with pytest.raises(convergence.StudyError):
+        convergence.table([study_file(tmp_path, [], problems=["step_1p: timestep too small"])])
+    with pytest.raises(convergence.StudyError):
+        convergence.table([tmp_path / "missing"])

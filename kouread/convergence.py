@@ -254,7 +254,7 @@ def chain_figures(runner):
 def sweep_figures(runner, line_delay_ps):
     codes, delays = blocks.strobe_block(runner, True, line_delay_ps * 1e-12)
     step_max, _, step_min, _ = blocks.steps(delays)
-    rows = blocks.deskew_block(runner, list(range(blocks.DESKEW_CODES)))
+    rows = blocks.deskew_block(runner, list(range(blocks.DESKEW_CODES)), blocks.SWEEP_MAX_STEP)
     deskew = blocks.deskew_summary(rows)
     return {"dqs_range_ps": (delays[-1] - delays[0]) * 1e12, "dqs_step_max_ps": step_max * 1e12,
             "dqs_step_min_ps": step_min * 1e12, "dqs_code0_delay_ps": delays[0] * 1e12,
@@ -365,6 +365,9 @@ def main(argv=None):
         return 0
     corner = spice.corners()[arguments.corner].with_params(wire=arguments.wire)
     names = [name.strip() for name in arguments.settings.split(",") if name.strip()]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT, capture_output=True,
+                             text=True).stdout.strip()
     stem = f"{corner.name}_wire{arguments.wire:g}"
     folder = Path(arguments.folder or spice.ROOT / "build" / "convergence" / arguments.study / stem)
     folder.mkdir(parents=True, exist_ok=True)
@@ -378,9 +381,6 @@ def main(argv=None):
         rows, problems = block_study(corner, folder, names, arguments.which.split(","), arguments.jobs)
         for row in rows:
             print(json.dumps(row))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT, capture_output=True,
-                             text=True).stdout.strip()
     say(f"tree at commit {commit or 'unknown'}{', with local changes' if changed else ''}")
     (folder / "study.json").write_text(json.dumps({"corner": stem, "commit": commit, "local_changes": bool(changed),
                                                    "command": " ".join(["python3", "-m", "kouread.convergence"] + list(argv or sys.argv[1:])),

@@ -27,7 +27,7 @@ After a change to a cell, a block deck or kouread/blocks.py, run `make -j7 param
 
 ## Codes
 
-Every code the lane uses comes from the logic. At each corner the lane bench first reads the link model's parameter set for that corner from kouread/model/sets/. `make params` writes these sets from the block simulations of kouread/blocks.py at each of the lane's seven corners, with the SHA-256 digest of every cell, block deck and measurement file they read beside each set, and the lane and offset benches refuse a set whose digest is not the tree's, so a changed circuit fails them until `make -j7 params` has run again (about 12 CPU minutes a set). At tt the model bench runs the same block simulations in every sign-off run and prints how far its set lies from the committed one (row committed_set). The RTL (rtl/read_logic.sv) then trains in Icarus through cocotb against the bit-by-bit model at that corner, with the controller issuing a read every 6 ns. The trained VREF, deskew, strobe and gate codes, the gate_req edges of each read and the phy_rst width at bring-up go into the transistor deck. The words that the transistor run hands over at q, fw and wstb then pass through the RTL's FIFO, widening and alignment in Icarus, and rd_data is compared with the bits sent. No code is chosen on transistors.
+Every code the lane uses comes from the logic. At each corner the lane bench first reads the link model's parameter set for that corner from kouread/model/sets/. `make params` writes these sets from the block simulations of kouread/blocks.py at each of the lane's seven corners, with the SHA-256 digest of every cell, block deck and measurement file they read beside each set, and the lane and offset benches refuse a set whose digest is not the tree's, so a changed circuit fails them until `make -j7 params` has run again (19 to 27 CPU minutes a set with the seven side by side). At tt the model bench runs the same block simulations in every sign-off run and prints how far its set lies from the committed one (row committed_set). The RTL (rtl/read_logic.sv) then trains in Icarus through cocotb against the bit-by-bit model at that corner, with the controller issuing a read every 6 ns. The trained VREF, deskew, strobe and gate codes, the gate_req edges of each read and the phy_rst width at bring-up go into the transistor deck. The words that the transistor run hands over at q, fw and wstb then pass through the RTL's FIFO, widening and alignment in Icarus, and rd_data is compared with the bits sent. No code is chosen on transistors.
 
 The training sequence, its registers and failure causes are in doc/registers.rst, and the logic's self-checking bench in doc/logic_bench.rst.
 
@@ -94,7 +94,7 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | bench | run | what it measures |
 |---|---|---|
 | lane | `make lane`, signoff bench `lane` | the corner's committed parameter set, training of the RTL on the model, then PRBS7 through DRAM driver, channel, pads and the transistor lane on the trained codes; bit errors, margins, eye height, energy, word handover against the FIFO flops' Liberty figures, code-0 offset, model agreement, rd_data through the RTL |
-| model | `make model`, signoff bench `model` | at tt, every block simulation, the model's parameter set and the residual skew on the model; elsewhere the strobe and deskew tables and the DAC alone, which are all its rows hold there; full 128-code strobe and 32-code deskew sweeps at ss_hot and ss_cold |
+| model | `make model`, signoff bench `model` | at tt, every block simulation, the model's parameter set and the residual skew on the model; at ss_hot and ss_cold the full 128-code strobe and 32-code deskew sweeps; at ff_hot and ff_cold the end codes of the strobe line and the deskew, which give the ranges; the DAC at every wire 1 point, where its rows are judged |
 | logic | `make logic`, signoff bench `logic` | cocotb cases of the RTL on the model and the Icarus reset test |
 | gate | signoff bench `gate` | strobe edges passed per burst, no reopening after close, clear on the falling gate_en |
 | capture | `make capture`, signoff bench `capture` | samplers, divider and demux over three bursts with the FIFO and demux loads, divider cycles, close pulses, word handover, fw, freeze |
@@ -111,6 +111,7 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | gate delay | `python3 -m kouread.spice benches/gate_delay_tb.sp` | gate_delay steps and range |
 | sampler | `python3 -m kouread.spice benches/sampler_tb.sp` | sampler setup, hold and clock-to-q |
 | replica | `python3 -m kouread.spice benches/replica_tb.sp` | each path driven by its own receiver from pad-level sources and loaded as in the lane; receiver, replica and deskew delays and the code-0 offset |
+| convergence | `make convergence` | the lane deck at tt and at ss_hot with doubled wire at its own settings and at 0.5 (tt), 1 and 2 ps caps, the chained run at tt and the full sweeps at ss_hot likewise; margins, eye, code-0 offset, energy, time points, Newton iterations and CPU against the 1 ps reference (about 6 CPU hours; `python3 -m kouread.convergence table FOLDER` prints a finished study) |
 | margin scan | `make margin-scan` (ss_hot unless `CORNER` is given) | the lane at the trained codes, then the strobe code moved by each printed margin and one step beyond; where bit errors begin |
 | skew bytes | `make skew-bytes` | 24 bytes with per-DQ skew within 15 ps and offset within 12 mV trained through the logic's sequence on the model at the lane's seven points; bytes trained and residual skew (3.4 to 4.4 CPU minutes a point, seven side by side) |
 | crossed corners | `make crossed` | each block's shortest bench at slow process and 0.735 V cold and hot, and fast process at 0.665 V hot, with R and C at the opposite spread |

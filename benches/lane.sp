@@ -148,11 +148,23 @@ Xload_demux c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 vdd_load 0 demux_load
 * The DAC output starts at its code's ladder level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*vref_code)/(7433+63*49.75+1433)}
 
-* A 1.2 ps cap keeps the margins and code-0 offset within 0.15 ps and the eye within 0.35 mV of a 1 ps
-* cap at tt, where a 2 ps cap left them 0.8 ps and 2.9 mV away (make convergence). Newton takes 0.1 mV
-* and 1 nA, and 1 Tohm on every node keeps internal nodes off a singular matrix.
+* Step pacer: three sources 120 degrees apart at 280 GHz into 1 fF, switched on by lane_pace.sp inside
+* each burst, the power-up, the phy_rst release and each gate_en edge. Their charge lies below chgtol,
+* so its truncation error holds every step there to 1.19 ps, as a 1.2 ps cap would, without rejected
+* steps; the devices' own models report none. Outside the windows only the 5 ps cap applies. The
+* pacer's nodes touch nothing else.
+.include lane_pace.sp
+Bpace_a pace_a 0 V = v(pace_win_src)*sin(2*pi*280e9*time)
+Bpace_b pace_b 0 V = v(pace_win_src)*sin(2*pi*280e9*time+2*pi/3)
+Bpace_c pace_c 0 V = v(pace_win_src)*sin(2*pi*280e9*time+4*pi/3)
+Cpace_a pace_a 0 1f
+Cpace_b pace_b 0 1f
+Cpace_c pace_c 0 1f
+* End of step pacer
+
+* Newton takes 0.1 mV and 1 nA, and 1 Tohm on every node keeps internal nodes off a singular matrix.
 .options klu vntol=1e-4 abstol=1e-9 rshunt=1e12
-.tran 1p {lane_stop} 0 1.2p uic
+.tran 1p {lane_stop} 0 5p uic
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(fw) v(wstb) v(clk_r) v(clk_f) v(dq_s) v(dq_sb)

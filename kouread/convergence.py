@@ -20,13 +20,19 @@ class Setting:
     max_step: str
     options: str
     note: str
+    pacer: bool = False
 
 
 # Settings of the study. "deck" is each deck as it stands; every other setting replaces the
-# maximum step of its .tran line and its .options line.
+# maximum step of its .tran line and its .options line, and takes out the lane deck's step pacer,
+# so that the cap alone sets the step throughout.
+PACER_START = "* Step pacer:"
+PACER_END = "* End of step pacer"
 SETTINGS = {setting.name: setting for setting in (
     Setting("step_0p5", "0.5p", "klu", "0.5 ps cap, the check that the reference has converged"),
     Setting("step_1p", "1p", "klu rshunt=1e12", "1 ps cap, the reference"),
+    Setting("step_1p2", "1.2p", "klu vntol=1e-4 abstol=1e-9 rshunt=1e12",
+            "1.2 ps cap with Newton tolerances, the lane deck before its step pacer"),
     Setting("step_2p", "2p", "klu", "2 ps cap, the lane's setting before the study"),
 )}
 DECK_SETTING = "deck"
@@ -59,6 +65,8 @@ def with_setting(text, setting):
     if len(words) < 5 or words[3] != "0":
         raise StudyError(f"the .tran line does not give a start of 0 and a maximum step: {tran[0]}")
     words[4] = setting.max_step
+    if not setting.pacer:
+        text = without_pacer(text)
     options = re.findall(r"(?m)^\.options? .*$", text)
     if len(options) > 1:
         raise StudyError(f"the deck holds {len(options)} .options lines, expected at most one")
@@ -68,6 +76,18 @@ def with_setting(text, setting):
     return text.replace(tran[0], f".options {setting.options}\n" + " ".join(words))
 
 
+def without_pacer(text):
+    """A deck with its step pacer block, from its first comment line to its end line, taken out."""
+    lines = text.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.startswith(PACER_START)]
+    ends = [index for index, line in enumerate(lines) if line.startswith(PACER_END)]
+    if not starts and not ends:
+        return text
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise StudyError("the deck's step pacer block has no single start and end line")
+    return "\n".join(lines[:starts[0]] + lines[ends[0] + 1:])
+
+
 def deck_setting(text):
     """The maximum step and options of a deck as it stands."""
     tran = re.search(r"(?m)^\.tran \S+ \S+ 0 (\S+)", text)
@@ -75,7 +95,7 @@ def deck_setting(text):
     if tran is None:
         raise StudyError("the deck has no '.tran STEP STOP 0 MAX' line")
     return Setting(DECK_SETTING, tran.group(1), options.group(1).strip() if options else "",
-                   "the deck as it stands")
+                   "the deck as it stands", pacer=PACER_START in text)
 
 
 def setting_named(name, text):
@@ -158,8 +178,10 @@ def lane_inputs(corner, folder):
     link = Link(params)
     plan = lane.read_plan(timing)
     schedule = list(plan.bursts)
-    stop = lane.stop_time(schedule, timing, lane.word_reach(link, codes), link.gate_delay_ps(codes.gate) * 1e-12)
-    lane.write_inputs(inputs, schedule, timing, codes, liberty.fifo_flop(corner.process), corner.vdd, stop)
+    reach, gate_delay = lane.word_reach(link, codes), link.gate_delay_ps(codes.gate) * 1e-12
+    stop = lane.stop_time(schedule, timing, reach, gate_delay)
+    lane.write_inputs(inputs, schedule, timing, codes, liberty.fifo_flop(corner.process), corner.vdd, stop,
+                      lane.pace_windows(schedule, timing, reach, gate_delay, stop))
     lane.save_timing(inputs, timing, corner, codes)
     (inputs / "header.spice").write_text(spice.header(corner))
     (inputs / "cells.spice").write_text(spice.cell_netlist())
@@ -172,16 +194,58 @@ def lane_inputs(corner, folder):
 INPUT_FILES = ("header.spice", "cells.spice", lane.STIMULUS_FILE, lane.CODES_FILE, lane.TIMING_FILE, "model_params.json")
 
 
-def lane_point(inputs, folder, setting):
-    """One setting's run: copy the inputs beside it, run it, measure it."""
+def input_files(setting):
+    """The inputs a setting's deck reads: the pacer's windows only where the pacer stays in."""
+    return INPUT_FILES + ((lane.PACE_FILE,) if setting.pacer else ())
+
+
+def simulated(deck):
+    """A deck's lines without its comment and blank lines, which ngspice does not read."""
+    return [line for line in deck.split("\n") if line.strip() and not line.startswith("*")]
+
+
+def finished_run(inputs, folder, setting):
+    """A run left in folder by an earlier study on the same inputs and deck: its CPU minutes and statistics.
+
+    The inputs, the deck at this setting (comment lines aside) and a log with ngspice's rusage lines must
+    all be there; the CPU minutes are then the log's own analysis time. None where anything differs or
+    is missing.
+    """
+    folder = Path(folder)
+    deck = with_setting((Path(inputs) / "lane.sp").read_text(), setting).replace("write lane.raw", "write lane.raw\nrusage all")
+    paths = [folder / name for name in input_files(setting) + ("lane.sp", "lane.log", "lane.raw")]
+    if not all(path.is_file() for path in paths):
+        return None
+    if any((folder / name).read_bytes() != (Path(inputs) / name).read_bytes() for name in input_files(setting)):
+        return None
+    if simulated((folder / "lane.sp").read_text()) != simulated(deck):
+        return None
+    log = (folder / "lane.log").read_text()
+    analysis = re.search(r"(?m)^Total analysis time \(seconds\) = ([0-9.]+)\s*$", log)
+    if analysis is None or spice.FAILURE.search(log):
+        return None
+    return float(analysis.group(1)) / 60, run_statistics(log)
+
+
+def lane_point(inputs, folder, setting, reuse=False):
+    """One setting's run: copy the inputs beside it, run it, measure it.
+
+    With reuse, a finished run of the same inputs and deck in the folder is measured instead of run again.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in INPUT_FILES:
-        (folder / name).write_bytes((Path(inputs) / name).read_bytes())
-    cpu, statistics = lane_run(folder, (Path(inputs) / "lane.sp").read_text(), setting)
+    earlier = finished_run(inputs, folder, setting) if reuse else None
+    if earlier is None:
+        for name in input_files(setting):
+            (folder / name).write_bytes((Path(inputs) / name).read_bytes())
+        cpu, statistics = lane_run(folder, (Path(inputs) / "lane.sp").read_text(), setting)
+    else:
+        cpu, statistics = earlier
+        say(f"{setting.name}: the earlier run in {folder} has the same inputs and deck, measured again")
     figures = lane_figures(folder)
     return {"setting": setting.name, "max_step": setting.max_step, "options": setting.options, "note": setting.note,
-            "cpu_minutes": cpu, **statistics, **{name: figures[name] for name in ("bit_errors", "time_points") + LANE_FIGURES}}
+            "reused": earlier is not None, "cpu_minutes": cpu, **statistics,
+            **{name: figures[name] for name in ("bit_errors", "time_points") + LANE_FIGURES}}
 
 
 def judged(rows, reference=REFERENCE):
@@ -212,14 +276,14 @@ def lane_table(rows):
     return "\n".join(lines) + "\n"
 
 
-def lane_study(corner, folder, names, jobs):
+def lane_study(corner, folder, names, jobs, reuse=False):
     folder = Path(folder)
     inputs = lane_inputs(corner, folder)
     text = (inputs / "lane.sp").read_text()
     settings = [setting_named(name, lane.DECK.read_text()) for name in names]
     rows, problems = [], []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {setting.name: pool.submit(lane_point, inputs, folder / setting.name, setting) for setting in settings}
+        futures = {setting.name: pool.submit(lane_point, inputs, folder / setting.name, setting, reuse) for setting in settings}
         for name, future in futures.items():
             try:
                 rows.append(future.result())
@@ -355,6 +419,8 @@ def main(argv=None):
     parser.add_argument("--which", default="chain,sweeps", help="blocks: chain, sweeps or both")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--folder")
+    parser.add_argument("--reuse", action="store_true",
+                        help="lane: measure a finished run of the same inputs and deck instead of running it again")
     arguments = parser.parse_args(argv)
     if arguments.study == "table":
         try:
@@ -373,7 +439,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     say(f"{arguments.study} at {corner.name}, wire {arguments.wire:g}, settings {', '.join(names)}, in {folder}")
     if arguments.study == "lane":
-        rows, problems, _ = lane_study(corner, folder, names, arguments.jobs)
+        rows, problems, _ = lane_study(corner, folder, names, arguments.jobs, arguments.reuse)
         if rows:
             rows = judged(rows, REFERENCE if any(row["setting"] == REFERENCE for row in rows) else rows[0]["setting"])
             print(lane_table(rows), end="")

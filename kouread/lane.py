@@ -22,6 +22,7 @@ READ_CYCLES = (0, 3, 6, 9)
 DECK = spice.ROOT / "benches" / "lane.sp"
 STIMULUS_FILE = "lane_stimulus.sp"
 CODES_FILE = "lane_codes.sp"
+PACE_FILE = "lane_pace.sp"
 RAW = "lane.raw"
 TIMING_FILE = "lane_timing.json"
 GENERATED = "* Written by kouread/lane.py for benches/lane.sp; rerun the lane bench to change it"
@@ -44,6 +45,17 @@ FREEZE_TAIL = 1.0e-9
 # and bias have settled. The lane is static while phy_rst holds, yet every ns of it costs about
 # half a CPU minute at the 2 ps step, so the rest of the bring-up width is not simulated.
 RESET_RELEASE = 2e-9
+
+# Windows of the step pacer (benches/lane.sp): every burst from before its preamble to its last
+# word strobe as the model times it, the power-up, the phy_rst release and each gate_en edge with
+# what follows it. Outside them nothing switches but the gate's delay line, and the deck's cap applies.
+PACE_LEAD = 200e-12
+PACE_TAIL = 200e-12
+PACE_POWER_UP = 400e-12
+PACE_RESET = (50e-12, 300e-12)
+PACE_GATE_RISE = (100e-12, 300e-12)
+PACE_GATE_FALL = (100e-12, 600e-12)
+PACE_EDGE = 20e-12
 
 # Sigmas of the model's noisy margin and error-rate estimate. The transistor lane is silent, so
 # these are stated assumptions: 1 ps rms on every data crossing and strobe edge, 1 mV rms at the
@@ -216,6 +228,42 @@ def stop_time(schedule, timing, reach, gate_delay):
     return max(max(last.postamble_end, last.data_start + reach) + TAIL, freeze + FREEZE_TAIL)
 
 
+def pace_windows(schedule, timing, reach, gate_delay, stop):
+    """Merged (start, end) windows in s where the lane's edges need the pacer's small steps."""
+    for name, value in (("word strobe reach", reach), ("gate delay", gate_delay), ("stop", stop)):
+        if not np.isfinite(value) or value <= 0:
+            raise LaneError(f"{name} {value!r} s must be positive")
+    spans = [(0.0, PACE_POWER_UP), (RESET_RELEASE - PACE_RESET[0], RESET_RELEASE + PACE_RESET[1])]
+    for burst, rise, fall in zip(schedule, timing.gate_rise, timing.gate_fall):
+        spans.append((burst.preamble_start - PACE_LEAD, max(burst.postamble_end, burst.data_start + reach) + PACE_TAIL))
+        gate_rise = burst.request + rise + gate_delay
+        gate_fall = burst.request + fall + gate_delay
+        spans.append((gate_rise - PACE_GATE_RISE[0], gate_rise + PACE_GATE_RISE[1]))
+        spans.append((gate_fall - PACE_GATE_FALL[0], gate_fall + PACE_GATE_FALL[1]))
+    merged = []
+    for start, end in sorted((max(start, 0.0), min(end, stop)) for start, end in spans):
+        if merged and start <= merged[-1][1] + 2 * PACE_EDGE:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def pace_text(windows):
+    """The pacer's window as a PWL source: 1 inside each window, 0 outside, 20 ps ramps."""
+    times, levels = [0.0], [1.0 if windows[0][0] <= 0 else 0.0]
+    for start, end in windows:
+        if start > 0:
+            times += [start, start + PACE_EDGE]
+            levels += [0.0, 1.0]
+        times += [end, end + PACE_EDGE]
+        levels += [1.0, 0.0]
+    pairs = " ".join(f"{time:.6g} {level:g}" for time, level in zip(times, levels))
+    lines = [GENERATED, f"* Step pacer windows: {len(windows)}, {sum(end - start for start, end in windows) * 1e9:.2f} ns in all"]
+    lines += pwl_source("pace_win", pairs)
+    return "\n".join(lines) + "\n"
+
+
 def pwl_source(name, text, per_line=6):
     numbers = text.split()
     pairs = [f"{float(numbers[index]) * 1e12:.4f}p {float(numbers[index + 1]):.6g}" for index in range(0, len(numbers), 2)]
@@ -247,11 +295,12 @@ def stimulus_text(schedule, timing, vdd, stop):
     return "\n".join(lines) + "\n"
 
 
-def write_inputs(folder, schedule, timing, codes, flop, vdd, stop):
+def write_inputs(folder, schedule, timing, codes, flop, vdd, stop, windows):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / STIMULUS_FILE).write_text(stimulus_text(schedule, timing, vdd, stop))
     (folder / CODES_FILE).write_text(codes_text(codes, flop))
+    (folder / PACE_FILE).write_text(pace_text(windows))
 
 
 def save_timing(folder, timing, corner, codes):
@@ -310,7 +359,8 @@ def simulate(corner, folder, codes, timing, reach, gate_delay, name="lane"):
     schedule = list(plan.bursts)
     stop = stop_time(schedule, timing, reach, gate_delay)
     flop = liberty.fifo_flop(corner.process)
-    write_inputs(folder, schedule, timing, codes, flop, corner.vdd, stop)
+    write_inputs(folder, schedule, timing, codes, flop, corner.vdd, stop,
+                 pace_windows(schedule, timing, reach, gate_delay, stop))
     save_timing(folder, timing, corner, codes)
     say(f"deck {DECK.relative_to(spice.ROOT)} in {folder}: {len(schedule)} bursts, {stop * 1e9:.2f} ns, codes {codes.line()}")
     spice.run(DECK.read_text(), folder, corner, name=name, minutes=60)
@@ -846,7 +896,7 @@ def bench(corner, folder):
                        "model_error_rate_estimate": rate})
     except ValueError as error:
         say(f"no noisy model estimate: {error}")
-    say(f"deck: {folder / (DECK.stem + '.sp')} with {STIMULUS_FILE} and {CODES_FILE} beside it; "
+    say(f"deck: {folder / (DECK.stem + '.sp')} with {STIMULUS_FILE}, {CODES_FILE} and {PACE_FILE} beside it; "
         f"the plain deck is {DECK.relative_to(spice.ROOT)}")
     return figures
 

@@ -121,3 +121,57 @@ def test_table_refuses_a_study_with_failed_runs(tmp_path):
         convergence.table([study_file(tmp_path, [], problems=["step_1p: timestep too small"])])
     with pytest.raises(convergence.StudyError):
         convergence.table([tmp_path / "missing"])
+
+
+def finished(tmp_path, deck_text=DECK, log_extra=""):
+    inputs, folder = tmp_path / "inputs", tmp_path / "run"
+    inputs.mkdir(parents=True)
+    folder.mkdir(parents=True)
+    for name in convergence.INPUT_FILES:
+        (inputs / name).write_text(f"* {name}\n")
+        (folder / name).write_text(f"* {name}\n")
+    (inputs / "lane.sp").write_text(DECK)
+    (folder / "lane.sp").write_text(convergence.with_setting(deck_text, SETTING).replace(
+        "write lane.raw", "write lane.raw\nrusage all"))
+    (folder / "lane.raw").write_text("raw")
+    (folder / "lane.log").write_text("Transient iterations = 300\nAccepted timepoints = 100\nRejected timepoints = 2\n"
+                                     "Total analysis time (seconds) = 90.0\n" + log_extra)
+    return inputs, folder
+
+
+def test_finished_run_is_taken_only_on_the_same_inputs_and_deck(tmp_path):
+    say("an earlier run is measured again only where its inputs, deck and rusage log are all there and equal")
+    inputs, folder = finished(tmp_path / "same")
+    assert convergence.finished_run(inputs, folder, SETTING) == (1.5, {"accepted": 100, "rejected": 2, "iterations": 300})
+    inputs, folder = finished(tmp_path / "deck", DECK.replace("1p {lane_stop}", "2p {lane_stop}"))
+    assert convergence.finished_run(inputs, folder, SETTING) is None
+    inputs, folder = finished(tmp_path / "input")
+    (folder / convergence.INPUT_FILES[0]).write_text("* changed\n")
+    assert convergence.finished_run(inputs, folder, SETTING) is None
+    inputs, folder = finished(tmp_path / "failed", log_extra="Error: timestep too small\n")
+    assert convergence.finished_run(inputs, folder, SETTING) is None
+    inputs, folder = finished(tmp_path / "raw")
+    (folder / "lane.raw").unlink()
+    assert convergence.finished_run(inputs, folder, SETTING) is None
+
+
+PACED = DECK.replace(".options", "* Step pacer: test\n.include lane_pace.sp\nCpace_s pace_s 0 1p\n* End of step pacer\n.options")
+
+
+def test_fixed_cap_settings_take_the_pacer_out():
+    say("every setting but the deck's own takes out the step pacer, so that its cap alone sets the step")
+    text = convergence.with_setting(PACED, SETTING)
+    assert "pace" not in text and ".tran 1p {lane_stop} 0 0.5p uic" in text
+    assert convergence.deck_setting(PACED).pacer and not convergence.deck_setting(DECK).pacer
+    kept = convergence.with_setting(PACED, convergence.deck_setting(PACED))
+    assert "Cpace_s pace_s 0 1p" in kept
+    with pytest.raises(convergence.StudyError):
+        convergence.without_pacer(PACED.replace("* End of step pacer", "* end"))
+    assert convergence.deck_setting(lane.DECK.read_text()).pacer
+    assert lane.PACE_FILE in convergence.input_files(convergence.deck_setting(PACED))
+    assert lane.PACE_FILE not in convergence.input_files(SETTING)
+
+
+def test_comment_lines_do_not_count_in_a_finished_deck():
+    assert convergence.simulated("t\n* a\n\nR1 a 0 1\n") == convergence.simulated("t\n* b\nR1 a 0 1\n\n")
+    assert convergence.simulated("t\nR1 a 0 1\n") != convergence.simulated("t\nR1 a 0 2\n")

@@ -1160,3 +1160,33 @@ def test_close_figures_reject_a_missing_gate_en_pulse():
     with pytest.raises(ValueError):
         lane.gate_pulses(run)
     assert "close_lead_ps" not in lane.lane_figures(run, SETUP, HOLD)
+
+
+def test_pace_windows_cover_every_burst_and_gate_en_edge():
+    print("lane: the step pacer's windows hold each burst, the power-up, the phy_rst release and each gate_en edge")
+    schedule, stop, _ = stimulus_for(LOGIC_TIMING)
+    reach, gate_delay = 3.0e-9, 1.5e-9
+    windows = lane.pace_windows(schedule, LOGIC_TIMING, reach, gate_delay, stop)
+
+    def inside(moment):
+        return any(start <= moment <= end for start, end in windows)
+
+    assert windows[0][0] == 0.0 and all(end <= stop for _, end in windows)
+    assert all(earlier[1] < later[0] for earlier, later in zip(windows, windows[1:]))
+    assert inside(lane.RESET_RELEASE) and inside(lane.PACE_POWER_UP / 2)
+    for burst, rise, fall in zip(schedule, LOGIC_TIMING.gate_rise, LOGIC_TIMING.gate_fall):
+        for moment in np.linspace(burst.preamble_start - lane.PACE_LEAD, burst.data_start + reach, 50):
+            assert inside(moment)
+        assert inside(burst.request + rise + gate_delay) and inside(burst.request + fall + gate_delay + 500e-12)
+    assert not inside(schedule[1].request + 1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.pace_windows(schedule, LOGIC_TIMING, float("nan"), gate_delay, stop)
+
+
+def test_pace_source_is_high_inside_its_windows_only():
+    windows = [(0.0, 400e-12), (2e-9, 3e-9), (5e-9, 6e-9)]
+    text = lane.pace_text(windows)
+    times, levels = pwl_of(text, "pace_win")
+    level = lambda moment: np.interp(moment, times, levels)
+    assert [level(moment) for moment in (200e-12, 1e-9, 2.5e-9, 4e-9, 5.5e-9, 7e-9)] == pytest.approx([1, 0, 1, 0, 1, 0])
+    assert "windows: 3, 2.40 ns in all" in text

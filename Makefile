@@ -58,13 +58,15 @@ channel: $(STAMP)
 	$(PYTHON) -m kouread.channel --plot
 
 # time-step convergence of the lane deck at tt and at ss_hot with doubled wire (references at 1 and
-# 0.5 ps, about 3 hours of CPU), and of the chained run and the full strobe and deskew sweeps
+# 0.5 ps), and of the chained run and the full strobe and deskew sweeps: about 9.5 CPU hours in all
+# with five to eight runs side by side; CONVERGENCE_REUSE=--reuse measures lane runs already in build/convergence on the same inputs and deck
 CONVERGENCE_JOBS ?= 5
+CONVERGENCE_REUSE ?=
 .PHONY: convergence convergence-lane convergence-blocks
 convergence: convergence-lane convergence-blocks
 convergence-lane: $(STAMP)
-	$(PYTHON) -m kouread.convergence lane --corner tt --wire 1 --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p
-	$(PYTHON) -m kouread.convergence lane --corner ss_hot --wire 2 --jobs $(CONVERGENCE_JOBS) --settings deck,step_1p,step_2p
+	$(PYTHON) -m kouread.convergence lane --corner tt --wire 1 --jobs $(CONVERGENCE_JOBS) $(CONVERGENCE_REUSE) --settings deck,step_0p5,step_1p,step_1p2,step_2p
+	$(PYTHON) -m kouread.convergence lane --corner ss_hot --wire 2 --jobs $(CONVERGENCE_JOBS) $(CONVERGENCE_REUSE) --settings deck,step_1p,step_1p2,step_2p
 convergence-blocks: $(STAMP)
 	$(PYTHON) -m kouread.convergence blocks --corner tt --wire 1 --which chain --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p
 	$(PYTHON) -m kouread.convergence blocks --corner ss_hot --wire 1 --which sweeps --jobs $(CONVERGENCE_JOBS) --settings deck,step_0p5,step_1p,step_2p

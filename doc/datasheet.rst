@@ -51,7 +51,7 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a clean clone of commit a7952ab (bench lane), on the schematic, with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters are the corner's committed set (kouread/model/sets/, written by ``make params`` from block simulations at that corner on the same circuits), and its codes, gate_req times and phy_rst width drive the deck.
+The lane figures come from one whole ``.ci/run`` (pytest, then ``signoff run signoff/kouread.toml``) on a clean clone of commit 647aea6 (bench lane), on the schematic, at the deck's converged time step (Time step below), with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters are the corner's committed set (kouread/model/sets/, written by ``make params`` from block simulations at that corner on the same circuits), and its codes, gate_req times and phy_rst width drive the deck.
 
 .. list-table::
    :header-rows: 1
@@ -81,37 +81,37 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 0
      - 0
    * - Setup margin (ps)
-     - 26.46
-     - 22.64
-     - 24.42
-     - 25.61
-     - 28.24
-     - 14.53
-     - 24.01
-   * - Hold margin (ps)
-     - 24.69
-     - 20.44
-     - 19.64
+     - 25.78
+     - 22.37
+     - 23.92
      - 24.95
-     - 23.15
-     - 12.83
-     - 14.45
+     - 27.21
+     - 14.31
+     - 23.56
+   * - Hold margin (ps)
+     - 25.21
+     - 20.76
+     - 20.22
+     - 25.51
+     - 23.91
+     - 13.02
+     - 14.81
    * - Capture chain setup, hold (ps)
-     - 1.98, 1.93
+     - 1.99, 1.93
      - 4.60, 6.07
-     - 3.46, 4.04
+     - 3.46, 4.03
      - 1.27, 1.69
      - 1.26, 0.30
-     - 9.44, 10.77
+     - 9.44, 10.78
      - 6.00, 6.69
    * - Eye height at the pad (mV)
-     - 134.8
-     - 103.6
-     - 108.0
-     - 149.8
-     - 158.0
+     - 132.3
+     - 103.9
+     - 108.9
+     - 147.5
+     - 154.5
      - 98.1
-     - 105.7
+     - 107.1
    * - Energy (pJ/bit)
      - 0.090
      - 0.075
@@ -121,53 +121,53 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
      - 0.077
      - 0.064
    * - Code-0 offset (ps)
-     - -2.29
-     - -9.02
-     - -2.06
-     - -4.16
-     - -0.06
-     - -10.64
-     - -2.58
+     - -3.14
+     - -9.31
+     - -2.55
+     - -4.78
+     - -0.58
+     - -10.94
+     - -3.01
    * - DQ pad to sampler delay (ps)
-     - 214.5
-     - 299.7
-     - 248.4
-     - 193.7
-     - 161.3
-     - 331.8
-     - 273.8
+     - 213.5
+     - 299.0
+     - 247.5
+     - 192.6
+     - 159.8
+     - 331.1
+     - 272.9
    * - q setup, hold margin at the FIFO flop (ps)
-     - 42.5, 429.4
+     - 42.4, 429.5
      - 50.6, 401.5
-     - 41.8, 416.4
-     - 42.9, 437.7
-     - 35.6, 445.5
-     - 61.8, 387.2
-     - 51.8, 403.9
+     - 41.7, 416.5
+     - 42.8, 437.7
+     - 35.5, 445.5
+     - 61.7, 387.4
+     - 51.7, 404.0
    * - fw setup, hold margin at the FIFO flop (ps)
-     - 23.3, 450.0
-     - 24.9, 430.4
-     - 18.9, 441.5
-     - 25.9, 455.7
-     - 20.9, 461.1
-     - 32.8, 423.7
-     - 25.5, 435.6
+     - 23.2, 450.2
+     - 24.8, 430.5
+     - 18.8, 441.6
+     - 25.7, 455.9
+     - 20.7, 461.1
+     - 32.7, 423.8
+     - 25.4, 435.7
    * - Close lead over the falling gate_en (ps)
-     - 1564
-     - 1170
-     - 1407
-     - 1581
-     - 1612
-     - 1207
-     - 1211
+     - 1567
+     - 1172
+     - 1410
+     - 1583
+     - 1616
+     - 1208
+     - 1213
    * - Model margin error (%)
-     - 3.9
-     - 5.6
-     - 18.5
+     - 1.8
+     - 4.1
+     - 15.1
      - 3.0
-     - 9.4
-     - 32.8
-     - 25.6
+     - 5.9
+     - 30.7
+     - 22.5
    * - Codes: VREF, deskew, strobe, gate
      - 31, 1, 36, 10
      - 29, 0, 30, 6
@@ -179,12 +179,12 @@ The lane figures come from one run of ``signoff run signoff/kouread.toml`` on a 
 
 Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over windows that follow each burst through the slice to its last word strobe. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
 
-With doubled wire the setup margin moves by -8.1 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -7.6 and -5.2 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -5.5 and -2.3 mV. Each is one run on codes that training chose at that point.
+With doubled wire the setup margin moves by -8.1 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -7.7 and -5.4 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -5.8 and -1.8 mV. Each is one run on codes that training chose at that point.
 
 Doubled wire
 ------------
 
-Each figure below is from the whole sign-off run of commit a7952ab (the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
+Each figure below is from the whole ``.ci/run`` of commit 647aea6 (the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
 
 .. list-table::
    :header-rows: 1
@@ -198,122 +198,122 @@ Each figure below is from the whole sign-off run of commit a7952ab (the run behi
    * - Setup margin (ps)
      - lane
      - ss_hot
-     - 22.64
-     - 14.53
-     - -8.12
+     - 22.37
+     - 14.31
+     - -8.06
    * - Hold margin (ps)
      - lane
      - ss_hot
-     - 20.44
-     - 12.83
-     - -7.62
+     - 20.76
+     - 13.02
+     - -7.74
    * - Capture chain setup, hold (ps)
      - lane
      - ss_hot
      - 4.60, 6.07
-     - 9.44, 10.77
-     - +4.85, +4.70
+     - 9.44, 10.78
+     - +4.84, +4.71
    * - Code-0 offset (ps)
      - lane
      - ss_hot
-     - -9.02
-     - -10.64
-     - -1.63
+     - -9.31
+     - -10.94
+     - -1.62
    * - DQ pad to sampler delay (ps)
      - lane
      - ss_hot
-     - 299.7
-     - 331.8
+     - 299.0
+     - 331.1
      - +32.1
    * - Eye height at the pad (mV)
      - lane
      - ss_hot
-     - 103.6
+     - 103.9
      - 98.1
-     - -5.5
+     - -5.8
    * - Largest strobe step (ps)
      - model
      - ss_hot
-     - 1.62
-     - 1.87
-     - +0.25
+     - 1.68
+     - 1.95
+     - +0.27
    * - Strobe delay range (ps)
      - model
      - ss_hot
-     - 172.9
-     - 198.9
-     - +26.0
+     - 174.0
+     - 199.8
+     - +25.8
    * - Largest deskew step (ps)
      - model
      - ss_hot
-     - 2.62
-     - 2.81
-     - +0.18
+     - 2.69
+     - 2.80
+     - +0.11
    * - Deskew range (ps)
      - model
      - ss_hot
-     - 71.6
-     - 76.9
+     - 71.3
+     - 76.6
      - +5.3
    * - Setup margin (ps)
      - lane
      - ss_cold
-     - 24.42
-     - 24.01
-     - -0.41
+     - 23.92
+     - 23.56
+     - -0.36
    * - Hold margin (ps)
      - lane
      - ss_cold
-     - 19.64
-     - 14.45
-     - -5.19
+     - 20.22
+     - 14.81
+     - -5.40
    * - Capture chain setup, hold (ps)
      - lane
      - ss_cold
-     - 3.46, 4.04
+     - 3.46, 4.03
      - 6.00, 6.69
      - +2.54, +2.66
    * - Code-0 offset (ps)
      - lane
      - ss_cold
-     - -2.06
-     - -2.58
-     - -0.52
+     - -2.55
+     - -3.01
+     - -0.46
    * - DQ pad to sampler delay (ps)
      - lane
      - ss_cold
-     - 248.4
-     - 273.8
+     - 247.5
+     - 272.9
      - +25.4
    * - Eye height at the pad (mV)
      - lane
      - ss_cold
-     - 108.0
-     - 105.7
-     - -2.3
+     - 108.9
+     - 107.1
+     - -1.8
    * - Largest strobe step (ps)
      - model
      - ss_cold
-     - 1.40
-     - 1.56
-     - +0.16
+     - 1.50
+     - 1.60
+     - +0.11
    * - Strobe delay range (ps)
      - model
      - ss_cold
-     - 145.9
-     - 168.7
-     - +22.7
+     - 147.5
+     - 169.8
+     - +22.2
    * - Largest deskew step (ps)
      - model
      - ss_cold
-     - 2.23
-     - 2.38
-     - +0.15
+     - 2.33
+     - 2.41
+     - +0.08
    * - Deskew range (ps)
      - model
      - ss_cold
-     - 59.4
-     - 64.0
+     - 59.2
+     - 63.8
      - +4.6
    * - Strobe delay range (ps)
      - model
@@ -326,7 +326,7 @@ Each figure below is from the whole sign-off run of commit a7952ab (the run behi
      - ff_hot
      - 51.2
      - 53.3
-     - +2.0
+     - +2.1
    * - Strobe delay range (ps)
      - model
      - ff_cold
@@ -337,10 +337,245 @@ Each figure below is from the whole sign-off run of commit a7952ab (the run behi
      - model
      - ff_cold
      - 42.9
-     - 44.7
-     - +1.8
+     - 44.6
+     - +1.7
 
-Every wire 2 row of the specification is met: no bit errors at ss_hot and ss_cold, margins of at least 12.8 ps, strobe and deskew ranges of at least 106.1 and 44.7 ps at the fast corners, and steps of at most 1.87 and 2.81 ps at the slow corners. Most of the margin lost at ss_hot is the capture chain's slower decision.
+Every wire 2 row of the specification is met: no bit errors at ss_hot and ss_cold, margins of at least 13.0 ps, strobe and deskew ranges of at least 106.1 and 44.6 ps at the fast corners, and steps of at most 1.95 and 2.80 ps at the slow corners. Most of the margin lost at ss_hot is the capture chain's slower decision.
+
+
+Time step
+---------
+
+``make convergence`` runs the lane deck (benches/lane.sp) at tt and at ss_hot with doubled wire at its own settings and at fixed maximum steps of 0.5 (tt only), 1, 1.2 and 2 ps, then the chained run at tt and the full 128-code strobe and 32-code deskew sweeps at ss_hot at their own settings and at 0.5, 1 and 2 ps. Every lane row runs the same inputs: the corner's committed parameter set, the codes that the RTL found on the model and the same stimulus; only the deck's step control differs. The 1 ps row is the reference and the differences in brackets are from it; a row is within limits when its margins and code-0 offset lie within 0.5 ps, its eye within 0.5 mV and its energy within 2 % of the reference, with no bit error. Every figure is from the schematic.
+
+The deck as it stands (row deck) holds every step to 1.19 ps inside each burst, the power-up, the phy_rst release and each gate_en edge, through a step pacer: three sources 120 degrees apart at 280 GHz into 1 fF each, on nodes of their own, switched on by a window source that the lane bench writes from the read timing (lane_pace.sp). The BSIM-CMG devices report no truncation error, so the pacer's charge sets the step there as a 1.2 ps cap would, with no rejected steps; between the windows only a 5 ps cap applies. Newton takes 0.1 mV and 1 nA, and 1 Tohm from every node to ground (rshunt) keeps the 1 ps run off a singular matrix at 9.86 ns, where it stopped without it (doc/failures.rst). The fixed-cap rows take the pacer out.
+
+CPU minutes are each run's own ngspice analysis time, with two to eight simulations sharing the machine, so they read high against a quiet one and vary with the load; the Newton iterations do not, and the lane's CPU follows them (device evaluation is about 91 % of each run). The runs were made on the trees named under each table; the lane rows were then measured again by ``--reuse`` on commit 647aea6, which takes a finished run only where its inputs and its deck (comment lines aside) are byte for byte those of that commit.
+
+Lane at tt (``python3 -m kouread.convergence lane --corner tt --wire 1 --reuse --settings deck,step_0p5,step_1p,step_1p2,step_2p``, commit 647aea6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Max step
+     - Options
+     - Setup (ps)
+     - Hold (ps)
+     - Eye (mV)
+     - Code-0 offset (ps)
+     - Energy (pJ/bit)
+     - Time points
+     - Newton iterations
+     - CPU minutes
+     - Within limits
+   * - deck
+     - 5p
+     - klu vntol=1e-4 abstol=1e-9 rshunt=1e12
+     - 25.78 (+0.10)
+     - 25.21 (-0.08)
+     - 132.25 (+0.28)
+     - -3.14 (+0.10)
+     - 0.0900 (+0.02 %)
+     - 19,139
+     - 53,537
+     - 30.6
+     - yes
+   * - step_0p5
+     - 0.5p
+     - klu
+     - 25.50 (-0.18)
+     - 25.45 (+0.16)
+     - 131.37 (-0.60)
+     - -3.42 (-0.18)
+     - 0.0900 (-0.03 %)
+     - 58,724
+     - 154,513
+     - 85.3
+     - no
+   * - step_1p
+     - 1p
+     - klu rshunt=1e12
+     - 25.68 (+0.00)
+     - 25.29 (+0.00)
+     - 131.98 (+0.00)
+     - -3.24 (+0.00)
+     - 0.0900 (+0.00 %)
+     - 29,861
+     - 85,949
+     - 57.3
+     - yes
+   * - step_1p2
+     - 1.2p
+     - klu vntol=1e-4 abstol=1e-9 rshunt=1e12
+     - 25.78 (+0.10)
+     - 25.20 (-0.10)
+     - 132.29 (+0.32)
+     - -3.13 (+0.11)
+     - 0.0900 (+0.02 %)
+     - 25,085
+     - 64,829
+     - 45.5
+     - yes
+   * - step_2p
+     - 2p
+     - klu
+     - 26.46 (+0.78)
+     - 24.67 (-0.63)
+     - 134.86 (+2.89)
+     - -2.29 (+0.95)
+     - 0.0902 (+0.15 %)
+     - 15,508
+     - 49,398
+     - 36.5
+     - no
+
+Lane at ss_hot with doubled wire (``python3 -m kouread.convergence lane --corner ss_hot --wire 2 --reuse --settings deck,step_1p,step_1p2,step_2p``, commit 647aea6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Max step
+     - Options
+     - Setup (ps)
+     - Hold (ps)
+     - Eye (mV)
+     - Code-0 offset (ps)
+     - Energy (pJ/bit)
+     - Time points
+     - Newton iterations
+     - CPU minutes
+     - Within limits
+   * - deck
+     - 5p
+     - klu vntol=1e-4 abstol=1e-9 rshunt=1e12
+     - 14.31 (+0.04)
+     - 13.02 (-0.04)
+     - 98.08 (-0.00)
+     - -10.94 (+0.03)
+     - 0.0770 (+0.01 %)
+     - 19,792
+     - 53,383
+     - 30.6
+     - yes
+   * - step_1p
+     - 1p
+     - klu rshunt=1e12
+     - 14.27 (+0.00)
+     - 13.06 (+0.00)
+     - 98.09 (+0.00)
+     - -10.97 (+0.00)
+     - 0.0770 (+0.00 %)
+     - 31,102
+     - 163,190
+     - 88.3
+     - yes
+   * - step_1p2
+     - 1.2p
+     - klu vntol=1e-4 abstol=1e-9 rshunt=1e12
+     - 14.31 (+0.04)
+     - 13.01 (-0.05)
+     - 98.09 (+0.00)
+     - -10.93 (+0.04)
+     - 0.0770 (+0.01 %)
+     - 24,874
+     - 63,308
+     - 45.2
+     - yes
+   * - step_2p
+     - 2p
+     - klu
+     - 14.54 (+0.27)
+     - 12.81 (-0.25)
+     - 98.10 (+0.01)
+     - -10.64 (+0.33)
+     - 0.0770 (+0.03 %)
+     - 15,440
+     - 50,477
+     - 37.3
+     - yes
+
+The deck lies within 0.10 ps, 0.3 mV and 0.1 % of the 1 ps reference at tt and within 0.05 ps at ss_hot with doubled wire, as the 1.2 ps cap does, for 17 and 16 % fewer Newton iterations than that cap (53,500 against 64,800 and 63,300). The 2 ps cap of the lane before this study was 0.78 ps (setup), 0.63 ps (hold), 2.9 mV and 0.95 ps (code-0 offset) from the reference at tt, and 0.33 ps at most at ss_hot with doubled wire. The 0.5 ps run lies within 0.18 ps of the reference on margins and code-0 offset and 0.6 mV on the eye, so the reference's own error is about a third of the limits on timing and just over the eye's 0.5 mV; against the 0.5 ps run the deck is 0.28 ps (setup), 0.24 ps (hold), 0.28 ps (code-0 offset) and 0.9 mV away.
+
+Chained run at tt (``python3 -m kouread.convergence blocks --corner tt --wire 1 --which chain --settings deck,step_0p5,step_1p,step_2p``, commit 030851b with uncommitted changes to the study's own code; the chain deck and cells are those of 647aea6). Row deck is the chain deck's own 2 ps cap with Newton tolerances of 0.1 mV and 1 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Code-0 offset (ps)
+     - DQ pad to sampler (ps)
+     - Strobe pad to clock (ps)
+     - CPU minutes
+   * - deck
+     - -3.634
+     - 212.690
+     - 211.142
+     - 3.1
+   * - step_0p5
+     - -3.901
+     - 211.151
+     - 209.289
+     - 9.3
+   * - step_1p
+     - -3.858
+     - 211.484
+     - 209.665
+     - 5.4
+   * - step_2p
+     - -3.636
+     - 212.692
+     - 211.142
+     - 3.1
+
+Full sweeps at ss_hot (``python3 -m kouread.convergence blocks --corner ss_hot --wire 1 --which sweeps --settings deck,step_0p5,step_1p,step_2p``, commit 4825d8f with uncommitted changes to the study's lane code only). Row deck is the sweeps' own 2 ps cap (``blocks.SWEEP_MAX_STEP``) with Newton tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Strobe range (ps)
+     - Largest strobe step (ps)
+     - Smallest strobe step (ps)
+     - Deskew range (ps)
+     - Largest deskew step (ps)
+     - Smallest deskew step (ps)
+     - CPU minutes
+   * - deck
+     - 174.020
+     - 1.679
+     - 0.544
+     - 71.340
+     - 2.688
+     - 1.617
+     - 13.7
+   * - step_0p5
+     - 172.546
+     - 1.618
+     - 0.555
+     - 71.671
+     - 2.619
+     - 1.630
+     - 39.5
+   * - step_1p
+     - 172.866
+     - 1.621
+     - 0.561
+     - 71.599
+     - 2.624
+     - 1.627
+     - 21.7
+   * - step_2p
+     - 174.092
+     - 1.684
+     - 0.561
+     - 71.329
+     - 2.692
+     - 1.622
+     - 15.4
+
+The chained run's code-0 offset at its 2 ps cap lies 0.22 ps from the 1 ps run and 0.27 ps from the 0.5 ps run, so it keeps that cap. At a 2 ps cap the full sweeps' steps lie within 0.07 ps of the 1 ps run and their ranges within 1.3 ps (0.7 %), at 63 % of its CPU with the Newton tolerances, so the full sweeps take 2 ps; the 31-code strobe and 12-code deskew tables, which give the lane's delays, keep their 1 ps cap.
 
 
 Margin scan
@@ -399,7 +634,7 @@ On the setup side errors begin one step past the printed margin, as it says. On 
 Mismatch
 --------
 
-The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. The model behind the training is the corner's committed parameter set (kouread/model/sets/). Figures are from the whole sign-off run of commit a7952ab (bench offset), on the schematic.
+The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 mV over the square root of the fin count on every device of both receivers, their bias and the VREF DAC, for 32 fixed seeds at each corner (four bytes of eight DQ). Each byte runs the logic's VREF sequence on the model with its receivers' offsets, and each DQ's trip point at its trained code is read from ramps swept both ways on the schematic. The residual is that trip point less the level the search aimed at. The DQS offset becomes duty error through the strobe's differential slope at the pads. The model behind the training is the corner's committed parameter set (kouread/model/sets/). Figures are from the whole ``.ci/run`` of commit 647aea6 (bench offset), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -418,10 +653,10 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
      - 32
    * - Largest residual after training (mV)
      - 1.28
-     - 2.14
-     - 1.35
-     - 2.64
-     - 1.53
+     - 2.11
+     - 1.34
+     - 2.65
+     - 1.54
    * - DQ input offset, sigma (mV)
      - 5.52
      - 7.12
@@ -431,7 +666,7 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
    * - DQS input offset, sigma (mV)
      - 4.30
      - 5.62
-     - 4.27
+     - 4.26
      - 5.43
      - 4.43
    * - DQS duty error, sigma (ps)
@@ -445,7 +680,7 @@ The offset bench (signoff bench offset, ``make offset``) draws delvtrand at 10 m
      - 4.74
      - 3.46
      - 2.35
-     - 1.84
+     - 1.83
 
 Every seed trains, and training removes the DQ offset to within 2.7 mV against the 8 mV limit. The DQS receiver's duty error exceeds its 1.6 ps budget at every corner, which is listed in signoff/pending. Three sizing attempts on the receiver (doc/failures.rst) reached 4.19, 3.70 and 3.51 ps at ss_hot on the offset bench; the 3.70 ps design went through a whole sign-off run (commit 5d3ef22), where the lane's hold margin at ss_hot with doubled wire fell to 10.6 ps against 12.5, and it was taken out. Closing the row needs an offset or duty trim on the DQS receiver. The model in the lane bench takes the receiver's systematic duty error from the chained run, and the mismatch part above is not in the lane's margins.
 
@@ -496,7 +731,7 @@ Most misses end clipped in the final VREF search; six at ss_hot with doubled wir
 DAC step
 --------
 
-The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. From runs of the deck at each corner with a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot): 9.9 ns at tt, 15.9 ns at ss_hot, 13.8 ns at ss_cold, 7.1 ns at ff_hot and 6.3 ns at ff_cold, all on the full-scale step, with 0.5 to 1.2 mV of kickback ripple. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
+The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. The deck takes a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot) and Newton tolerances of 0.1 mV and 1 nA. In the whole ``.ci/run`` of commit 647aea6 (bench dac_step) it settles in 15.9 ns at ss_hot, 13.8 ns at ss_cold and 6.2 ns at ff_cold, all on the full-scale step, with 0.4 to 1.2 mV of kickback ripple; earlier runs of the deck at tt and ff_hot, before the Newton tolerances, gave 9.9 and 7.1 ns. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
 
 Crossed corners
 ---------------

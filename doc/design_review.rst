@@ -210,13 +210,13 @@ The landed lane, logic and model were read at every lane point from a clean-clon
    * - V4
      - high
      - The lane's margins moved 1 to 2 ps when the deck's maximum step went from 2 to 3 or 4 ps, and a 1 ps rerun moved the tt margins by -0.78 and +0.60 ps and the eye by -2.8 mV.
-     - A convergence study of the lane deck chose its step: a 1.2 ps cap with Newton tolerances of 0.1 mV and 1 nA, within 0.5 ps and 0.5 mV of a 1 ps reference at tt and at ss_hot with doubled wire. The chained run keeps its 2 ps cap (code-0 offset within 0.3 ps of 1 ps), the full strobe and deskew sweeps take 2 ps (steps within 0.07 ps), the tables keep 1 ps.
+     - A convergence study of the lane deck chose its step: 1.19 ps inside each burst and gate_en edge, held by a step pacer, and a 5 ps cap between them, with Newton tolerances of 0.1 mV and 1 nA, within 0.10 ps and 0.3 mV of a 1 ps reference at tt and within 0.05 ps at ss_hot with doubled wire. The chained run keeps its 2 ps cap (code-0 offset within 0.3 ps of 1 ps), the full strobe and deskew sweeps take 2 ps (steps within 0.07 ps), the tables keep 1 ps.
      - ``make convergence`` (lane at tt and at ss_hot with doubled wire, chained run at tt, sweeps at ss_hot), tables in doc/datasheet.rst (covered).
    * - V5
      - high
      - The whole .ci/run took 298 CPU minutes on 8 cores before the flow, IBIS and faults, while a 2-core machine can run 220 inside CI's limit.
-     - Idle costs no aggressor edges, the model bench runs only the block simulations that its rows use at each point, the offset bench takes the strobe slope from the committed set, and the block, gate, capture, DAC step and offset decks take looser Newton tolerances and, where their figures allow, a 2 ps cap.
-     - One clean-clone .ci/run with every bench's CPU minutes in the README (run; the converged lane costs more than the 2 ps one, so the CPU limits are missed and listed in signoff/pending).
+     - Idle between the lane's bursts runs at a 5 ps cap and costs no aggressor edges, the model bench runs only the block simulations that its rows use at each point, the offset bench takes the strobe slope from the committed set, and the block, gate, capture, DAC step and offset decks take looser Newton tolerances and, where their figures allow, a 2 ps cap.
+     - One clean-clone .ci/run with every bench's CPU minutes in the README (run of commit 647aea6: 396 CPU minutes in all and 25.6 to 33.5 a lane point on 8 cores, against 150 and 10; the converged lane costs 8 % more Newton iterations than the 2 ps one, so both are missed and listed in signoff/pending, lane-cpu and ci-cpu).
    * - V6
      - high
      - Training fails skewed bytes at the slow corners (6 of 24 at ss_hot with doubled wire), the margins are off-centre at the cold corners, and the model gives the DQ receiver one delay for both edge directions.

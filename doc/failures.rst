@@ -227,7 +227,7 @@ Lane
      - The run stops 1 ns after the last read's falling gate_en, or 300 ps after the last word strobe the model predicts if that is later.
    * - The lane deck with a 5 ps maximum step moved the hold margin by 2.9 ps and the model agreement from 11 to 29 % at tt, and 10 ps or no limit stopped on a time step too small.
      - The sampler and divider edges need the small step, and the run has no operating point to start from.
-     - The 2 ps step stays. Against a 1 ps reference it puts DQ crossings about 0.7 ps late a side at tt, and the chained block run, which the model takes its code-0 offset from, uses the same step.
+     - The 2 ps step stayed, until the time-step study in Time step and CPU below replaced it. Against a 1 ps reference it puts DQ crossings about 0.7 ps late a side at tt, and the chained block run, which the model takes its code-0 offset from, uses the same step.
 
 Logic
 -----
@@ -351,18 +351,24 @@ Time step and CPU
    :header-rows: 1
    :widths: 30 35 35
 
-   * - The lane deck at its 2 ps cap put the tt margins 0.78 ps (setup) and 0.61 ps (hold), the eye 2.9 mV and the code-0 offset 0.95 ps away from a 1 ps cap, and 0.96, 0.76 ps, 3.5 mV and 1.13 ps from a 0.5 ps cap.
+   * - The lane deck at its 2 ps cap put the tt margins 0.78 ps (setup) and 0.63 ps (hold), the eye 2.9 mV and the code-0 offset 0.95 ps away from a 1 ps cap, and 0.96, 0.78 ps, 3.5 mV and 1.13 ps from a 0.5 ps cap (``make convergence``).
      - Trapezoidal integration at 2 ps adds about 0.07 ps to every fast CMOS stage. Traced edge by edge against the 1 ps run over the first burst at tt: 0.05 ps at the DQ pad, 0.08 ps at the receiver output, 1.3 ps at the sampler data pins and 2.1 ps at clk_r, so the strobe path's extra stages move the sampling edges against the data.
-     - A 1.2 ps cap, within 0.15 ps and 0.35 mV of the 1 ps cap at tt (make convergence, doc/datasheet.rst).
+     - Steps of 1.19 ps inside each burst and gate_en edge (step pacer below), within 0.10 ps and 0.3 mV of the 1 ps cap at tt and 0.05 ps at ss_hot with doubled wire (doc/datasheet.rst, Time step).
    * - The lane deck at a 1 ps cap stopped at 9.86 ns at tt on "timestep too small" (trouble with vq#branch), with the default and with 0.1 mV and 1 nA Newton tolerances alike.
      - Newton failed at a time point in the idle after the first burst and every smaller step failed too; ngspice 45 with the kit's OSDI model cannot say why.
      - The 1 ps reference carries 1 Tohm from every node to ground (rshunt), which ran to the end; a run with a 0.5 ps suggested step and no shunt also ran, and the two agree within 0.003 ps. The lane deck carries the same shunt.
    * - Truncation-error control on the wires' charge (chgtol 1e-17 or 3e-17, trtol 7 to 50) with a 5 or 20 ps cap left idle nearly free, but the runs with trtol 20 to 50 stopped on "timestep too small" (tt at 15.8 ns with trtol 20, within 1 ns with 40 or 50, also with itl4=50 or gshunt), the 5 ps cap left the hold margin at ss_hot with doubled wire 0.47 ps from the 1 ps cap, and a 2 ps cap with chgtol 3e-17 gained nothing at ss_hot with doubled wire (hold 0.27 ps away) for 19 % more Newton iterations than a 2 ps cap.
      - The kit's OSDI devices report no truncation error, so only the 0.15 fF wire capacitors steer the step, and the burst edges still need about 1 ps steps.
-     - Not taken; the fixed 1.2 ps cap is in the deck.
-   * - The converged lane costs more than the 2 ps one (64,800 Newton iterations against 44,400 at tt), so the lane points stay over 10 CPU minutes and the whole run over 150.
-     - Device evaluation is 91 % of every run and does not shrink with the step; the bursts need about 1,000 points a ns at tt, and the fixed cap spends the same on the idle between them.
-     - Three attempts recorded above (2 ps cap with quiet idle and Newton tolerances, 24 % faster but not converged; truncation-error control with large caps, not robust; a 2 ps cap with truncation-error control, no faster). The saving went elsewhere: the model bench, offset bench, gate, capture and DAC step decks. Listed in signoff/pending with the figures of the whole run.
+     - Not taken. A 1.2 ps cap (64,800 Newton iterations at tt against 49,400 at 2 ps) was the converged deck until the step pacer below.
+   * - A first step pacer, two sources in quadrature at 115 GHz into 1 pF inside the burst and gate_en windows with a 5 ps cap outside, was as accurate as the 1.2 ps cap (tt margins within 0.06 ps of the 1 ps cap) but took 72,800 Newton iterations at tt and 73,500 at ss_hot with doubled wire, more than the cap's 64,800 and 63,300, with 6,466 and 6,994 rejected steps.
+     - The pacer's charge lay above chgtol, so its tolerance followed its own charge over the step, and the step that its truncation error allowed swung with the phase of the two sources; each swing below 0.9 of the last step rejected a point (760 rejected of 2,502 in a bench of the pacer alone).
+     - Three sources 120 degrees apart at 280 GHz into 1 fF: their charge lies below chgtol, so the tolerance is constant and the step is 1.19 ps throughout each window (1 rejected point in the same bench). On the lane: 53,500 Newton iterations at tt and 53,400 at ss_hot with doubled wire (17 and 16 % fewer than the 1.2 ps cap), 23 and 14 rejected steps, margins and code-0 offset within 0.012 ps and the eye within 0.04 mV of the 1.2 ps cap.
+   * - In the whole .ci/run of commit 647aea6 on 8 cores each lane point took 25.6 to 33.5 CPU minutes against the 10-minute aim, and the whole run 396 CPU minutes against 150.
+     - Device evaluation is 91 % of every lane run and does not shrink with the step; the bursts need about 1,000 points a ns at the converged step, and eight runs side by side cost more CPU each than lone runs.
+     - Not met after three attempts: a 2 ps cap with a quiet aggressor between bursts and Newton tolerances of 0.1 mV and 1 nA (44,400 Newton iterations at tt, 24 % less CPU, but not converged); truncation-error control with 5 to 20 ps caps (above: not robust, or 0.47 ps off); the step pacer (above: 53,500 iterations, 17 % fewer than the converged 1.2 ps cap, 8 % more than the 2 ps cap). Elsewhere the model bench now runs only the block simulations its rows use (68.8 CPU minutes against 95.7 in the whole run of commit a7952ab) and the gate and capture decks take a 2 ps cap (1.2 to 2.3 wall minutes a corner against 2.1 to 4.1); the offset and DAC step benches cost what they did (README, CPU time). Listed in signoff/pending (lane-cpu, ci-cpu).
    * - Between bursts the aggressor's predriver toggled on every bit slot with its driver off, and each PWL corner cut the step.
      - The aggressor ran on the DQ bit grid for the whole run.
      - It toggles only inside its driven windows, with the same bits there, and changes level once halfway between them.
+   * - CI's run of commit 4825d8f ended SIGNOFF FAIL with the spec check failed after 5076 s; the part of its output on record shows only the verdict's last lines, not the failed item.
+     - Most likely the logic bench's time-out. Run one bench at a time with ``signoff sim`` here, on a core of its own while other simulations used the rest, the logic bench took 14.8 minutes of wall time against its own 15-minute time-out, its phase sweep's 16 trainings at ss_hot with doubled wire taking 10 of them on the committed sets, so it cannot finish when it shares a core. Capture and gate at ff_hot and ff_cold, the DAC step at ff_cold and the offset bench at ss_hot met every row in the same way.
+     - The logic bench's time-out is 30 minutes (signoff/kouread.toml); its cases are unchanged.

@@ -33,7 +33,7 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a7952ab on 8 cores, unless it names another run. The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole `.ci/run` (pytest, then `signoff run signoff/kouread.toml`) on a clean clone of commit 647aea6 on 8 cores with nothing else running, unless it names another run. That run ended SIGNOFF OPEN: 61 of 72 spec items passed, and the 11 that failed are all on the pending list (ibis x3, flow x6, dqs_duty_mismatch, code0_offset). The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
@@ -43,50 +43,50 @@ Bench lane, on the codes that the RTL found when trained on the model at the sam
 |---|---|---|---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rd_data errors in 128 bits, through the RTL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0, project row |
-| setup margin at the sampler pins (ps) | 26.5 | 22.6 | 24.4 | 25.6 | 28.2 | 14.5 | 24.0 | at least 12.5 at ss |
-| hold margin at the sampler pins (ps) | 24.7 | 20.4 | 19.6 | 25.0 | 23.1 | 12.8 | 14.4 | at least 12.5 at ss |
-| capture chain setup taken off (ps) | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |
-| capture chain hold taken off (ps) | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 |  |
-| eye height at the pad (mV) | 134.8 | 103.6 | 108.0 | 149.8 | 158.0 | 98.1 | 105.7 | at least 60 at ss |
+| setup margin at the sampler pins (ps) | 25.8 | 22.4 | 23.9 | 24.9 | 27.2 | 14.3 | 23.6 | at least 12.5 at ss |
+| hold margin at the sampler pins (ps) | 25.2 | 20.8 | 20.2 | 25.5 | 23.9 | 13.0 | 14.8 | at least 12.5 at ss |
+| capture chain setup taken off (ps) | 1.99 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |
+| capture chain hold taken off (ps) | 1.93 | 6.07 | 4.03 | 1.69 | 0.30 | 10.78 | 6.69 |  |
+| eye height at the pad (mV) | 132.3 | 103.9 | 108.9 | 147.5 | 154.5 | 98.1 | 107.1 | at least 60 at ss |
 | energy (pJ/bit) | 0.090 | 0.075 | 0.062 | 0.140 | 0.109 | 0.077 | 0.064 | at most 0.6 at tt |
-| code-0 offset (ps) | -2.3 | -9.0 | -2.1 | -4.2 | -0.1 | -10.6 | -2.6 | within 5, project row |
-| q setup margin against the FIFO flop (ps) | 42.5 | 50.6 | 41.8 | 42.9 | 35.6 | 61.8 | 51.8 | 0, project row |
-| fw setup margin against the FIFO flop (ps) | 23.3 | 24.9 | 18.9 | 25.9 | 20.9 | 32.8 | 25.5 | 0, project row |
-| close lead over the falling gate_en (ps) | 1564 | 1170 | 1407 | 1581 | 1612 | 1207 | 1211 | at least 0, project row |
-| model margin error, worse side (%) | 3.9 | 5.6 | 18.5 | 3.0 | 9.4 | 32.8 | 25.6 | 20 |
+| code-0 offset (ps) | -3.1 | -9.3 | -2.5 | -4.8 | -0.6 | -10.9 | -3.0 | within 5, project row |
+| q setup margin against the FIFO flop (ps) | 42.4 | 50.6 | 41.7 | 42.8 | 35.5 | 61.7 | 51.7 | 0, project row |
+| fw setup margin against the FIFO flop (ps) | 23.2 | 24.8 | 18.8 | 25.7 | 20.7 | 32.7 | 25.4 | 0, project row |
+| close lead over the falling gate_en (ps) | 1567 | 1172 | 1410 | 1583 | 1616 | 1208 | 1213 | at least 0, project row |
+| model margin error, worse side (%) | 1.8 | 4.1 | 15.1 | 3.0 | 5.9 | 30.7 | 22.5 | 20 |
 | model margins, jitter and noise off, setup (ps) | 25.7 | 24.4 | 23.3 | 26.2 | 27.0 | 17.7 | 23.0 | model |
 | model margins, jitter and noise off, hold (ps) | 26.9 | 21.6 | 23.5 | 25.7 | 25.3 | 17.0 | 18.1 | model |
-| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 31, 0, 44, 13 | 30, 0, 26, 6 | 29, 0, 29, 7 | |
-| lane CPU minutes | 26.2 | 26.0 | 24.5 | 28.6 | 27.9 | 22.4 | 21.7 | |
+| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 31, 0, 44, 13 | 30, 0, 26, 6 | 29, 0, 29, 7 |  |
+| lane CPU minutes | 31.6 | 30.5 | 32.3 | 31.6 | 33.5 | 25.6 | 26.7 |  |
 
-All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.0 ps) and the model's margin differs from the transistors' by 33 and 26 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_hot and ss_cold with doubled wire are the smallest, 12.8 and 14.4 ps, after 10.8 and 6.7 ps of capture-chain hold are taken off.
+All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.3 ps) and the model's margin differs from the transistors' by 31 and 23 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_hot and ss_cold with doubled wire are the smallest, 13.0 and 14.8 ps, after 10.8 and 6.7 ps of capture-chain hold are taken off. These figures come from the deck's converged time step (doc/datasheet.rst, Time step); against the whole run of commit a7952ab (a 2 ps cap, and the aggressor toggling between bursts), the tt margins moved by -0.7 and +0.5 ps and the code-0 offsets by -0.3 to -0.8 ps.
 
 ### Model bench
 
-Bench model: block simulations on the schematic and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep, run at ss_hot and ss_cold; elsewhere the 31-code strobe table and 12-code deskew table give the ranges. The model bench runs every block, and the model's residual skew after strobe training with up to 15 ps injected per DQ, only at tt. The rows marked committed set come from the lane's seven parameter sets in kouread/model/sets/ (block simulations by `make params` on the same circuits), the residual skew there from the model on each set.
+Bench model: block simulations on the schematic and the figures of the model rows. Steps and monotonicity come from the full 128-code strobe sweep and 32-code deskew sweep at a 2 ps cap, run at ss_hot and ss_cold with wire 1 and 2; at tt the 31-code strobe table and 12-code deskew table give the ranges, and at ff_hot and ff_cold the end codes of the strobe line and the deskew. The DAC runs at the wire 1 points only, where its rows are judged. The model bench runs every block, and the model's residual skew after strobe training with up to 15 ps injected per DQ, only at tt. The rows marked committed set come from the lane's seven parameter sets in kouread/model/sets/ (block simulations by `make params` on the same circuits), the residual skew there from the model on each set.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| strobe delay range (ps) | 126.2 | 172.9 | 145.9 | 113.8 | 97.5 | 198.9 | 168.7 | 123.3 | 106.1 | at least 70 at ff |
-| largest strobe step (ps) |  | 1.62 | 1.40 |  |  | 1.87 | 1.56 |  |  | at most 3 at ss |
-| smallest strobe step (ps) |  | 0.56 | 0.60 |  |  | 0.81 | 0.69 |  |  | above 0 at ss |
-| 31-code table against the sweep (ps) |  | -0.84 | -0.60 |  |  | -0.92 | -0.76 |  |  |  |
-| deskew range (ps) | 53.8 | 71.6 | 59.4 | 51.2 | 42.9 | 76.9 | 64.0 | 53.3 | 44.7 | at least 40 at ff |
-| largest deskew step (ps) |  | 2.62 | 2.23 |  |  | 2.81 | 2.38 |  |  | at most 3 at ss |
-| smallest deskew step (ps) |  | 1.63 | 1.62 |  |  | 1.73 | 1.74 |  |  | above 0 at ss |
-| VREF at code 0 (mV) | 59.7 | 56.7 | 56.7 | 62.7 | 62.7 | 56.7 | 56.7 | 62.7 | 62.7 | at most 60 at tt |
-| VREF at code 63 (mV) | 190.3 | 180.8 | 180.8 | 199.8 | 199.8 | 180.8 | 180.8 | 199.8 | 199.8 | at least 190 at tt |
-| smallest VREF step (mV) | 2.072 | 1.958 | 1.969 | 2.162 | 2.176 | 1.958 | 1.969 | 2.162 | 2.176 | above 0 |
-| residual skew, model (ps) | 1.10 |  |  |  |  |  |  |  |  | 2 at tt, stretch |
+| strobe delay range (ps) | 126.2 | 174.0 | 147.5 | 113.8 | 97.5 | 199.8 | 169.8 | 123.3 | 106.1 | at least 70 at ff |
+| largest strobe step (ps) |  | 1.68 | 1.50 |  |  | 1.95 | 1.60 |  |  | at most 3 at ss |
+| smallest strobe step (ps) |  | 0.54 | 0.58 |  |  | 0.84 | 0.70 |  |  | above 0 at ss |
+| 31-code table against the sweep (ps) |  | -0.81 | -0.70 |  |  | -0.89 | -0.82 |  |  |  |
+| deskew range (ps) | 53.8 | 71.3 | 59.2 | 51.2 | 42.9 | 76.6 | 63.8 | 53.3 | 44.6 | at least 40 at ff |
+| largest deskew step (ps) |  | 2.69 | 2.33 |  |  | 2.80 | 2.41 |  |  | at most 3 at ss |
+| smallest deskew step (ps) |  | 1.62 | 1.59 |  |  | 1.69 | 1.69 |  |  | above 0 at ss |
+| VREF at code 0 (mV) | 59.7 | 56.7 | 56.7 | 62.7 | 62.7 |  |  |  |  | at most 60 at tt |
+| VREF at code 63 (mV) | 190.3 | 180.8 | 180.8 | 199.8 | 199.8 |  |  |  |  | at least 190 at tt |
+| smallest VREF step (mV) | 2.072 | 1.958 | 1.969 | 2.162 | 2.176 |  |  |  |  | above 0 |
+| residual skew, model (ps) | 1.11 |  |  |  |  |  |  |  |  | 2 at tt, stretch |
 | committed set difference (%) | 0.000 |  |  |  |  |  |  |  |  | at most 0.1 at tt, project row |
-| capture chain setup (ps), committed set | 1.98 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |  | model from block simulations |
-| capture chain hold (ps), committed set | 1.93 | 6.07 | 4.04 | 1.69 | 0.30 | 10.77 | 6.69 |  |  | model from block simulations |
+| capture chain setup (ps), committed set | 1.99 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |  | model from block simulations |
+| capture chain hold (ps), committed set | 1.93 | 6.07 | 4.03 | 1.69 | 0.30 | 10.78 | 6.69 |  |  | model from block simulations |
 | code-0 offset of the chained run (ps), committed set | -3.6 | -10.0 | -4.2 | -4.7 | -1.3 | -10.6 | -4.6 |  |  | model from block simulations |
-| residual skew, model (ps), committed set | 1.10 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
+| residual skew, model (ps), committed set | 1.11 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
 
 The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,996 ASAP7 cells (1,645 flops) against 8,000.
 
-Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the ss_hot lane run's codes with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case) and doc/plots/channel.png (S21 and FEXT).
+Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run of the whole `.ci/run` of commit 647aea6, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the codes of that run's ss_hot lane with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case) and doc/plots/channel.png (S21 and FEXT).
 
 
 ## Benches
@@ -111,28 +111,27 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | gate delay | `python3 -m kouread.spice benches/gate_delay_tb.sp` | gate_delay steps and range |
 | sampler | `python3 -m kouread.spice benches/sampler_tb.sp` | sampler setup, hold and clock-to-q |
 | replica | `python3 -m kouread.spice benches/replica_tb.sp` | each path driven by its own receiver from pad-level sources and loaded as in the lane; receiver, replica and deskew delays and the code-0 offset |
-| convergence | `make convergence` | the lane deck at tt and at ss_hot with doubled wire at its own settings and at 0.5 (tt), 1 and 2 ps caps, the chained run at tt and the full sweeps at ss_hot likewise; margins, eye, code-0 offset, energy, time points, Newton iterations and CPU against the 1 ps reference (about 6 CPU hours; `python3 -m kouread.convergence table FOLDER` prints a finished study) |
+| convergence | `make convergence` | the lane deck at tt and at ss_hot with doubled wire at its own settings and at 0.5 (tt), 1, 1.2 and 2 ps caps, the chained run at tt and the full sweeps at ss_hot at their own settings and at 0.5, 1 and 2 ps; margins, eye, code-0 offset, energy, time points, Newton iterations and CPU against the 1 ps reference (about 9.5 CPU hours with five to eight runs side by side; `CONVERGENCE_REUSE=--reuse` measures finished lane runs of the same inputs and deck again; `python3 -m kouread.convergence table FOLDER` prints a finished study) |
 | margin scan | `make margin-scan` (ss_hot unless `CORNER` is given) | the lane at the trained codes, then the strobe code moved by each printed margin and one step beyond; where bit errors begin |
 | skew bytes | `make skew-bytes` | 24 bytes with per-DQ skew within 15 ps and offset within 12 mV trained through the logic's sequence on the model at the lane's seven points; bytes trained and residual skew (3.4 to 4.4 CPU minutes a point, seven side by side) |
 | crossed corners | `make crossed` | each block's shortest bench at slow process and 0.735 V cold and hot, and fast process at 0.665 V hot, with R and C at the opposite spread |
 
 ### CPU time
 
-CPU minutes of each bench in the whole run of `signoff run signoff/kouread.toml` on a clean clone of commit a7952ab, with nothing else on the machine: 52.6 minutes of wall time and 385 CPU minutes on 8 cores (pytest first, 2.1 minutes).
+CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 647aea6, with nothing else on the machine but a few seconds of model look-ups: 62.6 minutes of wall time and 396 CPU minutes (user and system, `/usr/bin/time -v`) on 8 cores, pytest first (1024 tests, 3.6 minutes). signoff ran up to eight simulations side by side. The lane, model and offset benches print their own CPU minutes; the gate, capture and DAC step benches are one ngspice thread each, timed here by their files, so their figures are wall minutes.
 
-| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 |
-|---|---|---|---|---|---|---|---|---|---|
-| lane: deck | 25.5 | 25.5 | 23.8 | 27.9 | 27.2 | 21.7 | 21.0 |  |  |
-| lane: whole bench | 26.2 | 26.0 | 24.5 | 28.6 | 27.9 | 22.4 | 21.7 |  |  |
-| model | 15.2 | 16.0 | 16.8 | 5.1 | 5.5 | 14.5 | 13.5 | 4.1 | 5.0 |
-| offset | 10.6 | 8.8 | 9.3 | 9.7 | 9.8 | | | | |
-| dac_step (wall minutes, one thread) | | 6.8 | 7.5 | | 7.7 | | | | |
-| gate (wall minutes, one thread) | 2.5 | 2.6 | 2.5 | 2.1 | 2.3 | | | | |
-| capture (wall minutes, one thread) | 3.4 | 3.3 | 3.3 | 3.5 | 4.1 | | | | |
-| logic (no corner) | 8.4 | | | | | | | | |
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | sum |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lane: deck | 30.6 | 29.5 | 31.1 | 30.5 | 32.2 | 24.4 | 25.5 |  |  | 203.8 |
+| lane: whole bench | 31.6 | 30.5 | 32.3 | 31.6 | 33.5 | 25.6 | 26.7 |  |  | 211.7 |
+| model | 17.9 | 11.8 | 14.5 | 1.2 | 1.2 | 9.6 | 10.4 | 1.1 | 1.0 | 68.8 |
+| offset | 8.9 | 9.4 | 10.2 | 10.2 | 9.7 | | | | | 48.4 |
+| dac_step (wall minutes, one thread) | | 8.5 | 8.7 | | 9.2 | | | | | 26.4 |
+| gate (wall minutes, one thread) | 1.9 | 2.0 | 1.5 | 1.2 | 1.4 | | | | | 8.0 |
+| capture (wall minutes, one thread) | 2.3 | 2.0 | 1.8 | 1.8 | 1.9 | | | | | 9.8 |
+| logic (no corner) | 13.5 | | | | | | | | | 13.5 |
 
-The lane and offset benches read the committed parameter sets instead of repeating the block simulations (11 to 16 CPU minutes a corner before). The model bench runs every block and the model only at tt, and the strobe and deskew tables and the DAC alone elsewhere, with the full sweeps at the slow corners. The lane deck is about 2,300 BSIM-CMG devices for 28.5 ns at a 2 ps maximum step, which sets its time points throughout (about 560 a ns); the tt deck of commit 81c56fc rerun outside sign-off at a 3 and a 4 ps step had 30 and 43 % fewer points but margins 1 to 2 ps away; each deck took 21 to 28 CPU minutes in this run, with eight runs sharing the machine, and 16.4 at tt in a lane run of commit 930204b outside sign-off with fewer. On CI the whole .ci/run of commit 81c56fc took 42.3 minutes (2538 s), and on a clean clone here that of commit 240b104 took 41.2 minutes (305 CPU minutes, the same figures as the a7952ab run), under the 45-minute limit and over the 30-minute aim, which is listed in signoff/pending.
-
+The lane points take 25.6 to 33.5 CPU minutes each against the 10-minute aim, and the whole run 396 CPU minutes against 150, so both are listed in signoff/pending (lane-cpu, ci-cpu), as is the wall time against the 30-minute aim (ci-time). The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). Runs sharing the machine cost more CPU than a lone run: the two wire 2 lane points, which ran alone for their last part, took 25.6 and 26.7 CPU minutes, and the same tt deck took 30.3 CPU minutes with four other runs beside it. The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
 
 ## Layout of the repository
 

@@ -1,6 +1,7 @@
 Read lane: DRAM model, channel, pads, one DQ slice and the whole strobe path
 
-* Stimulus, codes and FIFO pin loads, written beside this deck by python3 -m kouread.bench lane
+* Stimulus, codes and FIFO pin loads, written beside this deck by python3 -m kouread.bench lane, and
+* lane_pace.sp, the step pacer's windows (below).
 * lane_stimulus.sp sets lane_stop, the end of the run.
 .include lane_stimulus.sp
 .include lane_codes.sp

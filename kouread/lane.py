@@ -48,7 +48,8 @@ RESET_RELEASE = 2e-9
 
 # Windows of the step pacer (benches/lane.sp): every burst from before its preamble to its last
 # word strobe as the model times it, the power-up, the phy_rst release and each gate_en edge with
-# what follows it. Outside them nothing switches but the gate's delay line, and the deck's cap applies.
+# what follows it. Outside them only the gate's delay line, the gate_req driver and the aggressor's
+# predriver (its driver off) switch, and the deck's cap applies.
 PACE_LEAD = 200e-12
 PACE_TAIL = 200e-12
 PACE_POWER_UP = 400e-12

@@ -23,7 +23,7 @@ You need the tools of this machine image (ngspice 45, Icarus Verilog, Yosys, the
 
 After a change to a cell, a block deck or kouread/blocks.py, run `make -j7 params` before the lane: it writes the seven committed parameter sets again, and `make params-check` tells whether they are current.
 
-`make lane` prints the path of the plain deck it runs (benches/lane.sp, with its stimulus and code files written beside it in the run folder), so you can open and rerun the lane in ngspice. CI runs `.ci/run`, which checks the tools and calls `make test`.
+`make lane` prints the path of the plain deck it runs (benches/lane.sp, with its stimulus, code and step-pacer window files written beside it in the run folder), so you can open and rerun the lane in ngspice. CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Codes
 

@@ -731,7 +731,7 @@ Most misses end clipped in the final VREF search; six at ss_hot with doubled wir
 DAC step
 --------
 
-The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. The deck takes a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot) and Newton tolerances of 0.1 mV and 1 nA. In the whole ``.ci/run`` of commit 647aea6 (bench dac_step) it settles in 15.9 ns at ss_hot, 13.8 ns at ss_cold and 6.2 ns at ff_cold, all on the full-scale step, with 0.4 to 1.2 mV of kickback ripple; earlier runs of the deck at tt and ff_hot, before the Newton tolerances, gave 9.9 and 7.1 ns. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
+The DAC step bench (benches/dac_step_tb.sp, signoff bench dac_step) steps the VREF code 31 to 32 and back and 0 to 63 and back, 40 ns a code, with the DQ receiver on vref and PRBS7 at the pad through the channel. It reports the time from the code edge at the logic to vref staying within half a step of its final level. The deck takes a 4 ps maximum step (2 ps moves the figure by under 0.3 % at ss_hot) and Newton tolerances of 0.1 mV and 1 nA. In the whole ``.ci/run`` of commit 647aea6 (bench dac_step) it settles in 15.9 ns at ss_hot, 13.8 ns at ss_cold and 6.2 ns at ff_cold, all on the full-scale step, with 0.4 to 1.2 mV of kickback ripple; at tt and ff_hot, where the row is not judged, runs of the deck outside sign-off before those tolerances gave 9.9 and 7.1 ns; their commit is not recorded. The row holds 20 ns at ss_hot, ss_cold and ff_cold.
 
 Crossed corners
 ---------------

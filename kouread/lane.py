@@ -42,8 +42,8 @@ MAX_PATH = 1.0e-9
 FREEZE_TAIL = 1.0e-9
 
 # The run starts from zero with phy_rst high and releases it on this clk edge, once the supplies
-# and bias have settled. The lane is static while phy_rst holds, yet every ns of it costs about
-# half a CPU minute at the 2 ps step, so the rest of the bring-up width is not simulated.
+# and bias have settled. The lane is static while phy_rst holds, yet every ns of it costs time
+# points, so the rest of the bring-up width is not simulated.
 RESET_RELEASE = 2e-9
 
 # Windows of the step pacer (benches/lane.sp): every burst from before its preamble to its last

@@ -131,7 +131,7 @@ CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 647a
 | capture (wall minutes, one thread) | 2.3 | 2.0 | 1.8 | 1.8 | 1.9 | | | | | 9.8 |
 | logic (no corner) | 13.5 | | | | | | | | | 13.5 |
 
-The lane points take 25.6 to 33.5 CPU minutes each against the 10-minute aim, and the whole run 396 CPU minutes against 150, so both are listed in signoff/pending (lane-cpu, ci-cpu), as is the wall time against the 30-minute aim (ci-time). The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The CPU of a run depends on what shares the machine: the same tt deck took 30.3 CPU minutes with four other runs beside it, and the seven lane points took 28.5 to 30.4 CPU minutes each in the next whole `.ci/run` (commit aed7557, docs and comments changed; 63.7 minutes and 384 CPU minutes in all, the same figures and the same 11 pending items failing). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
+The lane points take 25.6 to 33.5 CPU minutes each against the 10-minute aim, and the whole run 396 CPU minutes (384 user plus sys in the later clean-clone run of commit aed7557) against 150, and so also over the 220 that a 2-core machine can run inside CI's 120 minutes, so both are listed in signoff/pending (lane-cpu, ci-cpu), as is the wall time against the 30-minute aim (ci-time). The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The CPU of a run depends on what shares the machine: the same tt deck took 30.3 CPU minutes with four other runs beside it, and the seven lane points took 28.5 to 30.4 CPU minutes each in the next whole `.ci/run` (commit aed7557, docs and comments changed; 63.7 minutes and 384 CPU minutes in all, the same figures and the same 11 pending items failing). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
 
 ## Layout of the repository
 

@@ -99,6 +99,17 @@ synth: $(STAMP) $(RTL_SOURCES) $(RTL_SYNTH)
 reset-test: $(STAMP) $(RTL_SOURCES) benches/reset_tb.sv
 	$(PYTHON) -m kouread.logic.reset_test
 
+# the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/read_logic.sdc) into
+# build/flow, and the figures of the flow rows from its reports; flow-plot draws the routed
+# layout of the last run into doc/plots with KLayout
+.PHONY: flow flow-plot
+flow: $(STAMP)
+	$(PYTHON) -m kouread.flow
+
+FLOW_RESULTS := build/flow/results/asap7/kouread/base
+flow-plot:
+	$(PYTHON_EXE) kouread/layout_plot.py $(FLOW_RESULTS)/6_final.gds $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/logic_routed.png --size 640
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 

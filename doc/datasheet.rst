@@ -1132,6 +1132,100 @@ The locked corners pair slow transistors with low supplies and high R and C, and
 
 Every gate and capture row, the strobe and deskew tables, the capture chain and the DAC step hold at the three crossings. The receiver does not: its duty error on DQS (+1.4, +3.2 and -2.5 ps) and its added jitter at ss_hot_hv and ff_hot_lv (9.2 and 14.3 ps) exceed its block budgets, and its DC hysteresis reaches 39 mV at ss_hot_hv, because its load resistors and 8:3 output trim were balanced where the resistor spread moves with the process. The same cause moves the chained code-0 offset to -15.0 ps at ss_hot_hv. The gate's open pulse is 33 ps at the slow crossings and 74 ps at ff_hot_lv, outside its 40 to 60 ps window, because its width comes from a resistor charging MOS gate capacitance; every gate row still passes. The DAC's .dc code sweep finds no operating point above code 10 at ss_cold_hv, while the transient DAC step bench settles there in 7.7 ns. Each miss is listed in signoff/pending (crossed-rx, crossed-code0, crossed-open-pulse, crossed-dac-dc).
 
+Logic through the stock flow
+----------------------------
+
+Bench flow (``python3 -m kouread.flow``, ``make flow``) runs the kit's stock OpenROAD flow in $FLOW_HOME on read_logic (flow/config.mk): synthesis by the flow's own Yosys script at the slow corner with its area ABC script, 40 % core utilisation, the clock tree, a timing repair after the tree with the SDC read again (flow/post_cts.tcl), global and detailed routing, extraction, and the worst setup and hold slack at each corner with the slow and fast Liberty of the kit loaded (flow/corner_slack.tcl, in the flow's final step). The clock gates of the FIFO entries and the burst and sweep registers are the kit's integrated clock gate ICGx1_ASAP7_75t_R in the flow (flow/clock_gate_asap7.sv) and a latch and an AND in simulation (rtl/clock_gate.sv). The figures are read from the flow's own reports; a missing report or an unparsed line fails the bench.
+
+The constraints (flow/read_logic.sdc, in ps) name where each number comes from:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Constraint
+     - Value
+     - Source
+   * - clk
+     - 2000 ps
+     - the controller clock, 500 MHz
+   * - wstb
+     - 500 ps, high 245.4 ps
+     - one word of 8 bits at 16 Gb/s; the least high time over the capture bench's five corners (245.4 to 248.6 ps), whole run of commit aed7557
+   * - q[*] input delay, max and min
+     - 466.9 and 381.2 ps from wstb
+     - the lane's least q setup margin at wstb, 35.5 ps (ff_cold), and hold margin, 387.4 ps (ss_hot, doubled wire), against the FIFO flop's Liberty, with the flop's least setup (-2.4 ps) and hold (-6.2 ps) added back; same run
+   * - fw input delay, max and min
+     - 483.6 and 417.6 ps from wstb
+     - the lane's least fw margins, 18.8 ps (ss_cold) and 423.8 ps (ss_hot, doubled wire), the same way
+   * - Gray pointer into the first synchroniser stage
+     - at most 500 ps, no hold
+     - one word strobe period, so that a clk edge sees at most one pointer bit in motion
+   * - FIFO entries into clk registers
+     - at most 4000 ps, no hold
+     - an entry is read no earlier than two clk edges after its pointer reached the synchroniser
+   * - rst_n
+     - at most 2000 ps, no hold
+     - asynchronous; released into clk by its own synchroniser and on the write side while the strobe is idle
+   * - controller inputs and outputs (rd_cmd, register port, rd_data, rd_valid, training results)
+     - 600 ps each way, from the mean clk arrival at the registers
+     - 30 % of the period to the controller's clock-to-output or setup and wire; the register read flows from reg_addr to reg_rdata in one cycle and keeps 800 ps
+   * - codes (VREF, deskew, strobe, gate_delay)
+     - 15.9 ns output delay over 10 cycles
+     - the settle count at reset (10 clk cycles) less the DAC's full-scale settling at ss_hot (DAC step bench, whole run of commit 647aea6); the delay lines settle within 2.7 code-0 delays, under 1 ns
+   * - gate_req, phy_rst, odt_en
+     - within their cycle
+     - gate training finds the gate_delay code for whatever fixed delay gate_req has; phy_rst and odt_en change only while reads are stopped
+   * - derate
+     - 0.95 early, 1.05 late
+     - on every cell and net delay
+
+Results of the flow run of the present tree (``python3 -m kouread.flow --cores 4`` here, alone on the machine; routed and extracted layout):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - cells of the flow's own synthesis
+     - 11,048
+     - 10,000 (architecture, project row logic_cells; pending)
+   * - routing and DRC violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack, slow corner (ns)
+     - 0.107
+     - at least 0
+   * - worst hold slack, slow corner (ns)
+     - 0.033
+     - at least 0
+   * - worst setup slack, fast corner (ns)
+     - 0.071
+     - at least 0
+   * - worst hold slack, fast corner (ns)
+     - 0.012
+     - at least 0
+   * - derate (%)
+     - 5.0
+     - at least 5
+   * - die
+     - 65 x 65 um
+     -
+   * - CPU minutes (the flow's own logs, user and system)
+     - 121.9
+     -
+
+The slow corner's worst setup path is the FIFO entry's clock gate enable, 106.6 ps of slack, and the fast corner's worst hold path a register setting's load, 11.8 ps. The stock flow's synthesis gives 11,048 cells against the architecture's 10,000 (``make synth``, with the project's own ABC script, gives 8,031): 800 of them are buffers (BUFx2) that the flow's synthesis inserts (its area ABC script ends in a buffering pass; the project's own script has none), and every one of the 542 resettable registers is the kit's only resettable flop, whose output is inverted. The run took 121.9 CPU minutes and 36.4 minutes of wall time on 4 threads, 104.4 of them in detailed routing (three passes of 31, 38 and 19 CPU minutes over the whole die, then 7 minutes to reach 0 violations) and 10.1 in global routing, most of both in pin access; the architecture planned 25 CPU minutes for this bench and the IBIS bench together (signoff/pending, flow-cpu).
+
+doc/plots/logic_routed.png shows the routed layers M2 to M7 of that run (``make flow-plot``, KLayout through $PYTHON_EXE: M2 blue, M3 red, M4 green, M5 orange, M6 violet, M7 black; the power grid is the wide M5 and M6 straps).
+
+Two planted faults guard the logic and the constraints ([[fault]] in signoff/kouread.toml, patches in tests/cases/):
+
+- prbs_seven_zeros: prbs_check without its seven-zero rule. Its test is the logic bench on the case s3_stuck_in_prbs_check_counted (``python3 -m kouread.logic.bench --case s3_stuck_in_prbs_check_counted --strict``): the stuck DQ predicts itself and is never counted, so the case fails; on the clean tree it passes (both run here).
+- gray_bound_in_ns: the Gray pointer's bound written as 0.5, in ns, in the ps SDC. Its test is the stock flow through the clock tree and its timing repair (``python3 -m kouread.flow --through cts --strict``, 5.7 CPU minutes), which reads the slack at each corner from the same report script: -0.142 ns at the slow corner and -0.064 ns at the fast corner with the patch, 0.107 and 0.092 ns without it (both run here). It is not aimed at the flow rows, since a second whole flow would cost another 122 CPU minutes (signoff/pending, fault-flow-rows).
+
 Blocks
 ------
 

@@ -278,6 +278,18 @@ Logic
    * - At ss_hot with wire 1 the round-trip phase sweep, with the bench's per-DQ skew and offset, trained at 9 of 16 phases, the others stopping with the VREF clipped cause.
      - At the outer search points each DQ's VREF passes had gaps, and stray passes near code 0 or 63 came and went with the PRBS7 data of each trial, while the search took the first and last pass.
      - The second VREF search keeps, for each DQ, only the run of passes that holds its own current code. The first search keeps the first and last pass, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a kept run would sit far from mid-swing. All 16 phases train.
+   * - In the kit's stock OpenROAD flow, after the clock tree, eight of the FIFO entries' clock gates missed their gating check by up to 30.5 ps at the slow corner (flow/read_logic.sdc, post_cts.tcl's repair could not mend it).
+     - gated_reg's latch and AND were two cells on two branches of the tree: the latches took wstb 212 ps after the port and the ANDs 57 ps, so a latch still open passed a new enable into a clock that was already high at its AND, a glitch on the gated clock and not only a failed check.
+     - The flow maps the gate onto the kit's integrated clock gate ICGx1_ASAP7_75t_R (flow/clock_gate_asap7.sv), whose latch and AND share one CLK pin; rtl/clock_gate.sv keeps the latch and AND as the gate's function for simulation and `make synth`.
+   * - With the integrated gate, its enable met setup at the slow corner by 2.4 ps after the tree.
+     - Each entry's enable was decoded from wr_bin through the half adders that synthesis shared with the pointer's increment, 280 ps after wr_bin's clock at the slow corner, against the gate's 72 ps setup.
+     - A one-hot copy of the write pointer (wr_slot in rtl/rd_fifo.sv) drives each enable straight from a flop: 107 ps of slack there after the tree.
+   * - reg_rdata missed setup by up to 28.6 ps at the slow corner after the tree.
+     - The controller-side delays counted from the clk port, so the flow took 0 ps of input delay as arriving before the 170 to 250 ps of tree latency and put hold buffers on reg_addr, inside the register read, which flows from reg_addr to reg_rdata in one cycle; 40 % of the period on each side left that path 400 ps.
+     - The controller-side delays count from the mean arrival of clk at the registers (the controller's clock is balanced with the block's), and the controller takes 30 % of the period each way, which leaves the register read 800 ps.
+   * - The stock flow's detailed router took 30 CPU minutes for its first pass alone at half utilisation (3,132 violations left, 2 threads), and again 27 minutes at 30 % (2,447 left); the whole flow took 121.9 CPU minutes at 40 %, 104.4 of them in detailed routing.
+     - Not congestion (15 to 18 % of the tracks used after global routing): the kit's first pass leaves about one violation for every four cells, as on the flow's own 291-cell example design here (63 violations, 18 CPU seconds), and the next two passes reroute the whole die; pin access takes another 6 to 7 CPU minutes in each of global and detailed routing.
+     - None in the flow: 40 % utilisation, 4 threads. The constraint fault's test stops after the clock tree (5.7 CPU minutes) instead of a second whole flow; the CPU is listed in signoff/pending (flow-cpu).
 
 Corners, doubled wire and mismatch
 ----------------------------------

@@ -1,4 +1,4 @@
-// Register behind a latch-based clock gate
+// Register behind a clock gate
 
 module gated_reg #(
     parameter int WIDTH = 8
@@ -10,15 +10,13 @@ module gated_reg #(
     output logic [WIDTH-1:0] q
 );
 
-    logic enable_held;
     logic gated;
 
-    // Hold the enable while the clock is high so that the gated clock has
-    // no glitch. The flow must time the AND as a clock gate.
-    always_latch
-        if (!clk) enable_held = enable;
-
-    assign gated = clk & enable_held;
+    clock_gate u_gate (
+        .clk    (clk),
+        .enable (enable),
+        .gated  (gated)
+    );
 
     always_ff @(posedge gated or negedge rst_n)
         if (!rst_n) q <= '0;

@@ -15,6 +15,7 @@ module rd_fifo (
 
     wire  [519:0] entries;
     logic [3:0]  wr_bin;
+    logic [7:0]  wr_slot;
     logic [3:0]  wr_gray;
     logic [3:0]  wr_gray_meta;
     logic [3:0]  wr_gray_sync;
@@ -30,12 +31,17 @@ module rd_fifo (
 
     // Write side. The strobe has no edges between bursts, so its pointer
     // resets asynchronously and is released while the strobe is idle.
+    // wr_slot is wr_bin[2:0] one-hot: each entry's clock gate takes its
+    // enable straight from a flop, one clock-to-output after the strobe,
+    // with no decoder between.
     always_ff @(posedge wstb or negedge wstb_rst_n)
         if (!wstb_rst_n) begin
             wr_bin  <= '0;
+            wr_slot <= 8'd1;
             wr_gray <= '0;
         end else begin
             wr_bin  <= wr_bin + 4'd1;
+            wr_slot <= {wr_slot[6:0], wr_slot[7]};
             wr_gray <= (wr_bin + 4'd1) ^ ((wr_bin + 4'd1) >> 1);
         end
 
@@ -44,7 +50,7 @@ module rd_fifo (
         logic        selected;
         logic [64:0] held;
 
-        assign selected = wr_bin[2:0] == slot;
+        assign selected = wr_slot[slot];
 
         gated_reg #(.WIDTH(65)) u_entry (
             .clk    (wstb),

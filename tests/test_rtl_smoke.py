@@ -66,6 +66,6 @@ def test_prbs_checker(tmp_path):
 def test_sweep_track(tmp_path):
     runner = get_runner("icarus")
     print(f"building sweep_track in {tmp_path}")
-    runner.build(sources=[ROOT / "rtl" / "gated_reg.sv", ROOT / "rtl" / "sweep_track.sv"],
+    runner.build(sources=[ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "gated_reg.sv", ROOT / "rtl" / "sweep_track.sv"],
                  hdl_toplevel="sweep_track", build_dir=tmp_path, timescale=("1ps", "1ps"), always=True)
     run_case(runner, tmp_path, "sweep_track", "sweep_track_runs")

@@ -123,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--plot", help="draw the training plot of the tt run into this PNG")
     parser.add_argument("--tt", help="tt parameter file instead of the committed set")
     parser.add_argument("--ss", help="ss_hot wire 2 parameter file instead of the committed set")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 when a case fails (a test of the cases named); the bench itself only prints")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -240,7 +242,9 @@ def main(argv=None):
         print(f"logic bench: cannot run every case without the parameter files of {', '.join(unusable)}")
         return 2
     crashed = [name for name in selected if verdicts.get(name) == "crash" or results.get(name) is None]
-    return 1 if crashed else 0
+    if crashed:
+        return 1
+    return 1 if args.strict and failures else 0
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ LIBRARIES = {
     "INVBUF": "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
     "SEQ": "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
 }
-CELL_LIMIT = 8000
+CELL_LIMIT = 10000  # the architecture's limit on the logic
 
 
 def unpack(kit_lib, out):

@@ -14,7 +14,7 @@ The design's distinguishing feature is a matched front end. The same receiver ce
 
 ## Getting started
 
-You need the tools of this machine image (ngspice 45, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and GNU make) and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list. Two commands do all the set-up on a fresh machine:
+You need the tools of this machine image (ngspice 45, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME`, KLayout's Python module under `$PYTHON_EXE` for the layout plot, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and GNU make) and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failure is on the pending list. Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
@@ -84,9 +84,13 @@ Bench model: block simulations on the schematic and the figures of the model row
 | code-0 offset of the chained run (ps), committed set | -3.6 | -10.0 | -4.2 | -4.7 | -1.3 | -10.6 | -4.6 |  |  | model from block simulations |
 | residual skew, model (ps), committed set | 1.11 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
 
-The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` maps the logic to 7,996 ASAP7 cells (1,645 flops) against 8,000.
+The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth`, with the project's own area script, maps the logic to 8,031 ASAP7 cells against the architecture's 10,000.
 
-Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run of the whole `.ci/run` of commit 647aea6, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the codes of that run's ss_hot lane with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case) and doc/plots/channel.png (S21 and FEXT).
+### Logic through the stock flow
+
+Bench flow runs the kit's stock OpenROAD flow on the logic (flow/config.mk, constraints in flow/read_logic.sdc with the source of every number; doc/datasheet.rst, Logic through the stock flow). In the flow run of the present tree here (`python3 -m kouread.flow --cores 4`, alone on the machine; routed and extracted layout): 0 routing violations; worst setup and hold slack 0.107 and 0.033 ns at the slow corner and 0.071 and 0.012 ns at the fast corner, with 5 % early and late derates; 11,048 cells from the flow's own synthesis against the architecture's 10,000 (project row logic_cells, pending); 121.9 CPU minutes, 104.4 of them in detailed routing (pending, flow-cpu). Two planted faults guard the logic and the constraints: prbs_check without its seven-zero rule fails the logic bench's case s3_stuck_in_prbs_check_counted, and the Gray pointer's bound written in ns in the ps SDC gives -0.142 ns of setup slack at the slow corner after the clock tree (its test stops there, 5.7 CPU minutes, rather than repeat the whole flow; pending, fault-flow-rows).
+
+Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run of the whole `.ci/run` of commit 647aea6, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the codes of that run's ss_hot lane with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case), doc/plots/channel.png (S21 and FEXT) and doc/plots/logic_routed.png (the routed logic of the flow run above, `make flow-plot`).
 
 
 ## Benches
@@ -99,7 +103,9 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | gate | signoff bench `gate` | strobe edges passed per burst, no reopening after close, clear on the falling gate_en |
 | capture | `make capture`, signoff bench `capture` | samplers, divider and demux over three bursts with the FIFO and demux loads, divider cycles, close pulses, word handover, fw, freeze |
 | dac_step | signoff bench `dac_step` | VREF DAC codes stepped (31 to 32 and back, full scale both ways) with the receiver on vref and PRBS7 at the pad through the channel; settling to half a step and kickback ripple |
-| synthesis | `make synth` | the logic mapped onto the ASAP7 cells, cell count |
+| flow | `make flow`, signoff bench `flow` | the logic through the kit's stock OpenROAD flow at the slow and fast corners with 5 % derates: routing violations, worst setup and hold slack at each corner, derate and cell count from the flow's reports (`python3 -m kouread.flow --through cts` stops after the clock tree and prints the slack there) |
+| layout plot | `make flow-plot` | the routed layers of the last flow run into doc/plots/logic_routed.png, by KLayout |
+| synthesis | `make synth` | the logic mapped onto the ASAP7 cells by the project's own script, cell count |
 | bathtub | `python3 -m kouread.lane_bathtub FOLDER PNG` | the model's timing bathtub at a lane run's codes, with its transistor margins marked |
 | channel | `python3 -m kouread.channel --plot` | S21, FEXT and pulse response against an FFT of S21 |
 | driver level | `python3 -m kouread.spice benches/far_pad_dc.sp --corner tt` | DRAM driver high level at the far pad through channel, pads and ODT |
@@ -140,13 +146,14 @@ The lane points take 25.6 to 33.5 CPU minutes each against the 10-minute aim, an
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | benches/ | plain ngspice decks |
 | rtl/ | the read logic in SystemVerilog, one module a file, and its synthesis script |
+| flow/ | the stock OpenROAD flow's design configuration, the SDC, the kit's clock gate for the flow and the flow's two hook scripts |
 | kouread/ | lane and model benches, block simulations, measurements, stimulus and channel scripts |
 | kouread/model/ | the link model (kouread/model/README.md) |
 | kouread/logic/ | the cocotb bench of the logic, the training used by the lane, synthesis and reset test runners |
 | sizing/ | gm/ID and delay tables that fixed the device sizes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
-| tests/ | pytest tests; tests/cases holds inputs the project writes |
+| tests/ | pytest tests; tests/cases holds inputs the project writes, the planted faults' patches among them |
 
 ## Packages
 

@@ -1172,7 +1172,7 @@ The constraints (flow/read_logic.sdc, in ps) name where each number comes from:
      - 30 % of the period to the controller's clock-to-output or setup and wire; the register read flows from reg_addr to reg_rdata in one cycle and keeps 800 ps
    * - codes (VREF, deskew, strobe, gate_delay)
      - 15.9 ns output delay over 10 cycles
-     - the settle count at reset (10 clk cycles) less the DAC's full-scale settling at ss_hot (DAC step bench, whole run of commit 647aea6); the delay lines settle within 2.7 code-0 delays, under 1 ns
+     - the settle count at reset (10 clk cycles) less the DAC's full-scale settling at ss_hot (DAC step bench, whole run of commit aed7557); the delay lines settle within 2.7 code-0 delays, under 1 ns
    * - gate_req, phy_rst, odt_en
      - within their cycle
      - gate training finds the gate_delay code for whatever fixed delay gate_req has; phy_rst and odt_en change only while reads are stopped
@@ -1180,7 +1180,7 @@ The constraints (flow/read_logic.sdc, in ps) name where each number comes from:
      - 0.95 early, 1.05 late
      - on every cell and net delay
 
-Results of the flow run of the present tree (``python3 -m kouread.flow --cores 4`` here, alone on the machine; routed and extracted layout):
+Results of bench flow (``python3 -m kouread.flow --cores 4``) in the whole ``.ci/run`` of commit 01ec713, on the routed and extracted layout; a run of the same tree alone on the machine gave the same figures, and its logs give the CPU of each step:
 
 .. list-table::
    :header-rows: 1
@@ -1213,18 +1213,18 @@ Results of the flow run of the present tree (``python3 -m kouread.flow --cores 4
    * - die
      - 65 x 65 um
      -
-   * - CPU minutes (the flow's own logs, user and system)
-     - 121.9
+   * - CPU minutes (user and system; alone on the machine, from the flow's own logs)
+     - 117.1 (121.9)
      -
 
-The slow corner's worst setup path is the FIFO entry's clock gate enable, 106.6 ps of slack, and the fast corner's worst hold path a register setting's load, 11.8 ps. The stock flow's synthesis gives 11,048 cells against the architecture's 10,000 (``make synth``, with the project's own ABC script, gives 8,031): 800 of them are buffers (BUFx2) that the flow's synthesis inserts (its area ABC script ends in a buffering pass; the project's own script has none), and every one of the 542 resettable registers is the kit's only resettable flop, whose output is inverted. The run took 121.9 CPU minutes and 36.4 minutes of wall time on 4 threads, 104.4 of them in detailed routing (three passes of 31, 38 and 19 CPU minutes over the whole die, then 7 minutes to reach 0 violations) and 10.1 in global routing, most of both in pin access; the architecture planned 25 CPU minutes for this bench and the IBIS bench together (signoff/pending, flow-cpu).
+The slow corner's worst setup path is the FIFO entry's clock gate enable, 106.6 ps of slack, and the fast corner's worst hold path a register setting's load, 11.8 ps. The stock flow's synthesis gives 11,048 cells against the architecture's 10,000 (``make synth``, with the project's own ABC script, gives 8,031): 800 of them are buffers (BUFx2) that the flow's synthesis inserts (its area ABC script ends in a buffering pass; the project's own script has none), and every one of the 542 resettable registers is the kit's only resettable flop, whose output is inverted. The run alone on the machine took 121.9 CPU minutes and 36.4 minutes of wall time on 4 threads (117.1 and 37.3 in the whole run), 104.4 of them in detailed routing (pin access, then three passes of 31, 38 and 19 CPU minutes over the whole die, then 7 minutes to reach 0 violations) and 10.1 in global routing, most of that in pin access; the architecture planned 25 CPU minutes for this bench and the IBIS bench together (signoff/pending, flow-cpu).
 
-doc/plots/logic_routed.png shows the routed layers M2 to M7 of that run (``make flow-plot``, KLayout through $PYTHON_EXE: M2 blue, M3 red, M4 green, M5 orange, M6 violet, M7 black; the power grid is the wide M5 and M6 straps).
+doc/plots/logic_routed.png shows the routed layers M2 to M7 of the run alone on the machine (``make flow-plot``, KLayout through $PYTHON_EXE: M2 blue, M3 red, M4 green, M5 orange, M6 violet, M7 black; the power grid is the wide M5 and M6 straps).
 
 Two planted faults guard the logic and the constraints ([[fault]] in signoff/kouread.toml, patches in tests/cases/):
 
-- prbs_seven_zeros: prbs_check without its seven-zero rule. Its test is the logic bench on the case s3_stuck_in_prbs_check_counted (``python3 -m kouread.logic.bench --case s3_stuck_in_prbs_check_counted --strict``): the stuck DQ predicts itself and is never counted, so the case fails; on the clean tree it passes (both run here).
-- gray_bound_in_ns: the Gray pointer's bound written as 0.5, in ns, in the ps SDC. Its test is the stock flow through the clock tree and its timing repair (``python3 -m kouread.flow --through cts --strict``, 5.7 CPU minutes), which reads the slack at each corner from the same report script: -0.142 ns at the slow corner and -0.064 ns at the fast corner with the patch, 0.107 and 0.092 ns without it (both run here). It is not aimed at the flow rows, since a second whole flow would cost another 122 CPU minutes (signoff/pending, fault-flow-rows).
+- prbs_seven_zeros: prbs_check without its seven-zero rule. Its test is the logic bench on the case s3_stuck_in_prbs_check_counted (``python3 -m kouread.logic.bench --case s3_stuck_in_prbs_check_counted --strict``): the stuck DQ predicts itself and is never counted, so the case fails; on the clean copy it passes (the fault check of that run).
+- gray_bound_in_ns: the Gray pointer's bound written as 0.5, in ns, in the ps SDC. Its test is the stock flow through the clock tree and its timing repair (``python3 -m kouread.flow --through cts --strict``), which reads the slack at each corner from the same report script: -0.142 ns at the slow corner and -0.064 ns at the fast corner with the patch (8.0 CPU minutes), 0.107 and 0.092 ns without it (5.9 CPU minutes), in the fault check of that run. It is not aimed at the flow rows, since a second whole flow would cost another 122 CPU minutes (signoff/pending, fault-flow-rows).
 
 Blocks
 ------

@@ -216,7 +216,7 @@ The landed lane, logic and model were read at every lane point from a clean-clon
      - high
      - The whole .ci/run took 298 CPU minutes on 8 cores before the flow, IBIS and faults, while a 2-core machine can run 220 inside CI's limit.
      - Idle between the lane's bursts runs at a 5 ps cap and costs no aggressor edges, the model bench runs only the block simulations that its rows use at each point, the offset bench takes the strobe slope from the committed set, and the block, gate, capture, DAC step and offset decks take looser Newton tolerances and, where their figures allow, a 2 ps cap.
-     - One clean-clone .ci/run with every bench's CPU minutes in the README (run of commit 647aea6: 396 CPU minutes in all and 25.6 to 33.5 a lane point on 8 cores, against 150 and 10; the converged lane costs 8 % more Newton iterations than the 2 ps one, so both are missed and listed in signoff/pending, lane-cpu and ci-cpu).
+     - One clean-clone .ci/run with every bench's CPU minutes in the README (run of commit 647aea6: 396 CPU minutes in all and 25.6 to 33.5 a lane point on 8 cores, against 150 and 10; the converged lane costs 8 % more Newton iterations than the 2 ps one, so both are missed and listed in signoff/pending, lane-cpu and ci-cpu). With the stock flow added, the run of commit 01ec713 took 382.7 CPU minutes, 117.1 of them the flow (flow-cpu), and 19.2 to 20.8 a lane point on the same deck.
    * - V6
      - high
      - Training fails skewed bytes at the slow corners (6 of 24 at ss_hot with doubled wire), the margins are off-centre at the cold corners, and the model gives the DQ receiver one delay for both edge directions.

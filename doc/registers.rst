@@ -6,7 +6,7 @@ read_logic (rtl/read_logic.sv) takes the 8-bit words that the demux hands over o
 Data path
 ---------
 
-Each word strobe (a rising edge of wstb) writes q and fw into an 8-entry FIFO of 65-bit entries. Only the entry being written is clocked, through a latch-based clock gate, and the 4-bit Gray write pointer is the only signal that crosses into clk, through two flops. The clk side reads the two entries of an aligned pair each cycle, so it takes up to two words a cycle and keeps up with a read every 3 cycles.
+Each word strobe (a rising edge of wstb) writes q and fw into an 8-entry FIFO of 65-bit entries. Only the entry being written is clocked, through a clock gate whose enable comes straight from a one-hot copy of the write pointer, and the 4-bit Gray write pointer is the only control signal that crosses into clk, through two flops. The clk side reads the two entries of an aligned pair each cycle, so it takes up to two words a cycle and keeps up with a read every 3 cycles.
 
 A burst starts at a word with fw high. When its fourth word has been placed, rd_valid is high for one cycle and rd_data holds the burst, DQ i at rd_data[32*i +: 32] with bit 0 first in time. rd_data is zero in every other cycle. A burst that gets a new fw before its fourth word, or no further word within 5 clk cycles, is dropped and counted in DROPS. rd_valid rises 3 to 4 clk cycles after the fourth word strobe.
 
@@ -22,9 +22,9 @@ Clocks and reset
    * - Item
      - What the flow must know
    * - clk, wstb
-     - Unrelated clocks. The only path between them is rd_fifo's wr_gray into wr_gray_meta, which takes a false path or a max delay of one wstb period.
+     - Unrelated clocks. The paths between them are rd_fifo's wr_gray into wr_gray_meta, which takes a max delay of one wstb period, and the entries into the clk registers that read them, which take two clk periods; neither has a hold relation (flow/read_logic.sdc).
    * - gated_reg
-     - Latch (DLLx1) and AND clock gate in front of a register. Eight are clocked by wstb (the FIFO entries) and 22 by clk (the four words of a burst, and the first and last passing code of each of the nine lanes of sweep_track). Time the AND as a clock gate.
+     - A clock gate (rtl/clock_gate.sv) in front of a register: a latch and an AND in simulation, the kit's integrated clock gate ICGx1_ASAP7_75t_R in the flow (flow/clock_gate_asap7.sv), so that the latch and the AND share one clock pin. Eight are clocked by wstb (the FIFO entries) and 23 by clk (the four words of a burst, the first and last passing code of each of the nine lanes of sweep_track, and its register of 2-bit run counts).
    * - rst_n
      - Asserts asynchronously. The clk side is released through two flops. The write pointer on the wstb side is reset by rst_n directly, so you must release rst_n while no burst is arriving.
    * - phy_rst

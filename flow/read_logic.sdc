@@ -15,7 +15,7 @@ set clk_period 2000.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # The word strobe from clk_div: one rising edge a word of 8 bits at 16 Gb/s (8 x 62.5 ps),
-# high for 245.4 ps at the least (capture bench, wstb_min_width_ps, ff_hot; 245.4 to 248.6 ps
+# high for 245.4 ps at the least (capture bench, wstb_min_width_ps, ss_hot; 245.4 to 248.6 ps
 # over the five corners)
 set wstb_period 500.0
 set wstb_high 245.4

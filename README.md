@@ -33,7 +33,7 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole `.ci/run` (pytest, then `signoff run signoff/kouread.toml`) on a clean clone of commit 647aea6 on 8 cores with nothing else running, unless it names another run. That run ended SIGNOFF OPEN: 61 of 72 spec items passed, and the 11 that failed are all on the pending list (ibis x3, flow x6, dqs_duty_mismatch, code0_offset). The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole `.ci/run` (pytest, then `signoff run signoff/kouread.toml`) on a clean clone of commit 01ec713 on 8 cores with nothing else running, unless it names another run; its lane and model figures are those of the whole run of commit 647aea6 in every table below, to the digits shown, since the circuits did not change. That run ended SIGNOFF OPEN: 67 of 73 spec items passed, and the 6 that failed are all on the pending list (ibis x3, logic_cells, dqs_duty_mismatch, code0_offset); both planted faults were caught. The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
@@ -57,7 +57,7 @@ Bench lane, on the codes that the RTL found when trained on the model at the sam
 | model margins, jitter and noise off, setup (ps) | 25.7 | 24.4 | 23.3 | 26.2 | 27.0 | 17.7 | 23.0 | model |
 | model margins, jitter and noise off, hold (ps) | 26.9 | 21.6 | 23.5 | 25.7 | 25.3 | 17.0 | 18.1 | model |
 | codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 31, 0, 44, 13 | 30, 0, 26, 6 | 29, 0, 29, 7 |  |
-| lane CPU minutes | 31.6 | 30.5 | 32.3 | 31.6 | 33.5 | 25.6 | 26.7 |  |
+| lane CPU minutes | 19.5 | 19.6 | 19.5 | 19.5 | 20.8 | 19.5 | 19.2 |  |
 
 All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.3 ps) and the model's margin differs from the transistors' by 31 and 23 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_hot and ss_cold with doubled wire are the smallest, 13.0 and 14.8 ps, after 10.8 and 6.7 ps of capture-chain hold are taken off. These figures come from the deck's converged time step (doc/datasheet.rst, Time step); against the whole run of commit a7952ab (a 2 ps cap, and the aggressor toggling between bursts), the tt margins moved by -0.7 and +0.5 ps and the code-0 offsets by -0.3 to -0.8 ps.
 
@@ -88,7 +88,7 @@ The logic bench (bench logic) gives 10 cases and 0 failures with no listed misse
 
 ### Logic through the stock flow
 
-Bench flow runs the kit's stock OpenROAD flow on the logic (flow/config.mk, constraints in flow/read_logic.sdc with the source of every number; doc/datasheet.rst, Logic through the stock flow). In the flow run of the present tree here (`python3 -m kouread.flow --cores 4`, alone on the machine; routed and extracted layout): 0 routing violations; worst setup and hold slack 0.107 and 0.033 ns at the slow corner and 0.071 and 0.012 ns at the fast corner, with 5 % early and late derates; 11,048 cells from the flow's own synthesis against the architecture's 10,000 (project row logic_cells, pending); 121.9 CPU minutes, 104.4 of them in detailed routing (pending, flow-cpu). Two planted faults guard the logic and the constraints: prbs_check without its seven-zero rule fails the logic bench's case s3_stuck_in_prbs_check_counted, and the Gray pointer's bound written in ns in the ps SDC gives -0.142 ns of setup slack at the slow corner after the clock tree (its test stops there, 5.7 CPU minutes, rather than repeat the whole flow; pending, fault-flow-rows).
+Bench flow runs the kit's stock OpenROAD flow on the logic (flow/config.mk, constraints in flow/read_logic.sdc with the source of every number; doc/datasheet.rst, Logic through the stock flow). In that run (bench flow, `python3 -m kouread.flow --cores 4`; routed and extracted layout): 0 routing violations; worst setup and hold slack 0.107 and 0.033 ns at the slow corner and 0.071 and 0.012 ns at the fast corner, with 5 % early and late derates; 11,048 cells from the flow's own synthesis against the architecture's 10,000 (project row logic_cells, pending); 117.1 CPU minutes (121.9 in a run of the same tree alone on the machine, 104.4 of them in detailed routing; pending, flow-cpu). Two planted faults guard the logic and the constraints: prbs_check without its seven-zero rule fails the logic bench's case s3_stuck_in_prbs_check_counted, and the Gray pointer's bound written in ns in the ps SDC gives -0.142 ns of setup slack at the slow corner after the clock tree (its test stops there, 5.9 CPU minutes on the clean copy and 8.0 on the planted one in that run, rather than repeat the whole flow; pending, fault-flow-rows).
 
 Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt lane run of the whole `.ci/run` of commit 647aea6, `python3 -m kouread.eyes`), doc/plots/bathtub_ss_hot.png (the model's timing bathtub at the codes of that run's ss_hot lane with 1 ps rms jitter and 1 mV rms noise, the transistor margins marked, `python3 -m kouread.lane_bathtub`), doc/plots/training_tt.png (the training trace of the nominal cocotb case), doc/plots/channel.png (S21 and FEXT) and doc/plots/logic_routed.png (the routed logic of the flow run above, `make flow-plot`).
 
@@ -124,20 +124,23 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 
 ### CPU time
 
-CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 647aea6, with nothing else on the machine but a few seconds of model look-ups: 62.6 minutes of wall time and 396 CPU minutes (user and system, `/usr/bin/time -v`) on 8 cores, pytest first (1024 tests, 3.6 minutes). signoff ran up to eight simulations side by side. The lane, model and offset benches print their own CPU minutes; the gate, capture and DAC step benches are one ngspice thread each, timed here by their files, so their figures are wall minutes.
+CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 01ec713, with nothing else on the machine: 69.4 minutes of wall time and 382.7 CPU minutes (user and system, `/usr/bin/time -v`) on 8 cores, pytest first (1036 tests, 2.4 minutes). signoff ran up to eight benches side by side, and the two planted faults after them. The lane, model, offset, logic and flow benches print their own CPU minutes; the gate, capture and DAC step benches are one ngspice thread each, timed here by their files, so their figures are wall minutes.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | sum |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lane: deck | 30.6 | 29.5 | 31.1 | 30.5 | 32.2 | 24.4 | 25.5 |  |  | 203.8 |
-| lane: whole bench | 31.6 | 30.5 | 32.3 | 31.6 | 33.5 | 25.6 | 26.7 |  |  | 211.7 |
-| model | 17.9 | 11.8 | 14.5 | 1.2 | 1.2 | 9.6 | 10.4 | 1.1 | 1.0 | 68.8 |
-| offset | 8.9 | 9.4 | 10.2 | 10.2 | 9.7 | | | | | 48.4 |
-| dac_step (wall minutes, one thread) | | 8.5 | 8.7 | | 9.2 | | | | | 26.4 |
-| gate (wall minutes, one thread) | 1.9 | 2.0 | 1.5 | 1.2 | 1.4 | | | | | 8.0 |
-| capture (wall minutes, one thread) | 2.3 | 2.0 | 1.8 | 1.8 | 1.9 | | | | | 9.8 |
-| logic (no corner) | 13.5 | | | | | | | | | 13.5 |
+| lane: deck | 18.6 | 18.8 | 18.7 | 18.7 | 19.9 | 18.9 | 18.6 |  |  | 132.1 |
+| lane: whole bench | 19.5 | 19.6 | 19.5 | 19.5 | 20.8 | 19.5 | 19.2 |  |  | 137.5 |
+| model | 10.7 | 7.8 | 8.3 | 1.1 | 1.3 | 6.5 | 6.7 | 0.6 | 0.6 | 43.5 |
+| offset | 5.0 | 4.8 | 4.8 | 4.7 | 4.8 | | | | | 24.1 |
+| dac_step (wall minutes, one thread) | | 7.1 | 7.5 | | 7.5 | | | | | 22.0 |
+| gate (wall minutes, one thread) | 1.0 | 1.0 | 0.9 | 0.9 | 0.9 | | | | | 4.7 |
+| capture (wall minutes, one thread) | 2.2 | 2.1 | 2.1 | 2.3 | 2.2 | | | | | 10.9 |
+| logic (no corner) | 8.5 | | | | | | | | | 8.5 |
+| flow (no corner; 4 threads, 37.3 minutes of wall time) | 117.1 | | | | | | | | | 117.1 |
+| faults: prbs_seven_zeros, the logic bench's one case on a clean and a planted copy | 0.6 | | | | | | | | | 0.6 |
+| faults: gray_bound_in_ns, the flow through the clock tree on a clean and a planted copy | 13.9 | | | | | | | | | 13.9 |
 
-The lane points take 25.6 to 33.5 CPU minutes each against the 10-minute aim, and the whole run 396 CPU minutes (384 user plus sys in the later clean-clone run of commit aed7557) against 150, and so also over the 220 that a 2-core machine can run inside CI's 120 minutes, so both are listed in signoff/pending (lane-cpu, ci-cpu), as is the wall time against the 30-minute aim (ci-time). The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The CPU of a run depends on what shares the machine: the same tt deck took 30.3 CPU minutes with four other runs beside it, and the seven lane points took 28.5 to 30.4 CPU minutes each in the next whole `.ci/run` (commit aed7557, docs and comments changed; 63.7 minutes and 384 CPU minutes in all, the same figures and the same 11 pending items failing). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
+The whole run took 382.7 CPU minutes against the 150 aimed at and the 220 that a 2-core machine can run inside CI's 120 minutes, and 69.4 minutes against the 30-minute aim, so both are listed in signoff/pending (ci-cpu, ci-time). The flow is the largest single bench, 117.1 CPU minutes, 104 of them (in the flow run of this tree alone) in detailed routing, against the architecture's 25 for the flow and IBIS benches together (flow-cpu); it was the last bench to finish here, 37 minutes after it started and about 60 minutes into the run. The lane points took 19.2 to 20.8 CPU minutes each against the 10-minute aim (lane-cpu): on the same deck, with the same figures, they took 25.6 to 33.5 in the whole run of commit 647aea6 and 28.5 to 30.4 in that of commit aed7557, so the CPU of a run depends on what shares the machine. The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
 
 ## Layout of the repository
 

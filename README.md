@@ -84,7 +84,7 @@ Bench model: block simulations on the schematic and the figures of the model row
 | code-0 offset of the chained run (ps), committed set | -3.6 | -10.0 | -4.2 | -4.7 | -1.3 | -10.6 | -4.6 |  |  | model from block simulations |
 | residual skew, model (ps), committed set | 1.11 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
 
-The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth`, with the project's own area script, maps the logic to 8,031 ASAP7 cells against the architecture's 10,000.
+The logic bench (bench logic) gives 10 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. `make synth` (run here on this tree), with the project's own area script, maps the logic to 8,031 ASAP7 cells against the architecture's 10,000.
 
 ### Logic through the stock flow
 

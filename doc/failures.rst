@@ -278,7 +278,7 @@ Logic
    * - At ss_hot with wire 1 the round-trip phase sweep, with the bench's per-DQ skew and offset, trained at 9 of 16 phases, the others stopping with the VREF clipped cause.
      - At the outer search points each DQ's VREF passes had gaps, and stray passes near code 0 or 63 came and went with the PRBS7 data of each trial, while the search took the first and last pass.
      - The second VREF search keeps, for each DQ, only the run of passes that holds its own current code. The first search keeps the first and last pass, because its points can lie outside a skewed DQ's eye, where every pass is a stray and a kept run would sit far from mid-swing. All 16 phases train.
-   * - In the kit's stock OpenROAD flow, after the clock tree, eight of the FIFO entries' clock gates missed their gating check by up to 30.5 ps at the slow corner (flow/read_logic.sdc, post_cts.tcl's repair could not mend it).
+   * - In the kit's stock OpenROAD flow (runs here while the flow was built), after the clock tree, eight of the FIFO entries' clock gates missed their gating check by up to 30.5 ps at the slow corner (flow/read_logic.sdc, post_cts.tcl's repair could not mend it).
      - gated_reg's latch and AND were two cells on two branches of the tree: the latches took wstb 212 ps after the port and the ANDs 57 ps, so a latch still open passed a new enable into a clock that was already high at its AND, a glitch on the gated clock and not only a failed check.
      - The flow maps the gate onto the kit's integrated clock gate ICGx1_ASAP7_75t_R (flow/clock_gate_asap7.sv), whose latch and AND share one CLK pin; rtl/clock_gate.sv keeps the latch and AND as the gate's function for simulation and `make synth`.
    * - With the integrated gate, its enable met setup at the slow corner by 2.4 ps after the tree.
@@ -289,7 +289,10 @@ Logic
      - The controller-side delays count from the mean arrival of clk at the registers (the controller's clock is balanced with the block's), and the controller takes 30 % of the period each way, which leaves the register read 800 ps.
    * - The stock flow's detailed router took 30 CPU minutes for its first pass alone at half utilisation (3,132 violations left, 2 threads), and again 27 minutes at 30 % (2,447 left); the whole flow took 121.9 CPU minutes at 40 %, 104.4 of them in detailed routing.
      - Not congestion (15 to 18 % of the tracks used after global routing): the kit's first pass leaves about one violation for every four cells, as on the flow's own 291-cell example design here (63 violations, 18 CPU seconds), and the next two passes reroute the whole die; pin access takes another 6 to 7 CPU minutes in each of global and detailed routing.
-     - None in the flow: 40 % utilisation, 4 threads. The constraint fault's test stops after the clock tree (5.7 CPU minutes) instead of a second whole flow; the CPU is listed in signoff/pending (flow-cpu).
+     - None in the flow: 40 % utilisation, 4 threads. The constraint fault's test stops after the clock tree (5.9 CPU minutes clean and 8.0 planted in the whole run of commit 01ec713) instead of a second whole flow; the CPU is listed in signoff/pending (flow-cpu).
+   * - The stock flow's own synthesis gave 11,005 cells with its area ABC script and 11,112 with its speed script (flow runs here before the integrated clock gate; 11,048 now) against the architecture's 10,000, where `make synth` gives about 8,000.
+     - The flow's area script ends in a buffering pass (800 BUFx2 now), which the project's own script (strash, dch, amap) has not; each of the 542 resettable registers is the kit's one resettable flop, whose output is inverted.
+     - None yet: listed in signoff/pending (kouread:spec:logic_cells).
 
 Corners, doubled wire and mismatch
 ----------------------------------

@@ -42,5 +42,5 @@ export HOLD_SLACK_MARGIN = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(KOUREAD_ROOT)/flow/post_cts.tcl
 
-# Worst slack at each corner, one corner at a time, into a report of the final step
+# Worst setup and hold slack at each corner into a report of the final step
 export POST_FINAL_REPORT_TCL = $(KOUREAD_ROOT)/flow/corner_slack.tcl

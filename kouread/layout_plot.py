@@ -6,7 +6,7 @@ of its own, so the cells' own shapes do not hide the wires.
 Runs under the Python that holds the klayout module ($PYTHON_EXE), so it imports nothing else
 of the project:
 
-    $PYTHON_EXE kouread/layout_plot.py GDS LYP PNG [--size PIXELS] [--title TEXT]
+    $PYTHON_EXE kouread/layout_plot.py GDS LYP PNG [--size PIXELS]
 """
 
 import argparse
@@ -18,7 +18,7 @@ from pathlib import Path
 ROUTING_LAYERS = {20: 0x3060d0, 30: 0xd03030, 40: 0x30a040, 50: 0xe09020, 60: 0x8040c0, 70: 0x202020}
 
 
-def draw(gds, lyp, png, size, title=None):
+def draw(gds, lyp, png, size):
     import klayout.lay as lay
 
     for path in (gds, lyp):
@@ -42,8 +42,6 @@ def draw(gds, lyp, png, size, title=None):
         view.set_layer_properties(layers, props)
         layers.next()
     view.zoom_fit()
-    if title:
-        view.set_config("title", title)
     view.save_image(str(png), size, size)
     cell = view.active_cellview().cell
     box = cell.dbbox()

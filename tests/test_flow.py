@@ -12,6 +12,7 @@ STAT = """
      2004        - wires
     11005 1.48E+03 cells
      1111   404.96   DFFHQx4_ASAP7_75t_R
+     9894   1075.0   INVx1_ASAP7_75t_R
 """
 
 DRC = """violation type: Short
@@ -35,11 +36,11 @@ def test_synth_cells_known_answer():
     assert flow.synth_cells(STAT) == 11005
 
 
-def test_synth_cells_missing_or_twice_fails():
+def test_synth_cells_missing_or_short_fails():
     with pytest.raises(flow.FlowError):
         flow.synth_cells("=== read_logic ===\n   2004 - wires\n")
     with pytest.raises(flow.FlowError):
-        flow.synth_cells(STAT + STAT)
+        flow.synth_cells(STAT.replace("9894", "9893"))
 
 
 def test_drc_violations_counted_and_empty_is_none():

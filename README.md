@@ -140,7 +140,7 @@ CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 01ec
 | faults: prbs_seven_zeros, the logic bench's one case on a clean and a planted copy | 0.6 | | | | | | | | | 0.6 |
 | faults: gray_bound_in_ns, the flow through the clock tree on a clean and a planted copy | 13.9 | | | | | | | | | 13.9 |
 
-The whole run took 382.7 CPU minutes against the 150 aimed at and the 220 that a 2-core machine can run inside CI's 120 minutes, and 69.4 minutes against the 30-minute aim, so both are listed in signoff/pending (ci-cpu, ci-time). The flow is the largest single bench, 117.1 CPU minutes, 104 of them (in the flow run of this tree alone) in detailed routing, against the architecture's 25 for the flow and IBIS benches together (flow-cpu); it was the last bench to finish here, 37 minutes after it started and about 60 minutes into the run. The lane points took 19.2 to 20.8 CPU minutes each against the 10-minute aim (lane-cpu): on the same deck, with the same figures, they took 25.6 to 33.5 in the whole run of commit 647aea6 and 28.5 to 30.4 in that of commit aed7557, so the CPU of a run depends on what shares the machine. The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
+A second clean-clone `.ci/run` after the last code change (commit df6c5fe: the flow bench reads its cell count with make synth's reader, docs and comments) ended SIGNOFF OPEN in the same way (1036 tests, 67 of 73 spec items, both faults caught) in 93.1 minutes of wall time and 532.9 CPU minutes (user 527.5 plus sys 5.4, `time bash .ci/run`); its flow bench took 158.0 CPU minutes and 51.6 minutes of wall time against 117.1 and 37.3 in the run above, and pytest 3.7 minutes. Both runs are far over the 220 CPU minutes that a 2-core machine fits inside CI's 120 minutes (signoff/pending, ci-cpu). The whole run took 382.7 CPU minutes against the 150 aimed at and the 220 that a 2-core machine can run inside CI's 120 minutes, and 69.4 minutes against the 30-minute aim, so both are listed in signoff/pending (ci-cpu, ci-time). The flow is the largest single bench, 117.1 CPU minutes, 104 of them (in the flow run of this tree alone) in detailed routing, against the architecture's 25 for the flow and IBIS benches together (flow-cpu); it was the last bench to finish here, 37 minutes after it started and about 60 minutes into the run. The lane points took 19.2 to 20.8 CPU minutes each against the 10-minute aim (lane-cpu): on the same deck, with the same figures, they took 25.6 to 33.5 in the whole run of commit 647aea6 and 28.5 to 30.4 in that of commit aed7557, so the CPU of a run depends on what shares the machine. The lane deck is about 2,600 BSIM-CMG devices for 28.5 ns; device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations. A 2 ps cap was not converged (margins up to 0.78 ps from a 1 ps cap at tt), and the converged 1.2 ps cap took 31 % more iterations than it; the step pacer of the present deck holds 1.19 ps steps only inside the bursts and gate_en edges and a 5 ps cap between them, 17 % fewer iterations than the 1.2 ps cap and 8 % more than the 2 ps one (53,500 against 64,800 and 49,400 at tt; doc/datasheet.rst, Time step). The lane and offset benches read the committed parameter sets instead of repeating the block simulations; the model bench runs every block and the model only at tt, the full sweeps at the slow points, the end codes of the strobe line and the deskew at the fast points and the DAC at the wire 1 points. CI's own run of commit 4825d8f, whose lane deck took 21 % more Newton iterations than this one, ended after 5076 s (doc/failures.rst).
 
 ## Layout of the repository
 

@@ -7,7 +7,7 @@ STAMP := build/.setup
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_SYNTH := rtl/synth.ys rtl/synth_area.abc
 
-.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed offset params params-check clean
+.PHONY: all setup lane model logic test pytest signoff channel strobe-sweep strobe-path deskew-sweep capture crossed offset ami ibis params params-check clean
 
 all: test
 
@@ -85,6 +85,23 @@ skew-bytes: $(STAMP)
 # receiver offsets under mismatch and the residual after VREF training, at one corner
 offset: $(STAMP)
 	$(PYTHON) -m kouread.offset --corner $(CORNER) --wire $(WIRE)
+
+# IBIS-AMI model of the DQ receiver's CTLE, fitted to the committed sets at tt, ss_hot and ff_cold.
+# Every file of a build, the intermediate ones too, stays inside its own AMI_DIR, so builds into two
+# folders can run side by side. Never add -march=native: gcc 12 miscompiles under it on some hosts.
+AMI_DIR ?= build/ibis
+AMI_SETS := $(foreach corner,tt ss_hot ff_cold,kouread/model/sets/$(corner)_wire1.json)
+ami: $(AMI_DIR)/kouread_rx_x86_amd64.so
+$(AMI_DIR)/kouread_rx.ami $(AMI_DIR)/kouread_rx.cpp &: ami/kouread_rx.py ami/kouread_rx.cpp.em $(AMI_SETS) $(STAMP)
+	$(PYTHON) ami/kouread_rx.py $(AMI_DIR)
+$(AMI_DIR)/kouread_rx_x86_amd64.so: $(AMI_DIR)/kouread_rx.cpp $(AMI_DIR)/kouread_rx.ami
+	g++ -O2 -fPIC -shared -std=c++17 -o $@.partial $<
+	mv $@.partial $@
+
+# IBIS file of the DQ input from transistors at tt, ss_hot and ff_cold, with the AMI model beside it,
+# read back and judged at CORNER (one of those three)
+ibis: $(STAMP)
+	$(PYTHON) -m kouread.ibis --corner $(CORNER) --folder build/ibis
 
 # block benches at the crossed corners, once, outside CI
 crossed: $(STAMP)

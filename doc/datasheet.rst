@@ -1226,6 +1226,83 @@ Two planted faults guard the logic and the constraints ([[fault]] in signoff/kou
 - prbs_seven_zeros: prbs_check without its seven-zero rule. Its test is the logic bench on the case s3_stuck_in_prbs_check_counted (``python3 -m kouread.logic.bench --case s3_stuck_in_prbs_check_counted --strict``): the stuck DQ predicts itself and is never counted, so the case fails; on the clean copy it passes (the fault check of that run).
 - gray_bound_in_ns: the Gray pointer's bound written as 0.5, in ns, in the ps SDC. Its test is the stock flow through the clock tree and its timing repair (``python3 -m kouread.flow --through cts --strict``), which reads the slack at each corner from the same report script: -0.142 ns at the slow corner and -0.064 ns at the fast corner with the patch (8.0 CPU minutes), 0.107 and 0.092 ns without it (5.9 CPU minutes), in the fault check of that run. It is not aimed at the flow rows, since a second whole flow would cost another 122 CPU minutes (signoff/pending, fault-flow-rows).
 
+IBIS and IBIS-AMI views
+-----------------------
+
+The IBIS file kouread_dq.ibs describes the DQ pin as the board sees it: the pad and its ESD clamps (pad_esd), the 40 ohm termination (odt) and the DQ receiver's input (rx, with its bias and VREF at code 31). Its pin DQ takes one of two models through the selector DQ_IN: kouread_dq_odt40 with the termination on and kouread_dq_hiz with it off. Both are Model_type Input. Because the termination pulls down to ground, its current is in [GND Clamp], which with [POWER Clamp] spans -Vddq to 2 Vddq of the widest column, so that no simulator extrapolates a table. The package keywords are zero, since the package is part of the channel model. Vinl and Vinh lie 8 mV either side of VREF at mid-swing (Vddq/4), the receiver's residual offset limit after training. The terminated model carries the receiver's AMI model in [Algorithmic Model].
+
+You build both views with ``make ibis`` (into build/ibis; ``CORNER`` picks the column that is judged). The file is generated and is not committed. kouread/ibis.py runs the transistors at tt, ss_hot and ff_cold for the typ, min and max columns:
+
+* A ``.dc`` sweep of the pin from -0.6 to 1.1 V in 1 mV steps gives the current into the pin and the part of it that leaves through the clamps' own vddq supply, which is the [POWER Clamp] current. The rest is the [GND Clamp] current.
+* The table rows are points of that sweep, chosen where linear interpolation misses most, until every column is followed within 0.5 % or the table holds 100 rows.
+* An ``.ac`` run at mid-swing gives C_comp as the imaginary part of the pin admittance at 4 GHz. Each ``ac`` deck starts Newton from the sweep's solution at its bias.
+
+The bench (``python3 -m kouread.ibis``, signoff bench ``ibis``) writes the file, reads it back with pyibis-ami's IBIS parser and judges its own corner's column against a second transistor run at points that the tables do not hold. The sweep is offset by half a step, and C is taken at 0, 1/4, 1/2, 3/4 and all of the swing (Vddq/2 terminated, Vddq open) and at 0.5 to 8 GHz in 0.5 GHz steps, the extraction point left out. A current is compared against the larger of its own size and 1 % of the table's largest current, so that the nA leakage of a clamp that is off counts as a small absolute error.
+
+.. list-table:: IBIS tables and C_comp (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ (tt)
+     - min (ss_hot)
+     - max (ff_cold)
+   * - C_comp, ODT on (fF)
+     - 201.95
+     - 241.54
+     - 162.54
+   * - C_comp, ODT off (fF)
+     - 253.55
+     - 293.53
+     - 215.60
+   * - Worst C error over bias and frequency (%), row ibis_cin, at most 10
+     - 3.37
+     - 5.63
+     - 3.88
+   * - Worst I-V error off the table rows (%), row ibis_iv, at most 10
+     - 0.50
+     - 0.55
+     - 0.49
+
+Rows: the terminated model's [GND Clamp] needs 9, its [POWER Clamp] 69 and the open model's [GND Clamp] 54. The largest C error, 5.6 %, is in the open model at ss_hot at 0.36 V and 0.5 GHz, where the termination's series resistor and its switch's junctions add 17.5 fF to C_comp's 293.5 fF. The terminated model is within 0.94 % at tt and ss_hot.
+
+The AMI model (ami/kouread_rx.py, ami/kouread_rx.cpp.em) is the receiver's CTLE. Its configuration fits one zero and two poles to the committed parameter set's CTLE step at each of the three corners and writes kouread_rx.ami through pyibis-ami's mk_model, with the three frequencies as Corner parameters. ``make ami`` compiles the C++ model with g++ -O2 (never -march=native). AMI_Init filters every row of the impulse matrix through the fitted H(s) by the bilinear transform. The bench reads the .ami file back, takes its corner's column, runs the model's pad and FEXT pulses through AMIModel as the channel and one aggressor, and compares the eye width of the result with that of the link model's receiver for the same PRBS7 (254 bits after 16 that are left out) and aggressor bits, at the mid-swing threshold.
+
+.. list-table:: IBIS-AMI receiver against the link model (model)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ (tt)
+     - min (ss_hot)
+     - max (ff_cold)
+   * - CTLE zero (GHz)
+     - 3.240
+     - 2.267
+     - 5.167
+   * - CTLE poles (GHz)
+     - 5.484, 16.10
+     - 3.472, 18.49
+     - 10.29, 13.35
+   * - Worst fitted step error (% of the final value)
+     - 3.09
+     - 4.67
+     - 2.20
+   * - Eye width through AMIModel (ps)
+     - 57.38
+     - 56.93
+     - 57.46
+   * - Eye width of the link model (ps)
+     - 57.28
+     - 57.08
+     - 57.46
+   * - Error (%), row ibis_ami, at most 20
+     - 0.18
+     - 0.26
+     - 0.004
+
+Figures from the IBIS bench run on the tree of this section at each corner alone (1.3 CPU minutes a corner). The fit leaves out the CTLE's delay of under 0.7 ps, which moves every crossing alike.
+
 Blocks
 ------
 

@@ -387,3 +387,20 @@ Time step and CPU
    * - CI's run of commit 4825d8f ended SIGNOFF FAIL with the spec check failed after 5076 s; the part of its output on record shows only the verdict's last lines, not the failed item.
      - Most likely the logic bench's time-out. Run one bench at a time with ``signoff sim`` here, on a core of its own while other simulations used the rest, the logic bench took 14.8 minutes of wall time against its own 15-minute time-out, its phase sweep's 16 trainings at ss_hot with doubled wire taking 10 of them on the committed sets, so it cannot finish when it shares a core. Capture and gate at ff_hot and ff_cold, the DAC step at ff_cold and the offset bench at ss_hot met every row in the same way.
      - The logic bench's time-out is 30 minutes (signoff/kouread.toml); its cases are unchanged.
+
+IBIS views
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The small-signal runs of the IBIS bench, each an ``alter`` of the pin bias and an ``ac``, stopped on "gmin stepping failed" at 62.5 mV at tt, and at ff_cold source stepping failed after 5.6 minutes.
+     - Each ``ac`` solves its operating point from zero. Dynamic gmin stepping failed at some pin biases and recovered through true gmin or source stepping, which the runner counts as a failure, and ``noopiter`` sent every solve straight into gmin stepping.
+     - The pin is swept by ``.dc`` first, and each bias gets its own ``ac`` deck with ``.nodeset`` on every node from the sweep's nearest point; Newton then converges at once (0.1 s a bias at tt, ss_hot and ff_cold).
+   * - C_comp read back 0.05 fF below the value written.
+     - It was written in pF with four decimals.
+     - It is written in fF with two.

@@ -13,6 +13,7 @@ from kouread.measure import (
     sampling_margins,
     words_at_strobe,
 )
+from kouread.eye_width import eye_width
 from kouread.prbs import prbs7
 
 PS = 1e-12
@@ -395,3 +396,58 @@ def test_average_power_rejects_mismatched_current():
 def test_energy_per_bit_rejects_bad_input(power, rate):
     with pytest.raises(ValueError):
         energy_per_bit(power, rate)
+
+
+# Eye width
+
+def edges_at(times, ui=UI, low=0.0, high=1.0):
+    """A wave that alternates between low and high with 2 ps linear edges, each centred on one of times."""
+    points, values = [0.0], [low]
+    level = low
+    for moment in times:
+        points += [moment - 1 * PS, moment + 1 * PS]
+        level = high if level == low else low
+        values += [values[-1], level]
+    points.append(times[-1] + ui)
+    values.append(level)
+    return np.array(points), np.array(values)
+
+
+def test_eye_width_of_a_jitter_free_wave():
+    time, wave = edges_at(10 * PS + UI * np.arange(12))
+    assert eye_width(time, wave, 0.5, UI) == pytest.approx(UI, abs=1e-18)
+
+
+@pytest.mark.parametrize("jitter_ps", [[0, 2, -3, 1, 0, 0, 0, 0], [0, 0, 0, 0, 1, -3, 2, 0], [-3, 0, 0, 0, 0, 1, 0, 2]])
+def test_eye_width_takes_the_peak_to_peak_spread(jitter_ps):
+    # Crossings 3 ps early to 2 ps late give 5 ps of spread in every order
+    times = 20 * PS + UI * np.arange(8) + np.array(jitter_ps) * PS
+    time, wave = edges_at(times)
+    assert eye_width(time, wave, 0.5, UI) == pytest.approx(UI - 5 * PS, abs=1e-16)
+
+
+def test_eye_width_folds_about_a_centre_near_the_ui_boundary():
+    # Crossings 2 ps either side of whole UIs fold to 60.5 and 2 ps, which are 4 ps apart, not 58.5
+    times = 3 * UI + UI * np.arange(8) + np.array([-2, 2, 0, -1, 1, 2, -2, 0]) * PS
+    time, wave = edges_at(times)
+    assert eye_width(time, wave, 0.5, UI) == pytest.approx(UI - 4 * PS, abs=1e-16)
+
+
+def test_eye_width_uses_the_given_level():
+    # Edges from 0 to 1 over 2 ps cross 0.25 half a picosecond before their centres, rising, and after, falling
+    times = 10 * PS + UI * np.arange(8)
+    time, wave = edges_at(times)
+    assert eye_width(time, wave, 0.25, UI) == pytest.approx(UI - 1 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("time, wave", GARBLED_RECORDS)
+def test_eye_width_rejects_garbled_record(time, wave):
+    with pytest.raises(ValueError):
+        eye_width(time, wave, 0.5, UI)
+
+
+@pytest.mark.parametrize("level, ui", [(2.0, UI), (np.nan, UI), (0.5, 0.0), (0.5, -UI), (0.5, np.inf)])
+def test_eye_width_rejects_no_crossing_or_bad_arguments(level, ui):
+    time, wave = edges_at(10 * PS + UI * np.arange(4))
+    with pytest.raises(ValueError):
+        eye_width(time, wave, level, ui)

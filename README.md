@@ -104,6 +104,7 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 | capture | `make capture`, signoff bench `capture` | samplers, divider and demux over three bursts with the FIFO and demux loads, divider cycles, close pulses, word handover, fw, freeze |
 | dac_step | signoff bench `dac_step` | VREF DAC codes stepped (31 to 32 and back, full scale both ways) with the receiver on vref and PRBS7 at the pad through the channel; settling to half a step and kickback ripple |
 | flow | `make flow`, signoff bench `flow` | the logic through the kit's stock OpenROAD flow at the slow and fast corners with 5 % derates: routing violations, worst setup and hold slack at each corner, derate and cell count from the flow's reports (`python3 -m kouread.flow --through cts` stops after the clock tree and prints the slack there) |
+| ibis | `make ibis`, signoff bench `ibis` | the IBIS file of the DQ input (pad, clamps, termination on and off, receiver input) from transistor `.dc` and `.ac` runs at tt, ss_hot and ff_cold, read back by pyibis-ami and judged off its table points; the IBIS-AMI model of the receiver's CTLE (`make ami`) through pyibis-ami's AMIModel against the link model's eye width |
 | layout plot | `make flow-plot` | the routed layers of the last flow run into doc/plots/logic_routed.png, by KLayout |
 | synthesis | `make synth` | the logic mapped onto the ASAP7 cells by the project's own script, cell count |
 | bathtub | `python3 -m kouread.lane_bathtub FOLDER PNG` | the model's timing bathtub at a lane run's codes, with its transistor margins marked |
@@ -149,6 +150,7 @@ A second clean-clone `.ci/run` after the last code change (commit df6c5fe: the f
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | benches/ | plain ngspice decks |
 | rtl/ | the read logic in SystemVerilog, one module a file, and its synthesis script |
+| ami/ | the IBIS-AMI receiver model: its pyibis-ami configuration, which fits the CTLE, and its C++ template |
 | flow/ | the stock OpenROAD flow's design configuration, the SDC, the kit's clock gate for the flow and the flow's two hook scripts |
 | kouread/ | lane and model benches, block simulations, measurements, stimulus and channel scripts |
 | kouread/model/ | the link model (kouread/model/README.md) |
@@ -160,4 +162,4 @@ A second clean-clone `.ci/run` after the last code change (commit df6c5fe: the f
 
 ## Packages
 
-The Python packages come from `requirements.txt`: numpy, scipy, matplotlib, pytest and cocotb.
+The Python packages come from `requirements.txt`: numpy, scipy, matplotlib, pytest, cocotb and pyibis-ami (its IBIS parser, AMI configuration and AMIModel runner).

@@ -37,12 +37,12 @@ Cw_inn inn vss {0.15f*wire*cscale}
 .ends data_driver
 Xdata inp_b inn_b inp inn vdd 0 data_driver
 
-* Clock fan-out: one slice's samplers, the other seven slices and the divider clock pin
+* Clock fan-out: the far slice's samplers, the other seven slices on the route and the divider clock pin
 * The sampler outputs stay open, since nothing after them reaches the pins timed here.
-Xsampler_r clk_r inp inn dr drb vdd 0 sampler
-Xsampler_f clk_f inp inn df dfb vdd 0 sampler
-Xload_r clk_r vdd 0 clock_load
-Xload_f clk_f vdd 0 clock_load
+Xsampler_r clk_r0 inp inn dr drb vdd 0 sampler
+Xsampler_f clk_f0 inp inn df dfb vdd 0 sampler
+Xload_r clk_f clk_r1 clk_r0 vdd 0 clock_load
+Xload_f clk_r clk_f1 clk_f0 vdd 0 clock_load
 * Divider clock pin: its clock inverter and the four toggle flop gates on clk
 * The divider itself would need its gate controls, and only its pin loads the buffer.
 Ndivip div_ckf clk_r vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
@@ -64,7 +64,7 @@ Rdiv_d div_d 0 1meg
 .options vntol=1e-4 abstol=1e-9
 
 .control
-save v(strobe_src) v(inp_b_src) v(clk_r) v(clk_f) v(inp) v(inn)
+save v(strobe_src) v(inp_b_src) v(clk_r0) v(clk_f0) v(inp) v(inn)
 run
 write capture_calibrate_tb.raw
 quit

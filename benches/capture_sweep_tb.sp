@@ -151,7 +151,7 @@ Xstrobe strobe_in strobe vdd 0 code_drive
 
 * Sampler clocks and the divider
 Xclk_buf strobe clk_r clk_f vdd 0 clk_buf
-Xdivider clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd 0 clk_div
+Xdivider clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstbd fwd close vdd 0 clk_div
 Xclose close close_load vdd 0 code_drive
 
 * Data drivers, each pin pair as the deskew output drives it
@@ -169,41 +169,54 @@ Cw_inp inp vss {0.15f*wire*cscale}
 Cw_inn inn vss {0.15f*wire*cscale}
 .ends data_driver
 
-* Eight slices, the whole fan-out of both sampler clocks and of the divider phases
-Xdata0 inp_b0 inn_b0 inp0 inn0 vdd 0 data_driver
-Xsampler_r0 clk_r inp0 inn0 dr0 drb0 vdd 0 sampler
-Xsampler_f0 clk_f inp0 inn0 df0 dfb0 vdd 0 sampler
-Xdemux0 dr0 df0 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 vdd 0 demux
-Xdata1 inp_b1 inn_b1 inp1 inn1 vdd 0 data_driver
-Xsampler_r1 clk_r inp1 inn1 dr1 drb1 vdd 0 sampler
-Xsampler_f1 clk_f inp1 inn1 df1 dfb1 vdd 0 sampler
-Xdemux1 dr1 df1 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q1_7 q1_6 q1_5 q1_4 q1_3 q1_2 q1_1 q1_0 vdd 0 demux
-Xdata2 inp_b2 inn_b2 inp2 inn2 vdd 0 data_driver
-Xsampler_r2 clk_r inp2 inn2 dr2 drb2 vdd 0 sampler
-Xsampler_f2 clk_f inp2 inn2 df2 dfb2 vdd 0 sampler
-Xdemux2 dr2 df2 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q2_7 q2_6 q2_5 q2_4 q2_3 q2_2 q2_1 q2_0 vdd 0 demux
-Xdata3 inp_b3 inn_b3 inp3 inn3 vdd 0 data_driver
-Xsampler_r3 clk_r inp3 inn3 dr3 drb3 vdd 0 sampler
-Xsampler_f3 clk_f inp3 inn3 df3 dfb3 vdd 0 sampler
-Xdemux3 dr3 df3 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q3_7 q3_6 q3_5 q3_4 q3_3 q3_2 q3_1 q3_0 vdd 0 demux
-Xdata4 inp_b4 inn_b4 inp4 inn4 vdd 0 data_driver
-Xsampler_r4 clk_r inp4 inn4 dr4 drb4 vdd 0 sampler
-Xsampler_f4 clk_f inp4 inn4 df4 dfb4 vdd 0 sampler
-Xdemux4 dr4 df4 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q4_7 q4_6 q4_5 q4_4 q4_3 q4_2 q4_1 q4_0 vdd 0 demux
-Xdata5 inp_b5 inn_b5 inp5 inn5 vdd 0 data_driver
-Xsampler_r5 clk_r inp5 inn5 dr5 drb5 vdd 0 sampler
-Xsampler_f5 clk_f inp5 inn5 df5 dfb5 vdd 0 sampler
-Xdemux5 dr5 df5 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q5_7 q5_6 q5_5 q5_4 q5_3 q5_2 q5_1 q5_0 vdd 0 demux
-Xdata6 inp_b6 inn_b6 inp6 inn6 vdd 0 data_driver
-Xsampler_r6 clk_r inp6 inn6 dr6 drb6 vdd 0 sampler
-Xsampler_f6 clk_f inp6 inn6 df6 dfb6 vdd 0 sampler
-Xdemux6 dr6 df6 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q6_7 q6_6 q6_5 q6_4 q6_3 q6_2 q6_1 q6_0 vdd 0 demux
-Xdata7 inp_b7 inn_b7 inp7 inn7 vdd 0 data_driver
-Xsampler_r7 clk_r inp7 inn7 dr7 drb7 vdd 0 sampler
-Xsampler_f7 clk_f inp7 inn7 df7 dfb7 vdd 0 sampler
-Xdemux7 dr7 df7 c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7_7 q7_6 q7_5 q7_4 q7_3 q7_2 q7_1 q7_0 vdd 0 demux
+* Byte routes of both sampler clocks and of the divider phases
+* Each clock's slices hang on the other clock's trunk, since the tee repeaters invert
+Xroute_r clk_f clk_r0 clk_r1 clk_r2 clk_r3 clk_r4 clk_r5 clk_r6 clk_r7 vdd 0 clock_route
+Xroute_f clk_r clk_f0 clk_f1 clk_f2 clk_f3 clk_f4 clk_f5 clk_f6 clk_f7 vdd 0 clock_route
+Xroute_c2_1 c2_1 c2_1_0 c2_1_1 c2_1_2 c2_1_3 c2_1_4 c2_1_5 c2_1_6 c2_1_7 0 phase_route
+Xroute_c2_0 c2_0 c2_0_0 c2_0_1 c2_0_2 c2_0_3 c2_0_4 c2_0_5 c2_0_6 c2_0_7 0 phase_route
+Xroute_c4_3 c4_3 c4_3_0 c4_3_1 c4_3_2 c4_3_3 c4_3_4 c4_3_5 c4_3_6 c4_3_7 0 phase_route
+Xroute_c4_2 c4_2 c4_2_0 c4_2_1 c4_2_2 c4_2_3 c4_2_4 c4_2_5 c4_2_6 c4_2_7 0 phase_route
+Xroute_c4_1 c4_1 c4_1_0 c4_1_1 c4_1_2 c4_1_3 c4_1_4 c4_1_5 c4_1_6 c4_1_7 0 phase_route
+Xroute_c4_0 c4_0 c4_0_0 c4_0_1 c4_0_2 c4_0_3 c4_0_4 c4_0_5 c4_0_6 c4_0_7 0 phase_route
 
-* FIFO pins: the whole byte's write clock and flag on one load cell, eight D pins on every other bit
+* Eight slices, each on its own taps
+Xdata0 inp_b0 inn_b0 inp0 inn0 vdd 0 data_driver
+Xsampler_r0 clk_r0 inp0 inn0 dr0 drb0 vdd 0 sampler
+Xsampler_f0 clk_f0 inp0 inn0 df0 dfb0 vdd 0 sampler
+Xdemux0 dr0 df0 c2_1_0 c2_0_0 c4_3_0 c4_2_0 c4_1_0 c4_0_0 qd0_7 qd0_6 qd0_5 qd0_4 qd0_3 qd0_2 qd0_1 qd0_0 vdd 0 demux
+Xdata1 inp_b1 inn_b1 inp1 inn1 vdd 0 data_driver
+Xsampler_r1 clk_r1 inp1 inn1 dr1 drb1 vdd 0 sampler
+Xsampler_f1 clk_f1 inp1 inn1 df1 dfb1 vdd 0 sampler
+Xdemux1 dr1 df1 c2_1_1 c2_0_1 c4_3_1 c4_2_1 c4_1_1 c4_0_1 q1_7 q1_6 q1_5 q1_4 q1_3 q1_2 q1_1 q1_0 vdd 0 demux
+Xdata2 inp_b2 inn_b2 inp2 inn2 vdd 0 data_driver
+Xsampler_r2 clk_r2 inp2 inn2 dr2 drb2 vdd 0 sampler
+Xsampler_f2 clk_f2 inp2 inn2 df2 dfb2 vdd 0 sampler
+Xdemux2 dr2 df2 c2_1_2 c2_0_2 c4_3_2 c4_2_2 c4_1_2 c4_0_2 q2_7 q2_6 q2_5 q2_4 q2_3 q2_2 q2_1 q2_0 vdd 0 demux
+Xdata3 inp_b3 inn_b3 inp3 inn3 vdd 0 data_driver
+Xsampler_r3 clk_r3 inp3 inn3 dr3 drb3 vdd 0 sampler
+Xsampler_f3 clk_f3 inp3 inn3 df3 dfb3 vdd 0 sampler
+Xdemux3 dr3 df3 c2_1_3 c2_0_3 c4_3_3 c4_2_3 c4_1_3 c4_0_3 q3_7 q3_6 q3_5 q3_4 q3_3 q3_2 q3_1 q3_0 vdd 0 demux
+Xdata4 inp_b4 inn_b4 inp4 inn4 vdd 0 data_driver
+Xsampler_r4 clk_r4 inp4 inn4 dr4 drb4 vdd 0 sampler
+Xsampler_f4 clk_f4 inp4 inn4 df4 dfb4 vdd 0 sampler
+Xdemux4 dr4 df4 c2_1_4 c2_0_4 c4_3_4 c4_2_4 c4_1_4 c4_0_4 q4_7 q4_6 q4_5 q4_4 q4_3 q4_2 q4_1 q4_0 vdd 0 demux
+Xdata5 inp_b5 inn_b5 inp5 inn5 vdd 0 data_driver
+Xsampler_r5 clk_r5 inp5 inn5 dr5 drb5 vdd 0 sampler
+Xsampler_f5 clk_f5 inp5 inn5 df5 dfb5 vdd 0 sampler
+Xdemux5 dr5 df5 c2_1_5 c2_0_5 c4_3_5 c4_2_5 c4_1_5 c4_0_5 q5_7 q5_6 q5_5 q5_4 q5_3 q5_2 q5_1 q5_0 vdd 0 demux
+Xdata6 inp_b6 inn_b6 inp6 inn6 vdd 0 data_driver
+Xsampler_r6 clk_r6 inp6 inn6 dr6 drb6 vdd 0 sampler
+Xsampler_f6 clk_f6 inp6 inn6 df6 dfb6 vdd 0 sampler
+Xdemux6 dr6 df6 c2_1_6 c2_0_6 c4_3_6 c4_2_6 c4_1_6 c4_0_6 q6_7 q6_6 q6_5 q6_4 q6_3 q6_2 q6_1 q6_0 vdd 0 demux
+Xdata7 inp_b7 inn_b7 inp7 inn7 vdd 0 data_driver
+Xsampler_r7 clk_r7 inp7 inn7 dr7 drb7 vdd 0 sampler
+Xsampler_f7 clk_f7 inp7 inn7 df7 dfb7 vdd 0 sampler
+Xdemux7 dr7 df7 c2_1_7 c2_0_7 c4_3_7 c4_2_7 c4_1_7 c4_0_7 q7_7 q7_6 q7_5 q7_4 q7_3 q7_2 q7_1 q7_0 vdd 0 demux
+
+* FIFO pins: the whole byte's write clock and flag on one load cell behind the far slice's routes,
+* eight D pins on every other bit
+Xfifo_route qd0_7 qd0_6 qd0_5 qd0_4 qd0_3 qd0_2 qd0_1 qd0_0 fwd wstbd q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 fw wstb 0 fifo_route
 Xfifo q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 fw wstb 0 fifo_load
 Cq1_0 q1_0 0 {8*fifo_d_cap}
 Cq1_1 q1_1 0 {8*fifo_d_cap}
@@ -262,12 +275,15 @@ Cq7_5 q7_5 0 {8*fifo_d_cap}
 Cq7_6 q7_6 0 {8*fifo_d_cap}
 Cq7_7 q7_7 0 {8*fifo_d_cap}
 
+* The first-word flag has no reset, so the run starts it low, as a burst after any other leaves it
+.ic v(xdivider.fwl_s)={vdd}
+
 * KLU takes about 7% off this deck and leaves every figure as it was
 * Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
 .options klu vntol=1e-4 abstol=1e-9
 
 .control
-save v(clk_r) v(clk_f) v(wstb) v(fw) v(strobe_src) v(inp0) v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inn0) v(inn1) v(inn2) v(inn3) v(inn4) v(inn5) v(inn6) v(inn7) v(q0_0) v(q0_1) v(q0_2) v(q0_3) v(q0_4) v(q0_5) v(q0_6) v(q0_7) v(q1_0) v(q1_1) v(q1_2) v(q1_3) v(q1_4) v(q1_5) v(q1_6) v(q1_7) v(q2_0) v(q2_1) v(q2_2)
+save v(clk_r) v(clk_f) v(clk_r0) v(clk_f0) v(clk_r1) v(clk_f1) v(clk_r2) v(clk_f2) v(clk_r3) v(clk_f3) v(clk_r4) v(clk_f4) v(clk_r5) v(clk_f5) v(clk_r6) v(clk_f6) v(clk_r7) v(clk_f7) v(wstb) v(fw) v(strobe_src) v(inp0) v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inn0) v(inn1) v(inn2) v(inn3) v(inn4) v(inn5) v(inn6) v(inn7) v(q0_0) v(q0_1) v(q0_2) v(q0_3) v(q0_4) v(q0_5) v(q0_6) v(q0_7) v(q1_0) v(q1_1) v(q1_2) v(q1_3) v(q1_4) v(q1_5) v(q1_6) v(q1_7) v(q2_0) v(q2_1) v(q2_2)
 save v(q2_3) v(q2_4) v(q2_5) v(q2_6) v(q2_7) v(q3_0) v(q3_1) v(q3_2) v(q3_3) v(q3_4) v(q3_5) v(q3_6) v(q3_7) v(q4_0) v(q4_1) v(q4_2) v(q4_3) v(q4_4) v(q4_5) v(q4_6) v(q4_7) v(q5_0) v(q5_1) v(q5_2) v(q5_3) v(q5_4) v(q5_5) v(q5_6) v(q5_7) v(q6_0) v(q6_1) v(q6_2) v(q6_3) v(q6_4) v(q6_5) v(q6_6) v(q6_7) v(q7_0) v(q7_1) v(q7_2) v(q7_3) v(q7_4) v(q7_5) v(q7_6) v(q7_7)
 run
 write capture_sweep_tb.raw

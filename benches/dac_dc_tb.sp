@@ -25,11 +25,14 @@ Xc4 c4_in code4 vdd 0 code_drive
 Xc5 c5_in code5 vdd 0 code_drive
 
 * DAC with the DQ receiver on vref, its input held at the high pad level
-* With the input low, the operating point needs gmin and source stepping above code 37.
+* With the input low, the operating point needs gmin and source stepping above code 37. The
+* receiver sits at the far end of the bias line as DQ0, and the DQS receiver's tails at the centre.
 Xdac code5 code4 code3 code2 code1 code0 vref vdd vddq 0 vref_dac
 Xbias ibias vdd 0 rx_bias
+Xline ibias dq_bias vdd 0 bias_line
+Xdqs_tails ibias vdd 0 rx_tail_load
 Vpad pad 0 {vddq/2}
-Xrx pad vref rx_out rx_outb ibias vdd 0 rx
+Xrx pad vref rx_out rx_outb dq_bias vdd 0 rx
 Xload rx_out load vdd 0 code_drive
 Xloadb rx_outb loadb vdd 0 code_drive
 

@@ -69,9 +69,12 @@ Cw_code4 code4 0 {0.15f*wire*cscale}
 Cw_code5 code5 0 {0.15f*wire*cscale}
 
 * DAC and the DQ receiver, as in the lane
+* The receiver sits at the far end of the bias line as DQ0, and the DQS receiver's tails at the centre.
 Xdac code5 code4 code3 code2 code1 code0 vref vdd vddq_dac 0 vref_dac
 Xbias ibias vdd 0 rx_bias
-Xrx pad vref rx_out rx_outb ibias vdd 0 rx
+Xline ibias dq_bias vdd 0 bias_line
+Xdqs_tails ibias vdd 0 rx_tail_load
+Xrx pad vref rx_out rx_outb dq_bias vdd 0 rx
 Cw_rx_out rx_out 0 {0.15f*wire*cscale}
 Cw_rx_outb rx_outb 0 {0.15f*wire*cscale}
 

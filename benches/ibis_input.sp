@@ -32,12 +32,15 @@ Xv5 v5_in v5 vdd 0 code_drive
 Xdac v5 v4 v3 v2 v1 v0 vref vdd vddq 0 vref_dac
 
 * Pad, clamps, termination and the DQ receiver's input
-* Vpin sets the pin voltage; its current is the current into the pin, sign aside.
+* Vpin sets the pin voltage; its current is the current into the pin, sign aside. The receiver
+* sits at the far end of the bias line as DQ0, and the DQS receiver's tails at the centre.
 Vpin pin 0 dc 0 ac 1
 Xesd pin vddq_pad 0 pad_esd
 Xodt pin en 0 odt
 Xbias ibias vdd 0 rx_bias
-Xrx pin vref rx_out rx_outb ibias vdd 0 rx
+Xline ibias dq_bias vdd 0 bias_line
+Xdqs_tails ibias vdd 0 rx_tail_load
+Xrx pin vref rx_out rx_outb dq_bias vdd 0 rx
 Xload rx_out load vdd 0 code_drive
 Xloadb rx_outb loadb vdd 0 code_drive
 

@@ -122,13 +122,15 @@ Xg3 g3_in g3 vdd_bench 0 code_drive
 
 * DQ slice
 Xbias ibias vdd_dqs 0 rx_bias
+* The bias spine with the other seven DQ receivers' tails; this slice is DQ0 at its far end
+Xbias_line ibias ibias_far vdd_load 0 bias_line
 Xdac v5 v4 v3 v2 v1 v0 vref vdd_dq vddq_dac 0 vref_dac
-Xrx_dq pad_dq vref dq_rx dq_rxb ibias vdd_dq 0 rx
+Xrx_dq pad_dq vref dq_rx dq_rxb ibias_far vdd_dq 0 rx
 Xreplica dq_rx dq_rep vdd_dq 0 dq_replica
 Xdeskew dq_rep d4 d3 d2 d1 d0 dq_s dq_sb vdd_dq 0 deskew
 Xsampler_r clk_r dq_s dq_sb dr drb vdd_dq 0 sampler
 Xsampler_f clk_f dq_s dq_sb df dfb vdd_dq 0 sampler
-Xdemux dr df c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7 q6 q5 q4 q3 q2 q1 q0 vdd_dq 0 demux
+Xdemux dr df c2_1_far c2_0_far c4_3_far c4_2_far c4_1_far c4_0_far qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 vdd_dq 0 demux
 
 * Strobe path
 Xrx_dqs pad_dqs_t pad_dqs_c dqs_rx dqs_rxb ibias vdd_dqs 0 rx
@@ -137,14 +139,19 @@ Xgate_delay gate_req g3 g2 g1 g0 gate_en vdd_dqs 0 gate_delay
 Xgate dqs_in gate_en close rst dqs_g open vdd_dqs 0 dqs_gate
 Xdelay dqs_g s6 s5 s4 s3 even odd vdd_dqs 0 dqs_delay
 Xpi even odd s3 s2 s1 s0 pi_out pi_outb vdd_dqs 0 pi
-Xclk_buf pi_out clk_r clk_f vdd_dqs 0 clk_buf
-Xdivider clk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd_dqs 0 clk_div
+Xclk_buf pi_out trunk_r trunk_f vdd_dqs 0 clk_buf
+Xdivider trunk_r open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstbd fwd close vdd_dqs 0 clk_div
 
-* FIFO pins, and the other slices' sampler clocks and demux phases
+* Byte routes of the sampler clocks and demux phases, with the other slices' pins
+* This slice is DQ0, at the far end of every route. The tee repeaters invert, so each clock's
+* slices hang on the other clock's trunk, and they draw from the strobe path's supply.
+Xroute_r trunk_f clk_r_near clk_r vdd_dqs 0 clock_load
+Xroute_f trunk_r clk_f_near clk_f vdd_dqs 0 clock_load
+Xroute_demux c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 c2_1_far c2_0_far c4_3_far c4_2_far c4_1_far c4_0_far vdd_load 0 demux_load
+
+* Routes to the logic and its FIFO pins
+Xfifo_route qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 fwd wstbd q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_route
 Xfifo q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_load
-Xload_r clk_r vdd_load 0 clock_load
-Xload_f clk_f vdd_load 0 clock_load
-Xload_demux c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 vdd_load 0 demux_load
 
 * The DAC output starts at its code's ladder level, since the run begins from zero
 .ic v(vref)={vddq*(1433+49.75*vref_code)/(7433+63*49.75+1433)}
@@ -171,6 +178,7 @@ Cpace_c pace_c 0 1f
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(fw) v(wstb) v(clk_r) v(clk_f) v(dq_s) v(dq_sb)
 save v(pad_dq) v(vref) v(dr) v(df) v(dqs_g) v(open) v(close) v(gate_req) v(gate_en) v(rst)
 save v(pad_dqs_t) v(pad_dqs_c) v(dq_rx) v(dqs_in) v(c2_0) v(c2_1) v(c4_0) v(c4_1) v(c4_2) v(c4_3)
+save v(clk_r_near) v(clk_f_near) v(trunk_r) v(trunk_f) v(c4_3_far) v(c2_0_far) v(ibias) v(ibias_far)
 save v(dq_in_src) v(agg_in_src) v(dqs_t_in_src) i(vdq) i(vdqs) i(vqdac)
 run
 write lane.raw

@@ -33,10 +33,12 @@ Xc4 c4_in code4 vdd 0 code_drive
 Xc5 c5_in code5 vdd 0 code_drive
 
 * Front end: the DAC on the DQ receiver's reference, the strobe receiver, one bias for both
-* A mismatch run points Xdac, Xbias, Xrx_dq and Xrx_dqs at its own copies of their cells.
+* A mismatch run points Xdac, Xbias, Xrx_dq and Xrx_dqs at its own copies of their cells. The DQ
+* receiver sits at the far end of the bias line as DQ0 and the strobe receiver at its centre.
 Xdac code5 code4 code3 code2 code1 code0 vref vdd vddq 0 vref_dac
 Xbias ibias vdd 0 rx_bias
-Xrx_dq pad_dq vref dq_out dq_outb ibias vdd 0 rx
+Xline ibias dq_bias vdd 0 bias_line
+Xrx_dq pad_dq vref dq_out dq_outb dq_bias vdd 0 rx
 Xrx_dqs pad_dqs_t pad_dqs_c dqs_out dqs_outb ibias vdd 0 rx
 Vc pad_dqs_c 0 {vddq/4}
 

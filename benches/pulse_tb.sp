@@ -60,8 +60,11 @@ Xdac v5 v4 v3 v2 v1 v0 vref vdd vddq 0 vref_dac
 * Receiver on the DQ pad
 * Its outputs carry one inverter each in place of the replica, since nothing after the
 * receiver reaches back to the pad. The strobe lines couple to nothing and stay released.
+* The receiver sits at the far end of the bias line as DQ0, and the DQS receiver's tails at the centre.
 Xbias ibias vdd 0 rx_bias
-Xrx_dq pad_dq vref dq_rx dq_rxb ibias vdd 0 rx
+Xline ibias dq_bias vdd 0 bias_line
+Xdqs_tails ibias vdd 0 rx_tail_load
+Xrx_dq pad_dq vref dq_rx dq_rxb dq_bias vdd 0 rx
 Xload dq_rx load vdd 0 code_drive
 Xloadb dq_rxb loadb vdd 0 code_drive
 

@@ -13,12 +13,11 @@ Rbottom vref 0 1k
 Cvref vref 0 100f
 
 * Receiver and the byte bias
+* The receiver sits at the far end of the bias line as DQ0, and the DQS receiver's tails at the centre.
 xbias ibias vdd 0 rx_bias
-xrx inp vref out outb ibias vdd 0 rx
-
-* Tail mirrors of the other eight receivers
-Nothers othertails ibias vdd vdd pmos_lvt l=20n nfin=896 asej={aj(896)} adej={aj(896)} psej={pj(896)} pdej={pj(896)}
-Rothers othertails 0 {0.5/(8*0.55m)}
+xline ibias dq_bias vdd 0 bias_line
+xdqs_tails ibias vdd 0 rx_tail_load
+xrx inp vref out outb dq_bias vdd 0 rx
 
 * Next-stage inverters
 Nloadn1 next1 out 0 0 nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}

@@ -11,10 +11,12 @@ Vref vref 0 {vddq/4}
 
 * Receivers and the byte bias
 * The strobe pair sits at half the pad swing; each input is parked well past the trip point
-* while the other receiver is swept, so that no solution starts on a balanced latch.
+* while the other receiver is swept, so that no solution starts on a balanced latch. The DQ
+* receiver sits at the far end of the bias line as DQ0 and the strobe receiver at its centre.
 Xbias ibias vdd 0 rx_bias
+Xline ibias dq_bias vdd 0 bias_line
 Vdq pad_dq 0 {vddq/2}
-Xrx_dq pad_dq vref dq_out dq_outb ibias vdd 0 rx
+Xrx_dq pad_dq vref dq_out dq_outb dq_bias vdd 0 rx
 Vt pad_dqs_t 0 {vddq/4+0.05}
 Vc pad_dqs_c 0 {vddq/4}
 Xrx_dqs pad_dqs_t pad_dqs_c dqs_out dqs_outb ibias vdd 0 rx

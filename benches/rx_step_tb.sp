@@ -32,16 +32,20 @@ Rpad pad_src pad 20
 
 * Receiver
 * Its outputs carry one inverter each in place of the replica, since the CTLE nodes do not
-* see past the gain stage.
+* see past the gain stage. It sits at the far end of the bias line as DQ0, and the DQS
+* receiver's tails at the centre.
+Xline ibias dq_bias vdd 0 bias_line
+Xdqs_tails ibias vdd 0 rx_tail_load
 Xbias ibias vdd 0 rx_bias
-Xrx pad vref rx_out rx_outb ibias vdd 0 rx
+Xrx pad vref rx_out rx_outb dq_bias vdd 0 rx
 Xload rx_out load vdd 0 code_drive
 Xloadb rx_outb loadb vdd 0 code_drive
 
-* The DAC output starts at its code 31 level, since the run begins from zero
+* Start from the operating point with vref held at the code 31 ladder level
+* A run from zero leaves the byte's bias line charging for nanoseconds, past the first step.
 .ic v(vref)={vddq*(1433+49.75*31)/(7433+63*49.75+1433)}
 
-.tran 0.5p 2.4n 0 1p uic
+.tran 0.5p 2.4n 0 1p
 
 * Newton tolerances of 0.1 mV and 1 nA: timing moves by under 0.1 ps, and each time point takes fewer iterations
 .options vntol=1e-4 abstol=1e-9

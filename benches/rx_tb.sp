@@ -66,14 +66,12 @@ Rtermc dqsc 0 40
 Cchannelc dqsc 0 1.46p
 
 * Receivers and the byte bias
+* The DQ receiver sits at the far end of the bias line as DQ0, the DQS receiver at its centre
+* beside rx_bias, and the line holds the tails of the seven other DQ receivers.
 xbias ibias vdd 0 rx_bias
-xdq dq vref out outb ibias vddrx 0 rx
+xline ibias dq_bias vdd 0 bias_line
+xdq dq vref out outb dq_bias vddrx 0 rx
 xdqs dqst dqsc sout soutb ibias vdd 0 rx
-
-* Tail mirrors of the other seven receivers
-* One wide device with its drain held near 0.5 V loads ibias like the real tails, which sit in saturation.
-Nothers othertails ibias vdd vdd pmos_lvt l=20n nfin=784 asej={aj(784)} adej={aj(784)} psej={pj(784)} pdej={pj(784)}
-Rothers othertails 0 {0.5/(7*0.55m)}
 
 * Next-stage inverters, 4+4 fins, on every output
 Nloadn1 next1 out 0 0 nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}

@@ -43,64 +43,16 @@ Xt3 t3_src t3 vdd vss sweep_driver
 * Strobe path, code[6:3] = t3..t0 and code[2:0] = p2..p0
 Xdelay in t3 t2 t1 t0 out_even out_odd vdd vss dqs_delay
 Xpi out_even out_odd t0 p2 p1 p0 pi_out pi_outb vdd vss pi
-Xbuf pi_out clk_r clk_f vdd vss clk_buf
+Xbuf pi_out trunk_r trunk_f vdd vss clk_buf
 
-* Sampler clock loads
-* Each load is the 4+4 fin clock input of a sampler. The drains share a dummy node because
-* a device with drain and source on one rail leaves its internal nodes singular at the operating point.
-Nclk_r0p clk_r_load0 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r0n clk_r_load0 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load0 clk_r_load0 vss {0.15f*wire*cscale}
-Nclk_r1p clk_r_load1 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r1n clk_r_load1 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load1 clk_r_load1 vss {0.15f*wire*cscale}
-Nclk_r2p clk_r_load2 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r2n clk_r_load2 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load2 clk_r_load2 vss {0.15f*wire*cscale}
-Nclk_r3p clk_r_load3 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r3n clk_r_load3 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load3 clk_r_load3 vss {0.15f*wire*cscale}
-Nclk_r4p clk_r_load4 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r4n clk_r_load4 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load4 clk_r_load4 vss {0.15f*wire*cscale}
-Nclk_r5p clk_r_load5 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r5n clk_r_load5 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load5 clk_r_load5 vss {0.15f*wire*cscale}
-Nclk_r6p clk_r_load6 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r6n clk_r_load6 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load6 clk_r_load6 vss {0.15f*wire*cscale}
-Nclk_r7p clk_r_load7 clk_r vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_r7n clk_r_load7 clk_r vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_r_load7 clk_r_load7 vss {0.15f*wire*cscale}
-Cw_clk_r_fanout clk_r vss {8*0.15f*wire*cscale}
-Nclk_f0p clk_f_load0 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f0n clk_f_load0 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load0 clk_f_load0 vss {0.15f*wire*cscale}
-Nclk_f1p clk_f_load1 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f1n clk_f_load1 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load1 clk_f_load1 vss {0.15f*wire*cscale}
-Nclk_f2p clk_f_load2 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f2n clk_f_load2 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load2 clk_f_load2 vss {0.15f*wire*cscale}
-Nclk_f3p clk_f_load3 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f3n clk_f_load3 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load3 clk_f_load3 vss {0.15f*wire*cscale}
-Nclk_f4p clk_f_load4 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f4n clk_f_load4 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load4 clk_f_load4 vss {0.15f*wire*cscale}
-Nclk_f5p clk_f_load5 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f5n clk_f_load5 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load5 clk_f_load5 vss {0.15f*wire*cscale}
-Nclk_f6p clk_f_load6 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f6n clk_f_load6 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load6 clk_f_load6 vss {0.15f*wire*cscale}
-Nclk_f7p clk_f_load7 clk_f vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nclk_f7n clk_f_load7 clk_f vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_clk_f_load7 clk_f_load7 vss {0.15f*wire*cscale}
-Cw_clk_f_fanout clk_f vss {8*0.15f*wire*cscale}
+* Byte routes of both sampler clocks, every slice's clock pin on them
+Xroute_r trunk_f clk_r_near clk_r vdd vss clock_load
+Xroute_f trunk_r clk_f_near clk_f vdd vss clock_load
+Xpin_r clk_r vdd vss clock_pin
+Xpin_f clk_f vdd vss clock_pin
 * Divider clock input
-Ndivp div_in clk_r vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivn div_in clk_r vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivp div_in trunk_r vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivn div_in trunk_r vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Cw_div_in div_in vss {0.15f*wire*cscale}
 
 * Start from zero volts because gmin stepping at the operating point reports a singular matrix

@@ -62,22 +62,22 @@ Xp0 p0_in p0 vdd 0 code_drive
 * Strobe path
 Xdelay in t3 t2 t1 t0 out_even out_odd vdd 0 dqs_delay
 Xpi out_even out_odd t0 p2 p1 p0 pi_out pi_outb vdd 0 pi
-Xbuf pi_out clk_r clk_f vdd 0 clk_buf
+Xbuf pi_out trunk_r trunk_f vdd 0 clk_buf
 
-* Sampler clock pins: one slice's two samplers and the other seven slices
+* Sampler clocks: the far slice's two samplers and the other seven slices on the byte's routes
 Xsampler_r clk_r vdd 0 qr qrb vdd 0 sampler
 Xsampler_f clk_f vdd 0 qf qfb vdd 0 sampler
-Xload_r clk_r vdd 0 clock_load
-Xload_f clk_f vdd 0 clock_load
+Xroute_r trunk_f clk_r_near clk_r vdd 0 clock_load
+Xroute_f trunk_r clk_f_near clk_f vdd 0 clock_load
 
 * Divider clock pin: its clock inverter and the four toggle flop gates on clk
 * The divider itself would need its gate controls, and only its pin loads the buffer.
-Ndivip div_ckf clk_r vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Ndivin div_ckf clk_r 0 0 nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Ndivtp1 div_a clk_r div_a vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivtn1 div_b clk_r div_b 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivtp2 div_c clk_r div_c vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ndivtn2 div_d clk_r div_d 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivip div_ckf trunk_r vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ndivin div_ckf trunk_r 0 0 nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Ndivtp1 div_a trunk_r div_a vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivtn1 div_b trunk_r div_b 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivtp2 div_c trunk_r div_c vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Ndivtn2 div_d trunk_r div_d 0 nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ndivlp div_ckf_load div_ckf vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Ndivln div_ckf_load div_ckf 0 0 nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Cw_div_ckf div_ckf 0 {0.15f*wire*cscale}

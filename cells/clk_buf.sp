@@ -21,22 +21,22 @@ Nx1frp r2 f1 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2
 Nx1frn r2 f1 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * Predrivers
-* 6 fins: fan-out of about 3 into the drivers
-Nr3p r3 r2 vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Nr3n r3 r2 vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Nf3p f3 f1 vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Nf3n f3 f1 vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+* 32 fins: fan-out of 4 into the drivers
+Nr3p r3 r2 vdd vdd pmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
+Nr3n r3 r2 vss vss nmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
+Nf3p f3 f1 vdd vdd pmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
+Nf3n f3 f1 vss vss nmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
 Nx2rfp f3 r3 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nx2rfn f3 r3 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nx2frp r3 f3 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nx2frn r3 f3 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * Drivers
-* 20 fins: eight 4+4 fin sampler clock inputs and wire on each output
-Nrdrvp clk_r r3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Nrdrvn clk_r r3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Nfdrvp clk_f f3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Nfdrvn clk_f f3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
+* 128 fins: 150 um of trunk on each output, 81 fF of wire at wire 2, and two 96-fin tee repeaters
+Nrdrvp clk_r r3 vdd vdd pmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
+Nrdrvn clk_r r3 vss vss nmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
+Nfdrvp clk_f f3 vdd vdd pmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
+Nfdrvn clk_f f3 vss vss nmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
 * 2 fins: matches the divider input on clk_r
 Nfdummyp fdummy clk_f vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nfdummyn fdummy clk_f vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}

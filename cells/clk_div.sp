@@ -1,33 +1,53 @@
 * Strobe divider and word strobe
 
 * Phase driver, true, for a phase that clocks one flop in each demux
+* Each phase drives 300 um of M6 route to the eight demuxes, about 230 fF at ss with doubled
+* wire, so the driver tapers up by about four a stage behind the small first stage.
 .subckt phase_buffer in out vdd vss
 N1p mid in vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: the slave node it hangs on stays inside its loop time
 N1n mid in vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-N2p out mid vdd vdd pmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: eight demux clock pins of 6 fins and their wire
-N2n out mid vss vss nmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
+N2p taper1 mid vdd vdd pmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)} $ 16 fins: fan-out of 4
+N2n taper1 mid vss vss nmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
+N3p taper2 taper1 vdd vdd pmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)} $ 64 fins: fan-out of 4
+N3n taper2 taper1 vss vss nmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)}
+N4p out taper2 vdd vdd pmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: the phase route, whose wire then sets the edge at the far demux
+N4n out taper2 vss vss nmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)}
 Cw_mid mid vss {0.15f*wire*cscale}
+Cw_taper1 taper1 vss {0.15f*wire*cscale}
+Cw_taper2 taper2 vss {0.15f*wire*cscale}
 .ends phase_buffer
 
 * Phase driver, true, for c4_3 and c4_2, which clock two flops in each demux
 .subckt phase_buffer_wide in out vdd vss
-N1p mid in vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: as phase_buffer, fan-out of 6 into the last stage
+N1p mid in vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: as phase_buffer
 N1n mid in vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-N2p out mid vdd vdd pmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ 24 fins: eight demux clock pins of up to 14 fins and their wire
-N2n out mid vss vss nmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
+N2p taper1 mid vdd vdd pmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)} $ 16 fins: fan-out of 4
+N2n taper1 mid vss vss nmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
+N3p taper2 taper1 vdd vdd pmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)} $ 64 fins: fan-out of 4
+N3n taper2 taper1 vss vss nmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)}
+N4p out taper2 vdd vdd pmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: as phase_buffer, since the route's wire outweighs the second flop
+N4n out taper2 vss vss nmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)}
 Cw_mid mid vss {0.15f*wire*cscale}
+Cw_taper1 taper1 vss {0.15f*wire*cscale}
+Cw_taper2 taper2 vss {0.15f*wire*cscale}
 .ends phase_buffer_wide
 
 * Phase driver, inverting, for a phase that clocks one flop in each demux
 .subckt phase_inverter in out vdd vss
 N1p first in vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: light on the slave node
 N1n first in vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-N2p second first vdd vdd pmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)} $ 5 fins: fan-out of 2.5
-N2n second first vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
-N3p out second vdd vdd pmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: as phase_buffer
-N3n out second vss vss nmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
+N2p second first vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: fan-out of 3
+N2n second first vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+N3p third second vdd vdd pmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ 24 fins: fan-out of 4
+N3n third second vss vss nmos_slvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
+N4p fourth third vdd vdd pmos_slvt l=20n nfin=72 asej={aj(72)} adej={aj(72)} psej={pj(72)} pdej={pj(72)} $ 72 fins: fan-out of 3
+N4n fourth third vss vss nmos_slvt l=20n nfin=72 asej={aj(72)} adej={aj(72)} psej={pj(72)} pdej={pj(72)}
+N5p out fourth vdd vdd pmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: as phase_buffer
+N5n out fourth vss vss nmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)}
 Cw_first first vss {0.15f*wire*cscale}
 Cw_second second vss {0.15f*wire*cscale}
+Cw_third third vss {0.15f*wire*cscale}
+Cw_fourth fourth vss {0.15f*wire*cscale}
 .ends phase_inverter
 
 .subckt clk_div clk open gate_en rst c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 wstb fw close vdd vss
@@ -226,12 +246,18 @@ Nfwlfmn2 fwl_m wdl10 fwlfm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)
 Nfwlfmn1 fwlfm_nm fwl_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nfwltsn fwl_s wdl10 fwl_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nfwltsp fwl_s fwl_ckb fwl_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nfwlgsp fw fwl_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: eight FIFO D pins and wire, as q
-Nfwlgsn fw fwl_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nfwlfsp1 fwlfs_pm fw vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlgsp fw_l fwl_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: the flag driver and the feedback
+Nfwlgsn fw_l fwl_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nfwlfsp1 fwlfs_pm fw_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nfwlfsp2 fwl_s wdl10 fwlfs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nfwlfsn2 fwl_s fwl_ckb fwlfs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nfwlfsn1 fwlfs_nm fw vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nfwlfsn1 fwlfs_nm fw_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
+* Flag driver into the route to the logic
+Nfwb1p fw_b fw_l vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: fan-out of 3 on the flop output
+Nfwb1n fw_b fw_l vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+Nfwb2p fw fw_b vdd vdd pmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ 24 fins: 25 um of route and eight FIFO pins, as q
+Nfwb2n fw fw_b vss vss nmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
 
 * Stop flop, cleared only by open
 Nopenbp openb open vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -373,8 +399,17 @@ Nwdl13p wdl13 wdl12 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej
 Nwdl13n wdl13 wdl12 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nwdl13xp wdl13x wdl13 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nwdl13xn wdl13x wdl13 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nwdl14p wstbpre wdl13 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nwdl14n wstbpre wdl13 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+* Two stages more for the far slice's q, which reaches the logic through 100 um of route
+Nwdl14p wdl14 wdl13 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl14n wdl14 wdl13 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl14xp wdl14x wdl14 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl14xn wdl14x wdl14 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl15p wdl15 wdl14 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl15n wdl15 wdl14 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl15xp wdl15x wdl15 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl15xn wdl15x wdl15 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nwdl16p wstbpre wdl15 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nwdl16n wstbpre wdl15 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * Taper into the FIFO write clock, four stages of about 4 after the 1-fin chain
 * The 524 CLK pins are about 250 fF. The last stage gives a 10 to 90 percent wstb rise of
@@ -514,6 +549,10 @@ Cw_wdl11x wdl11x vss {0.15f*wire*cscale}
 Cw_wdl12 wdl12 vss {0.15f*wire*cscale}
 Cw_wdl12x wdl12x vss {0.15f*wire*cscale}
 Cw_wdl13 wdl13 vss {0.15f*wire*cscale}
+Cw_wdl14 wdl14 vss {0.15f*wire*cscale}
+Cw_wdl14x wdl14x vss {0.15f*wire*cscale}
+Cw_wdl15 wdl15 vss {0.15f*wire*cscale}
+Cw_wdl15x wdl15x vss {0.15f*wire*cscale}
 Cw_wdl13x wdl13x vss {0.15f*wire*cscale}
 Cw_wstbpre wstbpre vss {0.15f*wire*cscale}
 Cw_wbuf1 wbuf1 vss {0.15f*wire*cscale}
@@ -534,7 +573,8 @@ Cw_fwlfm_nm fwlfm_nm vss {0.15f*wire*cscale}
 Cw_fwl_s fwl_s vss {0.15f*wire*cscale}
 Cw_fwlfs_pm fwlfs_pm vss {0.15f*wire*cscale}
 Cw_fwlfs_nm fwlfs_nm vss {0.15f*wire*cscale}
-Cw_fw fw vss {0.15f*wire*cscale}
+Cw_fw_l fw_l vss {0.15f*wire*cscale}
+Cw_fw_b fw_b vss {0.15f*wire*cscale}
 Cw_wens_m wens_m vss {0.15f*wire*cscale}
 Cw_wen_set wen_set vss {0.15f*wire*cscale}
 Cw_wenb_m wenb_m vss {0.15f*wire*cscale}

@@ -1,4 +1,13 @@
 * DDR demux, 1:8 per DQ
+
+* Output driver into the route to the logic
+.subckt demux_q_driver in mid out vdd vss
+N1p mid in vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: fan-out of 3 on the latch output
+N1n mid in vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+N2p out mid vdd vdd pmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)} $ 24 fins: 100 um of route to the logic and eight FIFO pins
+N2n out mid vss vss nmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
+.ends demux_q_driver
+
 .subckt demux dr df c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
 * Split df into even and odd cycles on the rising-edge phases
@@ -152,16 +161,12 @@ Nr3fsn1 r3fs_nm fall1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 * Take the last falling-edge bit half a cycle after c4_3
 Nlal1p lal1 c4_3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: centres the last df bit
 Nlal1n lal1 c4_3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nlal1xp lal1x lal1 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ dummy gate load, tracks logic delay
-Nlal1xn lal1x lal1 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nlal2p lal2 lal1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nlal2n lal2 lal1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nlal2xp lal2x lal2 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nlal2xp lal2x lal2 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)} $ dummy gate load, tracks logic delay; lal1 and lal3 carry none, so the late copy clears the faster sampler's next bit
 Nlal2xn lal2x lal2 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nlal3p lal3 lal2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nlal3n lal3 lal2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nlal3xp lal3x lal3 vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nlal3xn lal3x lal3 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
 Nlal4p late lal3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nlal4n late lal3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nr7ckp r7_ckb late vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)} $ 1 fin: same as the parking flops
@@ -216,12 +221,13 @@ Nq0fmn2 q0_m load q0fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq0fmn1 q0fm_nm q0_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq0tsn q0_s load q0_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq0tsp q0_s q0_ckb q0_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq0gsp q0 q0_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq0gsn q0 q0_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq0fsp1 q0fs_pm q0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq0gsp q0_l q0_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq0gsn q0_l q0_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq0fsp1 q0fs_pm q0_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq0fsp2 q0_s load q0fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq0fsn2 q0_s q0_ckb q0fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq0fsn1 q0fs_nm q0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq0fsn1 q0fs_nm q0_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq0drive q0_l q0_b q0 vdd vss demux_q_driver
 Nq1ckp q1_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1ckn q1_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1tmn q1_m q1_ckb fall0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -234,12 +240,13 @@ Nq1fmn2 q1_m load q1fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq1fmn1 q1fm_nm q1_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1tsn q1_s load q1_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1tsp q1_s q1_ckb q1_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq1gsp q1 q1_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq1gsn q1 q1_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq1fsp1 q1fs_pm q1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq1gsp q1_l q1_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq1gsn q1_l q1_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq1fsp1 q1fs_pm q1_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1fsp2 q1_s load q1fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq1fsn2 q1_s q1_ckb q1fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq1fsn1 q1fs_nm q1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq1fsn1 q1fs_nm q1_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq1drive q1_l q1_b q1 vdd vss demux_q_driver
 Nq2ckp q2_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2ckn q2_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2tmn q2_m q2_ckb rise1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -252,12 +259,13 @@ Nq2fmn2 q2_m load q2fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq2fmn1 q2fm_nm q2_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2tsn q2_s load q2_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2tsp q2_s q2_ckb q2_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq2gsp q2 q2_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq2gsn q2 q2_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq2fsp1 q2fs_pm q2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq2gsp q2_l q2_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq2gsn q2_l q2_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq2fsp1 q2fs_pm q2_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2fsp2 q2_s load q2fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq2fsn2 q2_s q2_ckb q2fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq2fsn1 q2fs_nm q2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq2fsn1 q2fs_nm q2_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq2drive q2_l q2_b q2 vdd vss demux_q_driver
 Nq3ckp q3_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3ckn q3_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3tmn q3_m q3_ckb fall1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -270,12 +278,13 @@ Nq3fmn2 q3_m load q3fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq3fmn1 q3fm_nm q3_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3tsn q3_s load q3_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3tsp q3_s q3_ckb q3_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq3gsp q3 q3_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq3gsn q3 q3_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq3fsp1 q3fs_pm q3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq3gsp q3_l q3_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq3gsn q3_l q3_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq3fsp1 q3fs_pm q3_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3fsp2 q3_s load q3fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq3fsn2 q3_s q3_ckb q3fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq3fsn1 q3fs_nm q3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq3fsn1 q3fs_nm q3_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq3drive q3_l q3_b q3 vdd vss demux_q_driver
 Nq4ckp q4_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4ckn q4_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4tmn q4_m q4_ckb rise2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -288,12 +297,13 @@ Nq4fmn2 q4_m load q4fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq4fmn1 q4fm_nm q4_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4tsn q4_s load q4_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4tsp q4_s q4_ckb q4_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq4gsp q4 q4_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq4gsn q4 q4_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq4fsp1 q4fs_pm q4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq4gsp q4_l q4_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq4gsn q4_l q4_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq4fsp1 q4fs_pm q4_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4fsp2 q4_s load q4fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq4fsn2 q4_s q4_ckb q4fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq4fsn1 q4fs_nm q4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq4fsn1 q4fs_nm q4_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq4drive q4_l q4_b q4 vdd vss demux_q_driver
 Nq5ckp q5_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5ckn q5_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5tmn q5_m q5_ckb fall_even vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -306,12 +316,13 @@ Nq5fmn2 q5_m load q5fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq5fmn1 q5fm_nm q5_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5tsn q5_s load q5_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5tsp q5_s q5_ckb q5_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq5gsp q5 q5_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq5gsn q5 q5_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq5fsp1 q5fs_pm q5 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq5gsp q5_l q5_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq5gsn q5_l q5_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq5fsp1 q5fs_pm q5_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5fsp2 q5_s load q5fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq5fsn2 q5_s q5_ckb q5fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq5fsn1 q5fs_nm q5 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq5fsn1 q5fs_nm q5_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq5drive q5_l q5_b q5 vdd vss demux_q_driver
 Nq6ckp q6_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6ckn q6_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6tmn q6_m q6_ckb rise3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -324,12 +335,13 @@ Nq6fmn2 q6_m load q6fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq6fmn1 q6fm_nm q6_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6tsn q6_s load q6_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6tsp q6_s q6_ckb q6_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq6gsp q6 q6_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq6gsn q6 q6_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq6fsp1 q6fs_pm q6 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq6gsp q6_l q6_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq6gsn q6_l q6_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq6fsp1 q6fs_pm q6_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6fsp2 q6_s load q6fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq6fsn2 q6_s q6_ckb q6fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq6fsn1 q6fs_nm q6 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq6fsn1 q6fs_nm q6_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq6drive q6_l q6_b q6 vdd vss demux_q_driver
 Nq7ckp q7_ckb load vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7ckn q7_ckb load vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7tmn q7_m q7_ckb fall3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -342,12 +354,13 @@ Nq7fmn2 q7_m load q7fm_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} ps
 Nq7fmn1 q7fm_nm q7_mb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7tsn q7_s load q7_mb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7tsp q7_s q7_ckb q7_mb vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq7gsp q7 q7_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq7gsn q7 q7_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nq7fsp1 q7fs_pm q7 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq7gsp q7_l q7_s vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq7gsn q7_l q7_s vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nq7fsp1 q7fs_pm q7_l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7fsp2 q7_s load q7fs_pm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nq7fsn2 q7_s q7_ckb q7fs_nm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nq7fsn1 q7fs_nm q7 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nq7fsn1 q7fs_nm q7_l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Xq7drive q7_l q7_b q7 vdd vss demux_q_driver
 
 * Wire load
 Cw_fe_m fe_m vss {0.15f*wire*cscale}
@@ -423,11 +436,9 @@ Cw_rise3 rise3 vss {0.15f*wire*cscale}
 Cw_fall0 fall0 vss {0.15f*wire*cscale}
 Cw_fall1 fall1 vss {0.15f*wire*cscale}
 Cw_lal1 lal1 vss {0.15f*wire*cscale}
-Cw_lal1x lal1x vss {0.15f*wire*cscale}
 Cw_lal2 lal2 vss {0.15f*wire*cscale}
 Cw_lal2x lal2x vss {0.15f*wire*cscale}
 Cw_lal3 lal3 vss {0.15f*wire*cscale}
-Cw_lal3x lal3x vss {0.15f*wire*cscale}
 Cw_late late vss {0.15f*wire*cscale}
 Cw_r7_m r7_m vss {0.15f*wire*cscale}
 Cw_r7_mb r7_mb vss {0.15f*wire*cscale}
@@ -511,12 +522,20 @@ Cw_q7fm_pm q7fm_pm vss {0.15f*wire*cscale}
 Cw_q7fm_nm q7fm_nm vss {0.15f*wire*cscale}
 Cw_q7fs_pm q7fs_pm vss {0.15f*wire*cscale}
 Cw_q7fs_nm q7fs_nm vss {0.15f*wire*cscale}
-Cw_q0 q0 vss {0.15f*wire*cscale}
-Cw_q1 q1 vss {0.15f*wire*cscale}
-Cw_q2 q2 vss {0.15f*wire*cscale}
-Cw_q3 q3 vss {0.15f*wire*cscale}
-Cw_q4 q4 vss {0.15f*wire*cscale}
-Cw_q5 q5 vss {0.15f*wire*cscale}
-Cw_q6 q6 vss {0.15f*wire*cscale}
-Cw_q7 q7 vss {0.15f*wire*cscale}
+Cw_q0_l q0_l vss {0.15f*wire*cscale}
+Cw_q0_b q0_b vss {0.15f*wire*cscale}
+Cw_q1_l q1_l vss {0.15f*wire*cscale}
+Cw_q1_b q1_b vss {0.15f*wire*cscale}
+Cw_q2_l q2_l vss {0.15f*wire*cscale}
+Cw_q2_b q2_b vss {0.15f*wire*cscale}
+Cw_q3_l q3_l vss {0.15f*wire*cscale}
+Cw_q3_b q3_b vss {0.15f*wire*cscale}
+Cw_q4_l q4_l vss {0.15f*wire*cscale}
+Cw_q4_b q4_b vss {0.15f*wire*cscale}
+Cw_q5_l q5_l vss {0.15f*wire*cscale}
+Cw_q5_b q5_b vss {0.15f*wire*cscale}
+Cw_q6_l q6_l vss {0.15f*wire*cscale}
+Cw_q6_b q6_b vss {0.15f*wire*cscale}
+Cw_q7_l q7_l vss {0.15f*wire*cscale}
+Cw_q7_b q7_b vss {0.15f*wire*cscale}
 .ends demux

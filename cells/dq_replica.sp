@@ -34,16 +34,70 @@ Cw_up_even up_even vss {0.15f*wire*cscale}
 Cw_down_even down_even vss {0.15f*wire*cscale}
 .ends dq_replica_unit
 
-* Sampler clock pin, the 4+4 fin clock input of a sampler
-.subckt dq_replica_clock_pin clock vdd vss
-Np pin clock vdd vdd pmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: as the sampler clock input
-Nn pin clock vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Cw_pin pin vss {0.15f*wire*cscale}
+* 12.5 um of clock route, as clock_section
+.subckt dq_replica_section a b vss
+Ca a vss {0.5*12.5*0.27f*wire*cscale}
+Rab a b {12.5*2.51*rscale}
+Cb b vss {0.5*12.5*0.27f*wire*cscale}
+.ends dq_replica_section
+
+* Tee repeater, as clock_repeater
+.subckt dq_replica_repeater in out vdd vss
+Np out in vdd vdd pmos_slvt l=20n nfin=96 asej={aj(96)} adej={aj(96)} psej={pj(96)} pdej={pj(96)} $ 96 fins: as clock_repeater
+Nn out in vss vss nmos_slvt l=20n nfin=96 asej={aj(96)} adej={aj(96)} psej={pj(96)} pdej={pj(96)}
+.ends dq_replica_repeater
+
+* Sampler clock pin, as clock_pin
+.subckt dq_replica_clock_pin clk vdd vss
+Nck1p clkb clk vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: the sampler's clock input inverter
+Nck1n clkb clk vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nck2p vdd clkb vdd vdd pmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: gates of its second stage
+Nck2n vss clkb vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
+Cw_clkb clkb vss {0.15f*wire*cscale}
 .ends dq_replica_clock_pin
 
+* Route of one sampler clock with a clock pin on each of its eight taps, as clock_route
+* t0 is the far slice.
+.subckt dq_replica_route trunk t0 vdd vss
+Xleft1 trunk left1 vss dq_replica_section
+Xleft2 left1 left2 vss dq_replica_section
+Xleft3 left2 left3 vss dq_replica_section
+Xleft4 left3 left4 vss dq_replica_section
+Xleft5 left4 left5 vss dq_replica_section
+Xleft6 left5 left_in vss dq_replica_section
+Xleft_repeater left_in left_tee vdd vss dq_replica_repeater
+Xt1 left_tee t1 vss dq_replica_section
+Xt0a t1 t0a vss dq_replica_section
+Xt0b t0a t0 vss dq_replica_section
+Xt2 left_tee t2 vss dq_replica_section
+Xt3a t2 t3a vss dq_replica_section
+Xt3b t3a t3 vss dq_replica_section
+Xright1 trunk right1 vss dq_replica_section
+Xright2 right1 right2 vss dq_replica_section
+Xright3 right2 right3 vss dq_replica_section
+Xright4 right3 right4 vss dq_replica_section
+Xright5 right4 right5 vss dq_replica_section
+Xright6 right5 right_in vss dq_replica_section
+Xright_repeater right_in right_tee vdd vss dq_replica_repeater
+Xt5 right_tee t5 vss dq_replica_section
+Xt4a t5 t4a vss dq_replica_section
+Xt4b t4a t4 vss dq_replica_section
+Xt6 right_tee t6 vss dq_replica_section
+Xt7a t6 t7a vss dq_replica_section
+Xt7b t7a t7 vss dq_replica_section
+Xpin0 t0 vdd vss dq_replica_clock_pin
+Xpin1 t1 vdd vss dq_replica_clock_pin
+Xpin2 t2 vdd vss dq_replica_clock_pin
+Xpin3 t3 vdd vss dq_replica_clock_pin
+Xpin4 t4 vdd vss dq_replica_clock_pin
+Xpin5 t5 vdd vss dq_replica_clock_pin
+Xpin6 t6 vdd vss dq_replica_clock_pin
+Xpin7 t7 vdd vss dq_replica_clock_pin
+.ends dq_replica_route
+
 * Each device copies one in dqs_gate held open, dqs_delay at tap 0, pi with every unit on
-* even, or clk_buf. A change to one of those stages must be copied here, and
-* tests/test_replica.py fails until it is.
+* even, clk_buf, or the byte's sampler clock routes with their clock pins. A change to one of
+* those stages must be copied here, and tests/test_replica.py fails until it is.
 .subckt dq_replica in out vdd vss
 
 * Strobe gate, held open
@@ -87,7 +141,7 @@ Npoutan pi_out p_mix vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} ps
 Npoutbp p_outb pi_out vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: pi complement output
 Npoutbn p_outb pi_out vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* Clock buffer, both sides, because the cross-coupled pairs set the clk_r edge
+* Clock buffer, both sides, because the cross-coupled pairs set the clk_f edge
 Ncr1p c_r1 pi_out vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: clk_buf split
 Ncr1n c_r1 pi_out vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Ncr2p c_r2 c_r1 vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
@@ -100,40 +154,28 @@ Ncx1rfp c_f1 c_r2 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej=
 Ncx1rfn c_f1 c_r2 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncx1frp c_r2 c_f1 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncx1frn c_r2 c_f1 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ncr3p c_r3 c_r2 vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: clk_buf predrivers
-Ncr3n c_r3 c_r2 vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Ncf3p c_f3 c_f1 vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Ncf3n c_f3 c_f1 vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+Ncr3p c_r3 c_r2 vdd vdd pmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)} $ 32 fins: clk_buf predrivers
+Ncr3n c_r3 c_r2 vss vss nmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
+Ncf3p c_f3 c_f1 vdd vdd pmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
+Ncf3n c_f3 c_f1 vss vss nmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
 Ncx2rfp c_f3 c_r3 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncx2rfn c_f3 c_r3 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncx2frp c_r3 c_f3 vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Ncx2frn c_r3 c_f3 vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ncrdrvp out c_r3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)} $ 20 fins: clk_buf drivers
-Ncrdrvn out c_r3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Ncfdrvp clk_f c_f3 vdd vdd pmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
-Ncfdrvn clk_f c_f3 vss vss nmos_slvt l=20n nfin=20 asej={aj(20)} adej={aj(20)} psej={pj(20)} pdej={pj(20)}
+Ncrdrvp clk_r c_r3 vdd vdd pmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)} $ 128 fins: clk_buf drivers
+Ncrdrvn clk_r c_r3 vss vss nmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
+Ncfdrvp clk_f c_f3 vdd vdd pmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
+Ncfdrvn clk_f c_f3 vss vss nmos_slvt l=20n nfin=128 asej={aj(128)} adej={aj(128)} psej={pj(128)} pdej={pj(128)}
 Ncfdummyp c_fdummy clk_f vdd vdd pmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: clk_buf divider-input dummy on clk_f
 Ncfdummyn c_fdummy clk_f vss vss nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* Load the clocks as the samplers and divider do
-Xclk_r0 out vdd vss dq_replica_clock_pin
-Xclk_r1 out vdd vss dq_replica_clock_pin
-Xclk_r2 out vdd vss dq_replica_clock_pin
-Xclk_r3 out vdd vss dq_replica_clock_pin
-Xclk_r4 out vdd vss dq_replica_clock_pin
-Xclk_r5 out vdd vss dq_replica_clock_pin
-Xclk_r6 out vdd vss dq_replica_clock_pin
-Xclk_r7 out vdd vss dq_replica_clock_pin
-Xclk_f0 clk_f vdd vss dq_replica_clock_pin
-Xclk_f1 clk_f vdd vss dq_replica_clock_pin
-Xclk_f2 clk_f vdd vss dq_replica_clock_pin
-Xclk_f3 clk_f vdd vss dq_replica_clock_pin
-Xclk_f4 clk_f vdd vss dq_replica_clock_pin
-Xclk_f5 clk_f vdd vss dq_replica_clock_pin
-Xclk_f6 clk_f vdd vss dq_replica_clock_pin
-Xclk_f7 clk_f vdd vss dq_replica_clock_pin
-Ndivp div_in out vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: divider clock input
-Ndivn div_in out vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+* Routes of both clocks and the divider clock input
+* The far slice's clk_r comes through the repeater on the clk_f trunk, so the output is taken
+* there. The clk_r route only loads the buffer, as the other clock's route does in the byte.
+Xroute_r clk_f out vdd vss dq_replica_route
+Xroute_f clk_r clk_f0 vdd vss dq_replica_route
+Ndivp div_in clk_r vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 2 fins: divider clock input
+Ndivn div_in clk_r vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * Wire load
 Cw_g_set g_set vss {0.15f*wire*cscale}
@@ -160,11 +202,8 @@ Cw_c_f0 c_f0 vss {0.15f*wire*cscale}
 Cw_c_f1 c_f1 vss {0.15f*wire*cscale}
 Cw_c_r3 c_r3 vss {0.15f*wire*cscale}
 Cw_c_f3 c_f3 vss {0.15f*wire*cscale}
-Cw_out out vss {0.15f*wire*cscale}
+Cw_clk_r clk_r vss {0.15f*wire*cscale}
 Cw_clk_f clk_f vss {0.15f*wire*cscale}
 Cw_c_fdummy c_fdummy vss {0.15f*wire*cscale}
 Cw_div_in div_in vss {0.15f*wire*cscale}
-* Clock route to the eight samplers of each edge
-Cw_out_fanout out vss {8*0.15f*wire*cscale}
-Cw_clk_f_fanout clk_f vss {8*0.15f*wire*cscale}
 .ends dq_replica

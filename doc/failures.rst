@@ -141,6 +141,24 @@ Samplers, divider and demux
    * - With the byte's eight demuxes on its phases, the divider gave three word strobes a burst at ss_hot, and with doubled wire 11 of 16 c4 edges, two word strobes and no close.
      - The Johnson counter closed its 125 ps loop through the phase outputs, which now carried eight demuxes' clock pins.
      - The counter loop closes on its own slave nodes with 2-fin devices, and buffered phase drivers (12 fins, 24 for the phases that clock two flops) carry the demux pins. The capture bench loads the phases with the other seven demuxes' clock pins (cells/demux_load.sp) and passes at every corner and at ss_hot and ss_cold with doubled wire.
+   * - With the byte's clock route (300 um of wire a clock from clk_buf to eight slices, 162 fF at wire 2), the far slices' clock at ss_hot with doubled wire never swung past 0.29 V with the 20-fin drivers, and reached only 0.45, 0.52 and 0.55 V of 0.665 V with drivers of 60, 100 and 140 fins (capture calibration bench).
+     - The route's own RC: the 75 um trunk to the middle of each half and the tee beyond it, driven from one end, hold about 10 ps of time constant behind any driver.
+     - An inverting repeater at the middle of each half, where the trunk meets the tee. With 64 and 96 fins the far slice's clock swings fully with 10 to 90 percent edges of 34 and 27 ps at ss_hot with doubled wire, and DQ0 lags DQ1 by 0.6 ps.
+   * - The capture chain's block simulation on the byte's routes at ss_hot with doubled wire gave three word strobes in a burst, and the capture bench at tt found c2_0 at the far slice 0.5 ps after a change of its data and phase pulses at 0.51 of half their period.
+     - The divider's 12 and 24-fin phase drivers, sized for pins and local wire, now drive 300 um of phase route each (96 fF at wire 1).
+     - Each phase driver tapers by about four a stage into 192 SLVT fins (cells/clk_div.sp). The capture bench then passes at tt with the far demux's closest data change 42 ps after its clock.
+   * - With the phase routes, the demux's late copy of c4_3 rose 8.0 ps before the next change of df at ss_hot with doubled wire (capture bench), inside the 13 ps race guard.
+     - The faster sampler hands each bit to the demux sooner, while the late copy, four gate-loaded stages from the far slice's c4_3, gained the phase route's delay.
+     - Two of the late chain's four stages lost their dummy loads, which gives 20.0 ps there and keeps at least 27 ps between df and the late copy on the other side at every locked corner.
+   * - fw at the FIFO pins rose in 280 to 381 ps at ss_hot with doubled wire, outside the flop's Liberty slew table (5 to 320 ps), and the capture bench stopped.
+     - The flag flop's 2-fin output stage now drove 25 um of route to the logic besides the eight D pins.
+     - A driver of 6 and 24 fins behind the flop, as the demux has on each q bit.
+   * - The capture bench at tt found the last word strobe of a burst falling across the split between the full bursts and the short burst, and stopped on an edge that did not swing from 10 to 90 percent.
+     - With two more stages in the word-strobe chain and its route, the freeze's fall of wstb ends after the short burst's open pulse, where the bench splits the run.
+     - The bench finds the word strobe's edges over the whole run and keeps those that rise inside the full bursts.
+   * - The capture sweep at ss_hot with doubled wire found no rising fw at the first word.
+     - The first-word flag has no reset, and with its new driver it powered up high from the zero start, so it was already high at the first word.
+     - The sweep starts the flag low, as every burst after the first leaves it.
 
 Block simulations
 -----------------

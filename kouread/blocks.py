@@ -502,6 +502,12 @@ def chain_block(runner):
     rises_f = measure.crossings(time_, clk_f, half, "rise")
     edges = np.sort(np.concatenate([rises_r, rises_f]))
     to_clock = paired_delays(pad_edges, edges, UI / 2)
+
+    # This slice sits at the far end of the clock route; the near slice's edges come first
+    near_r, near_f = need(wave, "v(clk_r_near)", "v(clk_f_near)")
+    near_edges = np.sort(np.concatenate([measure.crossings(time_, near_r, half, "rise"),
+                                         measure.crossings(time_, near_f, half, "rise")]))
+    far_lag = paired_delays(inside(near_edges, pad_edges[0], burst_end), edges, UI / 2)
     line_inputs = inside(measure.crossings(time_, gated, half, "rise"), CHAIN_DATA, burst_end)
     through_line = paired_delays(line_inputs, rises_r, UI / 2)
     sampling = inside(edges, pad_edges[0], np.inf)[:CHAIN_BITS]
@@ -528,12 +534,13 @@ def chain_block(runner):
                "dqs_pad_to_clk_ps": float(np.median(to_clock)) * 1e12,
                "dqs_pad_to_gate_ps": float(np.median(to_gate)) * 1e12,
                "code0_offset_ps": float(np.median(offsets)) * 1e12,
+               "far_slice_lag_ps": float(np.median(far_lag)) * 1e12,
                "dqs_slope_rise_mv_per_ps": float(np.median(rising)) * 1e-9,
                "dqs_slope_fall_mv_per_ps": float(np.median(falling)) * 1e-9}
     figures = {"code0_offset_ps": chained["code0_offset_ps"], "code0_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
                "dq_pad_to_sampler_ps": chained["dq_pad_to_sampler_ps"], "dqs_pad_to_clk_ps": chained["dqs_pad_to_clk_ps"],
                "clock_duty_error_ps": clock_duty * 1e12, "receiver_duty_error_ps": receiver_duty * 1e12,
-               "code0_offsets_counted": int(offsets.size)}
+               "code0_offsets_counted": int(offsets.size), "far_slice_lag_ps": chained["far_slice_lag_ps"]}
     say(f"chained: DQ pad to sampler {chained['dq_pad_to_sampler_ps']:.1f} ps, strobe pad to clock "
         f"{chained['dqs_pad_to_clk_ps']:.1f} ps, code-0 offset {chained['code0_offset_ps']:+.2f} ps over {offsets.size} edges")
     return chained, {"delay_ps": float(np.median(to_receiver)) * 1e12, "duty_error_ps": clock_duty * 1e12,
@@ -987,7 +994,7 @@ def calibrate_block(runner):
     runner.run("capture_calibrate_tb", with_stimulus(deck("capture_calibrate_tb"), calibrate_stimulus()))
     wave = runner.raw("capture_calibrate_tb")
     time_, strobe, inp_b, clock_r, clock_f, inp, inn = need(
-        wave, "time", "v(strobe_src)", "v(inp_b_src)", "v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)")
+        wave, "time", "v(strobe_src)", "v(inp_b_src)", "v(clk_r0)", "v(clk_f0)", "v(inp)", "v(inn)")
     half = runner.corner.vdd / 2
     rises = measure.crossings(time_, strobe, half, "rise")
     falls = measure.crossings(time_, strobe, half, "fall")
@@ -1144,6 +1151,18 @@ def capture_run(runner, name, ranges, clock, data, bursts):
         edges.append(mine)
         words.append(own)
 
+    # Each slice's own sampling edges, at its taps on the byte's clock routes
+    slice_edges = {}
+    for number in range(CAPTURE_SLICES):
+        own_r = measure.crossings(time_, need(wave, f"v(clk_r{number})")[0], half, "rise")
+        own_f = measure.crossings(time_, need(wave, f"v(clk_f{number})")[0], half, "rise")
+        for burst in range(bursts):
+            start, stop = burst_start(burst) - 50e-12, burst_start(burst) + count * UI + 350e-12
+            mine = np.sort(np.concatenate([inside(own_r, start, stop), inside(own_f, start, stop)]))
+            if mine.size != count or not np.all(np.isin(mine[0::2], own_r)):
+                raise BlockError(f"slice {number} burst {burst}: {mine.size} sampling edges at its taps, expected {count}")
+            slice_edges[(number, burst)] = mine
+
     # Decode every slice's words at the word strobes
     outcome = {}
     for number in range(CAPTURE_SLICES):
@@ -1163,7 +1182,7 @@ def capture_run(runner, name, ranges, clock, data, bursts):
     results = {"setup": ([], [], []), "hold": ([], [], [])}
     for test in tests:
         pins = measure.crossings(time_, wave[f"v(inp{test.slice})"] - wave[f"v(inn{test.slice})"], 0.0)
-        edge = edges[test.burst][test.bit]
+        edge = slice_edges[(test.slice, test.burst)][test.bit]
         crossing = pins[np.argmin(np.abs(pins - edge - test.target))]
         if abs(crossing - edge - test.target) > 5e-12:
             raise BlockError(f"slice {test.slice} bit {test.bit}: the data crossing is {(crossing - edge) * 1e12:.1f} ps "

@@ -29,8 +29,9 @@ RUNT = 0.9
 
 PHASES = {"c2_1": 1, "c2_0": 1, "c4_3": 2, "c4_2": 2, "c4_1": 2, "c4_0": 2}
 
-# Demux clocks and the sampler output that each one takes
-DEMUX_CLOCKS = {"c4_0": "dr", "c4_1": "dr", "c4_2": "dr", "c4_3": "dr", "c2_1": "df", "c2_0": "df", "xdemux.late": "df"}
+# Demux clocks at the far slice's taps and the sampler output that each one takes
+DEMUX_CLOCKS = {"c4_0_far": "dr", "c4_1_far": "dr", "c4_2_far": "dr", "c4_3_far": "dr", "c2_1_far": "df", "c2_0_far": "df",
+                "xdemux.late": "df"}
 
 # The demux flops are not characterised. Their master shuts one 1-fin clock inverter after the
 # clock edge, 10 ps at ss_hot and 13 ps there with doubled wire, so an edge closer than 13 ps to a
@@ -141,7 +142,7 @@ def check(vectors, flop):
     """Figures and failures of one capture run, against the FIFO flop's setup and hold."""
     needed = ["v(clk_r)", "v(clk_f)", "v(inp)", "v(inn)", "v(open)", "v(gate_en)", "v(wstb)", "v(fw)", "v(close)"]
     needed += [f"v({name})" for name in PHASES] + [f"v(q{bit})" for bit in range(BITS_PER_WORD)]
-    needed += ["v(dr)", "v(df)", "v(xdemux.late)"]
+    needed += ["v(dr)", "v(df)", "v(xdemux.late)"] + [f"v({name})" for name in DEMUX_CLOCKS if name.endswith("_far")]
     missing = [name for name in needed if name not in vectors]
     if missing or "time" not in vectors:
         raise CheckError(f"raw file lacks {', '.join(missing) or 'time'}")
@@ -164,6 +165,7 @@ def check(vectors, flop):
     short = time >= opens[BURSTS]
     short_wave = {name: values[short] for name, values in wave.items()}
     short_time = time[short]
+    run_time, run_wave = time, wave
     time = time[full]
     wave = {name: values[full] for name, values in wave.items()}
 
@@ -223,9 +225,9 @@ def check(vectors, flop):
     print(f"capture_check: closest data change {worst['before'][0] * 1e12:.1f} ps before {worst['before'][1] or 'any clock'}, "
           f"{worst['after'][0] * 1e12:.1f} ps after {worst['after'][1] or 'any clock'}")
 
-    # Measure phase pulses against half their period
+    # Measure phase pulses against half their period, at the divider and at the far slice
     worst_width, worst_ratio = np.inf, np.inf
-    for name, cycles in PHASES.items():
+    for name, cycles in [item for phase, cycles in PHASES.items() for item in ((phase, cycles), (f"{phase}_far", cycles))]:
         widths = pulses(time, wave[name], half)
         if len(widths) == 0:
             failures.append(f"{name} never toggles")
@@ -299,7 +301,9 @@ def check(vectors, flop):
         failures.append(f"q7..q0 hold only {figures['q_hold_after_wstb_ps']:.1f} ps after wstb")
 
     # Hold q and fw against the FIFO flop's setup and hold at the measured slews
-    strobes = clock_edges(time, wave["wstb"], supply)
+    # The last word strobe of a burst falls with the freeze, which may straddle the split, so its
+    # edges are found over the whole run and kept where they rise inside the full bursts
+    strobes = [edge for edge in clock_edges(run_time, run_wave["wstb"], supply) if time[0] <= edge[0] <= time[-1]]
     figures["wstb_slew_ps"] = max(slew for _, slew in strobes) * 1e12 if strobes else 0.0
     worst = {"q": [np.inf, np.inf, -np.inf], "fw": [np.inf, np.inf, -np.inf]}
     for name in [f"q{bit}" for bit in range(BITS_PER_WORD)] + ["fw"]:

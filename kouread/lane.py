@@ -382,6 +382,38 @@ def strobe_edges(run):
     return np.array(inside)
 
 
+def clock_route(run):
+    """Far-slice clock lag behind the near slice, and the 10-90 % rise of each, inside the bursts."""
+    time = run.wave["time"]
+    lags, rises = [], {"far": [], "near": []}
+    for side in ("r", "f"):
+        far, near = run.wave[f"v(clk_{side})"], run.wave[f"v(clk_{side}_near)"]
+        far_edges = measure.crossings(time, far, run.vdd / 2, "rise")
+        near_edges = measure.crossings(time, near, run.vdd / 2, "rise")
+        for edge in near_edges:
+            if not any(burst.data_start < edge < burst.data_end + MAX_PATH for burst in run.schedule):
+                continue
+            later = far_edges[(far_edges > edge - UI / 2) & (far_edges < edge + UI / 2)]
+            if later.size != 1:
+                raise ValueError(f"clk_{side} at the near slice at {edge * 1e12:.1f} ps has {later.size} far edges within half a UI")
+            lags.append(later[0] - edge)
+            for name, wave, moment in (("far", far, later[0]), ("near", near, edge)):
+                rises[name].append(rise_time(time, wave, moment, run.vdd))
+    if not lags:
+        raise ValueError("no sampling edges inside the bursts")
+    return float(np.median(lags)), float(np.median(rises["far"])), float(np.median(rises["near"]))
+
+
+def rise_time(time, wave, moment, vdd):
+    """10-90 % rise of the edge that crosses mid-rail at moment."""
+    low = measure.crossings(time, wave, 0.1 * vdd, "rise")
+    high = measure.crossings(time, wave, 0.9 * vdd, "rise")
+    low, high = low[low <= moment], high[high >= moment]
+    if not low.size or not high.size or high[0] - low[-1] > UI:
+        raise ValueError(f"the edge at {moment * 1e12:.1f} ps does not swing from 10 to 90 % within a UI")
+    return float(high[0] - low[-1])
+
+
 def data_crossings(run):
     time = run.wave["time"]
     return measure.crossings(time, run.wave["v(dq_s)"] - run.wave["v(dq_sb)"], 0.0, "both")
@@ -599,7 +631,7 @@ def burst_words(run):
 # Figures of a run
 
 REQUIRED = ("bit_errors", "bits_compared", "bit0_edge_index", "margin_setup_ps", "margin_hold_ps", "eye_height_mv",
-            "energy_pj_per_bit")
+            "energy_pj_per_bit", "far_slice_lag_ps", "far_clock_edge_ps", "near_clock_edge_ps")
 HANDOVER = ("q_setup_margin_ps", "q_hold_margin_ps", "fw_setup_margin_ps", "fw_hold_margin_ps")
 
 
@@ -638,6 +670,15 @@ def lane_figures(run, setup, hold, flop=None):
         figures["vref_mv"] = vref * 1e3
     except ValueError as error:
         say(f"no eye height: {error}")
+
+    # Clock route: the far slice's edges against the near slice's
+    try:
+        lag, far_edge, near_edge = clock_route(run)
+        figures["far_slice_lag_ps"] = lag * 1e12
+        figures["far_clock_edge_ps"] = far_edge * 1e12
+        figures["near_clock_edge_ps"] = near_edge * 1e12
+    except (KeyError, ValueError) as error:
+        say(f"no clock route figures: {error!r}")
 
     # Supply energy over windows that follow each burst through the slice
     try:

@@ -129,6 +129,9 @@ def capture_run(q_lead=100 * PS, flip=None, runt=None, drop_c2=None, drop_word=N
     }
     for phase in range(4):
         vectors[f"v(c4_{phase})"] = toggles(time, c4[phase])
+    # The far slice's demux sees the phases through the byte's route, here with no delay
+    for name in ("c2_0", "c2_1", "c4_0", "c4_1", "c4_2", "c4_3"):
+        vectors[f"v({name}_far)"] = vectors[f"v({name})"]
     vectors["v(dr)"] = toggles(time, dr)
     vectors["v(df)"] = toggles(time, df)
     vectors["v(xdemux.late)"] = toggles(time, [moment + late_delay for moment in c4[3]])
@@ -366,7 +369,7 @@ def test_check_flags_a_phase_on_a_slow_sampler():
     figures, failures = check(capture_run(sampler_delay=75 * PS, late_delay=100 * PS), flop())
     assert figures["demux_data_before_ps"] == pytest.approx(7.5, abs=0.01)
     assert figures["demux_data_after_ps"] == pytest.approx(55, abs=0.01)
-    assert any("c4_1 rises 7.5 ps after" in failure for failure in failures)
+    assert any("c4_1_far rises 7.5 ps after" in failure for failure in failures)
     assert not any("xdemux.late" in failure for failure in failures)
 
 

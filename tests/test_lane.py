@@ -28,6 +28,7 @@ ALTERNATING = np.array([1, 0] * 16)
 SETUP = 4.5 * PS
 HOLD = 2.5 * PS
 AGGRESSOR_SEED = 0x5A
+NEAR_LEAD = 1.5 * PS
 
 
 def square(time, toggles, start=0, low=0.0, high=VDD):
@@ -117,6 +118,8 @@ def synthetic_run(bursts=2, pattern=None, lag=0.0, moves=None, drop=None, strobe
         rises_f.append(schedule[-1].postamble_end + 1.5e-9)
     wave["v(clk_r)"] = square(time, pulses(rises_r))
     wave["v(clk_f)"] = square(time, pulses(rises_f))
+    wave["v(clk_r_near)"] = square(time, pulses([rise - NEAR_LEAD for rise in rises_r]))
+    wave["v(clk_f_near)"] = square(time, pulses([rise - NEAR_LEAD for rise in rises_f]))
     wave["v(dqs_in)"] = wave["v(clk_r)"].copy()
 
     # Latch the words, with q starting high so a glitch before the request reads ones
@@ -404,6 +407,40 @@ def test_lane_figures_other_figures():
     assert figures["eye_height_mv"] == pytest.approx(400, abs=1e-3)
     assert figures["margin_setup_ps"] == pytest.approx((UI / 2 - SETUP) / PS, abs=1e-3)
     assert figures["margin_hold_ps"] == pytest.approx((UI / 2 - HOLD) / PS, abs=1e-3)
+
+
+def test_clock_route_reads_the_far_lag_and_both_rises():
+    print("lane: far slice 1.5 ps behind the near one, 8 ps linear edges")
+    lag, far_rise, near_rise = lane.clock_route(synthetic_run())
+    assert lag == pytest.approx(NEAR_LEAD, abs=1e-15)
+    assert far_rise == pytest.approx(0.8 * RISE, abs=1e-15)
+    assert near_rise == pytest.approx(0.8 * RISE, abs=1e-15)
+
+
+def test_clock_route_reads_a_slower_far_edge():
+    print("lane: a far edge smoothed over 12 ps reads slower than the near one")
+    run = synthetic_run()
+    kernel = np.ones(int(round(12 * PS / STEP)))
+    run.wave["v(clk_r)"] = np.convolve(run.wave["v(clk_r)"], kernel / kernel.size, mode="same")
+    run.wave["v(clk_f)"] = np.convolve(run.wave["v(clk_f)"], kernel / kernel.size, mode="same")
+    _, far_rise, near_rise = lane.clock_route(run)
+    assert far_rise > near_rise + 4 * PS
+
+
+def test_clock_route_rejects_a_missing_far_edge():
+    print("lane: a far clock stuck low has no edge to pair")
+    run = synthetic_run()
+    run.wave["v(clk_r)"] = np.zeros_like(run.wave["v(clk_r)"])
+    with pytest.raises(ValueError):
+        lane.clock_route(run)
+
+
+def test_clock_route_rejects_a_partial_swing():
+    print("lane: a far clock that never reaches 90 % has no rise time")
+    run = synthetic_run()
+    run.wave["v(clk_r)"] = 0.85 * run.wave["v(clk_r)"]
+    with pytest.raises(ValueError):
+        lane.clock_route(run)
 
 
 def test_lane_figures_count_a_flipped_word_bit():

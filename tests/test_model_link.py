@@ -107,6 +107,15 @@ def test_injected_skew_moves_only_its_own_dq():
     assert np.array_equal(moved[4], quiet[4])
 
 
+def test_clock_route_moves_the_near_slices_late_against_their_clocks():
+    print("link: a far-slice lag of 2.5 ps makes DQ1, DQ2, DQ5 and DQ6 later against their own clock")
+    quiet, _ = Link(make(chained={"far_slice_lag_ps": 0.0})).data_crossings_ps(NOMINAL, PATTERN)
+    moved, _ = Link(make(chained={"far_slice_lag_ps": 2.5})).data_crossings_ps(NOMINAL, PATTERN)
+    for dq in range(8):
+        expected = 2.5 if dq in (1, 2, 5, 6) else 0.0
+        assert moved[dq] - quiet[dq] == pytest.approx(np.full(quiet[dq].size, expected), abs=1e-9)
+
+
 def test_fext_adds_the_aggressor_pulse_at_the_pad():
     fext = synthetic.trapezoid(swing_mv=10.0).tolist()
     model = Link(make(channel={"fext_mv": fext}))

@@ -11,9 +11,9 @@ from kouread import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-SOURCES = ["dqs_gate", "dqs_delay", "pi", "clk_buf"]
+SOURCES = ["dqs_gate", "dqs_delay", "pi", "clk_buf", "clock_load", "sampler"]
 WIRE = "{0.15f*wire*cscale}"
-FANOUT = "{8*0.15f*wire*cscale}"
+TAPS = 8
 
 # Nets on the copied path of each stage, the nets held at a rail, and the stage's ports
 STAGES = [
@@ -27,7 +27,7 @@ STAGES = [
      {"c3": "vss", "c3b": "vdd"} | {f"sel{bit}": "vss" for bit in range(3)} | {f"sel{bit}b": "vdd" for bit in range(3)},
      {"even": "even", "out": "pi_out"}),
     ("clk_buf", "c", {"in", "r1", "r2", "f0", "f1", "r3", "f3", "clk_r", "clk_f"}, {},
-     {"in": "pi_out", "clk_r": "out", "clk_f": "clk_f"}),
+     {"in": "pi_out", "clk_r": "clk_r", "clk_f": "clk_f"}),
 ]
 
 
@@ -82,8 +82,43 @@ def capacitor(name, net, value):
     return netlist.Device(name, "c", (net, "vss"), "", (("value", value),))
 
 
+def renamed(devices, ports, prefix):
+    """Devices with their port nets renamed and every other net but the rails under prefix."""
+    def rename(net):
+        if net in netlist.RAILS:
+            return net
+        return ports.get(net, f"{prefix}_{net}")
+
+    return [netlist.Device(f"{prefix}.{device.name}", device.kind, tuple(rename(node) for node in device.nodes),
+                           device.model, device.params) for device in devices]
+
+
+def sampler_clock_pin(folder, clock, prefix):
+    """The sampler's clock input: the devices gated by clk, and the next stage as a gate load."""
+    devices = [device for device in netlist.flatten(netlist.read(folder / "sampler.sp"), "sampler") if device.kind == "n"]
+    inputs = [device for device in devices if device.nodes[1] == "clk"]
+    stage = {device.nodes[0] for device in inputs} - set(netlist.RAILS)
+    assert inputs and len(stage) == 1, "the sampler's clk should drive one inverter"
+    loads = [device for device in devices if device.nodes[1] in stage]
+    inner = f"{prefix}_{stage.pop()}"
+    pin = [netlist.Device(f"{prefix}.{device.name}", "n", (inner, clock, device.nodes[2], device.nodes[3]), device.model, device.params)
+           for device in inputs]
+    pin += [netlist.Device(f"{prefix}.{device.name}", "n", (device.nodes[3], inner, device.nodes[3], device.nodes[3]), device.model, device.params)
+            for device in loads]
+    return pin + [capacitor(f"{prefix}.cw", inner, WIRE)]
+
+
+def route(folder, prefix, trunk, far):
+    """The byte's clock route on trunk with a sampler clock pin on every tap, far at the far tap."""
+    ports = {"trunk": trunk, "t0": far} | {f"t{tap}": f"{prefix}_t{tap}" for tap in range(1, TAPS)}
+    devices = renamed(netlist.flatten(netlist.read(folder / "clock_load.sp"), "clock_route"), ports, prefix)
+    for tap in range(TAPS):
+        devices += sampler_clock_pin(folder, ports[f"t{tap}"], f"{prefix}_pin{tap}")
+    return devices
+
+
 def expected_replica(folder):
-    """The replica as the strobe-path cells in folder define it, with its clock loads and wires."""
+    """The replica as the strobe-path cells in folder define it, with its clock routes and wires."""
     devices = []
     for cell, prefix, path, constants, ports in STAGES:
         source = netlist.flatten(netlist.read(folder / f"{cell}.sp"), cell)
@@ -91,17 +126,14 @@ def expected_replica(folder):
         lost = (path | set(constants)) - nets
         assert not lost, f"{cell} no longer has the nets {sorted(lost)} that the replica copies"
         devices += copied([device for device in source if device.kind == "n"], prefix, path, constants, ports)
+    devices += pair("div", "div_in", "clk_r", 2)
 
-    # Eight sampler clock pins a side and the divider clock input
-    for side, clock in (("r", "out"), ("f", "clk_f")):
-        for index in range(8):
-            devices += pair(f"clk_{side}{index}", f"clk_{side}_load{index}", clock, 4)
-    devices += pair("div", "div_in", "out", 2)
-
-    # One wire load on every net but the input, and the clock routes
+    # One wire load on every net but the input
     nets = sorted({node for device in devices for node in device.nodes} - {"in", "vdd", "vss"})
     devices += [capacitor(f"cw_{net}", net, WIRE) for net in nets]
-    devices += [capacitor("cw_out_fanout", "out", FANOUT), capacitor("cw_clk_f_fanout", "clk_f", FANOUT)]
+
+    # Both routes; the far slice's clk_r comes off the clk_f trunk through a repeater
+    devices += route(folder, "route_r", "clk_f", "out") + route(folder, "route_f", "clk_r", "route_f_t0")
     return devices
 
 
@@ -111,6 +143,10 @@ def replica(path=CELLS / "dq_replica.sp"):
 
 def sizes(devices):
     return Counter((device.kind, device.model, device.fins) for device in devices)
+
+
+def fin_settings(fins):
+    return f"nfin={fins} asej={{aj({fins})}} adej={{aj({fins})}} psej={{pj({fins})}} pdej={{pj({fins})}}"
 
 
 def copy_cells(folder):
@@ -188,7 +224,51 @@ def test_a_missing_strobe_cell_fails(tmp_path):
 
 def test_a_replica_short_of_a_clock_pin_fails(tmp_path):
     text = (CELLS / "dq_replica.sp").read_text()
-    trimmed = text.replace("Xclk_f7 clk_f vdd vss dq_replica_clock_pin\n", "")
+    trimmed = text.replace("Xpin7 t7 vdd vss dq_replica_clock_pin\n", "")
     assert trimmed != text
     (tmp_path / "dq_replica.sp").write_text(trimmed)
     assert sizes(replica(tmp_path / "dq_replica.sp")) != sizes(expected_replica(CELLS))
+
+
+def test_clock_pin_is_the_sampler_clock_input():
+    print("clock_load: clock_pin against the sampler's clock input")
+    pin = netlist.flatten(netlist.read(CELLS / "clock_load.sp"), "clock_pin")
+    wanted = sampler_clock_pin(CELLS, "clk", "pin")
+    assert sizes(pin) == sizes(wanted)
+    assert netlist.signature(pin, {"clk"}) == netlist.signature(wanted, {"clk"})
+
+
+def test_a_resized_repeater_breaks_the_match(tmp_path):
+    folder = copy_cells(tmp_path / "cells")
+
+    # Widen the tee repeater of the route by 8 fins
+    text = (folder / "clock_load.sp").read_text()
+    widened, count = re.subn(r"^(N[pn] out in \S+ \S+ \S+ l=20n )nfin=(\d+) .*$",
+                             lambda m: m.group(1) + fin_settings(int(m.group(2)) + 8), text, flags=re.MULTILINE)
+    print(f"replica: {count} repeater devices widened by 8 fins")
+    assert count == 2
+    (folder / "clock_load.sp").write_text(widened)
+    assert sizes(replica()) != sizes(expected_replica(folder))
+
+
+def test_a_resized_sampler_clock_input_breaks_the_match(tmp_path):
+    folder = copy_cells(tmp_path / "cells")
+
+    # Widen the input inverter of the sampler's local clock buffer by 2 fins
+    text = (folder / "sampler.sp").read_text()
+    widened, count = re.subn(r"^(Nck1[pn] clkb clk \S+ \S+ \S+ l=20n )nfin=(\d+) .*$",
+                             lambda m: m.group(1) + fin_settings(int(m.group(2)) + 2), text, flags=re.MULTILINE)
+    print(f"replica: {count} sampler clock input devices widened by 2 fins")
+    assert count == 2
+    (folder / "sampler.sp").write_text(widened)
+    assert sizes(replica()) != sizes(expected_replica(folder))
+
+
+def test_a_replica_output_on_the_other_route_fails(tmp_path):
+    text = (CELLS / "dq_replica.sp").read_text()
+    swapped = text.replace("Xroute_r clk_f out ", "Xroute_r clk_f clk_f0 ").replace("Xroute_f clk_r clk_f0 ", "Xroute_f clk_r out ")
+    assert swapped.count("clk_r out ") == 1
+    (tmp_path / "dq_replica.sp").write_text(swapped)
+    fixed = {"in", "out"}
+    assert sizes(replica(tmp_path / "dq_replica.sp")) == sizes(expected_replica(CELLS))
+    assert netlist.signature(replica(tmp_path / "dq_replica.sp"), fixed) != netlist.signature(expected_replica(CELLS), fixed)

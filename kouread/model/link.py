@@ -13,6 +13,9 @@ PREAMBLE_PS = 4 * STROBE_PERIOD_PS
 POSTAMBLE_PS = STROBE_PERIOD_PS
 BURST_CYCLES = 16
 DQ_COUNT = 8
+
+# Slices on the first tap of each tee of the clock route, DQ0 being the far slice
+NEAR_SLICES = (1, 2, 5, 6)
 WORD_BITS = 8
 TOP_CODE = {"strobe": 127, "gate": 15, "vref": 63, "deskew": 31}
 
@@ -245,6 +248,9 @@ class Link:
         self.gate_to_clock_ps = chained.dqs_pad_to_clk_ps - chained.dqs_pad_to_gate_ps
         self.placement_error_ps = channel.dqs_delay_ps + chained.dqs_pad_to_clk_ps - self.clock_lag_ps
 
+        # The chained run times the far slice (DQ0); the first slice of each tee sees its clock earlier
+        self.clock_early_ps = np.array([chained.far_slice_lag_ps if dq in NEAR_SLICES else 0.0 for dq in range(DQ_COUNT)])
+
     @staticmethod
     def _per_dq(name, values):
         array = np.zeros(DQ_COUNT) if values is None else np.asarray(values, dtype=float)
@@ -285,7 +291,7 @@ class Link:
     def sampler_delays_ps(self, codes):
         """CTLE output to the sampler data pins, per DQ."""
         deskew = np.array([self.deskew_shift_ps(code) for code in codes.deskew])
-        return self.rx_to_sampler_ps + deskew + self.skew_ps
+        return self.rx_to_sampler_ps + deskew + self.skew_ps + self.clock_early_ps
 
     def _bit_rows(self, bits, name="bits"):
         bits = np.asarray(bits)

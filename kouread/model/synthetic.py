@@ -64,7 +64,7 @@ def params(**sections):
         "rx": {"dt_ps": DT_PS, "step": [1.0], "delay_ps": 20.0, "offset_mv": 0.0, "dqs_offset_mv": 0.0,
                "duty_error_ps": 0.0},
         "chained": {"bits": 20, "dq_pad_to_sampler_ps": 330.0, "dqs_pad_to_clk_ps": 320.0,
-                    "dqs_pad_to_gate_ps": 100.0, "code0_offset_ps": -4.0, "dqs_slope_rise_mv_per_ps": 10.0,
+                    "dqs_pad_to_gate_ps": 100.0, "code0_offset_ps": -4.0, "far_slice_lag_ps": 0.0, "dqs_slope_rise_mv_per_ps": 10.0,
                     "dqs_slope_fall_mv_per_ps": 10.0},
         "strobe": {"codes": list(range(128)), "delay_ps": [40.0 + code for code in range(128)], "full_sweep": True},
         "deskew": {"codes": list(range(32)), "delay_ps": [20.0 + 1.5 * code for code in range(32)]},

@@ -378,6 +378,6 @@ def strobe_train(link, codes, timing, pattern=None, aggressor_bits=None, referen
 
 
 def residual_skew_ps(link, deskew):
-    """Spread of the DQ timing (injected skew plus deskew delay) over the eight DQ."""
-    timing = link.skew_ps + np.array([link.deskew_shift_ps(code) for code in deskew])
+    """Spread of the DQ timing (injected skew, clock route and deskew delay) over the eight DQ."""
+    timing = link.skew_ps + link.clock_early_ps + np.array([link.deskew_shift_ps(code) for code in deskew])
     return float(np.ptp(timing))

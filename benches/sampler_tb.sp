@@ -92,71 +92,75 @@ Xcap ckpin vdd 0 qc qcb vdd 0 sampler
 
 .option rshunt=1e12
 * Start from zero, the latches leave the operating point nearly singular at ss_cold.
-.tran 0.25p 420p uic
+.tran 0.25p 470p uic
 .control
 run
 
 * Clock and data path delays
 meas tran supply find v(vdd) at=10p
 let half = supply/2
-meas tran tclk when v(xref.clk)=$&half rise=2
+* Find the second edge from 250 ps, because the start from zero can kick the clock pin past
+* mid-rail in the first picoseconds.
+meas tran tclk when v(xref.clk)=$&half rise=1 from=250p
 meas tran tdata when v(xref.inp)=v(xref.inn) cross=1 from=200p
 meas tran tqref when v(xref.q)=$&half rise=1 from=300p
 let sampler_clk_q_ps = (tqref - tclk)*1e12
-let areaw = 80e-12
+let areaw = 160e-12
 
 * Area under q after the source edge
-meas tran aref integ v(xref.q) from=300p to=380p
-meas tran as0 integ v(xs0.q) from=300p to=380p
-meas tran as1 integ v(xs1.q) from=300p to=380p
-meas tran as2 integ v(xs2.q) from=300p to=380p
-meas tran as3 integ v(xs3.q) from=300p to=380p
-meas tran as4 integ v(xs4.q) from=300p to=380p
-meas tran as5 integ v(xs5.q) from=300p to=380p
-meas tran as6 integ v(xs6.q) from=300p to=380p
-meas tran as7 integ v(xs7.q) from=300p to=380p
-meas tran as8 integ v(xs8.q) from=300p to=380p
-meas tran as9 integ v(xs9.q) from=300p to=380p
-meas tran as10 integ v(xs10.q) from=300p to=380p
-meas tran as11 integ v(xs11.q) from=300p to=380p
-meas tran as12 integ v(xs12.q) from=300p to=380p
-meas tran as13 integ v(xs13.q) from=300p to=380p
-meas tran as14 integ v(xs14.q) from=300p to=380p
-meas tran as15 integ v(xs15.q) from=300p to=380p
-meas tran as16 integ v(xs16.q) from=300p to=380p
-meas tran as17 integ v(xs17.q) from=300p to=380p
-meas tran as18 integ v(xs18.q) from=300p to=380p
-meas tran as19 integ v(xs19.q) from=300p to=380p
-meas tran as20 integ v(xs20.q) from=300p to=380p
-meas tran as21 integ v(xs21.q) from=300p to=380p
-meas tran as22 integ v(xs22.q) from=300p to=380p
-meas tran as23 integ v(xs23.q) from=300p to=380p
-meas tran as24 integ v(xs24.q) from=300p to=380p
-meas tran ah0 integ v(xh0.q) from=300p to=380p
-meas tran ah1 integ v(xh1.q) from=300p to=380p
-meas tran ah2 integ v(xh2.q) from=300p to=380p
-meas tran ah3 integ v(xh3.q) from=300p to=380p
-meas tran ah4 integ v(xh4.q) from=300p to=380p
-meas tran ah5 integ v(xh5.q) from=300p to=380p
-meas tran ah6 integ v(xh6.q) from=300p to=380p
-meas tran ah7 integ v(xh7.q) from=300p to=380p
-meas tran ah8 integ v(xh8.q) from=300p to=380p
-meas tran ah9 integ v(xh9.q) from=300p to=380p
-meas tran ah10 integ v(xh10.q) from=300p to=380p
-meas tran ah11 integ v(xh11.q) from=300p to=380p
-meas tran ah12 integ v(xh12.q) from=300p to=380p
-meas tran ah13 integ v(xh13.q) from=300p to=380p
-meas tran ah14 integ v(xh14.q) from=300p to=380p
-meas tran ah15 integ v(xh15.q) from=300p to=380p
-meas tran ah16 integ v(xh16.q) from=300p to=380p
-meas tran ah17 integ v(xh17.q) from=300p to=380p
-meas tran ah18 integ v(xh18.q) from=300p to=380p
-meas tran ah19 integ v(xh19.q) from=300p to=380p
-meas tran ah20 integ v(xh20.q) from=300p to=380p
-meas tran ah21 integ v(xh21.q) from=300p to=380p
-meas tran ah22 integ v(xh22.q) from=300p to=380p
-meas tran ah23 integ v(xh23.q) from=300p to=380p
-meas tran ah24 integ v(xh24.q) from=300p to=380p
+* The window is 160 ps, so a case whose q never switches reads as more than twice the
+* reference clock to q, which the local clock buffer and output buffer put near 45 ps at ss.
+meas tran aref integ v(xref.q) from=300p to=460p
+meas tran as0 integ v(xs0.q) from=300p to=460p
+meas tran as1 integ v(xs1.q) from=300p to=460p
+meas tran as2 integ v(xs2.q) from=300p to=460p
+meas tran as3 integ v(xs3.q) from=300p to=460p
+meas tran as4 integ v(xs4.q) from=300p to=460p
+meas tran as5 integ v(xs5.q) from=300p to=460p
+meas tran as6 integ v(xs6.q) from=300p to=460p
+meas tran as7 integ v(xs7.q) from=300p to=460p
+meas tran as8 integ v(xs8.q) from=300p to=460p
+meas tran as9 integ v(xs9.q) from=300p to=460p
+meas tran as10 integ v(xs10.q) from=300p to=460p
+meas tran as11 integ v(xs11.q) from=300p to=460p
+meas tran as12 integ v(xs12.q) from=300p to=460p
+meas tran as13 integ v(xs13.q) from=300p to=460p
+meas tran as14 integ v(xs14.q) from=300p to=460p
+meas tran as15 integ v(xs15.q) from=300p to=460p
+meas tran as16 integ v(xs16.q) from=300p to=460p
+meas tran as17 integ v(xs17.q) from=300p to=460p
+meas tran as18 integ v(xs18.q) from=300p to=460p
+meas tran as19 integ v(xs19.q) from=300p to=460p
+meas tran as20 integ v(xs20.q) from=300p to=460p
+meas tran as21 integ v(xs21.q) from=300p to=460p
+meas tran as22 integ v(xs22.q) from=300p to=460p
+meas tran as23 integ v(xs23.q) from=300p to=460p
+meas tran as24 integ v(xs24.q) from=300p to=460p
+meas tran ah0 integ v(xh0.q) from=300p to=460p
+meas tran ah1 integ v(xh1.q) from=300p to=460p
+meas tran ah2 integ v(xh2.q) from=300p to=460p
+meas tran ah3 integ v(xh3.q) from=300p to=460p
+meas tran ah4 integ v(xh4.q) from=300p to=460p
+meas tran ah5 integ v(xh5.q) from=300p to=460p
+meas tran ah6 integ v(xh6.q) from=300p to=460p
+meas tran ah7 integ v(xh7.q) from=300p to=460p
+meas tran ah8 integ v(xh8.q) from=300p to=460p
+meas tran ah9 integ v(xh9.q) from=300p to=460p
+meas tran ah10 integ v(xh10.q) from=300p to=460p
+meas tran ah11 integ v(xh11.q) from=300p to=460p
+meas tran ah12 integ v(xh12.q) from=300p to=460p
+meas tran ah13 integ v(xh13.q) from=300p to=460p
+meas tran ah14 integ v(xh14.q) from=300p to=460p
+meas tran ah15 integ v(xh15.q) from=300p to=460p
+meas tran ah16 integ v(xh16.q) from=300p to=460p
+meas tran ah17 integ v(xh17.q) from=300p to=460p
+meas tran ah18 integ v(xh18.q) from=300p to=460p
+meas tran ah19 integ v(xh19.q) from=300p to=460p
+meas tran ah20 integ v(xh20.q) from=300p to=460p
+meas tran ah21 integ v(xh21.q) from=300p to=460p
+meas tran ah22 integ v(xh22.q) from=300p to=460p
+meas tran ah23 integ v(xh23.q) from=300p to=460p
+meas tran ah24 integ v(xh24.q) from=300p to=460p
 
 * Clock pin charge on the rising edge
 meas tran qclk integ i(vclkpin) from=280p to=360p

@@ -10,7 +10,7 @@ N2p taper1 mid vdd vdd pmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej=
 N2n taper1 mid vss vss nmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
 N3p taper2 taper1 vdd vdd pmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)} $ 64 fins: fan-out of 4
 N3n taper2 taper1 vss vss nmos_slvt l=20n nfin=64 asej={aj(64)} adej={aj(64)} psej={pj(64)} pdej={pj(64)}
-N4p out taper2 vdd vdd pmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: the phase route, whose wire then sets the edge at the far demux
+N4p out taper2 vdd vdd pmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)} $ 192 fins: the phase route, whose wire then sets the edge at the far demux, about 68 ps at ss_hot with doubled wire
 N4n out taper2 vss vss nmos_slvt l=20n nfin=192 asej={aj(192)} adej={aj(192)} psej={pj(192)} pdej={pj(192)}
 Cw_mid mid vss {0.15f*wire*cscale}
 Cw_taper1 taper1 vss {0.15f*wire*cscale}

@@ -15,20 +15,20 @@ Nbufn2p datan datanb vdd vdd pmos_lvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} pse
 Nbufn2n datan datanb vss vss nmos_lvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)}
 
 * Local clock buffer
-* The route's edge at the pin is 8 to 35 ps over the corners. The buffer turns it into one
+* The route's edge at the pin is 6 to 26 ps over the corners. The buffer turns it into one
 * sharp edge on the tail and precharge gates, and only its first inverter loads the route.
 Nck1p clkb clk vdd vdd pmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)} $ 4 fins: 8 fins on the route, as the pin had before the buffer
 Nck1n clkb clk vss vss nmos_slvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nck2p clki clkb vdd vdd pmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: fan-out of 2 into the tail and precharge gates
+Nck2p clki clkb vdd vdd pmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)} $ 12 fins: a sharp edge on the 24 fins of tail and precharge gate
 Nck2n clki clkb vss vss nmos_slvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
 
 * Tail and input pair
-Ntail tail clki vss vss nmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)} $ 16 fins: twice the pair, so the x nodes discharge within a few ps of the edge
-Npairp xp datap tail vss nmos_slvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)} $ 8 fins: SLVT keeps gm/ID near 6 at ss with the tail source lifted
+Ntail tail clki vss vss nmos_slvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)} $ 16 fins: twice the pair, so the tail switch takes little of the pair's gate drive
+Npairp xp datap tail vss nmos_slvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)} $ 8 fins: SLVT carries 1.5 times the LVT current per fin at 0.4 V of gate drive at ss_hot
 Npairn xn datan tail vss nmos_slvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)} $ 8 fins: matches Npairp
 
 * Cross-coupled pair
-Nlatchnp outn outp xp vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: regeneration time constant of a few ps at ss_hot
+Nlatchnp outn outp xp vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: regeneration, where 8 fins gave no narrower aperture at ss_hot
 Nlatchnn outp outn xn vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
 Nlatchpp outn outp vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 6 fins: pulls the losing side back up before the SR latch reads it
 Nlatchpn outp outn vdd vdd pmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}

@@ -201,12 +201,12 @@ The landed lane, logic and model were read at every lane point from a clean-clon
      - medium
      - One 4-fin diode biases the byte's nine receivers, while the benches load ibias with two receivers or with the first-cut receiver's fins and current.
      - Every bench loads ibias with the byte's other receivers as they are, decoupled at the receivers if eight DQ switching together move the DQS receiver's delay by more than 1 ps.
-     - Receiver bench with the eight DQ inputs switching together at ss_hot and ff_cold (pending).
+     - Bench bias (python3 -m kouread.bias_check) with the nine receivers on the bias spine and the eight DQ inputs switching together against a quiet run: the DQS receiver's delay moves by 0.11 ps at ss_hot and 0.13 ps at ff_cold (0.25 ps at ss_cold), under the 1 ps of project row bias_coupling, so no decoupling was added. Every bench that holds a receiver now loads ibias with the byte's other receivers' tails (cells/bias_line.sp), the lane included (covered).
    * - V3
      - high
      - clk_r, clk_f and the divider phases span the byte but carry the wire of a local net; 20 fF lumped on each broke the capture chain at ss_hot with doubled wire.
      - A byte floorplan gives each byte-spanning net a distributed RC, the drivers are sized into it and the far slice's skew enters the model's placement.
-     - The lane at every point with the spine, printing the far slice's clock arrival against the near slice's (pending).
+     - doc/floorplan.rst places the ten pads at 25 um and routes clk_r and clk_f as a trunk to the middle of each half with an inverting repeater there and a tee to the slices, the six phases on the same tree, DQ0's word, fw and wstb to the logic and the bias spine, each as distributed RC whose capacitance doubles at wire 2. The lane at its seven points (on the circuits of commit 2468683) carries every route with its slice at DQ0 and prints DQ0's clock 0.17 to 0.64 ps behind DQ1's, with 10 to 90 percent edges of 6.4 to 26.1 ps; the chained run carries the same lag into the model, which moves DQ1, DQ2, DQ5 and DQ6 by it (covered).
    * - V4
      - high
      - The lane's margins moved 1 to 2 ps when the deck's maximum step went from 2 to 3 or 4 ps, and a 1 ps rerun moved the tt margins by -0.78 and +0.60 ps and the eye by -2.8 mV.
@@ -256,7 +256,7 @@ The flow's constraints and netlist were read against the RTL and timed again aft
      - high
      - The slow-corner budget does not close for a real byte. The capture chain takes 9.44 ps of setup and 10.78 ps of hold at ss_hot with doubled wire (6.00 and 6.69 ps at ss_cold with doubled wire) against 4 ps, and the nominal byte's lane keeps 13.0 ps of hold there. A real byte adds one deskew step (2.8 ps) and the trimmed duty error (1.6 ps), which leaves 8.6 ps against 12.5, and the far slice's later clock edge is in no budget line. The +15 mV DQS lane of V7 gave 9.2 ps and a bit error.
      - The capture chain meets 4 ps of setup and 4 ps of hold at every lane point with the byte's route and the far slice's clock edge, and the budget gets a far-slice line. The nominal byte's lane keeps at least 18.75 ps (0.3 UI) on each side at every point, which leaves a real byte 12.5 ps after the deskew step, the trimmed duty error and about 1 ps of far-slice skew. A capture sweep with the sampler at SLVT and twice the fins in its input pair, latch and tail gave 8.36 ps of setup and -3.18 ps of hold at ss_hot with doubled wire, an aperture of 5.2 ps against 20.2 that has yet to be centred.
-     - The lane at every point prints the capture chain's setup and hold and the margins against a project row of 18.75 ps, and the +3 and -3 sigma DQS lanes of V7 carry the same row (pending).
+     - The sampler is SLVT with a local clock buffer, a 16-fin tail, an 8-fin pair, a 6-fin latch, a wide-input SR latch and a q buffer, and the clock tree's drivers, repeaters and the divider's phase drivers are sized into the routes. The capture sweep on the byte's routes gives setup of 1.23 to 2.86 ps and hold of -1.67 to 0.02 ps at the seven lane points (make params), against 4 ps, and the lane (on the circuits of commit 2468683) keeps margins of 25.96 to 29.46 ps (setup) and 20.75 to 25.31 ps (hold), against the 18.75 ps of project rows margin_setup_byte and margin_hold_byte (run). The +3 and -3 sigma DQS lanes of V7 come with the duty trim (pending).
    * - W3
      - medium
      - R7's balance check is twice too tight. A strobe placed e off centre moves setup by +e and hold by -e, so the margins differ by 2e, and quantisation alone puts e near one strobe step. The check would fail at ss_cold (3.7 against 3.5 ps) and ff_cold (3.3 against about 3.0 ps) as well as at ss_cold with doubled wire (8.8 against 3.6 ps).

@@ -13,10 +13,10 @@ set clk_period 2000.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # The word strobe from clk_div: one rising edge a word of 8 bits at 16 Gb/s (8 x 62.5 ps),
-# high for 245.4 ps at the least (capture bench, wstb_min_width_ps, ss_hot; 245.4 to 248.6 ps
-# over the five corners; whole sign-off run of commit aed7557)
+# high for 241.9 ps at the least (capture bench, wstb_min_width_ps, ss_hot; 241.9 to 246.8 ps
+# over the five corners and 244.8 to 246.0 ps at the crossed ones; circuits of commit 2468683)
 set wstb_period 500.0
-set wstb_high 245.4
+set wstb_high 241.9
 create_clock -name wstb -period $wstb_period -waveform [list 0.0 $wstb_high] [get_ports wstb]
 
 # The strobe's edges move with the DQS receiver, which the capture bench leaves out. The
@@ -46,18 +46,18 @@ set_timing_derate -late 1.05
 # The margins are taken against the Liberty setup and hold of DFFHQNx1_ASAP7_75t_R, the cell that
 # flow/fifo_entry_asap7.sv places; adding back the least of those (setup -2.4 ps, hold -6.2 ps
 # over SS, TT and FF and the tables' slews) gives the least time that the word is valid before
-# and after its strobe. Each margin is the least of the lane at its seven points (whole sign-off
-# run of commit 647aea6), the capture bench at the five locked corners (python3 -m
-# kouread.capture_check at each on commit f2bb774: q 35.77, fw 17.62 ps setup at the least) and
-# at the three crossed corners (make crossed).
-#   q setup margin   31.01 ps, capture at ss_cold_hv (lane 35.5 at ff_cold): valid 28.61 ps before
-#   q hold margin   387.4 ps, lane at ss_hot wire 2 (capture 411.8 at ss_hot_hv): valid 381.2 ps after
-#   fw setup margin  12.25 ps, capture at ss_cold_hv (lane 18.8 at ss_cold): valid 9.85 ps before
-#   fw hold margin  423.8 ps, lane at ss_hot wire 2 (capture 435.2 at ss_hot_hv): valid 417.6 ps after
-set q_before  28.61
-set q_after  381.2
-set fw_before 9.85
-set fw_after 417.6
+# and after its strobe. Each margin is the least of the lane at its seven points (make lane at
+# each), the capture bench at the five locked corners (python3 -m kouread.capture_check at each)
+# and at the three crossed corners (python3 -m kouread.crossed --only capture), all on the circuits
+# of commit 2468683, with DQ0's word at the end of its 100 um route to the logic.
+#   q setup margin   56.46 ps, lane at ss_cold wire 2 (capture 62.55 at ff_cold): valid 54.06 ps before
+#   q hold margin   361.93 ps, capture at ss_hot (lane 362.75 at ss_hot): valid 355.73 ps after
+#   fw setup margin  51.28 ps, lane at ff_cold (capture 51.67 at ff_cold): valid 48.88 ps before
+#   fw hold margin  365.07 ps, lane at ss_hot wire 2 (capture 373.53 at ss_hot): valid 358.87 ps after
+set q_before  54.06
+set q_after  355.73
+set fw_before 48.88
+set fw_after 358.87
 set words [get_ports {q[*]}]
 set_input_delay -clock wstb -max [expr {$wstb_period - $q_before}] $words
 set_input_delay -clock wstb -min $q_after $words

@@ -265,6 +265,9 @@ def test_a_resized_sampler_clock_input_breaks_the_match(tmp_path):
 
 
 def test_a_replica_output_on_the_other_route_fails(tmp_path):
+    print("replica: output moved to the far tap of the clk_r route")
+
+    # Swap the two routes' far taps, so the output no longer follows the repeated clk_f trunk
     text = (CELLS / "dq_replica.sp").read_text()
     swapped = text.replace("Xroute_r clk_f out ", "Xroute_r clk_f clk_f0 ").replace("Xroute_f clk_r clk_f0 ", "Xroute_f clk_r out ")
     assert swapped.count("clk_r out ") == 1

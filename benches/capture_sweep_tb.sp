@@ -216,8 +216,7 @@ Xdemux7 dr7 df7 c2_1_7 c2_0_7 c4_3_7 c4_2_7 c4_1_7 c4_0_7 q7_7 q7_6 q7_5 q7_4 q7
 
 * FIFO pins: the whole byte's write clock and flag on one load cell behind the far slice's routes,
 * eight D pins on every other bit
-Xfifo_route qd0_7 qd0_6 qd0_5 qd0_4 qd0_3 qd0_2 qd0_1 qd0_0 fwd wstbd q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 fw wstb 0 fifo_route
-Xfifo q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 fw wstb 0 fifo_load
+Xfifo qd0_7 qd0_6 qd0_5 qd0_4 qd0_3 qd0_2 qd0_1 qd0_0 fwd wstbd q0_7 q0_6 q0_5 q0_4 q0_3 q0_2 q0_1 q0_0 fw wstb 0 fifo_load
 Cq1_0 q1_0 0 {8*fifo_d_cap}
 Cq1_1 q1_1 0 {8*fifo_d_cap}
 Cq1_2 q1_2 0 {8*fifo_d_cap}

@@ -70,8 +70,7 @@ Xroute_f trunk_r clk_f_near clk_f vdd 0 clock_load
 Xroute_demux c2_1 c2_0 c4_3 c4_2 c4_1 c4_0 c2_1_far c2_0_far c4_3_far c4_2_far c4_1_far c4_0_far vdd 0 demux_load
 
 * Next stages: the routes to the read FIFO's flop pins on q, fw and wstb, and the gate close input
-Xfifo_route qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 fwd wstbd q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_route
-Xfifo q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_load
+Xfifo qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0 fwd wstbd q7 q6 q5 q4 q3 q2 q1 q0 fw wstb 0 fifo_load
 Xlc close cl vdd inv2
 
 .option rshunt=1e12 vntol=1e-4 abstol=1e-9

@@ -20,9 +20,12 @@ X7 n6 n7 vss data_section
 X8 n7 pin vss data_section
 .ends data_route
 
-* Routes of the far slice's word and of the divider's flag and word strobe
-* fw and wstb run 25 um straight back from clk_div to the logic.
-.subckt fifo_route q7 q6 q5 q4 q3 q2 q1 q0 fw wstb q7_pin q6_pin q5_pin q4_pin q3_pin q2_pin q1_pin q0_pin fw_pin wstb_pin vss
+* Routes of the far slice's word and of the divider's flag and word strobe, and the FIFO flop pins
+* fw and wstb run 25 um straight back from clk_div to the logic. fifo_d_cap and fifo_clk_cap are the
+* D and CLK pin capacitances of DFFHQNx1_ASAP7_75t_R, which the bench script writes as .param lines
+* from the RVT SEQ Liberty of the corner's process. They do not follow cscale, because the Liberty
+* of that process already holds the corner.
+.subckt fifo_load q7 q6 q5 q4 q3 q2 q1 q0 fw wstb q7_pin q6_pin q5_pin q4_pin q3_pin q2_pin q1_pin q0_pin fw_pin wstb_pin vss
 Xq7 q7 q7_pin vss data_route
 Xq6 q6 q6_pin vss data_route
 Xq5 q5 q5_pin vss data_route
@@ -35,25 +38,18 @@ Xfw1 fw fw_mid vss data_section
 Xfw2 fw_mid fw_pin vss data_section
 Xwstb1 wstb wstb_mid vss data_section
 Xwstb2 wstb_mid wstb_pin vss data_section
-.ends fifo_route
-
-* FIFO flop pins
-* fifo_d_cap and fifo_clk_cap are the D and CLK pin capacitances of DFFHQNx1_ASAP7_75t_R, which
-* the bench script writes as .param lines from the RVT SEQ Liberty of the corner's process. They
-* do not follow cscale, because the Liberty of that process already holds the corner.
-.subckt fifo_load q7 q6 q5 q4 q3 q2 q1 q0 fw wstb vss
 
 * Eight FIFO entries on every data bit and the first-word flag
-Cq7 q7 vss {8*fifo_d_cap}
-Cq6 q6 vss {8*fifo_d_cap}
-Cq5 q5 vss {8*fifo_d_cap}
-Cq4 q4 vss {8*fifo_d_cap}
-Cq3 q3 vss {8*fifo_d_cap}
-Cq2 q2 vss {8*fifo_d_cap}
-Cq1 q1 vss {8*fifo_d_cap}
-Cq0 q0 vss {8*fifo_d_cap}
-Cfw fw vss {8*fifo_d_cap}
+Cq7 q7_pin vss {8*fifo_d_cap}
+Cq6 q6_pin vss {8*fifo_d_cap}
+Cq5 q5_pin vss {8*fifo_d_cap}
+Cq4 q4_pin vss {8*fifo_d_cap}
+Cq3 q3_pin vss {8*fifo_d_cap}
+Cq2 q2_pin vss {8*fifo_d_cap}
+Cq1 q1_pin vss {8*fifo_d_cap}
+Cq0 q0_pin vss {8*fifo_d_cap}
+Cfw fw_pin vss {8*fifo_d_cap}
 
 * Write clock: 8 entries of 65 bits and the 4-bit Gray write pointer
-Cwstb wstb vss {524*fifo_clk_cap}
+Cwstb wstb_pin vss {524*fifo_clk_cap}
 .ends fifo_load

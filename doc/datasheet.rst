@@ -1,7 +1,7 @@
 kouread read path datasheet
 ===========================
 
-kouread receives one byte lane of an LPDDR-style interface on ASAP7: eight single-ended DQ at 16 Gb/s (UI 62.5 ps) and a forwarded 8 GHz differential strobe that samples on both edges. This release holds one DQ slice and the whole strobe path in transistors. The other seven DQ slices appear as sampler clock loads on the strobe. Every figure here is from the schematic with estimated wire loads and junction areas, since nothing is drawn, and names the run that produced it. Where a figure comes from a block bench rather than the lane, that is said.
+kouread receives one byte lane of an LPDDR-style interface on ASAP7: eight single-ended DQ at 16 Gb/s (UI 62.5 ps) and a forwarded 8 GHz differential strobe that samples on both edges. This release holds one DQ slice and the whole strobe path in transistors. The other seven DQ slices appear as sampler clock and demux phase loads on the byte's routes (doc/floorplan.rst) and as receiver tails on the shared bias line; the lane's own slice is DQ0, at the far end of every route. Every figure here is from the schematic with estimated wire loads and junction areas, since nothing is drawn, and names the run that produced it. Where a figure comes from a block bench rather than the lane, that is said.
 
 Operating conditions
 --------------------
@@ -51,7 +51,7 @@ Every local net carries 0.15 fF of wire load times the corner's wire factor (1, 
 Lane
 ----
 
-The lane figures come from one whole ``.ci/run`` (pytest, then ``signoff run signoff/kouread.toml``) on a clean clone of commit 647aea6 (bench lane), on the schematic, at the deck's converged time step (Time step below), with four BL32 bursts of PRBS7 (128 bits). At each corner the RTL was first trained on the link model, whose parameters are the corner's committed set (kouread/model/sets/, written by ``make params`` from block simulations at that corner on the same circuits), and its codes, gate_req times and phy_rst width drive the deck.
+The lane figures come from ``make lane`` at each point (bench lane), run here side by side on the circuits of commit 2468683, on the schematic, at the deck's converged time step (Time step below), with four BL32 bursts of PRBS7 (128 bits), the byte's routes and bias line (doc/floorplan.rst) and the lane's slice at DQ0. At each corner the RTL was first trained on the link model, whose parameters are the corner's committed set (kouread/model/sets/, written by ``make params`` from block simulations at that corner on the same circuits), and its codes, gate_req times and phy_rst width drive the deck.
 
 .. list-table::
    :header-rows: 1
@@ -72,119 +72,178 @@ The lane figures come from one whole ``.ci/run`` (pytest, then ``signoff run sig
      - 0
      - 0
      - 0
-   * - rd_data errors in 128
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
    * - Setup margin (ps)
-     - 25.78
-     - 22.37
-     - 23.92
-     - 24.95
-     - 27.21
-     - 14.31
-     - 23.56
+     - 29.5
+     - 26.6
+     - 26.0
+     - 26.6
+     - 26.9
+     - 26.0
+     - 26.5
    * - Hold margin (ps)
-     - 25.21
-     - 20.76
-     - 20.22
-     - 25.51
-     - 23.91
-     - 13.02
-     - 14.81
+     - 24.4
+     - 24.2
+     - 24.6
+     - 25.3
+     - 24.6
+     - 20.8
+     - 24.1
    * - Capture chain setup, hold (ps)
-     - 1.99, 1.93
-     - 4.60, 6.07
-     - 3.46, 4.03
-     - 1.27, 1.69
-     - 1.26, 0.30
-     - 9.44, 10.78
-     - 6.00, 6.69
+     - 1.62, -0.93
+     - 2.18, -1.03
+     - 2.27, -1.07
+     - 1.34, 0.02
+     - 1.23, -0.29
+     - 2.86, -1.67
+     - 2.08, -1.00
    * - Eye height at the pad (mV)
-     - 132.3
-     - 103.9
+     - 140.6
+     - 101.5
      - 108.9
-     - 147.5
-     - 154.5
-     - 98.1
-     - 107.1
+     - 149.6
+     - 153.5
+     - 96.7
+     - 108.4
    * - Energy (pJ/bit)
-     - 0.090
-     - 0.075
-     - 0.062
-     - 0.140
-     - 0.109
-     - 0.077
-     - 0.064
+     - 0.149
+     - 0.130
+     - 0.114
+     - 0.216
+     - 0.176
+     - 0.157
+     - 0.142
    * - Code-0 offset (ps)
-     - -3.14
-     - -9.31
-     - -2.55
-     - -4.78
-     - -0.58
-     - -10.94
-     - -3.01
+     - -3.37
+     - -9.67
+     - -2.93
+     - -3.85
+     - -0.34
+     - -13.41
+     - -4.54
    * - DQ pad to sampler delay (ps)
-     - 213.5
-     - 299.0
-     - 247.5
-     - 192.6
-     - 159.8
-     - 331.1
-     - 272.9
+     - 230.6
+     - 326.9
+     - 270.5
+     - 208.4
+     - 175.1
+     - 370.1
+     - 308.0
    * - q setup, hold margin at the FIFO flop (ps)
-     - 42.4, 429.5
-     - 50.6, 401.5
-     - 41.7, 416.5
-     - 42.8, 437.7
-     - 35.5, 445.5
-     - 61.7, 387.4
-     - 51.7, 404.0
+     - 74.6, 396.4
+     - 90.8, 362.7
+     - 75.6, 382.1
+     - 74.2, 405.4
+     - 62.0, 417.9
+     - 71.4, 370.2
+     - 56.5, 390.5
    * - fw setup, hold margin at the FIFO flop (ps)
-     - 23.2, 450.2
-     - 24.8, 430.5
-     - 18.8, 441.6
-     - 25.7, 455.9
-     - 20.7, 461.1
-     - 32.7, 423.8
-     - 25.4, 435.7
+     - 67.0, 408.0
+     - 87.4, 374.7
+     - 72.6, 389.6
+     - 60.3, 421.0
+     - 51.3, 429.8
+     - 98.2, 365.1
+     - 81.8, 381.3
    * - Close lead over the falling gate_en (ps)
-     - 1567
-     - 1172
-     - 1410
-     - 1583
-     - 1616
-     - 1208
-     - 1213
+     - 1554
+     - 1154
+     - 1395
+     - 1572
+     - 1607
+     - 1181
+     - 1193
    * - Model margin error (%)
-     - 1.8
-     - 4.1
-     - 15.1
-     - 3.0
-     - 5.9
-     - 30.7
-     - 22.5
+     - 7.4
+     - 5.6
+     - 6.3
+     - 0.2
+     - 8.1
+     - 31.2
+     - 8.2
    * - Codes: VREF, deskew, strobe, gate
-     - 31, 1, 36, 10
-     - 29, 0, 30, 6
-     - 29, 1, 33, 8
-     - 31, 0, 40, 11
-     - 31, 0, 44, 13
-     - 30, 0, 26, 6
-     - 29, 0, 29, 7
+     - 31, 0, 38, 10
+     - 30, 1, 34, 6
+     - 29, 1, 34, 8
+     - 30, 0, 42, 11
+     - 31, 1, 45, 13
+     - 29, 1, 32, 6
+     - 29, 1, 31, 7
 
 Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over windows that follow each burst through the slice to its last word strobe. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
 
-With doubled wire the setup margin moves by -8.1 ps at ss_hot and -0.4 ps at ss_cold and the hold margin by -7.7 and -5.4 ps, mostly because the capture chain's setup and hold grow from 4.6 and 6.1 ps to 9.4 and 10.8 ps at ss_hot. The eye height moves by -5.8 and -1.8 mV. Each is one run on codes that training chose at that point.
+With doubled wire the setup margin moves by -0.6 ps at ss_hot and +0.5 ps at ss_cold and the hold margin by -3.5 and -0.5 ps; the capture chain's setup and hold move by under 1 ps (2.18 and -1.03 ps to 2.86 and -1.67 ps at ss_hot), and the hold loss at ss_hot is the eye's. The eye height moves by -4.8 and -0.5 mV. Each is one run on codes that training chose at that point.
+
+Byte routes and bias line
+-------------------------
+
+The nets that serve the whole byte carry the route estimates of doc/floorplan.rst as distributed RC, with their capacitance doubled at wire 2, and the lane's slice is DQ0, at the far end of every route. The lane prints DQ0's sampler clock against DQ1's, the first slice each edge reaches, at both edges of every sampling cycle inside the bursts (``make lane`` at each point, here on the circuits of commit 2468683):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - ss_hot wire 2
+     - ss_cold wire 2
+   * - DQ0's clock after DQ1's (ps)
+     - 0.24
+     - 0.34
+     - 0.34
+     - 0.17
+     - 0.17
+     - 0.64
+     - 0.64
+   * - DQ0's clock rise, 10 to 90 % (ps)
+     - 9.7
+     - 15.7
+     - 12.1
+     - 8.2
+     - 6.4
+     - 26.1
+     - 20.3
+   * - DQ1's clock rise, 10 to 90 % (ps)
+     - 9.7
+     - 15.7
+     - 12.1
+     - 8.2
+     - 6.3
+     - 26.0
+     - 20.3
+
+The trunk-and-tee tree puts DQ0 and DQ3 equally far down the wire, so DQ0 lags DQ1 only by the last 25 um of its tee. The chained run of each parameter set measures the same lag (0.24 ps at tt and 0.64 ps at ss_hot with doubled wire), and the model moves the sampling instant of DQ1, DQ2, DQ5 and DQ6 earlier by it. Each sampler turns its clock's edge into a sharp one on its tail through its own two-stage clock buffer.
+
+Bench bias (``python3 -m kouread.bias_check``) puts the nine receivers on one rx_bias through the bias spine, every DQ receiver real at its own tap, with each pad through the pad network and the DQS pair toggling at 8 GHz. All eight DQ inputs switch together, from ones to zeros and back four times near strobe edges, against a quiet run (bench bias in the whole ``.ci/run`` of commit 23bd4a6 on a clean clone, whose lane and model benches then stopped on the FIFO route's subcircuit, doc/failures.rst; the receivers and the bias line have not changed since):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+     - limit
+   * - DQS receiver's worst delay change (ps)
+     - 0.114
+     - 0.132
+     - at most 1, project row bias_coupling
+   * - Largest bias excursion on the spine (mV)
+     - 2.56
+     - 2.88
+     -
+   * - DQS receiver delay, quiet (ps)
+     - 28.0
+     - 15.2
+     -
+
+The change stays an order of magnitude under 1 ps, so ibias carries no decoupling at the receivers. Runs of the same bench outside sign-off gave 0.150 ps at tt, 0.246 ps at ss_cold and 0.091 ps at ss_hot with doubled wire. Every other bench that holds a receiver loads ibias with the byte's other receivers' tails (cells/bias_line.sp), each draining into a copy of the stage it feeds so that it draws its receiver's tail current at every corner (1.11 mA at tt).
 
 Doubled wire
 ------------
 
-Each figure below is from the whole ``.ci/run`` of commit 647aea6 (the run behind the lane table above), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
+Each figure below is from the whole ``.ci/run`` of commit 647aea6, before the byte's routes and the present sampler (the lane table above gives the present wire 2 points), at wire 1 and at wire 2, on the schematic: lane figures from bench lane, delay figures from bench model. A move is wire 2 less wire 1.
 
 .. list-table::
    :header-rows: 1
@@ -1336,13 +1395,13 @@ Blocks
      - PMOS slvt input pair of 48 fins with RC degeneration (CTLE), mirror-loaded gain pairs, inverters to rail. The same cell receives DQ against VREF and DQS_t against DQS_c.
    * - dq_replica
      - in out vdd vss
-     - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0 and the clock buffer with its loads, device for device (tests/test_replica.py holds the devices and fins equal).
+     - Copy of the gate's pass path, the delay line input and tap-0 mux, the interpolator at code 0, the clock buffer and both clock trees with every slice's clock pin, its output at the far tap of the tree on the clk_f trunk, device for device (tests/test_replica.py holds the devices, fins and route sections equal).
    * - deskew
      - in code4..code0 out outb vdd vss
      - slvt inverter chain with 31 switched inverter loads; the two MSBs are thermometer coded.
    * - sampler
      - clk inp inn q qb vdd vss
-     - Data buffer, StrongARM latch and NAND SR latch. Clock pin of 8 fins of gate.
+     - Data buffer (1 then 8 fins), local clock buffer (4 then 12 fins), SLVT StrongARM latch (16-fin tail, 8-fin pair, 6-fin latch), NAND SR latch with 6-fin input PMOS, and a q buffer. Clock pin of 8 fins of gate.
    * - gate_delay
      - in code3..code0 out vdd vss
      - Binary-weighted chain of gate-loaded inverters, 16 steps over at least one 2 ns clock period.
@@ -1357,22 +1416,31 @@ Blocks
      - Eight-unit tri-state interpolator; code3 carries the tap parity and reflects the weights.
    * - clk_buf
      - in clk_r clk_f vdd vss
-     - Complementary drivers aligned by cross-coupled pairs, 20-fin outputs.
+     - Complementary drivers aligned by cross-coupled pairs, 32-fin predrivers and 128-fin outputs into the two trunks of the clock trees.
    * - clk_div
      - clk open gate_en rst c2_1 c2_0 c4_3..c4_0 wstb fw close vdd vss
-     - Toggle flop and Johnson counter reset by open, buffered phase drivers for the byte's eight demuxes, word strobe per 8 bits with the first-word flag fw beside q, close after the 16th falling edge, frozen by the falling gate_en or rst until the next open.
+     - Toggle flop and Johnson counter reset by open, phase drivers tapered to 192 SLVT fins into the phase trees of the byte's eight demuxes, word strobe per 8 bits with the first-word flag fw beside q (both behind a 24-fin driver into their route to the logic), close after the 16th falling edge, frozen by the falling gate_en or rst until the next open.
    * - demux
      - dr df c2_1 c2_0 c4_3..c4_0 q7..q0 vdd vss
-     - 17 static flops: 1:4 per sampler and an output register loaded once per word.
+     - 17 static flops: 1:4 per sampler and an output register loaded once per word, each q bit behind a 6 and 24-fin driver into its route to the logic.
    * - dram_tx (bench)
      - in oe pad vddq vdd vss
      - N-over-N DRAM driver with output enable, predriven by NAND gates and inverters.
    * - channel (bench)
      - dq, agg, dqs_t, dqs_c near and far
      - Lossless 40 ohm line of 150 ps behind 12 RLGC sections with skin and dielectric branches. 5.08 dB at 8 GHz, FEXT -25.0 dB at tt.
-   * - code_drive, clock_load, demux_load, fifo_load (bench)
-     - in out vdd vss; clk vdd vss; c2_1 c2_0 c4_3..c4_0 vdd vss; q7..q0 fw wstb vss
-     - Two inverters behind each code source. Seven samplers' clock-pin devices as one load per strobe phase. Seven demuxes' clock-pin devices on the divider phases. The read FIFO's flop pins on q, fw and wstb, with the pin capacitance of DFFHQNx1_ASAP7_75t_R from the kit's Liberty at the corner's process.
+   * - code_drive (bench)
+     - in out vdd vss
+     - Two inverters behind each code source.
+   * - clock_load
+     - trunk near far vdd vss
+     - The tree of one sampler clock (doc/floorplan.rst): 75 um of M7 trunk to the middle of each half of the byte, a 96-fin inverting repeater there and a tee to four slices, in 12.5 um RC sections, with the other seven slices' sampler clock pins at their taps. far is DQ0, where the lane's samplers hang, and near is DQ1. The repeaters are part of the strobe path and draw from its supply in the lane.
+   * - demux_load (bench)
+     - c2_1 c2_0 c4_3..c4_0, the same six at the far tap, vdd vss
+     - The trees of the six divider phases on M6, with the other seven demuxes' clock-pin devices at their taps.
+   * - fifo_load (bench)
+     - q7..q0 fw wstb at the demux and clk_div, the same ten at the pins, vss
+     - The read FIFO's flop pins on q, fw and wstb, with the pin capacitance of DFFHQNx1_ASAP7_75t_R from the kit's Liberty at the corner's process, behind 100 um of M7 route from DQ0's demux and 25 um from clk_div.
 
 Block figures
 -------------

@@ -144,6 +144,12 @@ Samplers, divider and demux
    * - With the byte's clock route (300 um of wire a clock from clk_buf to eight slices, 162 fF at wire 2), the far slices' clock at ss_hot with doubled wire never swung past 0.29 V with the 20-fin drivers, and reached only 0.45, 0.52 and 0.55 V of 0.665 V with drivers of 60, 100 and 140 fins (capture calibration bench).
      - The route's own RC: the 75 um trunk to the middle of each half and the tee beyond it, driven from one end, hold about 10 ps of time constant behind any driver.
      - An inverting repeater at the middle of each half, where the trunk meets the tee. With 64 and 96 fins the far slice's clock swings fully with 10 to 90 percent edges of 34 and 27 ps at ss_hot with doubled wire, and DQ0 lags DQ1 by 0.6 ps.
+   * - A sampler with a local clock buffer on the byte's routes gave a capture-chain setup of -3.31 ps and hold of 10.32 ps at ss_hot with doubled wire (capture sweep), an aperture of 7 ps.
+     - When the data turned just after the edge, the winning latch output stalled half way down while the pair device under it turned off; the NAND SR latch switched on it, then fell back at precharge.
+     - SR latch input PMOS of 6 SLVT fins, which switch on that partial swing and hold, a 16-fin tail, an 8-fin pair, a 6-fin latch and a data buffer of 1 then 8 fins. Every point then came within 1.9 ps.
+   * - With that sampler the far demux's phases sat only about 5 ps before the next change of dr at ss_hot with doubled wire.
+     - The phases reach the far demux through 300 um of phase tree, later than the sampler outputs they clock.
+     - A q buffer of 1 then 2 fins in the sampler, which delays dr and df by about 25 ps at ss_hot with doubled wire and 10 ps at ff_cold. The phases then sit 63 to 78 ps into the 125 ps window, and the capture sweep gives setup of 1.23 to 2.86 ps and hold of -1.67 to 0.02 ps at the seven lane points (make params). A data buffer of 7 fins gave a worst of 1.58 ps in a sweep outside the tree; it is not in the design, since the parameter sets and lane runs were made on the 8-fin buffer, which meets every point.
    * - The capture chain's block simulation on the byte's routes at ss_hot with doubled wire gave three word strobes in a burst, and the capture bench at tt found c2_0 at the far slice 0.5 ps after a change of its data and phase pulses at 0.51 of half their period.
      - The divider's 12 and 24-fin phase drivers, sized for pins and local wire, now drive 300 um of phase route each (96 fF at wire 1).
      - Each phase driver tapers by about four a stage into 192 SLVT fins (cells/clk_div.sp). The capture bench then passes at tt with the far demux's closest data change 42 ps after its clock.
@@ -156,6 +162,9 @@ Samplers, divider and demux
    * - The capture bench at tt found the last word strobe of a burst falling across the split between the full bursts and the short burst, and stopped on an edge that did not swing from 10 to 90 percent.
      - With two more stages in the word-strobe chain and its route, the freeze's fall of wstb ends after the short burst's open pulse, where the bench splits the run.
      - The bench finds the word strobe's edges over the whole run and keeps those that rise inside the full bursts.
+   * - In the whole sign-off run of commit 23bd4a6 every lane point and chained run stopped on an unknown subcircuit fifo_route, though the same decks ran through the project's own scripts.
+     - signoff's netlist of a cell carries the subcircuit named after it and what that instantiates, and fifo_route stood beside fifo_load in its file rather than inside it.
+     - fifo_load holds the routes and the pins, with ports at the demux end and at the pins.
    * - The capture sweep at ss_hot with doubled wire found no rising fw at the first word.
      - The first-word flag has no reset, and with its new driver it powered up high from the zero start, so it was already high at the first word.
      - The sweep starts the flag low, as every burst after the first leaves it.

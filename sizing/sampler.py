@@ -11,9 +11,9 @@ from kouread import spice
 
 CELL = spice.ROOT / "cells" / "sampler.sp"
 FOLDER = spice.ROOT / "build" / "sizing" / "sampler"
-TAILS = (2, 4, 6)
-PAIRS = (2, 3, 4)
-CORNERS = ("tt", "ss_cold")
+TAILS = (8, 12, 16, 20)
+PAIRS = (4, 6, 8, 10)
+CORNERS = ("tt", "ss_hot")
 
 DECK = """Sampler clock-to-q at one size
 Vdd vdd 0 {vdd}
@@ -81,16 +81,18 @@ def main():
             cells = [f"{table[c, tail, pair][0]:12.1f} {table[c, tail, pair][1]:7.3f}" for c in CORNERS]
             print(f"{tail:4d} {pair:4d} | " + " | ".join(cells))
 
-    # Choose the smallest tail within 10 percent of the fastest, then drop pair fins worth under 1 ps
-    slow = {key[1:]: value[0] for key, value in table.items() if key[0] == "ss_cold"}
+    # Choose the smallest tail, then the smallest pair, within 1 ps of the fastest at ss_hot
+    # The local clock and q buffers set most of the clock-to-q, so a picosecond is what the
+    # latch's own decision still gives; the capture sweep then judges the aperture.
+    slow = {key[1:]: value[0] for key, value in table.items() if key[0] == "ss_hot"}
     best = min(slow.values())
-    tail = min(key[0] for key, value in slow.items() if value <= 1.1 * best)
+    tail = min(key[0] for key, value in slow.items() if value <= best + 1.0)
     pairs = {key[1]: value for key, value in slow.items() if key[0] == tail}
-    pair = min(p for p, value in pairs.items() if value <= min(pairs.values()) + 1.0)
+    pair = min(p for p, value in pairs.items() if value <= best + 1.0)
     print()
-    print(f"fastest ss_cold clk-to-q {best:.1f} ps")
-    print(f"chosen: tail {tail} fins, pair {pair} fins, ss_cold clk-to-q {slow[tail, pair]:.1f} ps")
-    print(f"clock pin: tail {tail} fins and four 1-fin precharge devices, {tail + 4} fins of gate")
+    print(f"fastest ss_hot clk-to-q {best:.1f} ps")
+    print(f"chosen: tail {tail} fins, pair {pair} fins, ss_hot clk-to-q {slow[tail, pair]:.1f} ps")
+    print(f"clock pin: the local clock buffer's input, {min(table[c, tail, pair][1] for c in CORNERS):.3f} to {max(table[c, tail, pair][1] for c in CORNERS):.3f} fF")
     return 0
 
 

@@ -33,33 +33,35 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and comes from one whole `.ci/run` (pytest, then `signoff run signoff/kouread.toml`) on a clean clone of commit d3b3f4c on 8 cores with nothing else running, unless it names another run; its lane and model figures equal those of the whole runs of commits 647aea6 and 01ec713 to the digits shown, since the circuits did not change. That run ended SIGNOFF OPEN: 72 of 74 spec items passed, and the 2 that failed are on the pending list (dqs_duty_mismatch, code0_offset); all four planted faults were caught. The datasheet gives the figures of the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and names its run. The lane figures come from `make lane` at each point and the committed parameter sets from `make params`, both run here on the circuits of commit 2468683. Figures of the model, offset, ibis, logic and flow benches and the CPU table come from the whole `.ci/run` on a clean clone of commit d3b3f4c, before the byte's routes, unless they name another run; that run ended SIGNOFF OPEN with 72 of 74 spec items passed, the 2 that failed on the pending list (dqs_duty_mismatch, code0_offset), and all four planted faults caught. The datasheet gives the figures of the byte's routes and bias line, the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
-Bench lane, on the codes that the RTL found when trained on the model at the same corner. Limits are the specification's, except the project rows named.
+Bench lane, on the codes that the RTL found when trained on the model at the same corner, with the byte's routes and bias line (doc/floorplan.rst) and the lane's slice at DQ0, the far end of every route. These figures come from `make lane` at each point, run here side by side on the circuits of commit 2468683 with its committed parameter sets (the later commits change comments, docs, the SDC and the packing of the FIFO routes into cells/fifo_load.sp, not a device or a wire). Limits are the specification's, except the project rows named.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | limit |
 |---|---|---|---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rd_data errors in 128 bits, through the RTL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0, project row |
-| setup margin at the sampler pins (ps) | 25.8 | 22.4 | 23.9 | 24.9 | 27.2 | 14.3 | 23.6 | at least 12.5 at ss |
-| hold margin at the sampler pins (ps) | 25.2 | 20.8 | 20.2 | 25.5 | 23.9 | 13.0 | 14.8 | at least 12.5 at ss |
-| capture chain setup taken off (ps) | 1.99 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |
-| capture chain hold taken off (ps) | 1.93 | 6.07 | 4.03 | 1.69 | 0.30 | 10.78 | 6.69 |  |
-| eye height at the pad (mV) | 132.3 | 103.9 | 108.9 | 147.5 | 154.5 | 98.1 | 107.1 | at least 60 at ss |
-| energy (pJ/bit) | 0.090 | 0.075 | 0.062 | 0.140 | 0.109 | 0.077 | 0.064 | at most 0.6 at tt |
-| code-0 offset (ps) | -3.1 | -9.3 | -2.5 | -4.8 | -0.6 | -10.9 | -3.0 | within 5, project row |
-| q setup margin against the FIFO flop (ps) | 42.4 | 50.6 | 41.7 | 42.8 | 35.5 | 61.7 | 51.7 | 0, project row |
-| fw setup margin against the FIFO flop (ps) | 23.2 | 24.8 | 18.8 | 25.7 | 20.7 | 32.7 | 25.4 | 0, project row |
-| close lead over the falling gate_en (ps) | 1567 | 1172 | 1410 | 1583 | 1616 | 1208 | 1213 | at least 0, project row |
-| model margin error, worse side (%) | 1.8 | 4.1 | 15.1 | 3.0 | 5.9 | 30.7 | 22.5 | 20 |
-| model margins, jitter and noise off, setup (ps) | 25.7 | 24.4 | 23.3 | 26.2 | 27.0 | 17.7 | 23.0 | model |
-| model margins, jitter and noise off, hold (ps) | 26.9 | 21.6 | 23.5 | 25.7 | 25.3 | 17.0 | 18.1 | model |
-| codes: VREF, deskew, strobe, gate | 31, 1, 36, 10 | 29, 0, 30, 6 | 29, 1, 33, 8 | 31, 0, 40, 11 | 31, 0, 44, 13 | 30, 0, 26, 6 | 29, 0, 29, 7 |  |
-| lane CPU minutes | 19.5 | 19.6 | 19.5 | 19.5 | 20.8 | 19.5 | 19.2 |  |
+| setup margin at the sampler pins (ps) | 29.5 | 26.6 | 26.0 | 26.6 | 26.9 | 26.0 | 26.5 | at least 12.5 at ss; 18.75, project row |
+| hold margin at the sampler pins (ps) | 24.4 | 24.2 | 24.6 | 25.3 | 24.6 | 20.8 | 24.1 | at least 12.5 at ss; 18.75, project row |
+| capture chain setup taken off (ps) | 1.62 | 2.18 | 2.27 | 1.34 | 1.23 | 2.86 | 2.08 | at most 4, project row |
+| capture chain hold taken off (ps) | -0.93 | -1.03 | -1.07 | 0.02 | -0.29 | -1.67 | -1.00 | at most 4, project row |
+| eye height at the pad (mV) | 140.6 | 101.5 | 108.9 | 149.6 | 153.5 | 96.7 | 108.4 | at least 60 at ss |
+| energy (pJ/bit) | 0.149 | 0.130 | 0.114 | 0.216 | 0.176 | 0.157 | 0.142 | at most 0.6 at tt |
+| code-0 offset (ps) | -3.4 | -9.7 | -2.9 | -3.9 | -0.3 | -13.4 | -4.5 | within 5, project row |
+| q setup margin against the FIFO flop (ps) | 74.6 | 90.8 | 75.6 | 74.2 | 62.0 | 71.4 | 56.5 | 0, project row |
+| fw setup margin against the FIFO flop (ps) | 67.0 | 87.4 | 72.6 | 60.3 | 51.3 | 98.2 | 81.8 | 0, project row |
+| DQ0's clock after DQ1's (ps) | 0.24 | 0.34 | 0.34 | 0.17 | 0.17 | 0.64 | 0.64 |  |
+| DQ0's clock rise, 10 to 90 % (ps) | 9.7 | 15.7 | 12.1 | 8.2 | 6.4 | 26.1 | 20.3 |  |
+| close lead over the falling gate_en (ps) | 1554 | 1154 | 1395 | 1572 | 1607 | 1181 | 1193 | at least 0, project row |
+| model margin error, worse side (%) | 7.4 | 5.6 | 6.3 | 0.2 | 8.1 | 31.2 | 8.2 | 20 |
+| model margins, jitter and noise off, setup (ps) | 29.9 | 29.4 | 26.2 | 27.5 | 26.7 | 28.3 | 27.0 | model |
+| model margins, jitter and noise off, hold (ps) | 26.2 | 25.6 | 27.2 | 25.3 | 26.6 | 27.2 | 26.1 | model |
+| codes: VREF, deskew, strobe, gate | 31, 0, 38, 10 | 30, 1, 34, 6 | 29, 1, 34, 8 | 30, 0, 42, 11 | 31, 1, 45, 13 | 29, 1, 32, 6 | 29, 1, 31, 7 |  |
+| lane CPU minutes, seven points side by side | 15.9 | 16.1 | 16.7 | 16.4 | 17.2 | 16.2 | 16.6 |  |
 
-All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. The code-0 offset misses its project row at ss_hot (-9.3 ps) and the model's margin differs from the transistors' by 31 and 23 % at ss_hot and ss_cold with doubled wire, where no row applies; both are listed in signoff/pending. The hold margins of the lane at ss_hot and ss_cold with doubled wire are the smallest, 13.0 and 14.8 ps, after 10.8 and 6.7 ps of capture-chain hold are taken off. These figures come from the deck's converged time step (doc/datasheet.rst, Time step); against the whole run of commit a7952ab (a 2 ps cap, and the aggressor toggling between bursts), the tt margins moved by -0.7 and +0.5 ps and the code-0 offsets by -0.3 to -0.8 ps.
+All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. Every margin is at least 20.8 ps (hold at ss_hot with doubled wire), against the 18.75 ps (0.3 UI) that the nominal byte keeps so that a real byte has 12.5 ps after its deskew step, trimmed duty error and far-slice skew; before the routes and the faster sampler it was 13.0 ps there. The capture chain takes at most 2.86 ps of setup and 0.02 ps of hold, against 4. The code-0 offset misses its project row at ss_hot (-9.7 ps) and the model's margin differs from the transistors' by 31 % at ss_hot with doubled wire, where no row applies; both are listed in signoff/pending, and so is each lane point's CPU (lane-cpu), measured here with seven points and other runs sharing the machine. Energy at tt is 0.149 pJ/bit (0.090 before the routes), against 0.6.
 
 ### Model bench
 
@@ -79,12 +81,12 @@ Bench model: block simulations on the schematic and the figures of the model row
 | smallest VREF step (mV) | 2.072 | 1.958 | 1.969 | 2.162 | 2.176 |  |  |  |  | above 0 |
 | residual skew, model (ps) | 1.11 |  |  |  |  |  |  |  |  | 2 at tt, stretch |
 | committed set difference (%) | 0.000 |  |  |  |  |  |  |  |  | at most 0.1 at tt, project row |
-| capture chain setup (ps), committed set | 1.99 | 4.60 | 3.46 | 1.27 | 1.26 | 9.44 | 6.00 |  |  | model from block simulations |
-| capture chain hold (ps), committed set | 1.93 | 6.07 | 4.03 | 1.69 | 0.30 | 10.78 | 6.69 |  |  | model from block simulations |
-| code-0 offset of the chained run (ps), committed set | -3.6 | -10.0 | -4.2 | -4.7 | -1.3 | -10.6 | -4.6 |  |  | model from block simulations |
-| residual skew, model (ps), committed set | 1.11 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model from block simulations |
+| capture chain setup (ps), committed set | 1.62 | 2.18 | 2.27 | 1.34 | 1.23 | 2.86 | 2.08 |  |  | model from block simulations, commit 2468683 |
+| capture chain hold (ps), committed set | -0.93 | -1.03 | -1.07 | 0.02 | -0.29 | -1.67 | -1.00 |  |  | model from block simulations, commit 2468683 |
+| code-0 offset of the chained run (ps), committed set | -3.7 | -10.0 | -4.0 | -4.4 | -1.3 | -14.9 | -5.9 |  |  | model from block simulations, commit 2468683 |
+| residual skew, model (ps), committed set | 1.11 | 1.85 | 1.33 | 1.34 | 1.31 | 2.06 | 2.04 |  |  | model, on the sets of commit d3b3f4c |
 
-The logic bench (bench logic) gives 11 cases and 0 failures with no listed misses, and 0 unknown output bits after reset. Training takes 21,772 clk cycles in its nominal case at tt (nominal_training_tt), 43.5 us at 500 MHz. That is well inside the under 1 ms reported for the whole training sequence of 8 DQ and 2 DQS in "A 68.7-fJ/b/mm 375-GB/s/mm Single-Ended PAM-4 Interface with Per-Pin Training Sequence for the Next-Generation HBM Controller" (40 nm CMOS, 2022 Symposium on VLSI Technology and Circuits, abstract), whose sequence also calibrates its drivers and adapts an FFE. `make synth` (run here on this tree), with the project's own area script, maps the logic to 8,372 ASAP7 cells, and the stock flow's own synthesis to 9,069 against the architecture's 10,000.
+The logic bench (bench logic, `python3 -m kouread.logic.bench`, run here on the committed sets of commit 2468683) gives 11 cases and 0 failures with one listed miss, and 0 unknown output bits after reset. The miss is nominal_training_tt: it trains and reads PRBS7 exactly, but one DQ's VREF lands 2.09 codes from the model's eye centre against 2 and the residual skew is 3.13 ps against 2.99 (signoff/pending, logic-nominal-case). Training takes 21,739 clk cycles in that case, 43.5 us at 500 MHz. That is well inside the under 1 ms reported for the whole training sequence of 8 DQ and 2 DQS in "A 68.7-fJ/b/mm 375-GB/s/mm Single-Ended PAM-4 Interface with Per-Pin Training Sequence for the Next-Generation HBM Controller" (40 nm CMOS, 2022 Symposium on VLSI Technology and Circuits, abstract), whose sequence also calibrates its drivers and adapts an FFE. `make synth` (run here on this tree), with the project's own area script, maps the logic to 8,372 ASAP7 cells, and the stock flow's own synthesis to 9,069 against the architecture's 10,000.
 
 ### Logic through the stock flow
 

@@ -1170,7 +1170,7 @@ The locked corners pair slow transistors with low supplies and high R and C, and
      - 1.445, miss
      - 3.213, miss
      - -2.478, miss
-   * - sampler
+   * - sampler (the sampler before the byte's routes)
      - sampler setup (ps)
      - at most 3 (sampler budget)
      - 2.1, pass
@@ -1542,14 +1542,14 @@ These figures come from the block benches named, on the schematic.
      - 47.7 (ff_hot)
      - signoff bench gate
    * - Sampler setup, hold, clock to q (ps)
-     - 2.0, 1.0, 24.2
-     - 3.04, 0.46, 29.5 (ss_cold)
+     - 2.07, -0.57, 33.0
+     - 2.60, -1.10, 39.3 (ss_cold)
      -
-     - benches/sampler_tb.sp
+     - benches/sampler_tb.sp (``python3 -m kouread.spice``, here on commit b7febad)
    * - Replica minus strobe fixed path at code 0 (ps)
      - +0.18
      - +0.30 (ss_cold)
      - +0.18 (ff_hot)
      - benches/replica_tb.sp
 
-The receiver figures are from the present cell, whose gain stage has twice the current of the first cut. The replica bench leaves out the receiver, which both paths share. Setup and hold are the data-to-clock times at the sampler pins where the latch fails; under a 10 % growth of clock to q they are about 8.5 and 5.5 ps at tt.
+The receiver figures are from the present cell, whose gain stage has twice the current of the first cut. The replica bench leaves out the receiver, which both paths share. Setup and hold are the data-to-clock times at the sampler pins where the latch fails, with its local clock buffer and q buffer inside; the clock to q counts both. The other rows of this table were measured before the byte's routes and the present sampler.

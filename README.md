@@ -162,7 +162,7 @@ A last clean-clone `.ci/run`, of commit fdf5d89 (comments in the flow's twins an
 | kouread/logic/ | the cocotb bench of the logic, the training used by the lane, synthesis and reset test runners |
 | sizing/ | gm/ID and delay tables that fixed the device sizes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and plots |
+| doc/ | datasheet, byte floorplan, design review, design failures and plots |
 | tests/ | pytest tests; tests/cases holds inputs the project writes, the planted faults' patches among them |
 
 ## Packages

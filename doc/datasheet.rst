@@ -169,7 +169,7 @@ The lane figures come from ``make lane`` at each point (bench lane), run here si
      - 29, 1, 32, 6
      - 29, 1, 31, 7
 
-Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy counts the DQ slice, its DAC and an eighth of the strobe path (bias included) over windows that follow each burst through the slice to its last word strobe. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
+Margins are taken at the sampler pins, less the capture chain's setup and hold measured at the same corner by the capture sweep of the block simulations (the word at the demux output going wrong). The eye height is measured at the DQ pad at the sampling instants, carried back through the median DQ path delay, about the trained VREF. Energy is the average power of the DQ slice, its DAC and an eighth of the strobe path (bias included) in windows that follow each burst from bit 0 at the DQ pad through the slice to its last word strobe, divided by the 16 Gb/s line rate. Each window is longer than its burst's 32 bits, so the energy per received bit is higher than this figure. The q and fw margins are the worst setup and hold at wstb against the Liberty figures of DFFHQNx1_ASAP7_75t_R at the corner's process. The model margin error compares the model, with jitter and noise off and on the same bits, aggressor bits and codes, with the transistor margins on the worse side.
 
 With doubled wire the setup margin moves by -0.6 ps at ss_hot and +0.5 ps at ss_cold and the hold margin by -3.5 and -0.5 ps; the capture chain's setup and hold move by under 1 ps (2.18 and -1.03 ps to 2.86 and -1.67 ps at ss_hot), and the hold loss at ss_hot is the eye's. The eye height moves by -4.8 and -0.5 mV. Each is one run on codes that training chose at that point.
 

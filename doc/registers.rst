@@ -432,7 +432,7 @@ The sweep takes coarse cycles from SWEEP.coarse min upward, each with gate_code 
 
 The gate_delay step is not known to the logic and runs from about 125 ps (ff) to about 220 ps (ss with doubled wire), so one clk period takes K of 9 to 16 codes. When the coarse cycle after the late edge shows the same edge again, K is the difference of the two codes (GATE.period). The late edge lies on average half a step after the last passing code g, so an opening half a preamble (250 ps) before it is at code g + 1/2 - K/8. The back-off B (GATE.back-off) is therefore floor(K/8), which is 1 for every measured K from 8 to 15, and 1 when K is not measured. The gate is set to coarse c and code g - B. If g is below B, it is set to code g - B + 16 one coarse cycle earlier, which holds because a late edge not seen there means K is 16 or more. For every step from 125 to 250 ps this opens the gate between one and two steps before the first strobe edge, inside the preamble.
 
-The burst of each read must reach the gate within a window that the coarse range sets. With D(g) the delay from gate_req to gate_en at code g, the first rising strobe edge after the preamble must arrive at dqs_gate later than coarse min x 2 ns + D(1) after the edge that samples rd_cmd, and earlier than both coarse max x 2 ns + D(15) and (coarse min + 3) x 2 ns + D(0). The last bound keeps the gate of one read from passing on the burst of the read 6 ns before it. With the reset range of 1 to 4 this is from about 1 to about 4 clk cycles after the sampling edge. A burst earlier than the window gives cause 2 or 1. A burst later than coarse max x 2 ns + D(15) gives cause 1, and one later than the last bound can be caught by the gate of the next read, after which every read would be paired with the burst of the read before it.
+The burst of each read must reach the gate within a window that the coarse range sets. With D(g) the delay from gate_req to gate_en at code g, the first rising strobe edge after the preamble must arrive at dqs_gate later than coarse min x 2 ns + D(1) after the edge that samples rd_cmd, and earlier than both coarse max x 2 ns + D(15) and (coarse min + 3) x 2 ns + D(0). The last bound keeps the gate of one read from passing on the burst of the read 6 ns before it. With the reset range of 1 to 4 this is from about 1 to about 4 clk cycles after the sampling edge. A burst earlier than the window is not reported, except that one later than coarse min x 2 ns + D(0) can show its late edge at code 0 of coarse min and give cause 2. A burst earlier than that passes at no code of its own read, and with a read every 3 clk cycles and the reset coarse range the burst of the next read, 6 ns later, lies within the gate's reach. The gate of each read then catches the burst of the read after it, training passes, and every read is paired with the next read's burst, so the read latency must bring the burst inside the window. A burst later than coarse max x 2 ns + D(15) gives cause 1, and one later than the last bound can be caught by the gate of the next read, after which every read would be paired with the burst of the read before it.
 
 Other steps
 ~~~~~~~~~~~

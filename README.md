@@ -48,7 +48,7 @@ Bench lane, on the codes that the RTL found when trained on the model at the sam
 | capture chain setup taken off (ps) | 1.62 | 2.18 | 2.27 | 1.34 | 1.23 | 2.86 | 2.08 | at most 4, project row |
 | capture chain hold taken off (ps) | -0.93 | -1.03 | -1.07 | 0.02 | -0.29 | -1.67 | -1.00 | at most 4, project row |
 | eye height at the pad (mV) | 140.6 | 101.5 | 108.9 | 149.6 | 153.5 | 96.7 | 108.4 | at least 60 at ss |
-| energy (pJ/bit) | 0.149 | 0.130 | 0.114 | 0.216 | 0.176 | 0.157 | 0.142 | at most 0.6 at tt |
+| energy, window power over the line rate (pJ/bit) | 0.149 | 0.130 | 0.114 | 0.216 | 0.176 | 0.157 | 0.142 | at most 0.6 at tt |
 | code-0 offset (ps) | -3.4 | -9.7 | -2.9 | -3.9 | -0.3 | -13.4 | -4.5 | within 5, project row |
 | q setup margin against the FIFO flop (ps) | 74.6 | 90.8 | 75.6 | 74.2 | 62.0 | 71.4 | 56.5 | 0, project row |
 | fw setup margin against the FIFO flop (ps) | 67.0 | 87.4 | 72.6 | 60.3 | 51.3 | 98.2 | 81.8 | 0, project row |
@@ -61,7 +61,7 @@ Bench lane, on the codes that the RTL found when trained on the model at the sam
 | codes: VREF, deskew, strobe, gate | 31, 0, 38, 10 | 30, 1, 34, 6 | 29, 1, 34, 8 | 30, 0, 42, 11 | 31, 1, 45, 13 | 29, 1, 32, 6 | 29, 1, 31, 7 |  |
 | lane CPU minutes, seven points side by side | 15.9 | 16.1 | 16.7 | 16.4 | 17.2 | 16.2 | 16.6 |  |
 
-All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. Every margin is at least 20.8 ps (hold at ss_hot with doubled wire), against the 18.75 ps (0.3 UI) that the nominal byte keeps so that a real byte has 12.5 ps after its deskew step, trimmed duty error and far-slice skew; before the routes and the faster sampler it was 13.0 ps there. The capture chain takes at most 2.86 ps of setup and 0.02 ps of hold, against 4. The code-0 offset misses its project row at ss_hot (-9.7 ps) and the model's margin differs from the transistors' by 31 % at ss_hot with doubled wire, where no row applies; both are listed in signoff/pending, and so is each lane point's CPU (lane-cpu), measured here with seven points and other runs sharing the machine. Energy at tt is 0.149 pJ/bit (0.090 before the routes), against 0.6.
+All seven lane points carry PRBS7 without error on the RTL's codes, and every word also reaches rd_data intact through the RTL. Every margin is at least 20.8 ps (hold at ss_hot with doubled wire), against the 18.75 ps (0.3 UI) that the nominal byte keeps so that a real byte has 12.5 ps after its deskew step, trimmed duty error and far-slice skew; before the routes and the faster sampler it was 13.0 ps there. The capture chain takes at most 2.86 ps of setup and 0.02 ps of hold, against 4. The code-0 offset misses its project row at ss_hot (-9.7 ps) and the model's margin differs from the transistors' by 31 % at ss_hot with doubled wire, where no row applies; both are listed in signoff/pending, and so is each lane point's CPU (lane-cpu), measured here with seven points and other runs sharing the machine. Energy at tt is 0.149 pJ/bit (0.090 before the routes), against 0.6. It is the average power in windows from bit 0 at the DQ pad to each burst's last word strobe divided by the 16 Gb/s line rate. Each window is longer than its burst's 32 bits, so the energy per received bit is higher than this figure.
 
 ### Model bench
 

@@ -191,6 +191,9 @@ Block simulations
    * - The model bench stopped at ss_hot with doubled wire when it trained the strobe for the residual skew figure.
      - The search started at strobe code 0, which lies inside the capture chain's aperture there, so the window around it was a few codes wide.
      - The search starts half a UI past code 0, as gate training does.
+   * - A clean-clone run of a change that reworded one docstring in kouread/measure.py failed pytest: the seven committed parameter sets were refused, and with them every build of the AMI model.
+     - The sets' digest covers the whole text of every module that the block simulations import, comments and docstrings included, so an edit there stales every set.
+     - The docstring was put back. An edit to a module under the digest, a comment included, lands only with the sets that ``make -j7 params`` writes again.
 
 Deskew and replica
 ------------------

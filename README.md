@@ -33,7 +33,7 @@ The training sequence, its registers and failure causes are in doc/registers.rst
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and names its run. The lane figures come from `make lane` at each point and the committed parameter sets from `make params`, both run here on the circuits of commit 2468683. Figures of the model, offset, ibis, logic and flow benches and the CPU table come from the whole `.ci/run` on a clean clone of commit d3b3f4c, before the byte's routes, unless they name another run; that run ended SIGNOFF OPEN with 72 of 74 spec items passed, the 2 that failed on the pending list (dqs_duty_mismatch, code0_offset), and all four planted faults caught. The datasheet gives the figures of the byte's routes and bias line, the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic on transistors (no layout exists), or from the model where it says so, and names its run. The lane figures come from `make lane` at each point and the committed parameter sets from `make params`, both run here on the circuits of commit 2468683. Figures of the model, offset, ibis, logic and flow benches come from the whole `.ci/run` on a clean clone of commit d3b3f4c, before the byte's routes, unless they name another run, and the CPU table from that of commit 3d7f6ab; that run ended SIGNOFF OPEN with 72 of 74 spec items passed, the 2 that failed on the pending list (dqs_duty_mismatch, code0_offset), and all four planted faults caught. The datasheet gives the figures of the byte's routes and bias line, the DAC step, offset, margin-scan and crossed-corner benches and their runs. Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Lane
 
@@ -127,26 +127,27 @@ Plots: doc/plots/eye_tt.png (eyes at the DQ pad and the sampler input of the tt 
 
 ### CPU time
 
-CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit d3b3f4c, with nothing else on the machine: 38.2 minutes of wall time and 233.3 CPU minutes (user 229.6 and system 3.7, `/usr/bin/time -v`) on 8 cores, pytest first (1088 tests, 1.6 minutes of wall time). signoff ran up to eight benches side by side, and the four planted faults after them (5.8 minutes of wall time). The lane, model, offset, ibis, logic and flow benches print their own CPU minutes; the gate, capture and DAC step benches are one ngspice thread each, timed here by their files, so their figures are wall minutes, and so is the gate fault's.
+CPU minutes of each bench in the whole `.ci/run` on a clean clone of commit 3d7f6ab (`time bash .ci/run` with ../shared beside it and an empty HOME), with nothing else on the machine: 84.7 minutes of wall time and 532.7 CPU minutes (user 526.7 and system 6.0, `/usr/bin/time -v`) on 8 cores, pytest first (1123 tests, 2.6 minutes of wall time). signoff ran up to eight benches side by side, the flow with 4 threads, so the load stood near 10; the four planted faults ran after them (11.4 minutes of signoff's own count). The run ended SIGNOFF OPEN with 81 of 83 spec items passed, the 2 that failed on the pending list (dqs_duty_mismatch, code0_offset), and all four planted faults caught. The lane, model, offset, ibis, logic and flow benches print their own CPU minutes, and the bias bench the CPU seconds of its quiet and switching runs; the gate, capture and DAC step benches are one ngspice thread each, timed here by their files, so their figures are wall minutes, and so is the gate fault's.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot wire 2 | ss_cold wire 2 | ff_hot wire 2 | ff_cold wire 2 | sum |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lane: deck | 13.1 | 12.9 | 12.9 | 12.8 | 13.8 | 12.3 | 12.5 |  |  | 90.3 |
-| lane: whole bench | 13.6 | 13.3 | 13.3 | 13.2 | 14.3 | 12.7 | 12.9 |  |  | 93.3 |
-| model | 7.6 | 5.1 | 5.4 | 0.5 | 0.6 | 4.4 | 4.6 | 0.4 | 0.4 | 28.9 |
-| offset | 3.4 | 3.3 | 3.3 | 3.2 | 3.3 | | | | | 16.5 |
-| ibis | 0.5 | 0.5 | | | 0.6 | | | | | 1.6 |
-| dac_step (wall minutes, one thread) | | 4.8 | 5.3 | | 5.2 | | | | | 15.3 |
-| gate (wall minutes, one thread) | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 | | | | | 3.6 |
-| capture (wall minutes, one thread) | 1.4 | 1.4 | 1.4 | 1.4 | 1.3 | | | | | 6.8 |
-| logic (no corner) | 5.5 | | | | | | | | | 5.5 |
-| flow (no corner; 4 threads, 17.8 minutes of wall time) | 50.3 | | | | | | | | | 50.3 |
-| faults: deskew_unit_polarity, the model bench at ff_hot and ff_cold on a planted copy | | | | | | | | | | 1.1 |
-| faults: gate_close_wired_to_fall, the gate deck at five corners on a planted copy (wall minutes) | 1.8 | | | | | | | | | 1.8 |
-| faults: prbs_seven_zeros, the logic bench's one case on a clean and a planted copy | 0.4 | | | | | | | | | 0.4 |
-| faults: gray_bound_in_ns, the flow through the clock tree on a clean and a planted copy | 7.5 | | | | | | | | | 7.5 |
+| lane: deck | 26.0 | 25.5 | 26.7 | 24.7 | 28.7 | 24.6 | 24.9 |  |  | 181.1 |
+| lane: whole bench | 27.0 | 26.3 | 27.8 | 26.0 | 29.8 | 25.4 | 25.9 |  |  | 188.2 |
+| model | 17.7 | 10.8 | 13.9 | 1.4 | 1.9 | 10.8 | 10.7 | 1.0 | 1.0 | 69.2 |
+| offset | 10.1 | 9.3 | 9.3 | 8.7 | 8.8 | | | | | 46.2 |
+| ibis | 1.7 | 1.7 | | | 1.5 | | | | | 5.0 |
+| bias (quiet and switching runs) | | 1.9 | | | 1.7 | | | | | 3.6 |
+| dac_step (wall minutes, one thread) | | 14.0 | 13.6 | | 14.3 | | | | | 41.9 |
+| gate (wall minutes, one thread) | 1.6 | 1.8 | 1.8 | 1.7 | 1.8 | | | | | 8.7 |
+| capture (wall minutes, one thread) | 3.6 | 3.6 | 3.8 | 4.1 | 3.5 | | | | | 18.6 |
+| logic (no corner; 14.9 minutes of wall time) | 12.7 | | | | | | | | | 12.7 |
+| flow (no corner; 4 threads, 42.8 minutes of wall time) | 118.4 | | | | | | | | | 118.4 |
+| faults: deskew_unit_polarity, the model bench at ff_hot and ff_cold on a planted copy | | | | | | | | | | 3.7 |
+| faults: gate_close_wired_to_fall, the gate deck at five corners on a planted copy (wall minutes) | 4.2 | | | | | | | | | 4.2 |
+| faults: prbs_seven_zeros, the logic bench's one case on a clean and a planted copy | 1.2 | | | | | | | | | 1.2 |
+| faults: gray_bound_in_ns, the flow through the clock tree on a clean and a planted copy | 14.7 | | | | | | | | | 14.7 |
 
-A last clean-clone `.ci/run`, of commit fdf5d89 (comments in the flow's twins and rd_widen changed since d3b3f4c), ended SIGNOFF OPEN in the same way (1088 tests, 72 of 74 spec items, four faults caught, the same flow and lane figures) in 39.2 minutes and 240.8 CPU minutes (user 236.9 and system 3.9); its flow took 54.1 CPU minutes and its lane points 12.7 to 14.6. The run is over the 220 CPU minutes that a 2-core machine fits inside CI's 120 minutes, and over the 30-minute aim in wall time (signoff/pending, ci-cpu and ci-time). The whole run of the commit before it, 76bf8de, whose benches gave the same figures, took 256.9 CPU minutes and 41.5 minutes, its lane points 13.9 to 15.2 and its flow 55.6, so a run's CPU moves by a tenth with what shares the machine. The lane is the largest part, 93.3 CPU minutes for seven points against the 85 planned (lane-cpu): its deck is about 2,600 BSIM-CMG devices for 28.5 ns, device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations (doc/datasheet.rst, Time step). The flow is next, 50.3 CPU minutes against the 40 planned (flow-cpu), 42.9 of them in the detailed router, whose first two passes reroute the whole die; the smaller logic, cell padding and the global router keeping nets off M2 took it from 77.6 CPU minutes in a clean-clone run of commit 4083a28 and 117.1 in the run of commit 01ec713 (doc/failures.rst, Logic).
+The run is more than twice the 220 CPU minutes that a 2-core machine fits inside CI's 120 minutes, and over the 30-minute aim in wall time (signoff/pending, ci-cpu and ci-time). Part of the rise is the machine: the lane points ran the same deck on the same inputs as in the clean-clone run of commit b7febad, whose five wire 1 points took 17.1 to 18.1 CPU minutes against 26.0 to 29.8 here, and the flow, on the logic of commit d3b3f4c with only the SDC's figures changed, took 118.4 CPU minutes against 50.3 in the run of that commit. No bench was timed alone here to separate the machine from the design. The whole run of commit d3b3f4c, before the byte's routes, took 233.3 CPU minutes and 38.2 minutes (lane 93.3, flow 50.3, model 28.9, offset 16.5); those of fdf5d89 and 76bf8de, with the same figures, took 240.8 and 256.9, so a run's CPU moves by a tenth with what shares the machine. The lane is the largest part (lane-cpu): its deck is about 2,600 BSIM-CMG devices for 28.5 ns, device evaluation is about 91 % of its CPU, and its cost follows its Newton iterations (doc/datasheet.rst, Time step). The flow is next (flow-cpu), against the 40 CPU minutes planned; the smaller logic, cell padding and the global router keeping nets off M2 took it from 77.6 CPU minutes in a clean-clone run of commit 4083a28 and 117.1 in the run of commit 01ec713 (doc/failures.rst, Logic).
 
 ## Layout of the repository
 
